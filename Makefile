@@ -5,16 +5,17 @@ PYTHON  ?= python3
 CONFIG  := signoff/deskew.toml
 CORNER  ?= typ
 
-.PHONY: all install lock test unit logic signoff line mirror clean
+.PHONY: all install lock test unit logic signoff line mirror loop clean
 
 all: test
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt -e .
 
-# main job: the loop bench at the typical corner
+# main job: the loop bench at the typical corner, and its lock-transient plot
 lock: install
 	SIGNOFF_CORNER=typ $(PYTHON) benches/loop.py --chan-ps 300
+	$(PYTHON) benches/plot_lock.py build/loop/typ_300/settle/lock.npz
 
 # tests: unit tests, logic bench, then sign-off whole
 test: install unit logic signoff
@@ -29,7 +30,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # single benches while designing
-line mirror:
+line mirror loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

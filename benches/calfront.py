@@ -15,19 +15,18 @@ CHANNELS_PS = (100, 300)
 
 # ---------------------------------------------------------------- timing
 T_EN = 1e-9
-T_PULSE = 3e-9
-PULSE_S = 4e-9
+T_PULSE = 2e-9
+PULSE_S = 3e-9
 ECHO_S = 1e-9
 EDGE_S = 20e-12
-CONVERTER_S = 150e-12
+CONVERTER_S = 600e-12
 # The real tx sinks about 0.97 of eight units, into a slightly lower A-end
-# resistance than these stand-ins; 7.3 units puts the stand-in pedestal where
-# benches/calibrate.py finds it against rx's threshold at typ. The echo is
-# echo_drv's 1.4 units.
+# resistance than these stand-ins. The echo is echo_drv's eight units, launched
+# CONVERTER_S after the pulse's trailing edge has crossed the channel.
 TX_UNITS = 7.3
-ECHO_UNITS = 1.4
-T_END = T_PULSE + PULSE_S + 1.5e-9
-PULSE_PERIODS = 8
+ECHO_UNITS = 8.0
+T_END = T_PULSE + PULSE_S + 3.5e-9
+PULSE_PERIODS = 6
 PG_END = 40e-9
 
 # ---------------------------------------------------------------- stress limits
@@ -152,7 +151,7 @@ def copy(tag, capacitance, t_echo, t_replica):
         if t_e is not None:
             parts.append(f"vech{side}{tag} ech{side}{tag} 0 {window(t_e, ECHO_S)}")
             parts.append(f"bech{side}{tag} {b} 0 I={ECHO_UNITS}*i(vunit)*v(ech{side}{tag})")
-        parts.append(f"xrx{side}{tag} {a} en d{side}{tag} vcc vdd 0 vbn rx")
+        parts.append(f"xrx{side}{tag} {a} en pulse d{side}{tag} vcc vdd 0 vbn rx")
     parts.append(f"xsmp{tag} dm{tag} dr{tag} q{tag} vcc vdd 0 vbn cal_smp")
     return "\n".join(parts)
 
@@ -160,6 +159,8 @@ def copy(tag, capacitance, t_echo, t_replica):
 def echo_deck(corner, capacitance, t_echo, shifts):
     body = [supplies(corner),
             f"vshape shape 0 {window(T_PULSE, PULSE_S)}",
+            f"vpulses pulses 0 {window(T_PULSE - 100e-12, PULSE_S, corner.vdd, 50e-12)}",
+            "rpulse pulses pulse 100",
             f"vens  ens   0 {pwl([(0, 0), (T_EN, 0), (T_EN + 50e-12, corner.vdd)])}",
             "rens  ens   en 100"]
     vectors = []
@@ -173,8 +174,8 @@ def echo_deck(corner, capacitance, t_echo, shifts):
 
 
 def stress_instances():
-    return ["xrxm0 am0 en dm0 vcc vdd 0 vbn rx",
-            "xrxr0 ar0 en dr0 vcc vdd 0 vbn rx",
+    return ["xrxm0 am0 en pulse dm0 vcc vdd 0 vbn rx",
+            "xrxr0 ar0 en pulse dr0 vcc vdd 0 vbn rx",
             "xsmp0 dm0 dr0 q0 vcc vdd 0 vbn cal_smp"]
 
 
@@ -198,7 +199,7 @@ def rise_after(found, name, start, vdd):
 
 def search_offset(corner, chan_ps, capacitance, where, library, problems):
     """Bisect the echo time difference at which cal_late changes, in rounds of POINTS."""
-    t_echo = T_PULSE + 2 * chan_ps * 1e-12 + CONVERTER_S
+    t_echo = T_PULSE + PULSE_S + 2 * chan_ps * 1e-12 + CONVERTER_S
     low, high = -SPAN_PS, SPAN_PS
     known = {}
     figures = {}
@@ -232,6 +233,9 @@ def search_offset(corner, chan_ps, capacitance, where, library, problems):
         low, high = order[flip - 1], order[flip]
     figures[f"offset_{chan_ps}_ps"] = (low + high) / 2
     figures[f"resolution_{chan_ps}_ps"] = high - low
+    slope = figures.get(f"echo_slope_{chan_ps}_ps_per_mv")
+    if slope:
+        figures[f"offset_{chan_ps}_mv"] = figures[f"offset_{chan_ps}_ps"] / slope
     return figures
 
 
@@ -240,6 +244,8 @@ def first_round(found, found_devices, shifts, chan_ps, corner, problems):
     vdd = corner.vdd
 
     # receiver crossings and gain
+    pulse_end = T_PULSE + PULSE_S
+    t_echo = pulse_end + 2 * chan_ps * 1e-12 + CONVERTER_S
     t_main, t_replica, used = [], [], []
     for k, shift in enumerate(shifts):
         main = rise_after(found, f"dm{k}", T_PULSE, vdd)
@@ -247,25 +253,43 @@ def first_round(found, found_devices, shifts, chan_ps, corner, problems):
         if main is None or replica is None:
             problems.append(f"{chan_ps} ps: a receiver never saw the echo at {shift:.2f} ps")
             continue
+        if main < pulse_end or replica < pulse_end:
+            problems.append(f"{chan_ps} ps: a receiver fired before the pulse ended")
+            continue
         t_main.append(main)
         t_replica.append(replica)
         used.append(shift)
     if len(used) >= 2:
         slope = np.polyfit(np.array(used) * 1e-12, np.array(t_replica) - np.array(t_main), 1)[0]
         figures[f"rx_gain_{chan_ps}"] = slope
-        t_echo = T_PULSE + 2 * chan_ps * 1e-12 + CONVERTER_S
         figures[f"rx_delay_{chan_ps}_ps"] = (np.mean(t_main) - t_echo) * 1e12
 
-    # pedestal alone must not trip the receiver
+    # The echo's timing slope is the A end's fall rate where it crosses the
+    # threshold: a millivolt between the two A ends or receivers moves the
+    # crossing by its inverse.
+    time_s, a_end, threshold = found["time"], found["am0"], found["xrxm0.r"]
+    after = time_s > t_echo - 0.2e-9
+    below = measure.crossings(time_s[after], (a_end - threshold)[after], 0.0, "fall")
+    if below.size == 0:
+        problems.append(f"{chan_ps} ps: the echo never crossed the threshold")
+    else:
+        rate = np.gradient(a_end, time_s)
+        volts_per_s = -float(np.interp(below[0], time_s, rate))
+        if volts_per_s <= 0:
+            problems.append(f"{chan_ps} ps: the A end was not falling at the threshold")
+        else:
+            figures[f"echo_slope_{chan_ps}_ps_per_mv"] = 1e-3 / volts_per_s * 1e12
+
+    # the pulse and its tail alone must not trip the receiver
     blank = len(shifts)
     if rise_after(found, f"dm{blank}", T_EN + 0.5e-9, vdd) is not None:
-        problems.append(f"{chan_ps} ps: rx fired on the pedestal without an echo")
-    end = (found["time"] > T_PULSE + PULSE_S - 0.1e-9) & (found["time"] < T_PULSE + PULSE_S)
-    threshold = found[f"xrxm{blank}.r"][end]
-    pedestal = found[f"am{blank}"][end]
-    figures[f"pedestal_margin_{chan_ps}_mv"] = float(np.min(pedestal - threshold)) * 1e3
-    echo_low = np.min(found["am0"][(found["time"] > T_PULSE) & (found["time"] < T_PULSE + PULSE_S)])
-    figures[f"echo_overdrive_{chan_ps}_mv"] = float(np.min(found["xrxm0.r"]) - echo_low) * 1e3
+        problems.append(f"{chan_ps} ps: rx fired without an echo")
+    window_after = (time_s > t_echo - 0.1e-9) & (time_s < T_END)
+    tail = found[f"am{blank}"][window_after] - found[f"xrxm{blank}.r"][window_after]
+    figures[f"tail_margin_{chan_ps}_mv"] = float(np.min(tail)) * 1e3
+    echo_window = (time_s > t_echo) & (time_s < t_echo + ECHO_S + 0.2e-9)
+    echo_low = np.min(a_end[echo_window])
+    figures[f"echo_overdrive_{chan_ps}_mv"] = float(np.min(threshold) - echo_low) * 1e3
 
     # stress in each state
     states = {"off": (0, T_EN), "idle": (T_EN + 0.5e-9, T_PULSE), "cal": (T_PULSE, T_END)}

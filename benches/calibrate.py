@@ -10,29 +10,31 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import channel, link, mirror
-from weir import codes, kit, measure, ngspice
+from weir import codes, deck, kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["cml_buf", "conv", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv", "idle_det",
+LEAVES = ["conv", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv", "idle_det",
           "bias"]
 LEVELS = ["channel", "dll_top"]
-CHANNELS_PS = (100, 300)
+CHANNELS_PS = (100, 150, 200, 250, 300)
 
 # ---------------------------------------------------------------- timing
 REF_PERIOD = 0.5e-9
-FIRE_AT = 3.1e-9
+FIRE_AT = 0.1e-9
 FIRE_S = 12 * REF_PERIOD
-T_END = 9.5e-9
-IDLE_LEFT_V = 0.06
-SETTLE_S = 1e-9
+T_END = 8.0e-9
+T_END_LONG = 9.4e-9
+STEP_S = 20e-12
+DECIDE_S = 0.9e-9
+SETTLE_S = 0.2e-9
 
 # ---------------------------------------------------------------- search
 COARSE_BITS = 3
 TRIM_BITS = 5
 CODE_BITS = COARSE_BITS + TRIM_BITS
+MATCH_STEPS = 1.5
 
-# pg's flops start cleared, master and slave, or the first ref edges send a stray pulse
-PG_FLOPS = ("s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "s9", "s10", "sp")
+PG_FLOPS = ("s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "sp")
 
 
 def folder_for(corner):
@@ -47,30 +49,22 @@ def split_code(code):
     return code >> TRIM_BITS, code & ((1 << TRIM_BITS) - 1)
 
 
-# ---------------------------------------------------------------- deck
+# ---------------------------------------------------------------- operating-point parts
 def clock_part(corner, t_end):
-    """Reference buffer, base converter and pulse generator."""
-    vdd = corner.vdd
+    """pg on clk_base, and the bias of tx, tx_rep and the receivers, as calibrate_trial.sp
+    holds them; this and the parts below are solved apart for the trial's node sets."""
     clock_times, clock_states = link.clock(0.0, t_end, REF_PERIOD)
     return "".join([
         link.copy_bias("c"),
-        link.cml_drive("ref", corner, clock_times, clock_states, t_end),
-        "xrefbuf refp refn t0p t0n vcc 0 cvbn cml_buf\n",
-        "xconvb t0p t0n 0 clk_base vcc vdd 0 cvbn conv\n",
-        f".ic v(xconvb.dcc)={vdd / 2:.4g}\n",
+        link.cmos_drive("clk_base", corner, clock_times, clock_states, t_end),
         link.cmos_drive("fire", corner, [0.0, FIRE_AT, FIRE_AT + FIRE_S], [False, True, False],
                         t_end),
         "xpg fire clk_base pulse vcc vdd 0 cvbn pg\n",
-        ".ic " + " ".join(f"v(xpg.{node})=0" for node in PG_FLOPS) + f" v(xpg.s2n)={vdd:.4g}\n",
-        ".ic " + " ".join(f"v(xpg.x{node}.net5)=0 v(xpg.x{node}.net6)={vdd:.4g}"
-                          for node in PG_FLOPS) + "\n",
     ])
 
 
-def path_part(corner, capacitance, coarse, trim, t_end, presets):
-    """tx and the channel with its top die, tx_rep and the mirror with the copy, and the
-    receivers and arbiter at the two A ends; PRESETS holds each idle timer's start."""
-    vdd = corner.vdd
+def path_part(corner, capacitance, coarse, trim, t_end):
+    """tx and the channel with its top die, and tx_rep and the mirror with the copy."""
     mir_sel, mir_trim = codes.mirror_bits(coarse, trim)
     lines = [
         # tx and tx_rep share the interpolator output, held still with en low
@@ -89,22 +83,45 @@ def path_part(corner, capacitance, coarse, trim, t_end, presets):
     lines += [
         link.copy_bias("m"), link.far_end("m", "bm", corner),
         link.copy_bias("r"), link.far_end("r", "br", corner),
-        # The idle timers start IDLE_LEFT_V below their trip point (about 3 ns at
-        # typ), so arm rises after the converters' start-up edges and before the
-        # pulse; each echo flop starts cleared, the state the idle leaves.
-        "".join(f".ic v(x{name}top.xidle.tmr)={presets[name]:.4g} "
-                f"v(x{name}top.xecho.fired)=0 v(x{name}top.xecho.s1)={vdd:.4g} "
-                f"v(x{name}top.xecho.s3)={vdd:.4g}\n" for name, _ in ENDS),
-        link.cmos_drive("cal_en", corner, [0.0], [True], t_end),
-        "xrx am cal_en echo vcc vdd 0 cvbn rx\n",
-        "xxrep ar cal_en echo_rep vcc vdd 0 cvbn rx\n",
-        "xsmp echo echo_rep cal_late vcc vdd 0 cvbn cal_smp\n",
-        # the arbiter's result latch is symmetric and stops the operating point
-        f".nodeset v(xsmp.q0)=0 v(xsmp.qb0)={vdd:.4g} v(xsmp.qi)={vdd:.4g} v(xsmp.q)=0\n",
     ]
     return "".join(lines)
 
 
+def initial_state(corner):
+    """pg's flops cleared, master and slave, and both top dies armed: primed set, spent,
+    seen and fired clear, the corrector at mid-supply."""
+    vdd = corner.vdd
+    lines = [
+        ".ic " + " ".join(f"v(xpg.{node})=0" for node in PG_FLOPS) + f" v(xpg.s2n)={vdd:.4g}",
+        ".ic " + " ".join(f"v(xpg.x{node}.net5)=0 v(xpg.x{node}.net6)={vdd:.4g}"
+                          for node in PG_FLOPS),
+    ]
+    for name, _ in ENDS:
+        lines.append(f".ic v(x{name}top.xconv.dcc)={vdd / 2:.4g} "
+                     + " ".join(f"v(x{name}top.xecho.{node})=0" for node in ECHO_LOW) + " "
+                     + " ".join(f"v(x{name}top.xecho.{node})={vdd:.4g}" for node in ECHO_HIGH))
+    return "\n".join(lines) + "\n"
+
+
+def receivers_part(corner, t_end):
+    """rx and x_rep at the two A ends and cal_smp between them."""
+    vdd = corner.vdd
+    return "".join([
+        link.cmos_drive("cal_en", corner, [0.0], [True], t_end),
+        "xrx am cal_en pulse echo vcc vdd 0 cvbn rx\n",
+        "xxrep ar cal_en pulse echo_rep vcc vdd 0 cvbn rx\n",
+        "xsmp echo echo_rep cal_late vcc vdd 0 cvbn cal_smp\n",
+        # the arbiter's result latch is symmetric and stops the operating point, and so
+        # do the receivers' ready latches; an idle A end above the threshold sets them
+        f".nodeset v(xsmp.q0)=0 v(xsmp.qb0)={vdd:.4g} v(xsmp.qi)={vdd:.4g} v(xsmp.q)=0\n",
+        "".join(f".nodeset v({name}.ready)={vdd:.4g} v({name}.readyn)=0 v({name}.clr)=0 "
+                f"v({name}.pulseb)={vdd:.4g}\n"
+                for name in ("xrx", "xxrep")),
+    ])
+
+
+ECHO_LOW = ("spent", "primedn", "primedb", "seen", "fired", "late")
+ECHO_HIGH = ("spentn", "setp", "primed", "seenn", "firedn", "fdly", "rc")
 BIASES = ("c", "m", "r")
 ENDS = (("m", "bm"), ("r", "br"))
 VECTORS = ["clk_base", "pulse", "echo", "echo_rep", "cal_late", "xmtop.arm", "xrtop.arm",
@@ -121,54 +138,109 @@ class Trials:
         self.cells = cells()
         self.power = link.supplies(corner, self.folder)
         self.count = 0
+        self.fixed = None
 
-    def seed(self, clock, path):
-        """Nodesets from the three biases, the clock part, the paths on bare terminations and
-        the top dies alone, each on fixed vbn: the whole deck's operating point does not
-        converge, and the parts meet only at vbn and at pg's pulse."""
+    def seed(self, clock, path, code):
+        """Nodesets from the three biases, the clock part, the paths on bare terminations,
+        the top dies alone and the receivers on the paths' A-end levels, each on fixed vbn:
+        the whole deck's operating point does not converge, and the parts meet only at vbn,
+        at pg's pulse and at the A ends. Only the paths depend on the mirror code, and their
+        DC levels do not, so the other parts are solved once a search."""
         corner, folder = self.corner, self.folder
-        biases = "".join(link.copy_bias(name) for name in BIASES)
-        first = link._solve(corner, folder, "seed_bias", self.cells, self.power, biases)
-        values, cpu = dict(first.values), first.cpu_s
-        fixed = {name: f"v{name}vbn {name}vbn 0 {values[f'{name}vbn']:.9g}\n" for name in BIASES}
-        chain, alone = path + "vpulse pulse 0 0\n", ""
+        cpu = 0.0
+        first = self.fixed is None
+        if first:
+            biases = "".join(link.copy_bias(name) for name in BIASES)
+            result = link._solve(corner, folder, "seed_bias", self.cells, self.power, biases)
+            values, cpu = dict(result.values), result.cpu_s
+            sources = {name: f"v{name}vbn {name}vbn 0 {values[f'{name}vbn']:.9g}\n"
+                       for name in BIASES}
+            alone = ""
+            for name, b in ENDS:
+                alone += sources[name] + link.far_end(name, b, corner)
+            fixed_clock = clock
+            for name in BIASES:
+                fixed_clock = fixed_clock.replace(link.copy_bias(name), sources[name])
+            for part, piece in (("clock", fixed_clock), ("top", alone)):
+                result = link._solve(corner, folder, f"seed_{part}", self.cells, self.power,
+                                     piece)
+                values.update(result.values)
+                cpu += result.cpu_s
+            self.fixed = (values, sources)
+        values, sources = dict(self.fixed[0]), self.fixed[1]
+
+        # tx and tx_rep hang on the clock part's bias, cvbn
+        chain = path + sources["c"] + "vpulse pulse 0 0\n"
         for name in BIASES:
-            chain = chain.replace(link.copy_bias(name), fixed[name])
-            clock = clock.replace(link.copy_bias(name), fixed[name])
+            chain = chain.replace(link.copy_bias(name), sources[name])
         for name, b in ENDS:
-            far = link.far_end(name, b, corner)
-            chain = chain.replace(far, link.termination(name, b))
-            alone += fixed[name] + far
-        for part, piece in (("clock", clock), ("chain", chain), ("top", alone)):
-            result = link._solve(corner, folder, f"seed_{part}", self.cells, self.power, piece)
-            values.update(result.values)
+            chain = chain.replace(link.far_end(name, b, corner), link.termination(name, b))
+        result = link._solve(corner, folder, f"seed_chain{code}", self.cells, self.power, chain)
+        values.update(result.values)
+        cpu += result.cpu_s
+
+        if first:
+            ends = "".join(f"v{node} {node} 0 {values[node]:.9g}\n" for node in ("am", "ar"))
+            piece = (receivers_part(corner, T_END) + sources["c"] + ends + "vpulse pulse 0 0\n")
+            result = link._solve(corner, folder, "seed_receivers", self.cells, self.power, piece)
+            values.update({node: value for node, value in result.values.items()
+                           if node not in ("am", "ar")})
+            self.fixed[0].update(values)
             cpu += result.cpu_s
+
         skip = ["vcc", "vdd"] + [f"x{name}rt." for name, _ in ENDS]
         kept = [f"v({node})={value:.9g}" for node, value in values.items()
                 if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
-        presets = {name: values[f"x{name}top.xidle.vref"] - IDLE_LEFT_V for name, _ in ENDS}
-        return ".nodeset " + " ".join(kept) + "\n", presets, cpu
+        return ".nodeset " + " ".join(kept) + "\n", cpu
+
+    def deck(self, coarse, trim, t_end, start):
+        """The trial deck at mirror code (COARSE, TRIM), run to T_END from node sets START."""
+        corner, vdd = self.corner, self.corner.vdd
+        times, states = link.clock(0.0, t_end, REF_PERIOD)
+        mir_sel, mir_trim = codes.mirror_bits(coarse, trim)
+        lines = [(f"sel{k}", bit) for k, bit in enumerate(mir_sel)]
+        lines += [(f"trim{k}", bit) for k, bit in enumerate(mir_trim)]
+        code = "".join(f"v{name:<7} {name}s 0 {vdd if bit else 0:g}\n"
+                       f"r{name:<7} {name}s {name} {link.CMOS_OHMS}\n" for name, bit in lines)
+        return deck.fill(
+            "calibrate_trial.sp",
+            COARSE=coarse, TRIM=trim, HEADER=kit.header(corner), CELLS=self.cells,
+            VCC=f"{corner.vcml:g}", VDD=f"{vdd:g}",
+            CLOCK=link.pwl(link.levels(times, states, vdd, 0.0, t_end, link.CMOS_EDGE)),
+            FIRE_AT=f"{FIRE_AT:g}", FIRE_UP=f"{FIRE_AT + link.CMOS_EDGE:g}",
+            FIRE_OFF=f"{FIRE_AT + FIRE_S:g}", FIRE_DOWN=f"{FIRE_AT + FIRE_S + link.CMOS_EDGE:g}",
+            FINE_LOW=f"{corner.vcml - link.SWING:g}", CAPACITANCE=f"{self.capacitance:.6g}",
+            CODE=code.rstrip("\n"), START=initial_state(corner) + start.rstrip("\n"),
+            STEP=f"{STEP_S:g}", T_END=f"{t_end:g}",
+            VECTORS=" ".join(f"v({name})" for name in VECTORS))
 
     def run(self, coarse, trim):
-        # Seed every code afresh: the switched-off mirror cells leave floating nodes,
-        # and another code's seed can stop the operating point.
+        # Seed the paths at every code afresh: the switched-off mirror cells leave
+        # floating nodes, and another code's seed can stop the operating point.
         clock = clock_part(self.corner, T_END)
-        zero = {name: 0.0 for name, _ in ENDS}
-        path = path_part(self.corner, self.capacitance, coarse, trim, T_END, zero)
-        start, presets, cpu = self.seed(clock, path)
-        path = path_part(self.corner, self.capacitance, coarse, trim, T_END, presets)
-        text = clock + path
-        deck = link.deck(self.corner, f"echo calibration trial, code {coarse} {trim}",
-                         self.cells, text, T_END, VECTORS, self.power, start)
-        result = ngspice.run(deck, self.folder, f"trial{self.count}_{coarse}_{trim}")
-        self.count += 1
-        time_s, data = result.wave("waves")
-        if data.shape[1] != len(VECTORS):
-            raise ngspice.SimulationError("trial waveform columns do not match the vectors")
-        columns = {name: data[:, k] for k, name in enumerate(VECTORS)}
-        found = judge(self.corner, time_s, columns)
-        found["cpu_s"] = result.cpu_s + cpu
-        return found
+        path = path_part(self.corner, self.capacitance, coarse, trim, T_END)
+        start, cpu = self.seed(clock, path, f"{self.count}_{coarse}_{trim}")
+        for t_end in (T_END, T_END_LONG):
+            text = self.deck(coarse, trim, t_end, start)
+            result = ngspice.run(text, self.folder, f"trial{self.count}_{coarse}_{trim}")
+            cpu += result.cpu_s
+            time_s, data = result.wave("waves")
+            if data.shape[1] != len(VECTORS):
+                raise ngspice.SimulationError("trial waveform columns do not match the vectors")
+            columns = {name: data[:, k] for k, name in enumerate(VECTORS)}
+            try:
+                found = judge(self.corner, time_s, columns)
+            except Undecided:
+                # a replica far longer than the channel echoes after the short trial
+                continue
+            self.count += 1
+            found["cpu_s"] = cpu
+            return found
+        raise measure.MeasureError(f"code {coarse} {trim}: no decision in the long trial")
+
+
+class Undecided(measure.MeasureError):
+    """An echo or cal_smp's decision came after the end of the trial."""
 
 
 def first_rise(time_s, value, level, start):
@@ -182,34 +254,48 @@ def judge(corner, time_s, columns):
     """cal_late and the arrival times of one trial, with the checks that make it valid."""
     half = corner.vdd / 2
     pulse_rises = measure.crossings(time_s, columns["pulse"], half, "rise")
+    pulse_falls = measure.crossings(time_s, columns["pulse"], half, "fall")
     if pulse_rises.size != 1:
         raise measure.MeasureError(f"pg gave {pulse_rises.size} pulses for one fire")
     pulse_at = float(pulse_rises[0])
+    pulse_falls = measure.after(pulse_falls, pulse_at)
+    if pulse_falls.size != 1:
+        raise measure.MeasureError("the pulse did not end inside the trial")
+    pulse_end = float(pulse_falls[0])
     for name in ("xmtop.arm", "xrtop.arm"):
         if np.interp(pulse_at, time_s, columns[name]) < half:
             raise measure.MeasureError(f"{name} was low when the pulse went up")
     arrival = {}
     for name in ("echo", "echo_rep"):
-        if np.max(columns[name][time_s < pulse_at]) > half:
-            raise measure.MeasureError(f"{name} rose before the pulse")
-        arrival[name] = first_rise(time_s, columns[name], half, pulse_at)
+        if np.max(columns[name][time_s < pulse_end]) > half:
+            raise measure.MeasureError(f"{name} rose before the pulse ended")
+        arrival[name] = first_rise(time_s, columns[name], half, pulse_end)
         if arrival[name] is None:
-            raise measure.MeasureError(f"{name} never rose")
+            raise Undecided(f"{name} never rose")
+
+    # cal_smp writes its result up to about 0.8 ns after the later echo, and later
+    # still the closer the two echoes are
     late = columns["cal_late"][-1] > half
-    decided = max(arrival.values())
-    settled = columns["cal_late"][time_s > decided + SETTLE_S]
-    if settled.size == 0 or np.any((settled > half) != late):
+    if time_s[-1] < max(arrival.values()) + DECIDE_S:
+        raise Undecided("the trial ended before cal_smp had decided")
+    settled = columns["cal_late"][time_s > time_s[-1] - SETTLE_S]
+    if np.any((settled > half) != late):
         raise measure.MeasureError("cal_late did not settle after both echoes")
-    top_rise = {name: first_rise(time_s, columns[name], half, pulse_at)
-                for name in ("clkm", "clkr")}
+    top_fall = {}
+    for name in ("clkm", "clkr"):
+        falls = measure.after(measure.crossings(time_s, columns[name], half, "fall"), pulse_at)
+        if falls.size == 0:
+            raise measure.MeasureError(f"{name} never fell after the pulse")
+        top_fall[name] = float(falls[0])
     return {
         "cal_late": int(late),
         "pulse_s": pulse_at,
+        "pulse_end_s": pulse_end,
         "rx_s": arrival["echo"],
         "x_rep_s": arrival["echo_rep"],
         "difference_ps": (arrival["echo"] - arrival["echo_rep"]) * 1e12,
-        "top_s": top_rise["clkm"],
-        "top_rep_s": top_rise["clkr"],
+        "top_s": top_fall["clkm"],
+        "top_rep_s": top_fall["clkr"],
     }
 
 
@@ -243,28 +329,39 @@ def search(corner, capacitance, folder):
 
 
 # ---------------------------------------------------------------- mirror check
-def mirror_delay(corner, code, folder):
-    coarse, trim = split_code(code)
+def mirror_delay(corner, coarse, trim, folder):
+    """One-way step delay of the mirror at (COARSE, TRIM), as the mirror bench takes it."""
     body_text = mirror.copy("m", corner, coarse, trim)
     cells_text = link.netlist(["tx", "ch_rep"] + link.top_die_cells() + link.bias_cells(),
                               link.top_die_levels())
-    time_s, columns, result, _ = link.run(corner, folder, f"mirror{code}", "mirror code delay",
-                                          cells_text, body_text, mirror.END,
-                                          ["minp", "minn", "mb"], [("m", "mb")])
+    time_s, columns, result, _ = link.run(corner, folder, f"mirror{coarse}_{trim}",
+                                          "mirror code delay", cells_text, body_text,
+                                          mirror.END, ["minp", "minn", "mb"], [("m", "mb")])
     drive = columns["minp"] - columns["minn"]
     delay = link.step_delay(time_s, drive, columns["mb"], mirror.STEP_AT, mirror.END - 0.05e-9)
     return delay, result.cpu_s
 
 
+def code_error(corner, capacitance, mirror_code, folder):
+    """One-way delay error of MIRROR_CODE, a (coarse, trim) pair, against the bench channel
+    of CAPACITANCE: the mirror's step delay less the channel's, each from tx to its own top
+    die. Returns the error in seconds and the CPU time."""
+    coarse, trim = mirror_code
+    channel_s, cpu = channel.step_delays(corner, [capacitance], Path(folder), "channel")
+    delay, spent = mirror_delay(corner, coarse, trim, folder)
+    return delay - float(channel_s[0]), cpu + spent
+
+
 def nearest_mirror_code(corner, target_s, folder):
-    """Bisect the mirror's one-way step delay (monotonic in the code) for TARGET_S."""
+    """Bisect the mirror's one-way step delay over the combined code for TARGET_S. The
+    delay is taken as monotonic in the combined code, which holds within a coarse code."""
     low, high = 0, (1 << CODE_BITS) - 1
     delays, cpu = {}, 0.0
 
     def delay_of(code):
         nonlocal cpu
         if code not in delays:
-            delays[code], spent = mirror_delay(corner, code, folder)
+            delays[code], spent = mirror_delay(corner, *split_code(code), folder)
             cpu += spent
         return delays[code]
 
@@ -281,45 +378,73 @@ def nearest_mirror_code(corner, target_s, folder):
     return best, delays[best], trim_step, cpu
 
 
-def main():
+def mirror_error(corner, coarse, trim, channel_s, folder):
+    """One-way delay error of mirror code (COARSE, TRIM) against a channel of CHANNEL_S.
+
+    Returns the error (mirror less channel) and the local trim step, both in seconds, and
+    the CPU time. The step is half the delay between the two neighbouring trim codes, so
+    an error within 1.5 steps puts the code within one of the code that matches.
+    """
+    neighbours = [max(trim - 1, 0), min(trim + 1, (1 << TRIM_BITS) - 1)]
+    delays, cpu = {}, 0.0
+    for code in sorted({trim, *neighbours}):
+        delays[code], spent = mirror_delay(corner, coarse, code, folder)
+        cpu += spent
+    step = (delays[neighbours[1]] - delays[neighbours[0]]) / (neighbours[1] - neighbours[0])
+    if step <= 0:
+        raise measure.MeasureError(f"trim is not monotonic at coarse code {coarse}")
+    return delays[trim] - channel_s, step, cpu
+
+
+def check(corner, chan_ps, capacitance, folder):
+    """The search at one channel and its code's one-way delay error, as figures."""
+    coarse, trim, done = search(corner, capacitance, folder)
+    for index, found in enumerate(done):
+        print(f"# {chan_ps} ps trial {index}: code {found['coarse']} {found['trim']} "
+              f"cal_late {found['cal_late']} rx - x_rep {found['difference_ps']:.1f} ps "
+              f"cpu {found['cpu_s']:.0f} s", file=sys.stderr)
+    channel_s, channel_cpu = channel.step_delays(corner, [capacitance], folder / "mirror",
+                                                 "channel")
+    error, step, mirror_cpu = mirror_error(corner, coarse, trim, float(channel_s[0]),
+                                           folder / "mirror")
+    mirror_cpu += channel_cpu
+    trial_cpu = [found["cpu_s"] for found in done]
+    return {
+        f"chan_c_{chan_ps}_pf": capacitance * 1e12,
+        f"chan_step_{chan_ps}_ps": float(channel_s[0]) * 1e12,
+        f"cal_coarse_{chan_ps}": coarse,
+        f"cal_trim_{chan_ps}": trim,
+        f"cal_err_{chan_ps}": int(len({found["cal_late"] for found in done}) < 2),
+        f"cal_error_{chan_ps}_ps": error * 1e12,
+        f"trim_step_{chan_ps}_ps": step * 1e12,
+        f"cal_error_{chan_ps}_steps": error / step,
+        f"trial_cpu_max_{chan_ps}_s": max(trial_cpu),
+        f"search_cpu_{chan_ps}_s": sum(trial_cpu),
+        f"check_cpu_{chan_ps}_s": mirror_cpu,
+    }
+
+
+def main(arguments):
     corner = kit.corner_from_env()
     folder = folder_for(corner)
-    capacitances, cpu = channel.channel_capacitances(corner, CHANNELS_PS, folder / "sizing")
+    channels = tuple(int(word) for word in arguments) or CHANNELS_PS
+    capacitances, cpu = channel.channel_capacitances(corner, channels, folder / "sizing")
     figures = {}
-    for chan_ps, capacitance in zip(CHANNELS_PS, capacitances):
-        where = folder / f"chan{chan_ps}"
-        coarse, trim, done = search(corner, capacitance, where)
-        trial_cpu = [found["cpu_s"] for found in done]
-        for step, found in enumerate(done):
-            print(f"# {chan_ps} ps trial {step}: code {found['coarse']} {found['trim']} "
-                  f"cal_late {found['cal_late']} rx - x_rep {found['difference_ps']:.1f} ps "
-                  f"cpu {found['cpu_s']:.0f} s", file=sys.stderr)
-        best, best_delay, trim_step, mirror_cpu = nearest_mirror_code(
-            corner, chan_ps * 1e-12, where / "mirror")
-        code = (coarse << TRIM_BITS) | trim
-        figures[f"chan_c_{chan_ps}_pf"] = capacitance * 1e12
-        figures[f"cal_coarse_{chan_ps}"] = coarse
-        figures[f"cal_trim_{chan_ps}"] = trim
-        figures[f"cal_err_{chan_ps}"] = int(len({f["cal_late"] for f in done}) < 2)
-        figures[f"match_coarse_{chan_ps}"] = best >> TRIM_BITS
-        figures[f"match_trim_{chan_ps}"] = best & ((1 << TRIM_BITS) - 1)
-        figures[f"match_delay_{chan_ps}_ps"] = best_delay * 1e12
-        figures[f"code_error_{chan_ps}"] = code - best
-        figures[f"trim_step_{chan_ps}_ps"] = trim_step * 1e12
-        figures[f"trial_cpu_max_{chan_ps}_s"] = max(trial_cpu)
-        figures[f"search_cpu_{chan_ps}_s"] = sum(trial_cpu)
-        cpu += sum(trial_cpu) + mirror_cpu
+    for chan_ps, capacitance in zip(channels, capacitances):
+        figures.update(check(corner, chan_ps, capacitance, folder / f"chan{chan_ps}"))
+        cpu += figures[f"search_cpu_{chan_ps}_s"] + figures[f"check_cpu_{chan_ps}_s"]
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    misses = [chan_ps for chan_ps in CHANNELS_PS
-              if figures[f"cal_err_{chan_ps}"] or abs(figures[f"code_error_{chan_ps}"]) > 1]
+    misses = [chan_ps for chan_ps in channels
+              if figures[f"cal_err_{chan_ps}"]
+              or abs(figures[f"cal_error_{chan_ps}_steps"]) > MATCH_STEPS]
     return 1 if misses else 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"calibrate bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -205,7 +205,7 @@ def clock(start, stop, period, first=True):
 # -----------------------------------------------------------------------------
 # deck
 # -----------------------------------------------------------------------------
-def deck(corner, title, cells, body, t_end, vectors, power, start=""):
+def deck(corner, title, cells, body, t_end, vectors, power, start="", step=STEP_S):
     return (
         f"* {title}\n"
         + kit.header(corner)
@@ -215,7 +215,7 @@ def deck(corner, title, cells, body, t_end, vectors, power, start=""):
         + start
         + ".option method=trap\n"
         + ".control\n"
-        + f"tran {STEP_S:g} {t_end:g} 0 {STEP_S:g}\n"
+        + f"tran {step:g} {t_end:g} 0 {step:g}\n"
         + "wrdata waves.dat " + " ".join(f"v({v})" for v in vectors) + "\n"
         + ".endc\n.end\n"
     )

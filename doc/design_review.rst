@@ -27,8 +27,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        and ending in a copy of the top die.
      - The channel bench (``benches/channel.py``, run outside sign-off)
        prints the step and the 1.0 and 2.0 GHz clock delays at 100, 200 and
-       300 ps. Rows ``skew`` and ``duty`` are not yet covered: the loop bench
-       is not in the configuration.
+       300 ps, and the loop bench prints them for its own channel. Rows
+       ``skew`` and ``duty`` run in the loop bench at 100 and 300 ps at every
+       corner; they are met only where ``signoff/pending`` does not list
+       them.
    * - 2
      - A fixed echo threshold in ``rx`` is not halfway through the echo, so it
        crosses late or never on a lossy 300 ps channel.
@@ -94,9 +96,79 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Two decks in one loop script, calibration then the loop from the
        calibrated code with presets; each prints its CPU time.
-     - Not yet covered: the loop bench prints each deck's CPU time but is not
-       in the configuration. One 68 ns whole-loop window took about 15 minutes
-       of CPU at typ (design failure 10).
+     - The loop bench, in sign-off, prints the CPU time of each of its decks
+       (channel, calibration, corrector, line, settling run, window) and in
+       all; the README records CI's wall time.
+   * - 11
+     - A 27 mV echo was timed by the A-end pedestal, about 20 ps per mV; the
+       search converged to 3/7 where the match is 3/28.
+     - high
+     - The echo fires on the trailing edge of a pulse qualified as active
+       for over 1 ns, at one to two times the ``tx`` current.
+     - Transistor calibration trials (``benches/calibrate.py``, outside
+       sign-off) and the loop bench's calibration error, printed as
+       ``loop.cal_error_ps``.
+   * - 12
+     - The whole transistor loop costs hours a corner.
+     - high
+     - The two-run substitute: a settling run on the fitted line with the
+       copy path on transistors and the controller in ``d_cosim``, then a
+       twenty-cycle transistor window.
+     - The loop bench in sign-off; its printed CPU times.
+   * - 13
+     - At slow, 2.0 GHz, 300 ps the top die barely toggles, and settled duty
+       sits high by a sense-path delay.
+     - medium
+     - Symmetric sense path (design failure 20); more swing or converter
+       gain for slow is not built.
+     - Corrector bench at typ (settled duty at the found level 50.3 to
+       51.7 %). Slow is not yet covered: the converter does not toggle there
+       (design failure 21).
+   * - 14
+     - A gap shorter than 20 ns put a runt on the top die's flops.
+     - high
+     - Missing-edge detector closing a clock gate, reopened after an edge
+       count.
+     - Not yet covered: the gate and its edge count are not built.
+   * - 15
+     - A check of detector decisions against the error in lock fails a
+       correct loop with a detector offset.
+     - high
+     - The window starts in lock and steps its reference by four fine steps
+       after ten cycles; the decisions between the step reaching
+       ``clk_base`` and reaching the feedback must ask for more delay. The
+       settling run checks each update's direction against the error while
+       the error exceeds 1.5 fine steps.
+     - The loop bench (``loop.window_against_step``,
+       ``loop.settle_wrong``), and its unit tests on synthetic clocks.
+   * - 16
+     - Two series-R codes leave 5 to 8 ps of shape error.
+     - high
+     - Four or more R codes spaced in clock delay.
+     - Not yet covered (``review_r2_2`` on ``signoff/pending``).
+   * - 17
+     - The echo's timing slope was overstated tenfold.
+     - medium
+     - Receivers' relative offset zeroed before the search; the slope
+       measured.
+     - Calibration front-end bench, outside sign-off.
+   * - 18
+     - The substitute's runs cost more than the run they replace.
+     - medium
+     - Corrector levels by bisection on short decks; settling run from four
+       steps off; a twenty-cycle window.
+     - The loop bench's printed CPU times. The settling run uses one blank
+       controller cycle after each update instead of three, to stay near
+       400 ns.
+   * - 19
+     - The high-band cell runs slow of the plan, so the dither takes more of
+       the skew.
+     - medium
+     - Size the high-band cell nearer the plan; bring the interpolator's end
+       steps within 1.2 times the mean.
+     - Not yet covered: the cell and interpolator are unchanged. The loop
+       bench prints the largest fine step of its fit
+       (``loop.fine_step_max_ps``) and adds it to ``loop.skew_ps``.
    * - R2.1
      - With the trim at mid-scale during the coarse trials, a channel between
        coarse cells (133 ps at typ) leaves a remainder that the trim cannot

@@ -47,7 +47,10 @@ while ``tx`` reaches it through about 50 ohm, so 0.3 of ``tx`` dropped the
 B end by 0.12 V, past the 0.1 V threshold, and held ``clk_top`` high (top-die
 bench, typ). The echo is now 1.4 unit currents, 0.175 of ``tx``, so that alone
 it moves the B end by about 70 mV, 0.7 of the threshold distance (top-die
-bench). The receiver's threshold was moved to match.
+bench). The receiver's threshold was moved to match. This was superseded by the second
+review (finding 11): the echo now comes only on the trailing edge of a
+qualified pulse, never on a running clock, and is as strong as ``tx``
+(item 12).
 
 5. Wide npn13G2 devices ran away in transient
 =============================================
@@ -124,7 +127,14 @@ converter-only settling deck of each corner.
 
 From zero the bias block takes about 170 ns to settle alone (bias bench) and
 about 30 ns inside the whole deck, which costs transistor run time on every
-loop deck. Open.
+loop deck. The error amplifier's 20 uA tail slews its 0.6 pF compensation
+capacitor for about 20 ns before ``vbn`` moves. The loop bench's decks now
+start the amplifier output and the bandgap nodes at their operating point,
+taken from a bias-only operating point at the same corner. ``vbn`` then
+reaches its level within about 12 ns of the supply ramp, but overshoots to
+about 1.18 V against 1.047 V and recovers with a time constant of about
+10 ns (forward-line deck of the loop bench, typ), so the decks still measure
+after about 40 ns. Open: the block itself needs a faster start-up.
 
 12. Calibration search lands short
 ==================================
@@ -136,8 +146,18 @@ the one-way mirror match is 3/28, and never saw ``cal_late`` change on the
 replica's echo is detected about 100 ps of round trip later than the
 channel's. The A-end pedestals settle differently behind ``ch_rep`` and behind
 the bench channel, and with a fixed threshold and a 27 mV echo 1 mV of
-pedestal moves the crossing by about 20 ps. Open: a receiver that does not
-depend on the pedestal level, or a larger echo.
+pedestal moves the crossing by about 20 ps.
+
+The echo now fires on the trailing edge of a pulse that ``idle_det``
+qualifies as held active for over 1 ns, at the full ``tx`` current, and
+``rx`` switches 0.1 V below ``vcc``, half the settled echo, and only after
+the pulse has ended and the A end has recovered. The transistor searches
+converge within one trim step of the mirror sweep's match on channels of
+100, 150, 200, 250 and 300 ps (calibration trials, typ: errors of -0.79,
+-1.92, -2.46, -2.84 and -0.70 ps against trim steps of 2.35 to 2.48 ps).
+The search keeps the last late code, so every error is 0.3 to 1.2 steps
+short; a rounding step in the controller would halve it. Slow and fast are
+not yet run.
 
 13. Calibration sampler handed the grant over
 =============================================
@@ -176,3 +196,96 @@ the fix is not in the top die. Open.
 The line bench's low-band run at slow ends with "timestep too small" at the
 reference buffer 76.5 ns in, just after a multiplexer select change (line
 bench, slow), so no slow line figure exists. Open.
+
+18. Forward path without an operating point with tx enabled
+===========================================================
+
+The loop bench's forward-line deck (line, multiplexers, interpolator, ``tx``
+and ``tx_rep`` enabled, ``conv_b`` and the dividers) found no operating point:
+gmin stepping ended with NaN through the bias block. The line bench converges
+with ``tx`` disabled, and so did this deck with ``tx`` disabled and without
+``conv_b``, the dividers and the cell library, but any one of those brought
+the failure back. The loop bench's decks therefore start from a supply ramp
+with ``uic``, with the reference levels ramping with the supplies, so that no
+junction is forward biased at the first time point. Open: the whole deck's
+operating point (design failure 10).
+
+
+19. Converter duty wanders after a still start
+==============================================
+
+An operating point taken with the clock still leaves the converter's input
+pair at unequal temperatures (0.3 K against 2.8 K). At a fixed ``dcc`` the
+duty then crept from 34 % to 46 % over 30 ns (corrector bench, typ, 300 ps
+channel). The corrector bench's decks now start the clock from a balanced
+input, which removes most of it. A wander of about 3 % remains on the
+npn13G2 thermal time constant of about 5 ns, against the 40 mV swing at the
+B end of the 300 ps channel. Open: it is the same small swing as finding 13.
+
+20. Corrector sense path biased high
+====================================
+
+With ``dcc`` held open loop, the corrector's null (equal averages of
+``sense`` and ``senseb``) sat at 48.1 to 48.3 % duty at the flops (corrector
+bench, typ, 300 ps channel), because ``sense`` crosses mid-supply 1.0 to
+1.7 % of a period away from ``out``. The first sense inverter's PMOS is now
+3.7 um wide instead of 3 um, which puts the null at 50.2 % (300 ps) and
+50.1 % (100 ps). The mirror bench still meets its rows after the change
+(typ: 56.5 ps, 547.0 ps, cover 1.292).
+
+21. Base converter cannot reach 50 % duty
+=========================================
+
+``conv_b`` driven by the reference buffer reads 41.6 to 42.3 % duty at typ
+and 44.1 to 44.7 % at fast whatever ``dcc`` is (corrector bench). The trim
+reaches about 18 mV referred to the input, which cannot move a 300 mV input
+with fast edges to 50 %. The loop needs only the rising edge of
+``clk_base``, so the loop bench presets this corrector at the end of its
+range, where it settles. At slow, neither ``conv_b`` nor ``conv`` on the
+300 ps channel toggles at 2.0 GHz. Open: the converter needs a trim of
+larger range or a different input stage.
+
+22. Second echo from the echo's own pull
+========================================
+
+With the echo at the ``tx`` current, ``clk_top`` stayed high for 1.1 to
+1.3 ns on the echo itself. ``arm`` was still high, because the busy
+comparator of ``idle_det`` takes about 9 ns to see an active B end, so the
+driver primed again and fired a second echo (qualifier check, 1.0 GHz,
+300 ps channel, typ). A ``spent`` latch in ``echo_drv`` now allows one echo
+for each arming, and its ``disarm`` output empties the idle timer.
+
+23. Pulse qualifier too slow for slow
+=====================================
+
+The first qualifier (7 kohm and 0.2 pF) tripped 1.78 ns into a pulse at typ,
+which at slow (x1.64) would pass the 3 ns start pulse. It is now 3.9 kohm and
+trips at 1.19 ns at typ. Slow and fast were estimated from the RC spread,
+not simulated.
+
+24. Receiver latch stress
+=========================
+
+The ``rx`` latch kicked its stack nodes past the rails: 1.38 V gate to source
+and 1.43 V drain to source (calibration front-end bench, typ). The toggling
+input moved next to the output, and 10 fF cap_cmim sit on the stack nodes,
+which brings the worst to 1.292 V.
+
+25. Base clock lost an edge when the tx pulse tail turned on
+============================================================
+
+In the first calibration trial deck, ``conv_b`` shared its bias line with
+``tx``, and ``clk_base`` lost an edge when the pulse tails of ``tx`` and
+``tx_rep`` turned on, so ``pg`` made a pulse of seven periods instead of six
+(calibration trials, typ). The trial deck now clocks ``pg`` from a bench
+source. In ``dll_base`` the two blocks share ``vbn``, so the hazard stands
+for the chip. Open.
+
+26. Calibration sampler decides late for near-equal echoes
+==========================================================
+
+``cal_smp`` writes ``cal_late`` 0.35 to 0.6 ns after its grant, longer when
+the two echoes arrive close together (calibration trials, typ). The trials
+run 0.9 ns past the later echo and once more to 9.4 ns when no decision has
+come. The controller's calibration idle is long enough for either.
+

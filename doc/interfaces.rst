@@ -58,9 +58,9 @@ pi            ap an bp bn w0 .. w30 outp outn vcc vdd gnd vbn
 tx            inp inn pulse en a vcc vdd gnd vbn
 ch_rep        a b sel0 .. sel7 trim0 .. trim4 vcc vdd gnd
 conv          inp inn freeze out vcc vdd gnd vbn
-echo_drv      clk arm b vcc vdd gnd vbn
-idle_det      b arm vcc vdd gnd vbn
-rx            a en out vcc vdd gnd vbn
+echo_drv      clk arm qual b disarm vcc vdd gnd vbn
+idle_det      b clk disarm arm qual vcc vdd gnd vbn
+rx            a en pulse out vcc vdd gnd vbn
 cal_smp       d clk q vcc vdd gnd vbn
 pg            fire ref pulse vcc vdd gnd vbn
 pd            ref fb early edge_ok vcc vdd gnd vbn
@@ -82,19 +82,23 @@ Notes on the ports:
   2^k trim units.
 - ``conv``: ``out`` is the CMOS flop clock after the clock buffer and the flop
   load; ``freeze`` high holds the duty-cycle corrector's state.
-- ``echo_drv``: a one-shot sink of 1 ns and 0.3 of the ``tx`` current from
-  ``b``, on the first rising ``clk`` edge while ``arm`` is high.
+- ``echo_drv``: a one-shot sink of about 1 ns at the ``tx`` current from
+  ``b``, on the falling ``clk`` that ends a pulse which ``qual`` marked as held
+  high for over 1 ns, while ``arm`` is high. One echo for each arming;
+  ``disarm`` empties the idle timer when it fires.
 - ``idle_det``: ``arm`` rises after 20 ns without an edge at ``b``; it also
-  freezes the corrector.
-- ``rx``: ``out`` is CMOS, high while ``a`` is below the threshold (the tx
-  pedestal plus about half the echo). ``en`` gates only the CMOS comparator
-  and output; the CML core stays on.
+  freezes the corrector. ``qual`` rises once ``clk`` (``clk_top``) has been
+  high for about 1 ns, which a running clock of 1.0 GHz or more never is.
+- ``rx``: ``out`` is CMOS, high once the A end falls 0.1 V below ``vcc``
+  (half the settled echo), counted only after ``pulse`` has ended and the A
+  end has recovered. ``en`` gates only the CMOS comparator and output; the
+  CML core stays on.
 - ``cal_smp``: ``q`` (``cal_late``) is high when ``d`` rises after ``clk``,
   that is when the channel's echo at ``rx`` comes after the replica's at
   ``x_rep``. It holds until the next pair of rising edges.
-- ``pg``: one ``pulse`` of eight ``ref`` periods for each rising edge of
+- ``pg``: one ``pulse`` of six ``ref`` periods for each rising edge of
   ``fire``, starting one clock-to-output delay after a rising ``ref`` edge.
-  ``fire`` stays high for eight periods and then low for eight.
+  ``fire`` stays high for six periods and then low for six.
 - ``div2``: CML in, CMOS out at half the frequency; ``div8`` divides that by 8
   with kit flip-flops.
 

@@ -104,7 +104,7 @@ xwpos clkpos gnd cparasitic c=130f                    $ estimated internal clock
 * pull-up and pull-down resistance cancels instead of becoming a duty
 * offset. The hold switches sit on the capacitors' side, where they only
 * carry the ripple around mid-supply.
-xs1   out sense1 vdd gnd conv_inv wn=2u wp=3u         $ mid-supply crossing, equal delays on the loaded edges
+xs1   out sense1 vdd gnd conv_inv wn=2u wp=3.7u       $ ratio puts the corrector's null at 50 % duty on out
 xs2   sense1 sense vdd gnd conv_inv wn=3u wp=8u       $ low output resistance into the filter
 xs3   sense senseb vdd gnd conv_inv wn=3u wp=8u       $ matches xs2, complement
 xraf  sense avgr gnd rsil w=0.5u l=714u               $ 10 k, 10 ns with xcf

@@ -47,7 +47,7 @@ Xdiv8     half rst_n clk_ctl vdd gnd div8
 
 * echo calibration
 Xpg       fire clk_base pulse vcc vdd gnd vbn pg
-Xrx       a cal_en echo vcc vdd gnd vbn rx
-Xx_rep    arep cal_en echo_rep vcc vdd gnd vbn rx
+Xrx       a cal_en pulse echo vcc vdd gnd vbn rx
+Xx_rep    arep cal_en pulse echo_rep vcc vdd gnd vbn rx
 Xcal_smp  echo echo_rep cal_late vcc vdd gnd vbn cal_smp
 .ends dll_base

@@ -16,6 +16,6 @@ xwb    b gnd cparasitic c=30f                         $ estimated wire load, pad
 * The B end falls while tx sinks, so it goes to the inverting input and
 * clk_top rises at the start of a tx pulse.
 xconv  bref b arm clk_top vcc vdd gnd vbn conv
-xecho  clk_top arm b vcc vdd gnd vbn echo_drv
-xidle  b arm vcc vdd gnd vbn idle_det
+xecho  clk_top arm qual b disarm vcc vdd gnd vbn echo_drv
+xidle  b clk_top disarm arm qual vcc vdd gnd vbn idle_det
 .ends dll_top

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* idle_det.sp  B-end idle timer, arms the echo and freezes the DCC
+* idle_det.sp  B-end idle timer, echo arming and pulse qualifier
 * -----------------------------------------------------------------------------
 
 .subckt idle_det_inv in out vdd gnd wn=0.5u wp=1u
@@ -7,7 +7,7 @@ xmn out in gnd gnd sg13_lv_nmos w={wn} l=0.13u    $ ratio set by caller
 xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u    $ ratio set by caller
 .ends idle_det_inv
 
-.subckt idle_det b arm vcc vdd gnd vbn
+.subckt idle_det b clk disarm arm qual vcc vdd gnd vbn
 
 * -----------------------------------------------------------------------------
 * level shift of the B end and of vcc
@@ -45,6 +45,7 @@ xi2   busy charge vdd gnd idle_det_inv wn=1u wp=8u    $ low-ohm source for the t
 xrt   charge tmr gnd rsil w=0.5u l=755u               $ 10.6 k of the timer RC
 xct   tmr gnd cap_cmim w=36.5u l=36.5u                $ 2 pF of the timer RC
 xmtn  tmr busy gnd gnd sg13_lv_nmos w=4u l=0.13u      $ empties the timer within a busy pulse
+xmtf  tmr disarm gnd gnd sg13_lv_nmos w=16u l=0.13u   $ empties the timer within the echo
 
 * VBE reference and the timer comparator
 xmvr  vref gnd vdd vdd sg13_lv_pmos w=0.3u l=2u       $ starved, a few uA into the diode
@@ -57,4 +58,21 @@ xrst  st gnd gnd rsil w=0.5u l=500u                   $ 7 k tail, about 40 uA
 xi3   tcmp armb vdd gnd idle_det_inv wn=1u wp=1u      $ tcmp rises once tmr passes vref
 xi4   armb arm vdd gnd idle_det_inv wn=1u wp=2u       $ drives arm and freeze
 xwarm arm gnd cparasitic c=20f                        $ estimated wire load
+
+* -----------------------------------------------------------------------------
+* pulse qualifier
+* -----------------------------------------------------------------------------
+* qual rises once clk, the converter output, has stayed high for about 1 ns,
+* and falls within one gate delay of clk falling. A running clock at 1.0 GHz
+* is high for 0.5 ns at most and the calibration pulse for 3 ns, so a 1 ns
+* trip keeps a margin either way at the RC corners (x0.62 and x1.64).
+xiq1  clk clkb vdd gnd idle_det_inv wn=0.5u wp=1u     $ light load on the clock net
+xiq2  clkb qdrv vdd gnd idle_det_inv wn=0.5u wp=2u    $ charges the qualifier RC
+xrq   qdrv qt gnd rsil w=0.5u l=280u                  $ 3.9 k, about 1 ns to the trip with xcq
+xcq   qt gnd cap_cmim w=11.5u l=11.5u                 $ 0.2 pF of the 1 ns RC
+xmqe  qt clkb gnd gnd sg13_lv_nmos w=2u l=0.13u       $ empties qt within 50 ps of clk falling
+xiq3  qt qualb vdd gnd idle_det_inv wn=0.5u wp=1u     $ trips near vdd/2
+xiq4  qualb qual vdd gnd idle_det_inv wn=0.5u wp=1u   $ drives echo_drv
+xwq   qual gnd cparasitic c=5f                        $ estimated wire load
+xwqc  clk gnd cparasitic c=3f                         $ estimated wire load, tap on the clock net
 .ends idle_det

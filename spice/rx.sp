@@ -1,21 +1,21 @@
 * -----------------------------------------------------------------------------
 * rx.sp  echo receiver at the channel A end
 * -----------------------------------------------------------------------------
-* The threshold sits one unit current times rth below vcc, about halfway
-* between the tx pedestal and the bottom of the echo at the A end. Both are
-* unit currents into rsil, so the threshold tracks them at every corner. rth
-* is set on the whole calibration path, where tx sinks about 0.97 of eight
-* units and echo_drv 1.4 units: the pedestal settles 13 mV above the
-* threshold and the echo reaches 15 mV below it (schematic, calibrate bench,
-* typ, 300 ps channel). out is high while a is below the threshold.
+* The threshold sits halfway up the echo step. tx is off once the pulse has
+* ended, so the A end returns to vcc, and echo_drv's eight units into the B
+* end settle the A end Rt*Rt/(2Rt+Rs) = 50 ohm times 4 mA, 0.2 V, below it.
+* The threshold is one unit current into rsil, so it tracks the step at
+* every corner. out is high while a is below the threshold, once a has
+* recovered above it after the pulse, so neither the pulse nor its tail can
+* pass for an echo.
 *
 * The CML core stays on, because a switched-off tail under pair bases at the
 * A-end level would see about 2.2 V, and a cascode for it does not fit at the
 * fast corner. en gates the CMOS comparator and the output.
-.subckt rx a en out vcc vdd gnd vbn
+.subckt rx a en pulse out vcc vdd gnd vbn
 
 * ---------------------------------------------------------------- threshold
-xrth    vcc   r     gnd       rsil w=1u l=112u          $ 0.39 V at one unit, pedestal plus half the echo
+xrth    vcc   r     gnd       rsil w=1u l=28u           $ 0.1 V at one unit, half the settled echo
 xqd     r     r     rd    gnd npn13G2 Nx=1              $ diode, keeps the reference tail below 1.6 V
 xqtr    rd    vbn   er    gnd npn13G2 Nx=1              $ one unit, the pedestal's own unit
 xrtr    er    gnd   gnd       rsil w=0.5u l=28u         $ unit tail resistor
@@ -65,10 +65,37 @@ xmp2    d     dm    vdd   vdd sg13_lv_pmos w=4u l=0.13u $ mirror output, matched
 * ---------------------------------------------------------------- output
 xmi1    dn    d     vdd   vdd sg13_lv_pmos w=2u l=0.13u   $ strong pmos, threshold near the middle of d's range
 xmi2    dn    d     gnd   gnd sg13_lv_nmos w=0.5u l=0.13u $ weak pull-down, d only falls to 0.2 V
-xma1    o2    dn    vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ nand with en
-xma2    o2    en    vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ nand with en
+xmj1    dnb   dn    vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ a above the threshold
+xmj2    dnb   dn    gnd   gnd sg13_lv_nmos w=0.5u l=0.13u $ a above the threshold
+
+* ready latch: cleared by the pulse or a low en, set once a is above the
+* threshold. In each series pair the input that toggles sits next to the
+* output and the feedback next to the rail. A stack node left floating is
+* still kicked by the input edges, so a capacitor holds it within the rails.
+xmk1    pulseb pulse vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ pulse phase
+xmk2    pulseb pulse gnd  gnd sg13_lv_nmos w=0.5u l=0.13u $ pulse phase
+xmc1    clr   pulseb vdd  vdd sg13_lv_pmos w=1u l=0.13u   $ nand, clear
+xmc2    clr   en    vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ nand, clear
+xmc3    clr   pulseb nc   gnd sg13_lv_nmos w=1u l=0.13u   $ nand series, 2x
+xmc4    nc    en    gnd   gnd sg13_lv_nmos w=1u l=0.13u   $ nand series, 2x
+xmr1    nr1   ready vdd   vdd sg13_lv_pmos w=2u l=0.13u   $ nor series, 2x, feedback
+xmr2    readyn dnb  nr1   vdd sg13_lv_pmos w=2u l=0.13u   $ nor series, 2x, set
+xmr3    readyn dnb  gnd   gnd sg13_lv_nmos w=0.5u l=0.13u $ nor, set
+xmr4    readyn ready gnd  gnd sg13_lv_nmos w=0.5u l=0.13u $ nor, hold
+xms1    ns1   readyn vdd  vdd sg13_lv_pmos w=2u l=0.13u   $ nor series, 2x, feedback
+xms2    ready clr   ns1   vdd sg13_lv_pmos w=2u l=0.13u   $ nor series, 2x, clear
+xms3    ready clr   gnd   gnd sg13_lv_nmos w=0.5u l=0.13u $ nor, clear wins
+xms4    ready readyn gnd  gnd sg13_lv_nmos w=0.5u l=0.13u $ nor, hold
+xwr     ready gnd             cparasitic c=3f           $ estimated wire load, latch node
+xwrn    readyn gnd            cparasitic c=3f           $ estimated wire load, latch node
+xcn1    nr1   gnd             cap_cmim w=2.6u l=2.6u    $ 10 fF, holds the stack node against gate kicks
+xcn2    ns1   gnd             cap_cmim w=2.6u l=2.6u    $ 10 fF, matched to xcn1
+
+xma1    o2    dn    vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ nand with ready
+xma2    o2    ready vdd   vdd sg13_lv_pmos w=1u l=0.13u   $ nand with ready
 xma3    o2    dn    na    gnd sg13_lv_nmos w=1u l=0.13u   $ nand series, toggling input on top
-xma4    na    en    gnd   gnd sg13_lv_nmos w=1u l=0.13u   $ nand series, static en below
+xma4    na    ready gnd   gnd sg13_lv_nmos w=1u l=0.13u   $ nand series, ready below
+xcna    na    gnd             cap_cmim w=2.6u l=2.6u    $ 10 fF, holds the stack node when ready falls
 xmb1    out   o2    vdd   vdd sg13_lv_pmos w=3u l=0.13u   $ sampler input and 20 fF of wire
 xmb2    out   o2    gnd   gnd sg13_lv_nmos w=1.5u l=0.13u $ matched to xmb1
 
@@ -78,4 +105,5 @@ xwc2    c2    gnd             cparasitic c=5f           $ estimated wire load, p
 xwp     p     gnd             cparasitic c=5f           $ estimated wire load, stage output
 xwm     m     gnd             cparasitic c=5f           $ estimated wire load, stage output
 xwout   out   gnd             cparasitic c=20f          $ estimated wire load, to the sampler
+xwpl    pulse gnd             cparasitic c=5f           $ estimated wire load, pulse tap
 .ends rx

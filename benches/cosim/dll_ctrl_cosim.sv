@@ -18,17 +18,11 @@
 `ifndef PRESET_TRIM
 `define PRESET_TRIM 0
 `endif
-`ifndef PRESET_WAIT
-`define PRESET_WAIT 125
+`ifndef SEARCH_SETTLE
+`define SEARCH_SETTLE 6
 `endif
 `ifndef TRACK_VOTES
 `define TRACK_VOTES 4
-`endif
-`ifndef TRACK_BLANK
-`define TRACK_BLANK 3
-`endif
-`ifndef SEARCH_SETTLE
-`define SEARCH_SETTLE 6
 `endif
 
 // d_cosim takes the ports of the single top module in declaration order,
@@ -71,7 +65,8 @@ module dll_ctrl_cosim (
         reg_we    = 1'b0;
     endtask
 
-    // presets after reset, then straight into tracking
+    // presets after reset, then straight into tracking; registers left at
+    // their reset values are not written, which keeps the settling run short
     initial begin
         reg_we    = 1'b0;
         reg_addr  = 4'h0;
@@ -81,8 +76,12 @@ module dll_ctrl_cosim (
             repeat (3) @(posedge clk_aon);
             write_register(4'h9, 16'(`PRESET_POSITION) | (16'(`PRESET_BAND) << 8));
             write_register(4'hA, 16'(`PRESET_COARSE) | (16'(`PRESET_TRIM) << 8));
+`ifdef PRESET_WAIT
             write_register(4'hB, 16'(`PRESET_WAIT));
+`endif
+`ifdef TRACK_BLANK
             write_register(4'hC, 16'(`SEARCH_SETTLE) | (16'(`TRACK_BLANK) << 8));
+`endif
             write_register(4'h8, 16'h0001 | (16'(`TRACK_VOTES) << 4));
         end
     end

@@ -1,0 +1,33 @@
+* weir-echo corrector deck: tx, bench channel and top die
+@HEADER@
+@CELLS@
+
+* ---------------------------------------------------------------- supplies
+vcc     vcc    0     @VCML@
+vdd     vdd    0     @VDD@
+
+* ---------------------------------------------------------------- clock
+* 2.0 GHz CML from a 50 ohm source with 20 ps edges, as the interpolator drives tx
+* It starts balanced, so each pair starts near its running temperature.
+vclkc   clkc   0     @CLOCK_MID@
+vclkp   clkps  clkc  @CLOCK_P@
+vclkn   clkns  clkc  @CLOCK_N@
+rclkp   clkps  inp   50
+rclkn   clkns  inn   50
+
+* ---------------------------------------------------------------- path
+xbias   vbn    vcc   vdd 0 bias
+xtx     inp    inn   0 vdd a vcc vdd 0 vbn tx
+xchan   a      b     0 channel c=@CAPACITANCE@
+xtop    b      clk   vcc vdd 0 vbn dll_top
+
+* ---------------------------------------------------------------- corrector
+@CORRECTOR@
+
+@NODESET@
+.option method=trap
+.control
+tran @STEP@ @STOP@ 0 @MAX_STEP@
+wrdata @WAVE@ v(clk) v(@DCC@) v(@SENSE@)
+.endc
+.end

@@ -1,0 +1,20 @@
+weir-echo loop bench: bias operating point for the deck presets
+* -----------------------------------------------------------------------------
+* loop_bias.sp  bias block alone at the corner
+* -----------------------------------------------------------------------------
+@HEADER@
+@CELLS@
+
+vcc     vcc 0 @VCC@
+vdd     vdd 0 @VDD@
+xbias   vbn vcc vdd 0 bias
+
+.control
+op
+let amp = v(xbias.amp)
+let vbg = v(xbias.vbg)
+let src = v(xbias.src)
+let da = v(xbias.da)
+print amp vbg src da
+.endc
+.end

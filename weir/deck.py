@@ -1,0 +1,28 @@
+# ---------------------------------------------------------------------------
+# weir/deck.py  bench deck files filled with a corner's numbers
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIELD = re.compile(r"@([A-Z][A-Z0-9_]*)@")
+
+
+class DeckError(ValueError):
+    pass
+
+
+def fill(template, **values):
+    """TEMPLATE (a path under benches/ or the text) with each @NAME@ replaced by values[NAME].
+
+    Every field must be given and every value used, so a renamed field fails
+    rather than leaving a deck that ngspice reads differently.
+    """
+    path = ROOT / "benches" / template if isinstance(template, str) and "\n" not in template else None
+    text = Path(path).read_text() if path is not None else template
+    fields = set(FIELD.findall(text))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise DeckError(f"deck fields missing {sorted(missing)}, unused {sorted(unused)}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
