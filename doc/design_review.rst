@@ -96,9 +96,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Two decks in one loop script, calibration then the loop from the
        calibrated code with presets; each prints its CPU time.
-     - The loop bench, in sign-off, prints the CPU time of each of its decks
-       (channel, calibration, corrector, line, settling run, window) and in
-       all; the README records CI's wall time.
+     - The loop bench, in sign-off, prints the CPU time of each deck it
+       completes (channel, calibration, corrector, line fit); the README
+       records CI's wall time. Not yet covered in full: the settling run
+       stops (design failure 27).
    * - 11
      - A 27 mV echo was timed by the A-end pedestal, about 20 ps per mV; the
        search converged to 3/7 where the match is 3/28.
@@ -114,7 +115,9 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The two-run substitute: a settling run on the fitted line with the
        copy path on transistors and the controller in ``d_cosim``, then a
        twenty-cycle transistor window.
-     - The loop bench in sign-off; its printed CPU times.
+     - The loop bench, in sign-off, prints the CPU time of each deck; the
+       substitute itself is not yet covered, because its settling run stops
+       (design failure 27).
    * - 13
      - At slow, 2.0 GHz, 300 ps the top die barely toggles, and settled duty
        sits high by a sense-path delay.
@@ -139,8 +142,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        ``clk_base`` and reaching the feedback must ask for more delay. The
        settling run checks each update's direction against the error while
        the error exceeds 1.5 fine steps.
-     - The loop bench (``loop.window_against_step``,
-       ``loop.settle_wrong``), and its unit tests on synthetic clocks.
+     - The loop bench's judgement (``loop.window_against_step``,
+       ``loop.settle_wrong``) is tested on synthetic clocks in the unit
+       tests; on transistors it is not yet covered, because the settling run
+       stops before the window (design failure 27).
    * - 16
      - Two series-R codes leave 5 to 8 ps of shape error.
      - high
@@ -157,9 +162,11 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Corrector levels by bisection on short decks; settling run from four
        steps off; a twenty-cycle window.
-     - The loop bench's printed CPU times. The settling run uses one blank
-       controller cycle after each update instead of three, to stay near
-       400 ns.
+     - The loop bench's printed CPU times: at typ the channel, calibration,
+       corrector and fit runs take 23 to 25 minutes of CPU together, and the
+       settling run stops (design failure 27). The settling run uses one
+       blank controller cycle after each update instead of three, to stay
+       near 400 ns.
    * - 19
      - The high-band cell runs slow of the plan, so the dither takes more of
        the skew.

@@ -289,3 +289,22 @@ the two echoes arrive close together (calibration trials, typ). The trials
 run 0.9 ns past the later echo and once more to 9.4 ns when no decision has
 come. The controller's calibration idle is long enough for either.
 
+
+27. Settling run stops with timestep too small
+==============================================
+
+The loop bench's settling run (fitted line, transistor copy path and
+detector, controller in ``d_cosim``) stops with "timestep too small" 5 to
+40 ns after the controller starts ``tx_rep``: at 89 ns on the 100 ps channel
+and at 118 ns on the 300 ps channel (loop bench, typ). ngspice reports that
+the self-heating temperature function received NaN, and names a
+diode-connected npn13G2 (``xqvr`` in the copy's ``idle_det``, once the bias
+replica ``xqr``). No controller update and no reference edge falls at the
+failing time. The stop moves, but stays, with the solver (KLU or not), with
+trtol 1, 3 or 7, with gear, with gmin of 1e-10, with rshunt of 1e10, with a
+capacitor or more current on ``xqvr``, with or without the corrector filter
+presets, and with the earlier ``idle_det`` and ``echo_drv``. An earlier deck
+of the same kind, with the blocks of the previous landing, ran 300 ns, and
+in that configuration either the earlier converter or the earlier top die
+alone lets the run pass 140 ns. Open: the cause is not found, and no loop
+row has a figure until the settling run completes.

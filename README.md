@@ -32,8 +32,8 @@ are in `doc/failures.rst`.
 
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas; nothing is drawn or extracted yet, and the edge-by-edge model is not built. Each comes from
-the named bench at the named corner, as printed by `signoff run` on this commit unless the run
-column says otherwise. Table 1 lists the binding rows of the specification.
+the named bench at the named corner, as printed by `signoff run` unless the run column says
+otherwise. Table 1 lists the binding rows of the specification.
 
 Table 1. Binding rows
 
@@ -45,11 +45,11 @@ Table 1. Binding rows
 | cover_lo | ≥ 1.0 | 1.001 | 1.002 | none (1) | line | open: slow run stops |
 | runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 (1) | line | open: slow run stops |
 | runt_lo | ≥ 40 % | 49.7 | 49.5 | none (1) | line | open: slow run stops |
-| mirror_short | ≤ 100 ps | 55.7 | 35.7 | 90.9 | mirror | met |
-| mirror_long | ≥ 300 ps | 544.8 | 337.2 | 897.2 | mirror | met |
-| mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror | met |
+| mirror_short | ≤ 100 ps | 56.5 | 36.0 | 93.4 | mirror (2) | met |
+| mirror_long | ≥ 300 ps | 547.0 | 337.8 | 906.0 | mirror (2) | met |
+| mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
 | pd_offset | within ±6 ps, 3σ | −4.70 to +4.43 | | | pd, 30 samples | met |
-| lock_typ, lock_all, skew, duty, power | | | | | loop | not run (2) |
+| lock_typ, lock_all, skew, duty, power | | none | | | loop | open (3) |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 
@@ -57,11 +57,31 @@ Table 1. Binding rows
 select change, so sign-off has no slow figure; the slow high-band figures are from a direct run of
 `benches/line.py` at slow, printed before it stopped.
 
-(2) The loop bench (`benches/loop.py`) is not yet in the sign-off configuration. A whole-loop
-transistor window at typ, 300 ps channel, line at position 124, ran for 68 ns of circuit time in
-about 15 minutes of CPU: `clk_base` ran at 2.0 GHz, `clk_ctl` at 125 MHz, the cells measured
-134 ps each, and the two dies drew about 121 mW with unsettled correctors. `clk_top` and the
-copy's `clk_top` came in bursts, because the correctors started at mid-supply.
+(2) From `signoff sim` of the mirror bench at each corner on this commit's blocks (the echo driver,
+idle detector and converter changed since the last CI run).
+
+(3) The loop bench (`benches/loop.py`) now runs in sign-off at 100 and 300 ps. At typ its
+calibration, corrector, fit and copy-path runs complete, and its settling run stops with "timestep
+too small" 5 to 40 ns after the controller starts `tx_rep` (design failure 27), so no loop row has
+a figure yet. Table 2 gives what it printed before it stopped.
+
+Table 2. Loop bench at typ, direct runs of `benches/loop.py` on this commit (schematic)
+
+| Figure | 100 ps | 300 ps |
+|---|---|---|
+| channel step delay (`loop.chan_step_ps`) | 100.0 ps | 300.0 ps |
+| channel clock delay at 2.0 / 1.0 GHz | 92.4 / 99.1 ps | 176.0 / 247.2 ps |
+| calibrated mirror code, coarse/trim | 0/18 | 4/3 |
+| calibration error, one way (`loop.cal_error_ps`) | −0.79 ps | −0.70 ps |
+| settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.396 V | 0.643 / 0.647 V |
+| largest fine step of the fitted line | 6.04 ps | 6.03 ps |
+| CPU: channel, calibration, correctors, line fit | 173, 281, 362, 540 s | 180, 268, 489, 554 s |
+
+The echo calibration now converges on transistors: over channels of 100 to 300 ps at typ every
+search ended within one trim step of the mirror sweep's match (calibration trials, design failure
+12). The base-die corrector cannot reach 50 % duty at any level (design failure 21); the loop uses
+only the rising edge of `clk_base`. A whole-loop transistor window at typ with unsettled
+correctors ran earlier at about 14 s of CPU a nanosecond and drew about 163 mW.
 
 The controller's cocotb bench (`logic`, Icarus, no corners) runs 10 cases with 0 failures and 0
 unknown outputs after reset. The channel bench (`benches/channel.py`, typ) shows why the mirror
@@ -69,7 +89,7 @@ copies the channel network: a channel with a 300 ps step delay delays the 2.0 GH
 176.6 ps and the 1.0 GHz clock by 248.1 ps.
 
 Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`
-took 965 s (about 16 minutes) on this machine, with 8 cores.
+took WALL on this machine, with 8 cores.
 
 ## 3. Tools
 
@@ -88,11 +108,12 @@ On a fresh machine two commands do all the set-up:
 | `make lock` | runs the loop bench at the typical corner (the main job) |
 | `make test` | installs the project's Python package, runs the unit tests and the controller's bench, then `signoff run` on `signoff/deskew.toml` |
 
-`make lock` does not yet reach lock. The loop bench sizes the channel, runs the calibration
-trials and the first whole-loop window, and then stops with an error, because the copy's
-`clk_top` does not run steadily while its corrector starts from mid-supply (design failure 10).
+`make lock` runs the loop bench at typ on the 300 ps channel: it sizes the channel, runs the
+echo calibration and the corrector bisection on transistors, sweeps the forward line and copy path
+for the fit, and then runs the settling run, which does not yet complete (design failure 27). On
+success it would go on to the transistor window and write `doc/lock_transient.png`.
 
-`make line` and `make mirror` run one bench at one corner (`CORNER=typ`, `slow` or
+`make line`, `make mirror` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Layout of the repository
