@@ -306,5 +306,10 @@ capacitor or more current on ``xqvr``, with or without the corrector filter
 presets, and with the earlier ``idle_det`` and ``echo_drv``. An earlier deck
 of the same kind, with the blocks of the previous landing, ran 300 ns, and
 in that configuration either the earlier converter or the earlier top die
-alone lets the run pass 140 ns. Open: the cause is not found, and no loop
-row has a figure until the settling run completes.
+alone lets the run pass 140 ns. Without the detector (``early`` and
+``edge_ok`` held by sources) the failing deck runs past 100 ns, while with
+``conv_b`` replaced by a bench source it still stops, so the detector's
+latches are the first suspect. Up to 20 ps before the stop the detector's
+nodes and its devices' temperature rises (at most 3 K) are ordinary, so
+the NaN comes within one switching event. Open: the cause is not found,
+and no loop row has a figure until the settling run completes.

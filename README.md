@@ -49,7 +49,7 @@ Table 1. Binding rows
 | mirror_long | ≥ 300 ps | 547.0 | 337.8 | 906.0 | mirror (2) | met |
 | mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
 | pd_offset | within ±6 ps, 3σ | −4.70 to +4.43 | | | pd, 30 samples | met |
-| lock_typ, lock_all, skew, duty, power | | none | | | loop | open (3) |
+| lock_typ, lock_all, skew, duty, power | | none | none | none | loop | open (3) |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 
@@ -63,7 +63,10 @@ idle detector and converter changed since the last CI run).
 (3) The loop bench (`benches/loop.py`) now runs in sign-off at 100 and 300 ps. At typ its
 calibration, corrector, fit and copy-path runs complete, and its settling run stops with "timestep
 too small" 5 to 40 ns after the controller starts `tx_rep` (design failure 27), so no loop row has
-a figure yet. Table 2 gives what it printed before it stopped.
+a figure yet. At slow and fast the CI run stopped earlier: in the echo calibration (slow,
+100 ps), at the corrector bisection with no top-die level for 50 % duty (slow 300 ps, fast
+100 ps), or at the first time point of the settling run (fast, 300 ps). Table 2 gives what the
+typ runs printed before they stopped.
 
 Table 2. Loop bench at typ, direct runs of `benches/loop.py` on this commit (schematic)
 
@@ -89,7 +92,8 @@ copies the channel network: a channel with a 300 ps step delay delays the 2.0 GH
 176.6 ps and the 1.0 GHz clock by 248.1 ps.
 
 Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`
-took WALL on this machine, with 8 cores.
+took 2545 s (about 42 minutes) on this machine, with 8 cores, on a clean clone of commit
+fbb0f6f; later commits change only documents and the pending reasons.
 
 ## 3. Tools
 
