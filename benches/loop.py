@@ -4,7 +4,7 @@
 import argparse
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -153,8 +153,6 @@ class LineFit:
     divider_s: float
     copy_s: float
     base_s: float
-    weights: list = field(default_factory=list)
-    measured_s: list = field(default_factory=list)
 
     def shape(self, share):
         c2, c3 = self.curve
@@ -246,8 +244,7 @@ def line_sweep(corner, bias, mirror, levels, folder):
 
     fit = LineFit(taps_s=taps, even_s=measured[0] - taps[2], odd_s=measured[-1] - taps[3],
                   curve=curve, edge_s=edge, divider_s=divider, copy_s=float(np.median(copy)),
-                  base_s=float(np.median(delay_after_reference(base, rises))),
-                  weights=list(FIT_WEIGHTS), measured_s=measured)
+                  base_s=float(np.median(delay_after_reference(base, rises))))
     return fit, result.cpu_s
 
 
