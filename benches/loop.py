@@ -185,16 +185,15 @@ def line_sweep(corner, bias, mirror, levels, folder):
         weights.append(f"vw{bit} w{bit} 0 pwl({text})")
     tails = " ".join(f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab")
     vectors = ["finep", "finen", "clk_ctl", "clk_base", "fb"] + [f"t{k}{side}" for k in range(9) for side in "pn"]
-    sel, trim = codes.mirror_bits(*mirror)
     text = deck.fill(
         "loop_line.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "conv", "div2", "div8",
                      "ch_rep", "echo_drv", "idle_det"], ["dll_top"]),
-        MIRROR_BITS=" ".join("vdd" if bit else "0" for bit in sel + trim),
+        MIRROR_BITS=corrector.mirror_lines(mirror),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", RAMP=f"{RAMP_S:.4e}",
         RESET=f"{RESET_S:.4e}", RESET_END=f"{RESET_S + 50e-12:.4e}",
         REFERENCE=reference(corner, stop), WEIGHTS="\n".join(weights),
-        NODESET=" ".join([bias_presets(bias, [("", "")]), dcc_presets(levels, BASE_DIE, corner.vdd), tails]),
+        PRESETS=" ".join([bias_presets(bias, [("", "")]), dcc_presets(levels, BASE_DIE, corner.vdd), tails]),
         STEP="5p",
         STOP=f"{stop:.6e}", VECTORS=" ".join(f"v({name})" for name in vectors))
     result = ngspice.run(text, folder, "line")
@@ -251,11 +250,10 @@ def line_sweep(corner, bias, mirror, levels, folder):
 # ---------------------------------------------------------------------------
 # settling run: fitted line, transistor copy path, controller in d_cosim
 # ---------------------------------------------------------------------------
-SETTLE_VECTORS = ["clk_base", "fb", "early", "tline", "tx_rep_en", "clk_ctl", "lock",
-                  "xtop_rep.xconv.dcc", "xconv_b.dcc"]
+SETTLE_VECTORS = ["clk_base", "fb", "tline", "tx_rep_en", "clk_ctl"]
 
 
-def line_sources(fit, corner):
+def line_sources(fit):
     """B-source sums of the fitted tap delays (ns) selected by the controller's bits."""
     even = "+".join(f"{(fit.taps_s[2 * k] + fit.even_s) * 1e9:.6f}*v(even_sel{k})" for k in range(5))
     odd = "+".join(f"{(fit.taps_s[2 * k + 1] + fit.odd_s) * 1e9:.6f}*v(odd_sel{k})" for k in range(4))
@@ -279,7 +277,7 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
                "PRESET_TRIM": mirror[1], "TRACK_BLANK": TRACK_BLANK}
     vvp = cosim.build(folder, presets)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
-    even, odd, weight = line_sources(fit, corner)
+    even, odd, weight = line_sources(fit)
     gain = 2 * np.arctanh(0.6) / (2 * np.pi * FREQUENCY * fit.edge_s)
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
@@ -308,7 +306,7 @@ def positions_from_line(fit, line_ns):
     return np.interp(line_ns, table, np.arange(codes.LAST + 1))
 
 
-def judge_settling(corner, fit, time_s, wave, start):
+def judge_settling(corner, fit, time_s, wave):
     """Updates, their directions against the error, absorption time and the held dither."""
     half = corner.vdd / 2
     step_s = fit.fine_step_s()
@@ -355,9 +353,6 @@ def judge_settling(corner, fit, time_s, wave, start):
         "held_error_s": float(np.mean(held_errors)),
         "held_error_range_s": float(np.ptp(held_errors)),
         "absorb_s": absorbed - tracking[0],
-        "step_s": step_s,
-        "tracking_s": float(tracking[0]),
-        "start": start,
         "errors": (feedback, errors),
         "positions": (samples, position),
     }
@@ -369,8 +364,7 @@ def judge_settling(corner, fit, time_s, wave, start):
 # ---------------------------------------------------------------------------
 # transistor window: both dies, codes held at the settled position
 # ---------------------------------------------------------------------------
-WINDOW_VECTORS = ["clk_base", "clk_top", "xdll.xbase.fb", "early", "edge_ok", "clk_ctl",
-                  "xdll.xbase.finep", "xdll.xbase.finen", "b"]
+WINDOW_VECTORS = ["clk_base", "clk_top", "xdll.xbase.fb", "early", "clk_ctl", "b"]
 
 
 def dll_ports():
@@ -545,7 +539,7 @@ def main():
     start = target + OFFSET_STEPS if target + OFFSET_STEPS <= codes.LAST else target - OFFSET_STEPS
     result, time_s, wave = settling_run(corner, fit, start, mirror, levels, bias, folder / "settle")
     cpu["settle"] = result.cpu_s
-    settled = judge_settling(corner, fit, time_s, wave, start)
+    settled = judge_settling(corner, fit, time_s, wave)
     np.savez(folder / "settle" / "lock.npz", feedback=settled["errors"][0], error=settled["errors"][1],
              samples=settled["positions"][0], position=settled["positions"][1])
     record(settle_target=target, settle_start=start, settle_updates=settled["updates"],

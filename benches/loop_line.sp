@@ -58,7 +58,7 @@ xtop_rep brep fb vcc vdd 0 vbn dll_top
 
 * Start the interpolator's tail emitters near their level: an off tail's
 * emitter floats.
-.ic @NODESET@
+.ic @PRESETS@
 .option method=trap klu
 .control
 tran @STEP@ @STOP@ 0 @STEP@ uic

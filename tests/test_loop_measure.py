@@ -196,7 +196,7 @@ def settling_waves(start=128, lock=124.5, wrong_way=False):
 
 def test_settling_absorbs_the_offset_and_holds():
     fit, time_s, wave = settling_waves()
-    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, 128)
+    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
     assert found["wrong"] == 0
     assert found["checked"] >= 2
     assert found["held_span"] == 1
@@ -206,6 +206,6 @@ def test_settling_absorbs_the_offset_and_holds():
 
 def test_settling_update_against_the_error_fails():
     fit, time_s, wave = settling_waves(wrong_way=True)
-    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, 128)
+    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
     assert found["wrong"] >= 1
     assert not found["settled"]
