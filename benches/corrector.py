@@ -24,6 +24,8 @@ LEVELS = ["channel", "dll_top"]
 # -----------------------------------------------------------------------------
 FREQUENCY = 2.0e9
 STEP_S = 10e-12
+# The slow base-die deck stopped with timestep too small at a 10 ps maximum
+# step; every corrector deck runs at 5 ps.
 MAX_STEP_S = 5e-12
 CLOCK_START_S = 0.2e-9
 LEAD_S = 8e-9

@@ -323,7 +323,7 @@ def judge_settling(corner, fit, time_s, wave):
     position = np.rint(positions_from_line(fit, np.interp(samples, time_s, wave["tline"])))
     moves = np.nonzero(np.diff(position))[0] + 1
     updates = [(samples[k], int(position[k] - position[k - 1]), int(position[k])) for k in moves]
-    if len(updates) < OFFSET_STEPS + HELD_UPDATES:
+    if len(updates) < HELD_UPDATES:
         raise measure.MeasureError(f"only {len(updates)} controller updates in the settling run")
 
     def error_before(moment, span_s):
@@ -340,24 +340,29 @@ def judge_settling(corner, fit, time_s, wave):
             checked += 1
             wrong += int(direction != (1 if error < 0 else -1))
 
+    # The fitted lock position can miss the detector's by a step or two, so
+    # the approach takes however many updates it needs; the held dither is
+    # judged on the last updates, all of which must come after absorption.
     final = [u[2] for u in updates[-HELD_UPDATES:]]
     held_errors = errors[feedback > updates[-HELD_UPDATES][0]]
     centre = float(np.mean(final))
-    absorbed = next(u[0] for u in updates if abs(u[2] - centre) <= 1)
+    first = next(k for k, u in enumerate(updates) if abs(u[2] - centre) <= 1)
+    absorbed = updates[first][0]
     found = {
         "updates": len(updates),
         "checked": checked,
         "wrong": wrong,
         "final_positions": final,
         "held_span": max(final) - min(final),
+        "held_after": len(updates) - first - 1,
         "held_error_s": float(np.mean(held_errors)),
         "held_error_range_s": float(np.ptp(held_errors)),
         "absorb_s": absorbed - tracking[0],
         "errors": (feedback, errors),
         "positions": (samples, position),
     }
-    found["settled"] = (wrong == 0 and checked >= 2 and found["held_span"] <= 2
-                        and abs(found["held_error_s"]) <= step_s + 6e-12)
+    found["settled"] = (wrong == 0 and checked >= 2 and found["held_after"] >= HELD_UPDATES
+                        and found["held_span"] <= 2 and abs(found["held_error_s"]) <= step_s + 6e-12)
     return found
 
 
@@ -449,8 +454,11 @@ def judge_window(corner, time_s, wave, step_at, step_s, stop):
     found["periods"] = int(round((feedback_marked - base_marked) / PERIOD))
     found["marked_s"] = (base_marked, feedback_marked)
 
-    # detector decisions between the two: each must ask for more delay
-    decide = feedback[(feedback > base_marked) & (feedback < feedback_marked)]
+    # detector decisions between the two: each must ask for more delay. The
+    # feedback edge that meets the marked clk_base edge arrives before it, by
+    # the step, so each decision is taken on the feedback edge nearest its
+    # clk_base edge, from the marked one on.
+    decide = feedback[(feedback > base_marked - PERIOD / 2) & (feedback < feedback_marked - PERIOD / 2)]
     decisions = np.interp(decide + 0.4 * PERIOD, time_s, wave["early"]) > half
     found["decisions"] = decisions.astype(int).tolist()
     found["against_step"] = bool(decisions.size > 0 and np.all(decisions))
@@ -544,6 +552,7 @@ def main():
              samples=settled["positions"][0], position=settled["positions"][1])
     record(settle_target=target, settle_start=start, settle_updates=settled["updates"],
            settle_checked=settled["checked"], settle_wrong=settled["wrong"],
+           settle_held_after=settled["held_after"],
            settle_absorb_ns=settled["absorb_s"] * 1e9, settle_span=settled["held_span"],
            settle_error_ps=settled["held_error_s"] * 1e12,
            settle_error_range_ps=settled["held_error_range_s"] * 1e12,

@@ -46,8 +46,11 @@ bshare  share 0 v=(@WEIGHT_SUM@)/@VDD@/31
 blate   late  0 v=v(dodd) >= v(deven) ? v(share) : 1 - v(share)
 bshape  shape 0 v=v(late) + @C2@*(v(late)*v(late) - v(late)) + @C3@*(v(late)*v(late)*v(late) - v(late))
 btline  tline 0 v=min(v(deven), v(dodd)) + v(shape)*abs(v(dodd) - v(deven))
-bfinep  finep 0 v=@VCC@ - @HALF@ + @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))
-bfinen  finen 0 v=@VCC@ - @HALF@ - @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))
+* The line's levels follow the supply ramp, as the reference's do: at full
+* level from the first time point they forward-bias tx_rep's input junctions
+* while vcc is still near zero.
+bfinep  finep 0 v=(v(vcc)/@VCC@)*(@VCC@ - @HALF@ + @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9))))
+bfinen  finen 0 v=(v(vcc)/@VCC@)*(@VCC@ - @HALF@ - @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9))))
 
 * -----------------------------------------------------------------------------
 * mirror: replica driver, replica channel, copy of the top die

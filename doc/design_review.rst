@@ -96,10 +96,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Two decks in one loop script, calibration then the loop from the
        calibrated code with presets; each prints its CPU time.
-     - The loop bench, in sign-off, prints the CPU time of each deck it
-       completes (channel, calibration, corrector, line fit); the README
-       records CI's wall time. Not yet covered in full: the settling run
-       stops (design failure 27).
+     - The loop bench, in sign-off, prints the CPU time of each deck
+       (channel, calibration, corrector, line fit, settling run, window);
+       the README records CI's wall time. At typ a cell takes about
+       65 minutes of CPU, over the 30 minutes of the finding.
    * - 11
      - A 27 mV echo was timed by the A-end pedestal, about 20 ps per mV; the
        search converged to 3/7 where the match is 3/28.
@@ -115,9 +115,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The two-run substitute: a settling run on the fitted line with the
        copy path on transistors and the controller in ``d_cosim``, then a
        twenty-cycle transistor window.
-     - The loop bench, in sign-off, prints the CPU time of each deck; the
-       substitute itself is not yet covered, because its settling run stops
-       (design failure 27).
+     - The loop bench, in sign-off: at typ both runs complete on the 100
+       and 300 ps channels (the settling run after design failure 27, with
+       the detector's self-heating off). The loop row is not met: see
+       ``lock_typ`` on ``signoff/pending`` and design failure 28.
    * - 13
      - At slow, 2.0 GHz, 300 ps the top die barely toggles, and settled duty
        sits high by a sense-path delay.
@@ -144,8 +145,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        the error exceeds 1.5 fine steps.
      - The loop bench's judgement (``loop.window_against_step``,
        ``loop.settle_wrong``) is tested on synthetic clocks in the unit
-       tests; on transistors it is not yet covered, because the settling run
-       stops before the window (design failure 27).
+       tests, with a step traced in one period and in three. On transistors
+       at typ: the 100 ps window traced the step in its designed one period
+       and its decision asked for more delay; the settling runs checked one
+       and four updates against the error, none wrong.
    * - 16
      - Two series-R codes leave 5 to 8 ps of shape error.
      - high
@@ -163,10 +166,12 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - Corrector levels by bisection on short decks; settling run from four
        steps off; a twenty-cycle window.
      - The loop bench's printed CPU times: at typ the channel, calibration,
-       corrector and fit runs take 23 to 25 minutes of CPU together, and the
-       settling run stops (design failure 27). The settling run uses one
-       blank controller cycle after each update instead of three, to stay
-       near 400 ns.
+       corrector and fit runs take 20 to 23 minutes of CPU together, the
+       460 ns settling run about 30 minutes and the window about 16. The
+       settling run uses one blank controller cycle after each update
+       instead of three, to stay near 400 ns. Its held dither is judged on
+       the four updates after absorption, since the fitted lock position
+       can miss the detector's by two steps (100 ps at typ).
    * - 19
      - The high-band cell runs slow of the plan, so the dither takes more of
        the skew.

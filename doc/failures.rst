@@ -294,22 +294,66 @@ come. The controller's calibration idle is long enough for either.
 ==============================================
 
 The loop bench's settling run (fitted line, transistor copy path and
-detector, controller in ``d_cosim``) stops with "timestep too small" 5 to
-40 ns after the controller starts ``tx_rep``: at 89 ns on the 100 ps channel
-and at 118 ns on the 300 ps channel (loop bench, typ). ngspice reports that
-the self-heating temperature function received NaN, and names a
+detector, controller in ``d_cosim``) stopped with "timestep too small" 5 to
+40 ns after the controller started ``tx_rep``: at 89 ns on the 100 ps channel
+and at 118 ns on the 300 ps channel (loop bench, typ). ngspice reported that
+the self-heating temperature function received NaN and named a
 diode-connected npn13G2 (``xqvr`` in the copy's ``idle_det``, once the bias
-replica ``xqr``). No controller update and no reference edge falls at the
-failing time. The stop moves, but stays, with the solver (KLU or not), with
-trtol 1, 3 or 7, with gear, with gmin of 1e-10, with rshunt of 1e10, with a
-capacitor or more current on ``xqvr``, with or without the corrector filter
-presets, and with the earlier ``idle_det`` and ``echo_drv``. An earlier deck
-of the same kind, with the blocks of the previous landing, ran 300 ns, and
-in that configuration either the earlier converter or the earlier top die
-alone lets the run pass 140 ns. Without the detector (``early`` and
-``edge_ok`` held by sources) the failing deck runs past 100 ns, while with
-``conv_b`` replaced by a bench source it still stops, so the detector's
-latches are the first suspect. Up to 20 ps before the stop the detector's
-nodes and its devices' temperature rises (at most 3 K) are ordinary, so
-the NaN comes within one switching event. Open: the cause is not found,
-and no loop row has a figure until the settling run completes.
+replica ``xqr``). The stop moved, but stayed, with the solver (KLU or not),
+trtol 1, 3 or 7, gear, gmin of 1e-10, rshunt of 1e10, a capacitor or more
+current on ``xqvr``, the corrector filter presets, and the earlier
+``idle_det`` and ``echo_drv``; without the detector (``early`` and
+``edge_ok`` held by sources) the deck ran past 100 ns.
+
+The failing decks were run again with parts changed (scratch runs of the
+bench's own settling decks at typ):
+
+* The fitted line's clock sources stood at full level from the first time
+  point while the supplies ramped from zero, which forward-biased
+  ``tx_rep``'s input junctions (a run with a 5 ps maximum step stopped at
+  its first time point). The sources now scale with ``vcc`` during the ramp,
+  as the reference does; the 5 ps run then starts, but the 10 ps run still
+  stopped, at 82 ns.
+* With ``selft=0`` on only the detector's master latches, only its slave
+  latches or only its output stages, or on ``idle_det``, ``echo_drv``,
+  ``conv``, ``tx`` or the bias and buffers alone, the 100 ps deck stopped
+  between 71 and 96 ns. With ``selft=0`` on the detector's 15 devices it
+  ran its 460 ns in four runs of four (100 and 300 ps, the two loop bench
+  runs among them), but a 600 ns run from five steps off stopped at 182 ns.
+  With ``selft=0`` on every npn13G2 a 600 ns run stopped at 145 ns, with no
+  NaN, at the detector's master-latch cascode. Gear integration stopped at
+  130 ns; a trapezoidal ``xmu`` of 0.4 stopped at 101 ns and 118 ns; a
+  bleed on the master latch's data-pair source still stopped at 83 ns and
+  took the detector bench over its base-collector stress limit in 5 of 30
+  samples, so it was not kept.
+
+So self-heating is where the stop shows, not its cause, which is still not
+found; each stop falls at a detector sampling edge near lock. What stands:
+the ramped line sources, and the detector's npn13G2 without self-heating
+(``spice/pd.sp``), which lets the bench's 460 ns settling runs complete at
+typ. Their temperature rise before the stop was at most 2.9 K (a master
+cascode), and the sides of a pair differed by up to 1.5 K with the data the
+latch held; the detector bench runs the same netlist (``pd_offset`` −5.03 to
++4.39 ps at 3 sigma, ``signoff sim`` at typ, against −4.70 to +4.43 ps with
+self-heating). Listed as ``pd_selft`` on ``signoff/pending``.
+
+28. Window at 300 ps starts far from steady state
+=================================================
+
+With the settling run complete (design failure 27), the loop bench reached
+its transistor window at typ: on the 300 ps channel in a direct run of
+``benches/loop.py`` (settling run from four steps off, 460 ns), on the
+100 ps channel by the bench's window function run alone at position 80,
+where that channel's settling run dithered, with its run's levels. On the
+100 ps channel the window was in lock: ``fb`` against ``clk_base``
+3.2 to 5.6 ps, ``clk_top`` against ``clk_base`` 2.5 to 3.1 ps, top-die duty
+49.4 %, both dies 146.8 mW. On the 300 ps channel it was not: ``fb`` against
+``clk_base`` fell from 62.7 to 32.5 ps over the ten cycles before the step,
+``clk_top`` against ``clk_base`` was 53 ps and top-die duty 38.9 %, and the
+step traced through three periods where the fit designs two. The correctors
+start from levels found by open-loop bisection with a clean tx input, and
+the window, 50 ns from the supply ramp, is far shorter than the corrector's
+settling; on the 300 ps channel the copy path's delay in the settling run
+also drifted by about 70 ps in its first 120 ns of tracking. Open: presets
+for the window from closed-loop levels, or a window that starts after the
+correctors settle.

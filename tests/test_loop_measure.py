@@ -161,16 +161,16 @@ def test_window_without_feedback_fails():
 
 
 # settling run judgement on a synthetic controller
-def settling_waves(start=128, lock=124.5, wrong_way=False):
+def settling_waves(start=128, lock=124.5, wrong_way=False, count=10):
     vdd = 1.2
     fit = straight_fit()
     step = fit.fine_step_s()
     update_s = 7 * 16 * PERIOD
-    stop = 100e-9 + 11 * update_s
+    stop = 100e-9 + (count + 1) * update_s
     time_s = np.arange(0.0, stop, 2e-12)
     ctl = np.arange(1e-9 + 0.3e-9, stop, 16 * PERIOD)
     positions, position = [], start
-    moments = 100e-9 + update_s * np.arange(1, 11)
+    moments = 100e-9 + update_s * np.arange(1, count + 1)
     for moment in moments:
         direction = -1 if position > lock else 1
         position += -direction if wrong_way and moment < moments[2] else direction
@@ -205,7 +205,32 @@ def test_settling_absorbs_the_offset_and_holds():
 
 
 def test_settling_update_against_the_error_fails():
-    fit, time_s, wave = settling_waves(wrong_way=True)
+    # two more updates, so that four follow the absorption and the direction check decides
+    fit, time_s, wave = settling_waves(wrong_way=True, count=12)
     found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
     assert found["wrong"] >= 1
     assert not found["settled"]
+
+
+def test_settling_without_four_updates_after_absorption_is_not_settled():
+    # five updates from four steps off: fewer than four follow the absorption
+    fit, time_s, wave = settling_waves(count=5)
+    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+    assert 0 < found["held_after"] < loop.HELD_UPDATES
+    assert found["wrong"] == 0 and found["held_span"] <= 2
+    assert not found["settled"]
+
+
+def test_settling_with_too_few_updates_fails():
+    fit, time_s, wave = settling_waves(count=3)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+
+
+def test_window_with_one_period_reads_one_decision():
+    # a short copy path: the step reaches the feedback one period after clk_base
+    time_s, wave, step_at, step_s, stop = window_waves(periods=1)
+    found = loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
+    assert found["periods"] == 1
+    assert len(found["decisions"]) == 1
+    assert found["against_step"]

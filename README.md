@@ -49,7 +49,11 @@ Table 1. Binding rows
 | mirror_long | ≥ 300 ps | 547.0 | 337.8 | 906.0 | mirror (2) | met |
 | mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
 | pd_offset | within ±6 ps, 3σ | −4.70 to +4.43 | | | pd, 30 samples | met |
-| lock_typ, lock_all, skew, duty, power | | none | none | none | loop | open (3) |
+| lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (3) | open |
+| skew | ≤ 20 ps | 9.1 / 53.0 | none | none | loop (3) | open |
+| duty | 48 to 52 % | 49.4 / 38.9 | none | none | loop (3) | open |
+| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met |
+| lock_all | `loop.locked` = 1 | 0 / 0 | none | none | loop (3) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 
@@ -60,15 +64,19 @@ select change, so sign-off has no slow figure; the slow high-band figures are fr
 (2) From `signoff sim` of the mirror bench at each corner on this commit's blocks (the echo driver,
 idle detector and converter changed since the last CI run).
 
-(3) The loop bench (`benches/loop.py`) now runs in sign-off at 100 and 300 ps. At typ its
-calibration, corrector, fit and copy-path runs complete, and its settling run stops with "timestep
-too small" 5 to 40 ns after the controller starts `tx_rep` (design failure 27), so no loop row has
-a figure yet. At slow and fast the CI run stopped earlier: in the echo calibration (slow,
+(3) Loop figures are given as 100 ps / 300 ps channel, from direct runs of `benches/loop.py` at typ
+on the schematic (the 100 ps window by the bench's window function at the position where that
+channel's settling run dithered). At typ the settling run and the window now complete on both
+channels, and `loop.locked` is 0 on both: on the 100 ps channel the settling run started two steps
+from the detector's lock point instead of four, so it checked the direction of only one update
+where the judgement asks for two, while its window is in lock; on the 300 ps channel the copy path
+drifts during the settling run and the window starts far from steady state (design failure 28).
+At slow and fast the last CI run stopped before the window: in the echo calibration (slow,
 100 ps), at the corrector bisection with no top-die level for 50 % duty (slow 300 ps, fast
-100 ps), or at the first time point of the settling run (fast, 300 ps). Table 2 gives what the
-typ runs printed before they stopped.
+100 ps), or at the first time point of the settling run (fast, 300 ps), before the line sources
+followed the supply ramp.
 
-Table 2. Loop bench at typ, direct runs of `benches/loop.py` on this commit (schematic)
+Table 2. Loop bench at typ, direct runs of `benches/loop.py` (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -78,13 +86,30 @@ Table 2. Loop bench at typ, direct runs of `benches/loop.py` on this commit (sch
 | calibration error, one way (`loop.cal_error_ps`) | −0.79 ps | −0.70 ps |
 | settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.396 V | 0.643 / 0.647 V |
 | largest fine step of the fitted line | 6.04 ps | 6.03 ps |
-| CPU: channel, calibration, correctors, line fit | 173, 281, 362, 540 s | 180, 268, 489, 554 s |
+| settling run: fitted lock position, start | 78, 82 | 178, 182 |
+| settling run: updates, directions checked, wrong | 6, 1, 0 | 9, 4, 0 |
+| settling run: held positions, updates after absorption | 79 to 80, 4 | 174 to 176, 3 |
+| settling run: mean error while held | −2.6 ps | −1.8 ps |
+| window: `fb` against `clk_base` before the step | 3.2 to 5.6 ps | 62.7 to 32.5 ps, drifting |
+| window: step traced, periods (designed) | 1 (1), against the step | 3 (2) |
+| window: skew with the largest fine step (`loop.skew_ps`) | 9.1 ps | 53.0 ps |
+| window: top-die duty (`loop.duty_pct`) | 49.4 % | 38.9 % |
+| window: both dies (`loop.power_mw`) | 146.8 mW | 146.2 mW |
+| CPU: channel, calibration, correctors, line fit | 153, 273, 303, 490 s | 144, 282, 413, 489 s |
+| CPU: settling run, window | not printed (a), 962 s | 1790, 977 s |
+
+(a) That run stopped at the settling judgement of the time, which asked for eight updates; the
+judgement now asks for four after absorption and goes on to the window.
+
+The lock transient of the 300 ps settling run (fitted line, transistor copy path and detector,
+controller RTL in `d_cosim`) is `doc/lock_transient.png`, written by `benches/plot_lock.py`: the
+loop walks eight steps down from four above the fitted lock position while the copy path drifts,
+and ends dithering between positions 174 and 176.
 
 The echo calibration now converges on transistors: over channels of 100 to 300 ps at typ every
 search ended within one trim step of the mirror sweep's match (calibration trials, design failure
 12). The base-die corrector cannot reach 50 % duty at any level (design failure 21); the loop uses
-only the rising edge of `clk_base`. A whole-loop transistor window at typ with unsettled
-correctors ran earlier at about 14 s of CPU a nanosecond and drew about 163 mW.
+only the rising edge of `clk_base`.
 
 The controller's cocotb bench (`logic`, Icarus, no corners) runs 10 cases with 0 failures and 0
 unknown outputs after reset. The channel bench (`benches/channel.py`, typ) shows why the mirror
@@ -114,8 +139,8 @@ On a fresh machine two commands do all the set-up:
 
 `make lock` runs the loop bench at typ on the 300 ps channel: it sizes the channel, runs the
 echo calibration and the corrector bisection on transistors, sweeps the forward line and copy path
-for the fit, and then runs the settling run, which does not yet complete (design failure 27). On
-success it would go on to the transistor window and write `doc/lock_transient.png`.
+for the fit, runs the settling run and the transistor window, and writes `doc/lock_transient.png`
+from the settling run.
 
 `make line`, `make mirror` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
