@@ -52,7 +52,7 @@ Table 1. Binding rows
 | lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (3) | open |
 | skew | ≤ 20 ps | 9.1 / 53.0 | none | none | loop (3) | open |
 | duty | 48 to 52 % | 49.4 / 38.9 | none | none | loop (3) | open |
-| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met |
+| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met in CI |
 | lock_all | `loop.locked` = 1 | 0 / 0 | none | none | loop (3) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
@@ -116,9 +116,13 @@ unknown outputs after reset. The channel bench (`benches/channel.py`, typ) shows
 copies the channel network: a channel with a 300 ps step delay delays the 2.0 GHz clock by only
 176.6 ps and the 1.0 GHz clock by 248.1 ps.
 
-Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`
-took 2545 s (about 42 minutes) on this machine, with 8 cores, on a clean clone of commit
-fbb0f6f; later commits change only documents and the pending reasons.
+Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`, on a
+clean clone of commit a479466 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
+(mirror rows, `pd_offset`, `power`, the three logic rows) and took 6036 s (about 101 minutes) on
+this machine with 8 cores: over the 100 minutes that CI may take. Its typ loop figures are those of
+Table 2 (settling CPU 1977 s and 2053 s, window 943 s and 955 s). The loop bench's fast 300 ps cell
+ran its settling run (2664 s of CPU) and printed nothing from its window; that cell, the longest,
+sets the wall time, and the next change must shorten it. Later commits change only documents.
 
 ## 3. Tools
 
