@@ -171,7 +171,9 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        settling run uses one blank controller cycle after each update
        instead of three, to stay near 400 ns. Its held dither is judged on
        the four updates after absorption, since the fitted lock position
-       can miss the detector's by two steps (100 ps at typ).
+       can miss the detector's by two steps (100 ps at typ); the total of
+       eight updates asked before is no longer asked, and neither typ run is
+       settled under either rule.
    * - 19
      - The high-band cell runs slow of the plan, so the dither takes more of
        the skew.
