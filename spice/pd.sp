@@ -28,11 +28,11 @@ xdp3  xn    dp    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full C
 xdn1  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
 xdn2  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
 xdn3  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xcn   qn    vb    xn    gnd  npn13G2 Nx=1 selft=0                     $ cascode, holds the switch VDS under 1.32 V
-xcp   qp    vb    xp    gnd  npn13G2 Nx=1 selft=0                     $ cascode, holds the switch VDS under 1.32 V
-xhc   eh    vbh   hc    gnd  npn13G2 Nx=1 selft=0                     $ cascode for the hold pair, lower base
-xhp   qn    qp    eh    gnd  npn13G2 Nx=1 selft=0                     $ cross-coupled hold pair
-xhn   qp    qn    eh    gnd  npn13G2 Nx=1 selft=0                     $ cross-coupled hold pair
+xcn   qn    vb    xn    gnd  npn13G2 Nx=1 selft=0             $ cascode, holds the switch VDS under 1.32 V
+xcp   qp    vb    xp    gnd  npn13G2 Nx=1 selft=0             $ cascode, holds the switch VDS under 1.32 V
+xhc   eh    vbh   hc    gnd  npn13G2 Nx=1 selft=0             $ cascode for the hold pair, lower base
+xhp   qn    qp    eh    gnd  npn13G2 Nx=1 selft=0             $ cross-coupled hold pair
+xhn   qp    qn    eh    gnd  npn13G2 Nx=1 selft=0             $ cross-coupled hold pair
 xlp   vcc   qp    gnd   rsil w=0.5u l={lload}                 $ 0.25 V swing at the tail current
 xln   vcc   qn    gnd   rsil w=0.5u l={lload}                 $ 0.25 V swing at the tail current
 * Bleeds keep each cascode conducting, so an off switch sees vb - VBE, not vb.
@@ -50,12 +50,12 @@ xkh   hc    gnd   cap_cmim w=2.6u l=2.6u                     $ 10 fF against swi
 xtail s     nb    gnd   gnd   sg13_lv_nmos w=8u l=0.5u       $ tail, mirrors the 0.2 mA bias
 xct   tc    ct    s     gnd   sg13_lv_nmos w=2u l=0.13u      $ track switch, as the edge_ok sampler's
 xch   hc    ch    s     gnd   sg13_lv_nmos w=2u l=0.13u      $ hold switch, as the edge_ok sampler's
-xtc   et    vbh   tc    gnd  npn13G2 Nx=1 selft=0                     $ cascode for the data pair
-xhc   eh    vbh   hc    gnd  npn13G2 Nx=1 selft=0                     $ cascode for the hold pair, lower base
-xdp   qn    dp    et    gnd  npn13G2 Nx=1 selft=0                     $ data pair
-xdn   qp    dn    et    gnd  npn13G2 Nx=1 selft=0                     $ data pair
-xhp   qn    qp    eh    gnd  npn13G2 Nx=1 selft=0                     $ cross-coupled hold pair
-xhn   qp    qn    eh    gnd  npn13G2 Nx=1 selft=0                     $ cross-coupled hold pair
+xtc   et    vbh   tc    gnd  npn13G2 Nx=1 selft=0             $ cascode for the data pair
+xhc   eh    vbh   hc    gnd  npn13G2 Nx=1 selft=0             $ cascode for the hold pair, lower base
+xdp   qn    dp    et    gnd  npn13G2 Nx=1 selft=0             $ data pair
+xdn   qp    dn    et    gnd  npn13G2 Nx=1 selft=0             $ data pair
+xhp   qn    qp    eh    gnd  npn13G2 Nx=1 selft=0             $ cross-coupled hold pair
+xhn   qp    qn    eh    gnd  npn13G2 Nx=1 selft=0             $ cross-coupled hold pair
 xlp   vcc   qp    gnd   rsil w=0.5u l=89u                     $ 0.25 V swing at 0.2 mA
 xln   vcc   qn    gnd   rsil w=0.5u l=89u                     $ 0.25 V swing at 0.2 mA
 xbt   tc    nb    gnd   gnd   sg13_lv_nmos w=0.5u l=0.5u      $ bleed, 1/16 of the bias
@@ -67,10 +67,10 @@ xkh   hc    gnd   cap_cmim w=2.6u l=2.6u                     $ 10 fF against swi
 * ---------------------------------------------------------------- output stage
 * Follower and diode take the pair two VBE down to an NMOS comparator on vdd.
 .subckt pd_out inp inn out vcc vdd gnd nb
-xfp   vcc   inp   fp    gnd  npn13G2 Nx=1 selft=0                     $ follower
-xfn   vcc   inn   fn    gnd  npn13G2 Nx=1 selft=0                     $ follower
-xsp   fp    fp    gp    gnd  npn13G2 Nx=1 selft=0                     $ level diode
-xsn   fn    fn    gn    gnd  npn13G2 Nx=1 selft=0                     $ level diode
+xfp   vcc   inp   fp    gnd  npn13G2 Nx=1 selft=0             $ follower
+xfn   vcc   inn   fn    gnd  npn13G2 Nx=1 selft=0             $ follower
+xsp   fp    fp    gp    gnd  npn13G2 Nx=1 selft=0             $ level diode
+xsn   fn    fn    gn    gnd  npn13G2 Nx=1 selft=0             $ level diode
 xip   gp    nb    gnd   gnd   sg13_lv_nmos w=1u l=0.5u       $ shift current, 1/8 of the bias
 xin   gn    nb    gnd   gnd   sg13_lv_nmos w=1u l=0.5u       $ shift current, 1/8 of the bias
 xmp   dm    gp    cs    gnd   sg13_lv_nmos w=2u l=0.13u      $ comparator pair
