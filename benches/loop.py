@@ -150,6 +150,8 @@ class LineFit:
     odd_s: float
     curve: tuple
     edge_s: float
+    mid_v: float
+    half_v: float
     divider_s: float
     copy_s: float
     base_s: float
@@ -228,6 +230,10 @@ def line_sweep(corner, bias, mirror, levels, folder):
     t20 = measure.after(measure.crossings(time_s, out, low, "rise"), quiet)
     t80 = measure.after(measure.crossings(time_s, out, high, "rise"), quiet)
     edge = float(np.median([t80[t80 > t][0] - t for t in t20 if np.any(t80 > t)]))
+    # common mode and single-ended half swing of the interpolator output, so
+    # that tx_rep sees the same levels from the fitted line
+    mid = float(np.mean((wave["finep"] + wave["finen"])[time_s > quiet]) / 2)
+    half_swing = float((swing[1] - swing[0]) / 4)
 
     ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], corner.vdd / 2, "rise"), quiet)
     if ctl.size < 2 or np.any(np.abs(np.diff(ctl) - DIVIDE * PERIOD) > 0.1 * PERIOD):
@@ -242,7 +248,8 @@ def line_sweep(corner, bias, mirror, levels, folder):
     copy = [(edge - out_rises[out_rises < edge][-1]) % PERIOD for edge in feedback]
 
     fit = LineFit(taps_s=taps, even_s=measured[0] - taps[2], odd_s=measured[-1] - taps[3],
-                  curve=curve, edge_s=edge, divider_s=divider, copy_s=float(np.median(copy)),
+                  curve=curve, edge_s=edge, mid_v=mid, half_v=half_swing, divider_s=divider,
+                  copy_s=float(np.median(copy)),
                   base_s=float(np.median(delay_after_reference(base, rises))))
     return fit, result.cpu_s
 
@@ -262,11 +269,20 @@ def line_sources(fit):
 
 
 def dcc_presets(levels, paths, vdd):
-    """.ic entries for each corrector in PATHS: its level, and its sense filters at mid-supply."""
+    """.ic entries for each corrector in PATHS, settled and held on a stopped clock.
+
+    Its level, its sense filters at mid-supply and its hold timer at the
+    threshold, so that the hold is closed from the supply ramp on: with the
+    timer empty the filters stay connected while the converter output sits
+    low, and by the time the timer trips (about 6 ns) they have moved to
+    0.43 and 0.71 V, which the integrator then carries into the level for
+    tens of nanoseconds once the clock runs (design failure 29).
+    """
     entries = []
     for name, path in paths.items():
         entries.append(f"v({path}.dcc)={levels[name]:.4f} v({path}.xcdcc.1)={levels[name]:.4f}")
-        entries += [f"v({path}.{node})={vdd / 2:.4f}" for node in ("avg", "xcf.1", "avgb", "xcfb.1")]
+        entries += [f"v({path}.{node})={vdd / 2:.4f}"
+                    for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
     return " ".join(entries)
 
 
@@ -278,7 +294,7 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
     vvp = cosim.build(folder, presets)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
     even, odd, weight = line_sources(fit)
-    gain = 2 * np.arctanh(0.6) / (2 * np.pi * FREQUENCY * fit.edge_s)
+    gain = source_gain(fit.edge_s)
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
         CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "echo_drv", "idle_det"],
@@ -288,7 +304,7 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
         AON_HIGH=f"{AON_PERIOD_S / 2 - 50e-12:.4e}", AON_PERIOD=f"{AON_PERIOD_S:.4e}",
         REFERENCE=reference(corner, SETTLE_STOP_S), EVEN_SUM=even, ODD_SUM=odd,
         WEIGHT_SUM=weight, C2=f"{fit.curve[0]:.6f}", C3=f"{fit.curve[1]:.6f}",
-        HALF=f"{REF_HALF_V:g}", GAIN=f"{gain:.4f}", FREQ=f"{FREQUENCY:.6e}",
+        MID=f"{fit.mid_v:.4f}", HALF=f"{fit.half_v:.4f}", GAIN=f"{gain:.4f}", FREQ=f"{FREQUENCY:.6e}",
         T0=f"{REF_START_S:.6e}", REF_MID=f"{corner.vcml - REF_HALF_V:g}",
         DIV_DELAY=f"{max(fit.divider_s, 1e-12):.4e}",
         CONTROLLER=cosim.instance(vvp, corner.vdd, nodes),
@@ -299,6 +315,29 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
     result = ngspice.run(text, folder, "settle")
     time_s, columns = result.wave("settle")
     return result, time_s, dict(zip(SETTLE_VECTORS, columns.T))
+
+
+def source_edge_s(gain):
+    """20-80 % rise of tanh(gain sin(w t)) / tanh(gain) at FREQUENCY."""
+    level = np.arctanh(0.6 * np.tanh(gain)) / gain
+    return 2 * np.arcsin(level) / (2 * np.pi * FREQUENCY)
+
+
+def source_gain(edge_s):
+    """The gain whose source has the interpolator's 20-80 % rise, by bisection.
+
+    The rise falls as the gain grows; at small gain the source is a sine, the
+    slowest edge it can make, which stands for any slower measured edge.
+    """
+    low, high = 1e-3, 50.0
+    if edge_s >= source_edge_s(low):
+        return low
+    if edge_s <= source_edge_s(high):
+        raise measure.MeasureError(f"interpolator edge {edge_s * 1e12:.1f} ps is too fast to fit")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if source_edge_s(middle) > edge_s else (low, middle)
+    return float(np.sqrt(low * high))
 
 
 def positions_from_line(fit, line_ns):

@@ -46,11 +46,13 @@ bshare  share 0 v=(@WEIGHT_SUM@)/@VDD@/31
 blate   late  0 v=v(dodd) >= v(deven) ? v(share) : 1 - v(share)
 bshape  shape 0 v=v(late) + @C2@*(v(late)*v(late) - v(late)) + @C3@*(v(late)*v(late)*v(late) - v(late))
 btline  tline 0 v=min(v(deven), v(dodd)) + v(shape)*abs(v(dodd) - v(deven))
-* The line's levels follow the supply ramp, as the reference's do: at full
-* level from the first time point they forward-bias tx_rep's input junctions
-* while vcc is still near zero.
-bfinep  finep 0 v=(v(vcc)/@VCC@)*(@VCC@ - @HALF@ + @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9))))
-bfinen  finen 0 v=(v(vcc)/@VCC@)*(@VCC@ - @HALF@ - @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9))))
+* Common mode, swing and 20-80 % rise are the interpolator output's in the
+* line sweep: a larger swing switches tx_rep earlier. The levels follow the
+* supply ramp, as the reference's do: at full level from the first time
+* point they forward-bias tx_rep's input junctions while vcc is still near
+* zero.
+bfinep  finep 0 v=(v(vcc)/@VCC@)*(@MID@ + @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
+bfinen  finen 0 v=(v(vcc)/@VCC@)*(@MID@ - @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
 
 * -----------------------------------------------------------------------------
 * mirror: replica driver, replica channel, copy of the top die

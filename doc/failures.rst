@@ -357,3 +357,50 @@ settling; on the 300 ps channel the copy path's delay in the settling run
 also drifted by about 70 ps in its first 120 ns of tracking. Open: presets
 for the window from closed-loop levels, or a window that starts after the
 correctors settle.
+
+29. Copy path of the 300 ps channel does not settle within the loop decks
+=========================================================================
+
+After design failure 28 the 300 ps settling run was run again from the CI
+run's own deck with more vectors (scratch runs of the bench's settling deck
+at typ, 130 to 220 ns, schematic):
+
+* The copy corrector's sense filters, preset at mid-supply, stayed
+  connected through the supply ramp while the converter output sat low,
+  because the hold timer starts empty and trips only about 6 ns later. They
+  came out at 0.43 and 0.71 V; once ``tx_rep`` started (79 ns) the
+  integrator resumed 28 ns later on that difference and pulled ``dcc`` from
+  0.645 to 0.604 V in 40 ns, which moved the copy delay by about 40 ps.
+  The loop decks now preset the hold timer at its threshold as well, so the
+  hold is closed from the first time point: the filters then stayed at
+  0.578 and 0.574 V until the launch.
+* With that, the first 25 ns after ``tx_rep`` starts still run at 22 to
+  45 % duty at a fixed ``dcc`` (a still start, design failure 19); the
+  filters follow those periods before the integrator resumes, and the same
+  pull remains (error 89 ps falling to 49 ps before the first update,
+  ``dcc`` 0.645 to 0.620 V by 125 ns).
+* With ``tx_rep`` running from the supply ramp, as a band and coarse
+  search would leave it (the co-simulation wrapper held ``tx_rep_en`` high
+  until the launch), the copy's open-loop duty at the bisected level
+  settled near 40 % once ``vbn`` had come down from its start-up overshoot
+  (1.108 V at 10 ns, 1.047 V from 30 ns) and the temperatures had settled;
+  the preset's change of line position at the launch then upset the
+  converter for about 60 ns. Not kept.
+* In the corrector bench's own confirming deck at the bisected level (CI
+  run of a479466, typ, 300 ps) the duty falls from 53.7 % to 46.5 % over
+  the first 20 ns. The bisection measures each level within the first 8 to
+  26 ns of its deck, so its level carries the still start's wander.
+* The forward-line deck's copy output ran at 20 to 54 % duty between 30 and
+  55 ns, where the fit takes the copy delay; the settling run then started
+  with an error of +50 ps where the fit put four fine steps (+24 ps).
+
+Cause: on the 300 ps channel the converter sees about 40 mV at the B end,
+so a few millivolts at its input (bias start-up, the temperatures of a still
+start, the corrector level) move the copy delay by tens of picoseconds, and
+the loop decks (50 to 460 ns) are shorter than the copy path takes to
+settle. The fitted line's clock now has the interpolator output's common
+mode, swing and rise; the first fit's source swung 0.23 V peak to peak on
+each side against 0.17 to 0.19 V at the interpolator output, which switches
+``tx_rep`` earlier. Open: the B-end swing
+or the converter's gain (repair L3 of the first loop's review), and
+bisection decks that measure after the still start's wander.

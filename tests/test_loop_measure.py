@@ -13,7 +13,7 @@ PERIOD = loop.PERIOD
 def straight_fit(cell_s=130e-12, mux_s=80e-12, copy_s=0.0, base_s=0.0):
     taps = [k * cell_s for k in range(9)]
     return loop.LineFit(taps_s=taps, even_s=mux_s, odd_s=mux_s, curve=(0.0, 0.0), edge_s=60e-12,
-                        divider_s=300e-12, copy_s=copy_s, base_s=base_s)
+                        mid_v=2.35, half_v=0.09, divider_s=300e-12, copy_s=copy_s, base_s=base_s)
 
 
 # reference edges
@@ -160,6 +160,34 @@ def test_window_without_feedback_fails():
         loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
 
 
+# fitted line clock: the source gain that gives the interpolator's rise
+def test_source_gain_gives_the_measured_rise():
+    for edge_s in (25e-12, 50e-12, 90e-12):
+        gain = loop.source_gain(edge_s)
+        assert loop.source_edge_s(gain) == pytest.approx(edge_s, rel=1e-6)
+    # a faster edge needs a larger gain
+    assert loop.source_gain(25e-12) > 2 * loop.source_gain(50e-12)
+
+
+def test_source_rise_against_a_sampled_wave():
+    gain = loop.source_gain(40e-12)
+    time_s = np.arange(0.0, PERIOD, 1e-15)
+    wave = np.tanh(gain * np.sin(2 * np.pi * loop.FREQUENCY * time_s)) / np.tanh(gain)
+    # the wave rises through zero at t = 0 and is odd about it, so its rise
+    # from 20 to 80 % of the swing is twice the time from zero to +0.6
+    t80 = time_s[np.argmax(wave > 0.6)]
+    assert 2 * t80 == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_source_gain_for_a_slower_edge_than_a_sine_is_the_sine():
+    assert loop.source_gain(150e-12) == pytest.approx(1e-3)
+
+
+def test_source_gain_for_an_edge_too_fast_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.source_gain(0.5e-12)
+
+
 # settling run judgement on a synthetic controller
 def settling_waves(start=128, lock=124.5, wrong_way=False, count=10):
     vdd = 1.2
@@ -219,6 +247,13 @@ def test_settling_without_four_updates_after_absorption_is_not_settled():
     assert 0 < found["held_after"] < loop.HELD_UPDATES
     assert found["wrong"] == 0 and found["held_span"] <= 2
     assert not found["settled"]
+
+
+def test_settling_without_a_start_of_tx_rep_fails():
+    fit, time_s, wave = settling_waves()
+    wave["tx_rep_en"] = np.zeros_like(time_s)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
 
 
 def test_settling_with_too_few_updates_fails():

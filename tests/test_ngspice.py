@@ -34,6 +34,16 @@ def test_a_broken_deck_fails(tmp_path):
         ngspice.run(DIVIDER.replace("r2 mid 0 1k", "r2 mid 0 nomodel_xyz w=1"), tmp_path, "broken")
 
 
+def test_a_controller_that_d_cosim_cannot_load_voids_the_run():
+    # as ngspice logs it when the Icarus image is missing; the run goes on
+    # with the controller's outputs stuck, so the line itself must fail it
+    log = ("Warning: redefinition of .subckt sg13g2_dfrbp_1, ignored\n"
+           "/work/build/settle/dll_ctrl.vvp: Unable to open input file.\n"
+           "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0.\n")
+    assert len(ngspice.problems(log)) == 2
+    assert ngspice.problems("Note: Simulation executed from .control section\n") == []
+
+
 def test_a_missing_waveform_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_wrdata(tmp_path / "absent.dat")

@@ -22,6 +22,8 @@ FATAL = (
     "timestep too small",
     "no simulations run",
     "could not find a valid modelname",
+    "unable to open input file",          # d_cosim could not load the controller
+    "mismatched xspice/co-simulator",     # d_cosim ports without a controller behind them
 )
 HARMLESS = (
     "error opening osdi",  # an osdi already loaded by signoff's own start-up
@@ -41,6 +43,13 @@ class Result:
 
     def wave(self, name):
         return read_wrdata(self.folder / f"{name}.dat")
+
+
+def problems(log):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if any(word in line.lower() for word in FATAL)
+            and not any(word in line.lower() for word in HARMLESS)]
 
 
 def run(deck, folder, name="deck", timeout_s=3600):
@@ -65,14 +74,9 @@ def run(deck, folder, name="deck", timeout_s=3600):
     (folder / f"{name}.log").write_text(log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    problems = [
-        line
-        for line in log.splitlines()
-        if any(word in line.lower() for word in FATAL)
-        and not any(word in line.lower() for word in HARMLESS)
-    ]
-    if done.returncode != 0 or problems:
-        tail = "\n".join(problems[:10] or log.splitlines()[-20:])
+    found = problems(log)
+    if done.returncode != 0 or found:
+        tail = "\n".join(found[:10] or log.splitlines()[-20:])
         raise SimulationError(f"{name}: ngspice failed (exit {done.returncode})\n{tail}")
     result = Result(log=log, values=parse_values(log), cpu_s=cpu, folder=folder)
     return result
