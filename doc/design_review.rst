@@ -146,9 +146,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The loop bench's judgement (``loop.window_against_step``,
        ``loop.settle_wrong``) is tested on synthetic clocks in the unit
        tests, with a step traced in one period and in three. On transistors
-       at typ: the 100 ps window traced the step in its designed one period
-       and its decision asked for more delay; the settling runs checked one
-       and four updates against the error, none wrong.
+       at typ (CI run of 368cdc5): the 100 ps window traced the step in its
+       designed one period and its decision asked for more delay; the
+       settling runs checked one and four updates against the error, none
+       wrong.
    * - 16
      - Two series-R codes leave 5 to 8 ps of shape error.
      - high
@@ -165,9 +166,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Corrector levels by bisection on short decks; settling run from four
        steps off; a twenty-cycle window.
-     - The loop bench's printed CPU times: at typ the channel, calibration,
-       corrector and fit runs take 20 to 23 minutes of CPU together, the
-       460 ns settling run about 30 minutes and the window about 16. The
+     - The loop bench's printed CPU times (CI run of 368cdc5, typ): the
+       channel, calibration, corrector and fit runs take 22 to 24 minutes of
+       CPU together, the 460 ns settling run about 33 minutes and the window
+       about 17, some 72 to 75 minutes a cell against the plan's 35. The
        settling run uses one blank controller cycle after each update
        instead of three, to stay near 400 ns. Its held dither is judged on
        the four updates after absorption, since the fitted lock position

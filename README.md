@@ -50,9 +50,9 @@ Table 1. Binding rows
 | mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
 | pd_offset | within ±6 ps, 3σ | −4.70 to +4.43 | | | pd, 30 samples | met |
 | lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (3) | open |
-| skew | ≤ 20 ps | 9.1 / 53.0 | none | none | loop (3) | open |
-| duty | 48 to 52 % | 49.4 / 38.9 | none | none | loop (3) | open |
-| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met in CI |
+| skew | ≤ 20 ps | 7.2 / 49.9 | none | none | loop (3) | open |
+| duty | 48 to 52 % | 49.5 / 38.7 | none | none | loop (3) | open |
+| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met |
 | lock_all | `loop.locked` = 1 | 0 / 0 | none | none | loop (3) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
@@ -64,19 +64,21 @@ select change, so sign-off has no slow figure; the slow high-band figures are fr
 (2) From `signoff sim` of the mirror bench at each corner on this commit's blocks (the echo driver,
 idle detector and converter changed since the last CI run).
 
-(3) Loop figures are given as 100 ps / 300 ps channel, from direct runs of `benches/loop.py` at typ
-on the schematic (the 100 ps window by the bench's window function at the position where that
-channel's settling run dithered). At typ the settling run and the window now complete on both
-channels, and `loop.locked` is 0 on both: on the 100 ps channel the settling run started two steps
-from the detector's lock point instead of four, so it checked the direction of only one update
-where the judgement asks for two, while its window is in lock; on the 300 ps channel the copy path
-drifts during the settling run and the window starts far from steady state (design failure 28).
-At slow and fast the last CI run stopped before the window: in the echo calibration (slow,
-100 ps), at the corrector bisection with no top-die level for 50 % duty (slow 300 ps, fast
-100 ps), or at the first time point of the settling run (fast, 300 ps), before the line sources
-followed the supply ramp.
+(3) Loop figures are given as 100 ps / 300 ps channel, from the loop bench's typ cells in the CI
+run of commit 368cdc5 (schematic). At typ the settling run and the window complete on both
+channels, and `loop.locked` is 0 on both, after three recorded attempts (design failures 27 to
+29). On the 100 ps channel the settling run started 14 ps (about 2.3 fine steps) from where the
+detector held the dither, where the fit put four steps, so it checked the direction of only one
+update where the judgement asks for two; its window is in lock. On the 300 ps channel the copy
+path moves by about 50 ps in the first 40 ns of tracking and does not settle within the decks
+(design failure 29): the settling run needs eight steps, only three updates follow the
+absorption, and the window starts far from steady state (design failure 28). At slow and fast the
+same CI run stopped before the window: in the echo calibration (slow, 100 ps), at the corrector
+bisection (slow 300 ps: no top-die level for 50 % duty, design failure 21; fast 100 ps: a
+corrector deck's operating point stopped with "Unable to find definition of model" for a `rsil`
+in `tx`), or at the 85-minute time-out during the settling run (fast, 300 ps).
 
-Table 2. Loop bench at typ, direct runs of `benches/loop.py` (schematic)
+Table 2. Loop bench at typ, CI run of commit 368cdc5 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -86,25 +88,23 @@ Table 2. Loop bench at typ, direct runs of `benches/loop.py` (schematic)
 | calibration error, one way (`loop.cal_error_ps`) | −0.79 ps | −0.70 ps |
 | settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.396 V | 0.643 / 0.647 V |
 | largest fine step of the fitted line | 6.04 ps | 6.03 ps |
-| settling run: fitted lock position, start | 78, 82 | 178, 182 |
-| settling run: updates, directions checked, wrong | 6, 1, 0 | 9, 4, 0 |
-| settling run: held positions, updates after absorption | 79 to 80, 4 | 174 to 176, 3 |
-| settling run: mean error while held | −2.6 ps | −1.8 ps |
-| window: `fb` against `clk_base` before the step | 3.2 to 5.6 ps | 62.7 to 32.5 ps, drifting |
+| settling run: fitted lock position, start | 78, 82 | 177, 181 |
+| settling run: updates, directions checked, wrong | 7, 1, 0 | 9, 4, 0 |
+| settling run: held positions, updates after absorption | 78 to 80, 5 | 173 to 175, 3 |
+| settling run: mean error while held | −3.2 ps | −2.0 ps |
+| window: mean `fb` against `clk_base` before the step | 0.7 ps | 43.6 ps, drifting |
 | window: step traced, periods (designed) | 1 (1), against the step | 3 (2) |
-| window: skew with the largest fine step (`loop.skew_ps`) | 9.1 ps | 53.0 ps |
-| window: top-die duty (`loop.duty_pct`) | 49.4 % | 38.9 % |
+| window: skew with the largest fine step (`loop.skew_ps`) | 7.2 ps | 49.9 ps |
+| window: top-die duty (`loop.duty_pct`) | 49.5 % | 38.7 % |
 | window: both dies (`loop.power_mw`) | 146.8 mW | 146.2 mW |
-| CPU: channel, calibration, correctors, line fit | 153, 273, 303, 490 s | 144, 282, 413, 489 s |
-| CPU: settling run, window | not printed (a), 962 s | 1790, 977 s |
-
-(a) That run stopped at the settling judgement of the time, which asked for eight updates; the
-judgement now asks for four after absorption and goes on to the window.
+| CPU: channel, calibration, correctors, line fit | 132, 283, 386, 505 s | 125, 276, 531, 513 s |
+| CPU: settling run, window | 1995, 1004 s | 2027, 1003 s |
 
 The lock transient of the 300 ps settling run (fitted line, transistor copy path and detector,
-controller RTL in `d_cosim`) is `doc/lock_transient.png`, written by `benches/plot_lock.py`: the
-loop walks eight steps down from four above the fitted lock position while the copy path drifts,
-and ends dithering between positions 174 and 176.
+controller RTL in `d_cosim`, same CI run) is `doc/lock_transient.png`, written by
+`benches/plot_lock.py`: the copy path's error falls from 48 ps to 0 in the first 40 ns of
+tracking while the loop takes one step, climbs back to 17 ps, and the loop then walks down one
+step an update to dither between positions 173 and 175.
 
 The echo calibration now converges on transistors: over channels of 100 to 300 ps at typ every
 search ended within one trim step of the mirror sweep's match (calibration trials, design failure
@@ -117,12 +117,12 @@ copies the channel network: a channel with a 300 ps step delay delays the 2.0 GH
 176.6 ps and the 1.0 GHz clock by 248.1 ps.
 
 Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`, on a
-clean clone of commit a479466 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
-(mirror rows, `pd_offset`, `power`, the three logic rows) and took 6036 s (about 101 minutes) on
-this machine with 8 cores: over the 100 minutes that CI may take. Its typ loop figures are those of
-Table 2 (settling CPU 1977 s and 2053 s, window 943 s and 955 s). The loop bench's fast 300 ps cell
-ran its settling run (2664 s of CPU) and printed nothing from its window; that cell, the longest,
-sets the wall time, and the next change must shorten it. Later commits change only documents.
+clean clone of commit 368cdc5 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
+(mirror rows, `pd_offset`, `power`, the three logic rows) and took 5691 s (about 95 minutes) of
+wall time and 373 minutes of user CPU on this machine with 8 cores: inside the 100 minutes that
+CI may take, over the plan's four hours of CPU. Its typ loop figures are those of Table 2. The
+loop bench's fast 300 ps cell reached its 85-minute time-out in the settling run; that cell, the
+longest, sets the wall time. Later commits change only documents.
 
 ## 3. Tools
 
