@@ -12,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import calibrate, channel, corrector, link  # noqa: E402
+from benches import calibrate, channel, corrector, link, pd  # noqa: E402
 from benches.cosim import cosim  # noqa: E402
 from weir import codes, deck, kit, measure, ngspice  # noqa: E402
 
@@ -26,24 +26,30 @@ PERIOD        = 1 / FREQUENCY
 REF_HALF_V    = 0.15
 REF_EDGE_S    = 25e-12
 RAMP_S        = 2.0e-9
-REF_START_S   = 3.0e-9
+REF_START_S   = 2.5e-9
 DIVIDE        = 16
+CODE_EDGE_S   = 30e-12
+SETTLED_S     = 30e-9
 
 FIT_WEIGHTS   = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-FIT_START_S   = 40e-9
+FIT_START_S   = SETTLED_S
 FIT_HOLD_S    = 3 * PERIOD
 
-OFFSET_STEPS  = 4
-HELD_UPDATES  = 4
-AON_PERIOD_S  = 5e-9
-RESET_S       = 4e-9
-SETTLE_STOP_S = 460e-9
-TRACK_BLANK   = 1
+OFFSET_STEPS    = 5
+UPDATES         = 11
+HELD_UPDATES    = 4
+TRACK_VOTES     = 4
+TRACK_BLANK     = 1
+UPDATE_CYCLES   = TRACK_VOTES + TRACK_BLANK
+FEEDBACK_FROM_S = 10e-9
+PD_LIMIT_S      = 6e-12
+AON_PERIOD_S    = 5e-9
 
-WINDOW_START_S = 40e-9
-WINDOW_CYCLES  = 20
-STEP_CYCLE     = 10
-STEP_FINE      = 4
+WINDOW_START_S   = SETTLED_S
+WINDOW_CYCLES    = 20
+STEP_CYCLE       = 5
+STEP_FINE        = 4
+WINDOW_DECISIONS = 5
 
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
@@ -70,28 +76,28 @@ def cells(names, levels=()):
 # ---------------------------------------------------------------------------
 # reference
 # ---------------------------------------------------------------------------
-def reference_edges(stop_s, step_at_s=None, step_s=0.0):
-    """Crossing times of the reference, rising first; edges after STEP_AT_S move by STEP_S."""
+def reference_edges(stop_s):
+    """Crossing times of the reference, rising first."""
     count = int((stop_s - REF_START_S) / (PERIOD / 2)) + 1
-    times = REF_START_S + np.arange(count) * PERIOD / 2
-    if step_at_s is not None:
-        times = np.where(times >= step_at_s, times + step_s, times)
-    return times
+    return REF_START_S + np.arange(count) * PERIOD / 2
 
 
-def reference(corner, stop_s, step_at_s=None, step_s=0.0):
+def reference(corner, stop_s):
     """Differential reference from a 50 ohm source with 25 ps edges, as PWL.
 
-    Its levels ramp up with the supplies, so no junction is forward biased
-    while the decks start from zero.
+    Both sides ramp up with the supplies to the middle of the swing, so that
+    no junction is forward biased while the deck starts from zero and every
+    pair downstream starts balanced; the first edge moves half the swing.
     """
     high, low = corner.vcml, corner.vcml - 2 * REF_HALF_V
-    points = {"p": [(0.0, 0.0), (RAMP_S, low)], "n": [(0.0, 0.0), (RAMP_S, high)]}
-    for index, crossing in enumerate(reference_edges(stop_s, step_at_s, step_s)):
+    middle = corner.vcml - REF_HALF_V
+    points = {"p": [(0.0, 0.0), (RAMP_S, middle)], "n": [(0.0, 0.0), (RAMP_S, middle)]}
+    for index, crossing in enumerate(reference_edges(stop_s)):
         rising = index % 2 == 0
         for side, going_up in (("p", rising), ("n", not rising)):
-            start, end = (low, high) if going_up else (high, low)
-            points[side] += [(crossing - REF_EDGE_S / 2, start), (crossing + REF_EDGE_S / 2, end)]
+            end = high if going_up else low
+            points[side] += [(crossing - REF_EDGE_S / 2, points[side][-1][1]),
+                             (crossing + REF_EDGE_S / 2, end)]
     lines = ["* reference, 50 ohm source with 25 ps edges"]
     for side in "pn":
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points[side])
@@ -113,13 +119,18 @@ def delay_after_reference(edges, reference_rises, floor_s=0.0):
 
 
 # ---------------------------------------------------------------------------
-# bias presets
+# start
 # ---------------------------------------------------------------------------
-# From zero the bias block's error amplifier slews its compensation capacitor
-# for about 20 ns before vbn moves. The decks start its slow nodes at their
-# operating point, which brings vbn up within about 12 ns of the supply ramp.
-# vbn itself is not preset: with the supplies at zero it forward biases every
-# tail at the first time point.
+# The whole deck finds no operating point: gmin and source stepping, the
+# transient operating point, and node sets taken from a settled deck with
+# the reference at rest all fail. With uic the npn13G2 internal collector
+# nodes start at zero whatever the node sets say, so vbn preset at its
+# level puts about 1 V across every tail's internal junction and the bias
+# replica's self-heating goes to NaN. The decks therefore ramp the supplies
+# with uic, preset the bias block's slow nodes and let vbn come up by
+# itself; under the base die's load it settles within 2 mV only after
+# about 30 ns from any preset tried, so the measured parts start there
+# (design failure 30).
 BIAS_NODES = {"amp": ["amp", "xccomp.1"], "vbg": ["vbg", "xcvbg.1"], "src": ["src"], "da": ["da"]}
 
 
@@ -128,16 +139,48 @@ def bias_levels(corner, folder):
                      VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}")
     result = ngspice.run(text, folder, "bias")
     try:
-        levels = {name: result.values[name] for name in BIAS_NODES}
+        levels = {name: result.values[f"xbias.{name}"] for name in BIAS_NODES}
     except KeyError as missing:
         raise measure.MeasureError(f"bias operating point lacks {missing}") from None
     return levels, result.cpu_s
 
 
-def bias_presets(levels, prefixes):
-    return " ".join(f"v({prefix}xbias{suffix}.{node})={levels[name]:.4f}"
-                    for prefix, suffix in prefixes for name, nodes in BIAS_NODES.items()
-                    for node in nodes)
+def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
+    """The .ic line of a deck.
+
+    The slow nodes of each bias instance in SCOPES; each corrector in
+    CONVERTERS at its settled level, its filters at mid-supply and its hold
+    timer at the threshold, so that the hold is closed from the supply ramp
+    on (with the timer empty the filters follow the still converter output
+    during the ramp, and the integrator carries that into the level once the
+    clock runs); each idle timer empty; then EXTRA entries.
+    """
+    middle = corner.vdd / 2
+    entries = [f"v({scope}.{node})={bias[name]:.4f}"
+               for scope in scopes for name, nodes in BIAS_NODES.items() for node in nodes]
+    for name, path in converters.items():
+        entries += [f"v({path}.dcc)={levels[name]:.4f}", f"v({path}.xcdcc.1)={levels[name]:.4f}"]
+        entries += [f"v({path}.{node})={middle:.4f}"
+                    for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
+    for path in idles:
+        entries += [f"v({path}.tmr)=0", f"v({path}.xct.1)=0"]
+    return ".ic " + " ".join(entries + list(extra))
+
+
+def ramp(level):
+    return f"pwl(0 0 {RAMP_S:.4e} {level:g})"
+
+
+def reset_pwl(corner):
+    """rst_n high from the first time point, low for 0.3 ns after the ramp, then high.
+
+    d_cosim passes a level that is low from the first time point to Icarus
+    with no event, so the resets would never act; and the controller's
+    presets are deposited on the one rising edge.
+    """
+    vdd, low = corner.vdd, RAMP_S
+    return (f"pwl(0 {vdd:g} {low:.4e} {vdd:g} {low + 0.05e-9:.4e} 0 {low + 0.3e-9:.4e} 0 "
+            f"{low + 0.35e-9:.4e} {vdd:g})")
 
 
 # ---------------------------------------------------------------------------
@@ -185,19 +228,18 @@ def line_sweep(corner, bias, mirror, levels, folder):
             points += [(start - 30e-12, points[-1][1]), (start, level)]
         text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
         weights.append(f"vw{bit} w{bit} 0 pwl({text})")
-    tails = " ".join(f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab")
+    # an off tail's emitter floats
+    tails = [f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab"]
     vectors = ["finep", "finen", "clk_ctl", "clk_base", "fb"] + [f"t{k}{side}" for k in range(9) for side in "pn"]
     text = deck.fill(
         "loop_line.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "conv", "div2", "div8",
                      "ch_rep", "echo_drv", "idle_det"], ["dll_top"]),
         MIRROR_BITS=corrector.mirror_lines(mirror),
-        VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", RAMP=f"{RAMP_S:.4e}",
-        RESET=f"{RESET_S:.4e}", RESET_END=f"{RESET_S + 50e-12:.4e}",
+        VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),
         REFERENCE=reference(corner, stop), WEIGHTS="\n".join(weights),
-        PRESETS=" ".join([bias_presets(bias, [("", "")]), dcc_presets(levels, BASE_DIE, corner.vdd), tails]),
-        STEP="5p",
-        STOP=f"{stop:.6e}", VECTORS=" ".join(f"v({name})" for name in vectors))
+        START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"], tails),
+        STEP="5p", STOP=f"{stop:.6e}", VECTORS=" ".join(f"v({name})" for name in vectors))
     result = ngspice.run(text, folder, "line")
     time_s, columns = result.wave("line")
     wave = dict(zip(vectors, columns.T))
@@ -251,7 +293,7 @@ def line_sweep(corner, bias, mirror, levels, folder):
                   curve=curve, edge_s=edge, mid_v=mid, half_v=half_swing, divider_s=divider,
                   copy_s=float(np.median(copy)),
                   base_s=float(np.median(delay_after_reference(base, rises))))
-    return fit, result.cpu_s
+    return fit, result.cpu_s, stop
 
 
 # ---------------------------------------------------------------------------
@@ -268,53 +310,34 @@ def line_sources(fit):
     return even, odd, weight
 
 
-def dcc_presets(levels, paths, vdd):
-    """.ic entries for each corrector in PATHS, settled and held on a stopped clock.
-
-    Its level, its sense filters at mid-supply and its hold timer at the
-    threshold, so that the hold is closed from the supply ramp on: with the
-    timer empty the filters stay connected while the converter output sits
-    low, and by the time the timer trips (about 6 ns) they have moved to
-    0.43 and 0.71 V, which the integrator then carries into the level for
-    tens of nanoseconds once the clock runs (design failure 29).
-    """
-    entries = []
-    for name, path in paths.items():
-        entries.append(f"v({path}.dcc)={levels[name]:.4f} v({path}.xcdcc.1)={levels[name]:.4f}")
-        entries += [f"v({path}.{node})={vdd / 2:.4f}"
-                    for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
-    return " ".join(entries)
-
-
 def settling_run(corner, fit, start, mirror, levels, bias, folder):
-    # One blank controller cycle after each update instead of the reset value of
-    # three: an update every five cycles keeps the run near 400 ns.
+    """The settling deck, stopped by count after UPDATES updates and one cycle more."""
     presets = {"PRESET_POSITION": start, "PRESET_BAND": 0, "PRESET_COARSE": mirror[0],
-               "PRESET_TRIM": mirror[1], "TRACK_BLANK": TRACK_BLANK}
-    vvp = cosim.build(folder, presets)
+               "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES, "TRACK_BLANK": TRACK_BLANK}
+    vvp = cosim.build(folder, presets, deposit=True)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
     even, odd, weight = line_sources(fit)
     gain = source_gain(fit.edge_s)
+    stop = REF_START_S + (UPDATES * UPDATE_CYCLES + 2) * DIVIDE * PERIOD
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
         CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "echo_drv", "idle_det"],
                     ["dll_top"]),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", VDD_HALF=f"{corner.vdd / 2:g}",
-        RAMP=f"{RAMP_S:.4e}", RESET=f"{RESET_S:.4e}", RESET_END=f"{RESET_S + 50e-12:.4e}",
+        RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),
         AON_HIGH=f"{AON_PERIOD_S / 2 - 50e-12:.4e}", AON_PERIOD=f"{AON_PERIOD_S:.4e}",
-        REFERENCE=reference(corner, SETTLE_STOP_S), EVEN_SUM=even, ODD_SUM=odd,
+        REFERENCE=reference(corner, stop), EVEN_SUM=even, ODD_SUM=odd,
         WEIGHT_SUM=weight, C2=f"{fit.curve[0]:.6f}", C3=f"{fit.curve[1]:.6f}",
         MID=f"{fit.mid_v:.4f}", HALF=f"{fit.half_v:.4f}", GAIN=f"{gain:.4f}", FREQ=f"{FREQUENCY:.6e}",
         T0=f"{REF_START_S:.6e}", REF_MID=f"{corner.vcml - REF_HALF_V:g}",
         DIV_DELAY=f"{max(fit.divider_s, 1e-12):.4e}",
         CONTROLLER=cosim.instance(vvp, corner.vdd, nodes),
-        PRESETS=bias_presets(bias, [("", "")]) + " "
-        + dcc_presets(levels, BASE_DIE, corner.vdd),
-        STEP="10p", STOP=f"{SETTLE_STOP_S:.6e}",
+        START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"]),
+        STEP="10p", STOP=f"{stop:.6e}",
         VECTORS=" ".join(f"v({name})" for name in SETTLE_VECTORS))
     result = ngspice.run(text, folder, "settle")
     time_s, columns = result.wave("settle")
-    return result, time_s, dict(zip(SETTLE_VECTORS, columns.T))
+    return result, time_s, dict(zip(SETTLE_VECTORS, columns.T)), stop
 
 
 def source_edge_s(gain):
@@ -345,8 +368,27 @@ def positions_from_line(fit, line_ns):
     return np.interp(line_ns, table, np.arange(codes.LAST + 1))
 
 
-def judge_settling(corner, fit, time_s, wave):
-    """Updates, their directions against the error, absorption time and the held dither."""
+def update_cycles(position):
+    """Controller cycles that end an update: every UPDATE_CYCLES, in phase with the moves."""
+    moves = np.nonzero(np.diff(position))[0] + 1
+    if moves.size == 0:
+        raise measure.MeasureError("the code never moves in the settling run")
+    phases = set((moves % UPDATE_CYCLES).tolist())
+    if len(phases) != 1:
+        raise measure.MeasureError("the code moves off the controller's update cadence")
+    phase = phases.pop()
+    first = phase if phase >= UPDATE_CYCLES - 1 else phase + UPDATE_CYCLES
+    return np.arange(first, len(position), UPDATE_CYCLES)
+
+
+def judge_settling(corner, fit, time_s, wave, offset_s):
+    """The first UPDATES updates: directions against the error, absorption and the held dither.
+
+    OFFSET_S is the detector bench's offset at the corner; an update is judged
+    for direction only where the error before it exceeds that offset by more
+    than a fine step, since nearer the lock the detector may rightly ask
+    either way.
+    """
     half = corner.vdd / 2
     step_s = fit.fine_step_s()
     base = measure.crossings(time_s, wave["clk_base"], half, "rise")
@@ -354,16 +396,17 @@ def judge_settling(corner, fit, time_s, wave):
     tracking = measure.crossings(time_s, wave["tx_rep_en"], half, "rise")
     if tracking.size == 0:
         raise measure.MeasureError("tx_rep never started")
-    feedback = measure.after(feedback, tracking[0] + 20e-9)
+    feedback = measure.after(feedback, tracking[0] + FEEDBACK_FROM_S)
     errors = measure.wrapped_skew(base, feedback, PERIOD)
 
     ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), tracking[0])
     samples = ctl[:-1] + 0.5 * np.diff(ctl)
     position = np.rint(positions_from_line(fit, np.interp(samples, time_s, wave["tline"])))
-    moves = np.nonzero(np.diff(position))[0] + 1
-    updates = [(samples[k], int(position[k] - position[k - 1]), int(position[k])) for k in moves]
-    if len(updates) < HELD_UPDATES:
-        raise measure.MeasureError(f"only {len(updates)} controller updates in the settling run")
+    ends = update_cycles(position)
+    if ends.size < UPDATES:
+        raise measure.MeasureError(f"the settling run ended after {ends.size} of {UPDATES} updates")
+    ends = ends[:UPDATES]
+    updates = [(samples[k], int(position[k] - position[k - 1]), int(position[k])) for k in ends]
 
     def error_before(moment, span_s):
         inside = (feedback > moment - span_s) & (feedback <= moment)
@@ -371,44 +414,46 @@ def judge_settling(corner, fit, time_s, wave):
             raise measure.MeasureError("no feedback edge before an update")
         return float(np.mean(errors[inside]))
 
-    update_span = float(np.median(np.diff([u[0] for u in updates])))
+    # votes are taken two synchroniser cycles before the update they decide
+    update_s = UPDATE_CYCLES * DIVIDE * PERIOD
     wrong, checked = 0, 0
     for moment, direction, _ in updates:
-        error = error_before(moment - 2 * DIVIDE * PERIOD, update_span / 2)
-        if abs(error) > 1.5 * step_s:
+        error = error_before(moment - 2 * DIVIDE * PERIOD, update_s / 2)
+        if abs(error) > abs(offset_s) + step_s:
             checked += 1
             wrong += int(direction != (1 if error < 0 else -1))
 
-    # The fitted lock position can miss the detector's by a step or two, so
-    # the approach takes however many updates it needs; the held dither is
-    # judged on the last updates, all of which must come after absorption.
     final = [u[2] for u in updates[-HELD_UPDATES:]]
-    held_errors = errors[feedback > updates[-HELD_UPDATES][0]]
+    held = feedback > updates[-HELD_UPDATES][0]
+    held_errors = errors[held & (feedback <= updates[-1][0])]
+    if held_errors.size == 0:
+        raise measure.MeasureError("no feedback edge while the code is held")
     centre = float(np.mean(final))
     first = next(k for k, u in enumerate(updates) if abs(u[2] - centre) <= 1)
-    absorbed = updates[first][0]
     found = {
         "updates": len(updates),
+        "moves": sum(abs(u[1]) for u in updates),
         "checked": checked,
         "wrong": wrong,
         "final_positions": final,
         "held_span": max(final) - min(final),
-        "held_after": len(updates) - first - 1,
         "held_error_s": float(np.mean(held_errors)),
         "held_error_range_s": float(np.ptp(held_errors)),
-        "absorb_s": absorbed - tracking[0],
+        "absorb_s": updates[first][0] - tracking[0],
+        "tracking_s": float(tracking[0]),
         "errors": (feedback, errors),
         "positions": (samples, position),
     }
-    found["settled"] = (wrong == 0 and checked >= 2 and found["held_after"] >= HELD_UPDATES
-                        and found["held_span"] <= 2 and abs(found["held_error_s"]) <= step_s + 6e-12)
+    found["settled"] = (wrong == 0 and checked >= 2 and found["held_span"] <= 2
+                        and abs(found["held_error_s"]) <= step_s + PD_LIMIT_S)
     return found
 
 
 # ---------------------------------------------------------------------------
-# transistor window: both dies, codes held at the settled position
+# transistor window: both dies, codes held at the settled position, then stepped
 # ---------------------------------------------------------------------------
-WINDOW_VECTORS = ["clk_base", "clk_top", "xdll.xbase.fb", "early", "clk_ctl", "b"]
+WINDOW_VECTORS = ["clk_base", "clk_top", "xdll.xbase.fb", "early", "clk_ctl", "b",
+                  "xdll.xbase.finep", "xdll.xbase.finen"]
 
 
 def dll_ports():
@@ -417,90 +462,118 @@ def dll_ports():
     return head.replace("+", " ").split()
 
 
-def held_codes(corner, position, mirror):
-    """Controller outputs held by sources whose levels ramp up with vdd."""
+def window_step(position):
+    """The position STEP_FINE fine steps on, or back where that would change a tap."""
+    for target in (position + STEP_FINE, position - STEP_FINE):
+        if 0 <= target <= codes.LAST and codes.line_taps(target)[:2] == codes.line_taps(position)[:2]:
+            return target
+    raise measure.MeasureError(f"no step of {STEP_FINE} fine steps from {position} keeps its taps")
+
+
+def held_codes(corner, position, mirror, step_at_s, stepped):
+    """Controller outputs as sources that ramp up with vdd; the weight bits move to
+    STEPPED at STEP_AT_S."""
     even, odd, weight = codes.line_bits(position)
+    after = codes.line_bits(stepped)[2]
     sel, trim = codes.mirror_bits(*mirror)
     levels = {"band": 0, "tx_en": 1, "tx_rep_en": 1, "fire": 0, "cal_en": 0}
     levels.update({f"even_sel{k}": bit for k, bit in enumerate(even)})
     levels.update({f"odd_sel{k}": bit for k, bit in enumerate(odd)})
-    levels.update({f"w{k}": bit for k, bit in enumerate(weight)})
     levels.update({f"mir_sel{k}": bit for k, bit in enumerate(sel)})
     levels.update({f"mir_trim{k}": bit for k, bit in enumerate(trim)})
-    return "\n".join(f"v_{name} {name}_src 0 pwl(0 0 {RAMP_S:.4e} {corner.vdd * bit:g})\n"
-                     f"r_{name} {name}_src {name} 100" for name, bit in levels.items())
+    lines = [f"v_{name} {name}_src 0 {ramp(corner.vdd * bit)}\nr_{name} {name}_src {name} 100"
+             for name, bit in levels.items()]
+    for k, (old, new) in enumerate(zip(weight, after)):
+        edge = f"{step_at_s:.6e} {corner.vdd * old:g} {step_at_s + CODE_EDGE_S:.6e} {corner.vdd * new:g}"
+        lines.append(f"v_w{k} w{k}_src 0 pwl(0 0 {RAMP_S:.4e} {corner.vdd * old:g} {edge})\n"
+                     f"r_w{k} w{k}_src w{k} 100")
+    return "\n".join(lines)
 
 
-def window_run(corner, capacitance, position, mirror, levels, bias, step_s, folder):
+def window_run(corner, capacitance, position, mirror, levels, bias, folder):
     step_at = WINDOW_START_S + STEP_CYCLE * PERIOD + PERIOD / 4
+    stepped = window_step(position)
     stop = WINDOW_START_S + (WINDOW_CYCLES + 1) * PERIOD
     text = deck.fill(
         "loop_window.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(BLOCKS, LEVELS), VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}",
-        RAMP=f"{RAMP_S:.4e}", RESET=f"{RESET_S:.4e}", RESET_END=f"{RESET_S + 50e-12:.4e}",
-        REFERENCE=reference(corner, stop, step_at, step_s), CODES=held_codes(corner, position, mirror),
+        RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner), REFERENCE=reference(corner, stop),
+        CODES=held_codes(corner, position, mirror, step_at, stepped),
         PORTS=" ".join(dll_ports()), CHANNEL_C=f"{capacitance:.6g}",
-        PRESETS=bias_presets(bias, [("xdll.xbase.", ""), ("xdll.", "_top")]) + " "
-        + dcc_presets(levels, BOTH_DIES, corner.vdd),
+        START=start_line(corner, bias, ["xdll.xbase.xbias", "xdll.xbias_top"],
+                         levels, BOTH_DIES, ["xdll.xtop.xidle", "xdll.xbase.xtop_rep.xidle"]),
         STEP="5p", STOP=f"{stop:.6e}",
         VECTORS=" ".join(f"v({name})" for name in WINDOW_VECTORS) + " i(vcc) i(vdd)")
     result = ngspice.run(text, folder, "window")
     time_s, columns = result.wave("window")
     wave = dict(zip(WINDOW_VECTORS + ["i_vcc", "i_vdd"], columns.T))
-    return result, time_s, wave, step_at, stop
+    wave["fine"] = wave.pop("xdll.xbase.finep") - wave.pop("xdll.xbase.finen")
+    return result, time_s, wave, step_at, stepped, stop
 
 
 def marked(edges, step_s):
-    """The first edge whose interval from the one before is longer by half the step."""
-    longer = np.nonzero(np.diff(edges) > PERIOD + step_s / 2)[0]
-    if longer.size == 0:
-        raise measure.MeasureError("the reference step never arrives")
-    return float(edges[longer[0] + 1])
+    """The first edge whose interval from the one before differs from a period by half
+    the step, in the step's direction."""
+    change = np.diff(edges) - PERIOD
+    moved = np.nonzero(change > step_s / 2 if step_s > 0 else change < step_s / 2)[0]
+    if moved.size == 0:
+        raise measure.MeasureError("the code step never arrives")
+    return float(edges[moved[0] + 1])
 
 
-def judge_window(corner, time_s, wave, step_at, step_s, stop):
+def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
+    """Divider count, skew, duty and power in lock, then the code step traced and judged.
+
+    STEP_S is the step's signed delay at the interpolator; the detector must
+    answer every feedback edge that carries it by asking for the other way.
+    """
     half = corner.vdd / 2
     start = WINDOW_START_S
-    rises = reference_edges(stop, step_at, step_s)[::2]
+    rises = reference_edges(time_s[-1])[::2]
     base = measure.crossings(time_s, wave["clk_base"], half, "rise")
     feedback = measure.crossings(time_s, wave["xdll.xbase.fb"], half, "rise")
     top = measure.crossings(time_s, wave["clk_top"], half, "rise")
     top_fall = measure.crossings(time_s, wave["clk_top"], half, "fall")
+    fine = measure.after(measure.crossings(time_s, wave["fine"], 0.0, "rise"), step_at - PERIOD)
     found = {}
 
     # divider count over the whole run
-    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), 10e-9)
+    ctl = measure.crossings(time_s, wave["clk_ctl"], half, "rise")
     counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(ctl[:-1], ctl[1:])]
     if not counts:
         raise measure.MeasureError("clk_ctl has fewer than two edges in the window")
     found["counts"] = counts
 
-    # in lock, before the step
-    before = step_at - PERIOD / 2
-    lock_base = base[(base > start) & (base < before)]
-    lock_top = top[(top > start) & (top < before)]
-    lock_fb = feedback[(feedback > start) & (feedback < before)]
+    # the step, from the interpolator to the feedback and to clk_top
+    # an edge that left before the marked one cannot carry the step, and one
+    # such edge gives the interval that shows it
+    fine_marked = marked(fine, step_s)
+    feedback_marked = marked(measure.after(feedback, fine_marked - PERIOD), step_s)
+    top_marked = marked(measure.after(top, fine_marked - PERIOD), step_s)
+    origin = rises[np.argmin(np.abs(rises - (fine_marked - fit.delay_s(position))))]
+    base_origin = base[np.argmin(np.abs(base - (origin + fit.base_s)))]
+    found["periods"] = int(round((feedback_marked - base_origin) / PERIOD))
+    found["marked_s"] = (fine_marked, feedback_marked, top_marked)
+
+    # in lock, before the step arrives
+    lock_base = base[(base > start) & (base < top_marked - PERIOD / 2)]
+    lock_top = top[(top > start) & (top < top_marked - PERIOD / 2)]
+    lock_fall = top_fall[(top_fall > start) & (top_fall < top_marked - PERIOD / 2)]
+    lock_fb = feedback[(feedback > start) & (feedback < feedback_marked - PERIOD / 2)]
     found["skew_s"] = measure.wrapped_skew(lock_base, lock_top, PERIOD)
     found["error_s"] = measure.wrapped_skew(lock_base, lock_fb, PERIOD)
-    found["duty"] = float(np.mean(measure.duty_cycle(lock_top, top_fall[(top_fall > start) & (top_fall < before)])))
+    found["duty"] = float(np.mean(measure.duty_cycle(lock_top, lock_fall)))
     found["power_w"] = (
         measure.average_power(time_s, wave["i_vcc"], corner.vcml, start)
         + measure.average_power(time_s, wave["i_vdd"], corner.vdd, start))
 
-    # the step traced to clk_base and to the feedback
-    base_marked = marked(measure.after(base, start), step_s)
-    feedback_marked = marked(measure.after(feedback, start), step_s)
-    found["periods"] = int(round((feedback_marked - base_marked) / PERIOD))
-    found["marked_s"] = (base_marked, feedback_marked)
-
-    # detector decisions between the two: each must ask for more delay. The
-    # feedback edge that meets the marked clk_base edge arrives before it, by
-    # the step, so each decision is taken on the feedback edge nearest its
-    # clk_base edge, from the marked one on.
-    decide = feedback[(feedback > base_marked - PERIOD / 2) & (feedback < feedback_marked - PERIOD / 2)]
-    decisions = np.interp(decide + 0.4 * PERIOD, time_s, wave["early"]) > half
-    found["decisions"] = decisions.astype(int).tolist()
-    found["against_step"] = bool(decisions.size > 0 and np.all(decisions))
+    # every decision on a feedback edge that carries the step asks the other way
+    decide = feedback[(feedback >= feedback_marked) & (feedback < time_s[-1] - 0.4 * PERIOD)]
+    decisions = (np.interp(decide + 0.4 * PERIOD, time_s, wave["early"]) > half).astype(int)
+    wanted = 0 if step_s > 0 else 1
+    found["decisions"] = decisions.tolist()
+    found["against"] = int(np.sum(decisions == wanted))
+    found["against_step"] = bool(decisions.size >= WINDOW_DECISIONS and np.all(decisions == wanted))
 
     # top-die converter delay, for the copy path's whole periods
     b_fall = measure.crossings(time_s, wave["b"], float(np.mean(wave["b"][time_s > start])), "fall")
@@ -511,6 +584,11 @@ def judge_window(corner, time_s, wave, step_at, step_s, stop):
 # ---------------------------------------------------------------------------
 # the run
 # ---------------------------------------------------------------------------
+def detector_offset(corner, folder):
+    """The detector bench's offset search at this corner, on nominal devices, in s."""
+    return pd.offset_search(kit.header(corner), corner, Path(folder)) * 1e-12
+
+
 def lock_position(fit, copy_s, base_s):
     """The rising-edge crossing of the fitted loop nearest the middle of the line."""
     def error(position):
@@ -538,11 +616,16 @@ def main():
         for name, value in values.items():
             emit(name, value)
 
+    def spent(stage, seconds, circuit_s=None):
+        cpu[stage] = seconds
+        record(**{f"cpu_{stage}_s": seconds})
+        if circuit_s:
+            record(**{f"cpu_{stage}_s_per_ns": seconds / (circuit_s * 1e9)})
+
     # bench channel at this corner
-    capacitances, cpu["channel"] = channel.channel_capacitances(corner, [chan_ps], folder / "channel")
+    capacitances, sizing_s = channel.channel_capacitances(corner, [chan_ps], folder / "channel")
     capacitance = float(capacitances[0])
     time_s, columns, result, _ = channel.full_run(corner, capacitance, folder / "channel", "full")
-    cpu["channel"] += result.cpu_s
     drive = columns["finp"] - columns["finn"]
     record(chan_c_pf=capacitance * 1e12,
            chan_step_ps=1e12 * link.step_delay(time_s, drive, columns["fb"], channel.STEP_AT,
@@ -550,67 +633,71 @@ def main():
            chan_clock2g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
                                                    channel.FAST_STOP - 6e-9, channel.FAST_STOP, 0.5e-9),
            chan_clock1g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
-                                                   channel.SLOW_STOP - 8e-9, channel.SLOW_STOP, 1.0e-9),
-           cpu_channel_s=cpu["channel"])
+                                                   channel.SLOW_STOP - 8e-9, channel.SLOW_STOP, 1.0e-9))
+    spent("channel", sizing_s + result.cpu_s)
 
     # echo calibration on transistors
-    bias, cpu["bias"] = bias_levels(corner, folder / "bias")
+    bias, bias_s = bias_levels(corner, folder / "bias")
     coarse, trim, trials = calibrate.search(corner, capacitance, folder / "calibration")
     mirror = (coarse, trim)
-    cpu["calibration"] = sum(trial.get("cpu_s", 0.0) for trial in trials)
-    error_s, spent = calibrate.code_error(corner, capacitance, mirror, folder / "calibration")
-    cpu["calibration"] += spent
-    record(mirror_code=coarse * 32 + trim, cal_error_ps=error_s * 1e12,
-           cpu_calibration_s=cpu["calibration"])
+    error_s, check_s = calibrate.code_error(corner, capacitance, mirror, folder / "calibration")
+    record(mirror_code=coarse * 32 + trim, cal_error_ps=error_s * 1e12)
+    spent("calibration", bias_s + check_s + sum(trial.get("cpu_s", 0.0) for trial in trials))
 
     # settled corrector levels, by bisection of the open-loop duty
     found = corrector.settled_levels(corner, capacitance, mirror, folder / "corrector")
-    cpu["corrector"] = found["cpu_s"]
     levels = {name: found[name] for name in ("top", "copy", "base")}
     for name in levels:
         record(**{f"dcc_{name}_v": levels[name], f"dcc_{name}_in_range": found[f"{name}_in_range"],
                   f"dcc_{name}_drift_mv": found[f"{name}_drift_mv"]})
-    record(cpu_corrector_s=cpu["corrector"])
+    spent("corrector", found["cpu_s"])
     for name in ("top", "copy"):
         if not found[f"{name}_in_range"]:
             raise measure.MeasureError(f"the {name} corrector has no level that gives 50 % duty")
 
+    # detector offset at this corner, from the detector bench's own search
+    offset_s = detector_offset(corner, folder / "pd")
+    record(pd_offset_ps=offset_s * 1e12)
+
     # forward line and copy path sweep for the fit
-    fit, cpu["line"] = line_sweep(corner, bias, mirror, levels, folder / "line")
+    fit, line_s, line_stop = line_sweep(corner, bias, mirror, levels, folder / "line")
     record(fine_step_max_ps=fit.fine_step_s() * 1e12,
            span_hi_fit_ps=(fit.delay_s(codes.LAST) - fit.delay_s(0)) * 1e12,
-           copy_delay_ps=fit.copy_s * 1e12, base_delay_ps=fit.base_s * 1e12, cpu_line_s=cpu["line"])
+           copy_delay_ps=fit.copy_s * 1e12, base_delay_ps=fit.base_s * 1e12)
+    spent("line", line_s, line_stop)
 
-    # settling run from four fine steps off
+    # settling run from OFFSET_STEPS fine steps off, for UPDATES updates
     target = lock_position(fit, fit.copy_s, fit.base_s)
     start = target + OFFSET_STEPS if target + OFFSET_STEPS <= codes.LAST else target - OFFSET_STEPS
-    result, time_s, wave = settling_run(corner, fit, start, mirror, levels, bias, folder / "settle")
-    cpu["settle"] = result.cpu_s
-    settled = judge_settling(corner, fit, time_s, wave)
+    result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
+                                                     folder / "settle")
+    spent("settle", result.cpu_s, settle_stop)
+    settled = judge_settling(corner, fit, time_s, wave, offset_s)
     np.savez(folder / "settle" / "lock.npz", feedback=settled["errors"][0], error=settled["errors"][1],
              samples=settled["positions"][0], position=settled["positions"][1])
-    record(settle_target=target, settle_start=start, settle_updates=settled["updates"],
+    record(settle_target=target, settle_start=start, settle_track_ns=settled["tracking_s"] * 1e9,
+           settle_updates=settled["updates"], settle_moves=settled["moves"],
            settle_checked=settled["checked"], settle_wrong=settled["wrong"],
-           settle_held_after=settled["held_after"],
            settle_absorb_ns=settled["absorb_s"] * 1e9, settle_span=settled["held_span"],
            settle_error_ps=settled["held_error_s"] * 1e12,
            settle_error_range_ps=settled["held_error_range_s"] * 1e12,
-           settle_settled=int(settled["settled"]), cpu_settle_s=cpu["settle"])
+           settle_settled=int(settled["settled"]))
 
-    # transistor window from the settled code, reference stepped by four fine steps
+    # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))
-    step_s = STEP_FINE * fit.fine_step_s()
-    result, time_s, wave, step_at, stop = window_run(corner, capacitance, position, mirror, levels,
-                                                     bias, step_s, folder / "window")
-    cpu["window"] = result.cpu_s
-    window = judge_window(corner, time_s, wave, step_at, step_s, stop)
+    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, mirror,
+                                                              levels, bias, folder / "window")
+    spent("window", result.cpu_s, stop)
+    step_s = fit.delay_s(stepped) - fit.delay_s(position)
+    window = judge_window(corner, fit, time_s, wave, position, step_at, step_s)
     copy_whole = fit.copy_s + PERIOD * round((chan_ps * 1e-12 + window["conv_s"] - fit.copy_s) / PERIOD)
     designed = int(round((fit.delay_s(position) + copy_whole - fit.base_s) / PERIOD))
     count_ok = all(count == DIVIDE for count in window["counts"])
-    record(window_position=position, window_periods=window["periods"], designed_periods=designed,
-           window_count_ok=int(count_ok), window_decisions=len(window["decisions"]),
+    record(window_position=position, window_stepped=stepped, window_periods=window["periods"],
+           designed_periods=designed, window_count_ok=int(count_ok),
+           window_decisions=len(window["decisions"]), window_against=window["against"],
            window_against_step=int(window["against_step"]),
-           window_error_ps=float(np.mean(window["error_s"])) * 1e12, cpu_window_s=cpu["window"])
+           window_error_ps=float(np.mean(window["error_s"])) * 1e12)
 
     # the loop rows
     record(skew_ps=(float(np.max(np.abs(window["skew_s"]))) + fit.fine_step_s()) * 1e12,

@@ -11,10 +11,6 @@ xbias   vbn vcc vdd 0 bias
 
 .control
 op
-let amp = v(xbias.amp)
-let vbg = v(xbias.vbg)
-let src = v(xbias.src)
-let da = v(xbias.da)
-print amp vbg src da
+print all
 .endc
 .end

@@ -9,12 +9,12 @@ weir-echo loop bench: forward line and copy path sweep for the settling run's fi
 * -----------------------------------------------------------------------------
 * supplies and reference
 * -----------------------------------------------------------------------------
-* The forward path has no operating point that ngspice finds reliably, so the
-* supplies ramp from zero with uic.
+* The deck has no operating point that ngspice finds, so the supplies ramp
+* from zero with uic.
 vcc     vcc  0 pwl(0 0 @RAMP@ @VCC@)
 vdd     vdd  0 pwl(0 0 @RAMP@ @VDD@)
 vband   band 0 0
-vrst    rst_n 0 pwl(0 0 @RESET@ 0 @RESET_END@ @VDD@)
+vrst    rst_n 0 @RESET@
 vlow    low  0 0
 @REFERENCE@
 
@@ -56,9 +56,7 @@ xtop_rep brep fb vcc vdd 0 vbn dll_top
 * -----------------------------------------------------------------------------
 @WEIGHTS@
 
-* Start the interpolator's tail emitters near their level: an off tail's
-* emitter floats.
-.ic @PRESETS@
+@START@
 .option method=trap klu
 .control
 tran @STEP@ @STOP@ 0 @STEP@ uic

@@ -8,14 +8,11 @@ weir-echo loop bench: settling run on the fitted line
 * -----------------------------------------------------------------------------
 * supplies, reset and always-on clock
 * -----------------------------------------------------------------------------
-* The deck has no operating point that ngspice finds reliably, so the
-* supplies ramp from zero with uic.
+* The deck has no operating point that ngspice finds, so the supplies ramp
+* from zero with uic.
 vcc     vcc     0 pwl(0 0 @RAMP@ @VCC@)
 vdd     vdd     0 pwl(0 0 @RAMP@ @VDD@)
-* rst_n starts high for a moment so that d_cosim hands the controller a
-* falling edge: a level that is low from the first time point reaches Icarus
-* with no event, and the asynchronous resets never act.
-vrst    rst_src 0 pwl(0 @VDD@ 0.5n @VDD@ 0.55n 0 @RESET@ 0 @RESET_END@ @VDD@)
+vrst    rst_src 0 @RESET@
 rrst    rst_src rst_n 50
 vaon    aon_src 0 pulse(0 @VDD@ 1n 50p 50p @AON_HIGH@ @AON_PERIOD@)
 raon    aon_src clk_aon 50
@@ -48,11 +45,12 @@ bshape  shape 0 v=v(late) + @C2@*(v(late)*v(late) - v(late)) + @C3@*(v(late)*v(l
 btline  tline 0 v=min(v(deven), v(dodd)) + v(shape)*abs(v(dodd) - v(deven))
 * Common mode, swing and 20-80 % rise are the interpolator output's in the
 * line sweep: a larger swing switches tx_rep earlier. The levels follow the
-* supply ramp, as the reference's do: at full level from the first time
-* point they forward-bias tx_rep's input junctions while vcc is still near
-* zero.
-bfinep  finep 0 v=(v(vcc)/@VCC@)*(@MID@ + @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
-bfinen  finen 0 v=(v(vcc)/@VCC@)*(@MID@ - @HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
+* supply ramp, as the reference's do, since at full level from the first
+* time point they forward-bias tx_rep's inputs; the swing grows from zero
+* over the reference's first half period.
+bgrow   grow  0 v=min(1, max(0, (time - @T0@)*2*@FREQ@))
+bfinep  finep 0 v=(v(vcc)/@VCC@)*(@MID@ + v(grow)*@HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
+bfinen  finen 0 v=(v(vcc)/@VCC@)*(@MID@ - v(grow)*@HALF@*tanh(@GAIN@*sin(6.283185307*@FREQ@*(time - @T0@ - v(tline)*1e-9)))/tanh(@GAIN@))
 
 * -----------------------------------------------------------------------------
 * mirror: replica driver, replica channel, copy of the top die
@@ -84,7 +82,7 @@ adctl   [div_late] [clk_ctl] div_dac
 * -----------------------------------------------------------------------------
 @CONTROLLER@
 
-.ic @PRESETS@
+@START@
 .option method=trap klu
 * XSPICE lowers trtol to 1 for the whole deck when A devices are present;
 * the analog decks of this bench run at the default of 7.

@@ -1,6 +1,6 @@
 weir-echo loop bench: transistor window started in lock
 * -----------------------------------------------------------------------------
-* loop_window.sp  both dies, channel and mirror, codes held, reference step
+* loop_window.sp  both dies, channel and mirror, codes held, then stepped
 * -----------------------------------------------------------------------------
 @HEADER@
 .include @STDCELLS@
@@ -9,11 +9,11 @@ weir-echo loop bench: transistor window started in lock
 * -----------------------------------------------------------------------------
 * supplies and controls
 * -----------------------------------------------------------------------------
-* The whole deck has no operating point that ngspice finds, so the supplies
-* ramp from zero with uic.
+* The deck has no operating point that ngspice finds, so the supplies ramp
+* from zero with uic.
 vcc     vcc   0 pwl(0 0 @RAMP@ @VCC@)
 vdd     vdd   0 pwl(0 0 @RAMP@ @VDD@)
-vrst    rst_src 0 pwl(0 0 @RESET@ 0 @RESET_END@ @VDD@)
+vrst    rst_src 0 @RESET@
 rrst    rst_src rst_n 50
 @REFERENCE@
 @CODES@
@@ -24,7 +24,10 @@ rrst    rst_src rst_n 50
 xdll    @PORTS@ dll
 xchan   a b 0 channel c=@CHANNEL_C@
 
-.ic @PRESETS@
+* -----------------------------------------------------------------------------
+* start
+* -----------------------------------------------------------------------------
+@START@
 .option method=trap klu
 .control
 tran @STEP@ @STOP@ 0 @STEP@ uic

@@ -404,3 +404,44 @@ each side against 0.17 to 0.19 V at the interpolator output, which switches
 ``tx_rep`` earlier. Open: the B-end swing
 or the converter's gain (repair L3 of the first loop's review), and
 bisection decks that measure after the still start's wander.
+
+30. The loop decks cannot start from an operating point
+=======================================================
+
+The loop bench's decks were to start their measured part within 15 ns from
+node sets of the bias, the correctors and the timers. The whole transistor
+window (both dies, channel and replica) was tried from an operating point at
+full supplies with the reference at rest (scratch runs of the bench's window
+deck at typ, 100 ps, schematic):
+
+* ngspice's own operating point fails (gmin stepping, source stepping and the
+  transient operating point, which starts from uic at zero), with "Timestep
+  too small" at the bias block's ``xq1`` and the self-heating of a bias
+  replica turning NaN.
+* Node sets for all 2283 nodes, taken from the last point of a 40 ns deck with
+  the supplies ramped and the reference at rest, which ran clean in 64 s, do
+  not converge either: the operating point falls back on gmin and source
+  stepping and fails after 7 minutes. With the reference resting balanced
+  instead, that seed deck itself stops at 10.3 ns on NaN in the top die's
+  bias replica ``xqr``.
+* With uic at full supplies, presetting ``vbn`` at its level stops at the
+  first time point on NaN in ``xqr``: uic starts the npn13G2 internal
+  collector nodes at zero whatever the node sets say, so every tail's internal
+  junction carries about 1 V. Node sets of the external nodes are not even
+  kept at the first point (the bias block alone reads 1.174 V on ``vbn`` for a
+  set value of 1.047 V, and 1.87 V after 1 ns).
+
+``vbn`` therefore cannot be set, and it comes up with the bias block's own
+loop. From the amplifier's operating point it rises for 10 ns and overshoots
+(1.117 V at 15 ns in the base die, which carries most of the tails), and it
+is within 2 mV only after about 30 ns; a ``vbn`` preset 0.35 V below its
+level removes the overshoot in the lightly loaded top die, but with 200 unit
+tails on ``vbn`` (bias block alone) no preset of ``vbn`` and the amplifier
+tried settles sooner than 29.5 ns. In the window the feedback error falls
+from -79 ps at 23 ns to -1.4 ps at 30 ns, and the top-die duty from 57 % to
+50 %. The measured parts of the forward-line sweep and the window now start
+at 30 ns, against 40 ns before; the correctors, their filters and hold
+timers, and the idle timers are preset, and the controller starts tracking
+at the end of the supply ramp (2.35 ns), its state deposited through the
+co-simulation wrapper. Open: a bias loop that settles within 15 ns under its
+full load.

@@ -17,13 +17,25 @@ def straight_fit(cell_s=130e-12, mux_s=80e-12, copy_s=0.0, base_s=0.0):
 
 
 # reference edges
-def test_reference_edges_alternate_and_step():
-    step_at = loop.REF_START_S + 10 * PERIOD
-    edges = loop.reference_edges(loop.REF_START_S + 20 * PERIOD, step_at, 14e-12)
+def test_reference_edges_alternate_from_the_start():
+    edges = loop.reference_edges(loop.REF_START_S + 20 * PERIOD)
     assert edges[0] == pytest.approx(loop.REF_START_S)
-    assert edges[1] - edges[0] == pytest.approx(PERIOD / 2)
-    assert edges[20] - edges[19] == pytest.approx(PERIOD / 2 + 14e-12)
-    assert edges[22] - edges[21] == pytest.approx(PERIOD / 2)
+    assert np.diff(edges) == pytest.approx([PERIOD / 2] * (len(edges) - 1))
+    assert len(edges) == 41
+
+
+def test_reference_ramps_to_balance_then_swings():
+    corner = loop.kit.corners()["typ"]
+    text = loop.reference(corner, loop.REF_START_S + 2 * PERIOD)
+    numbers = [float(v) for v in text.splitlines()[1].split("pwl(")[1].rstrip(")").split()]
+    times, values = numbers[0::2], numbers[1::2]
+    assert values[0] == 0.0
+    assert times[1] == pytest.approx(loop.RAMP_S)
+    assert values[1] == pytest.approx(corner.vcml - loop.REF_HALF_V)
+    assert max(values) == pytest.approx(corner.vcml)
+    assert min(values[1:]) == pytest.approx(corner.vcml - 2 * loop.REF_HALF_V)
+    # the first edge is centred on REF_START_S
+    assert (times[2] + times[3]) / 2 == pytest.approx(loop.REF_START_S)
 
 
 def test_delay_after_reference_unwraps_above_floor():
@@ -89,6 +101,20 @@ def test_marked_edge_ignores_a_shorter_interval():
         loop.marked(edges, 16e-12)
 
 
+def test_marked_edge_of_a_step_back_is_the_first_shorter_interval():
+    edges = np.arange(12) * PERIOD
+    edges[4:] += 3e-12
+    edges[9:] -= 16e-12
+    assert loop.marked(edges, -16e-12) == pytest.approx(edges[9])
+
+
+def test_window_step_keeps_the_taps():
+    assert loop.window_step(100) == 104
+    # 4 steps on from 28 would reach the next segment, so the step goes back
+    assert loop.window_step(28) == 24
+    assert loop.codes.line_taps(loop.window_step(28))[:2] == loop.codes.line_taps(28)[:2]
+
+
 # window judgement on synthetic clocks
 def square(time_s, rises, high_s, level):
     value = np.zeros_like(time_s)
@@ -97,67 +123,95 @@ def square(time_s, rises, high_s, level):
     return value
 
 
-def window_waves(periods=3, early_after_step=True, duty=0.5):
+WINDOW_POSITION = 100
+
+
+def window_waves(periods=3, against=True, duty=0.5, position=WINDOW_POSITION):
+    """Synthetic window: feedback PERIODS periods behind clk_base, the code stepped."""
     vdd = 1.2
-    step_s = 16e-12
+    fit = straight_fit(base_s=200e-12)
+    stepped = loop.window_step(position)
+    step_s = fit.delay_s(stepped) - fit.delay_s(position)
+    line_s = fit.delay_s(position)
     step_at = loop.WINDOW_START_S + loop.STEP_CYCLE * PERIOD + PERIOD / 4
     stop = loop.WINDOW_START_S + (loop.WINDOW_CYCLES + 1) * PERIOD
     time_s = np.arange(0.0, stop, 1e-12)
-    rises = loop.reference_edges(stop, step_at, step_s)[::2]
-    base = rises + 200e-12
-    earlier = rises[0] - np.arange(periods, 0, -1) * PERIOD
-    feedback = np.concatenate([earlier, rises]) + periods * PERIOD + 200e-12 - 3e-12
+    rises = loop.reference_edges(stop)[::2]
+    fine = rises + line_s
+    fine = np.where(fine >= step_at, fine + step_s, fine)
+    base = rises + fit.base_s
+    earlier = fine[0] - np.arange(periods, 0, -1) * PERIOD
+    feedback = np.concatenate([earlier, fine]) + periods * PERIOD + fit.base_s - line_s - 3e-12
     feedback = feedback[feedback < stop]
-    top = base + 5e-12
-    early = np.zeros_like(time_s)
-    base_marked = base[np.argmax(rises >= step_at)]
-    feedback_marked = base_marked + periods * PERIOD
-    if early_after_step:
-        early[(time_s > base_marked) & (time_s < feedback_marked)] = vdd
+    # the top die sees the step through the channel, as many periods on
+    top = np.concatenate([earlier, fine]) + periods * PERIOD + fit.base_s - line_s + 5e-12
+    top = top[top < stop]
+    feedback_marked = feedback[np.argmax(feedback > step_at + periods * PERIOD)]
+    early = np.full_like(time_s, vdd)
+    if against:
+        early[time_s > feedback_marked] = 0.0
     ctl = np.arange(2.32e-9, stop, 16 * PERIOD)
     wave = {
         "clk_base": square(time_s, base, PERIOD / 2, vdd),
         "clk_top": square(time_s, top, duty * PERIOD, vdd),
         "xdll.xbase.fb": square(time_s, feedback, PERIOD / 2, vdd),
+        "fine": square(time_s, fine, PERIOD / 2, 0.4) - 0.2,
         "early": early,
         "clk_ctl": square(time_s, ctl, 8 * PERIOD, vdd),
         "b": 2.5 - 0.04 * square(time_s, top - 100e-12, PERIOD / 2, 1.0),
         "i_vcc": np.full_like(time_s, -0.05),
         "i_vdd": np.full_like(time_s, -0.02),
     }
-    return time_s, wave, step_at, step_s, stop
+    return fit, time_s, wave, step_at, step_s
+
+
+def judge(periods=3, **kwargs):
+    fit, time_s, wave, step_at, step_s = window_waves(periods, **kwargs)
+    return loop.judge_window(loop.kit.corners()["typ"], fit, time_s, wave, WINDOW_POSITION, step_at, step_s)
 
 
 def test_window_traces_the_step_and_reads_the_decisions():
-    time_s, wave, step_at, step_s, stop = window_waves(periods=3)
-    found = loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
+    found = judge(periods=3)
     assert found["periods"] == 3
     assert found["against_step"]
+    assert len(found["decisions"]) >= loop.WINDOW_DECISIONS
+    assert found["against"] == len(found["decisions"])
     assert all(count == 16 for count in found["counts"])
     assert np.max(np.abs(found["skew_s"])) == pytest.approx(5e-12, abs=1.5e-12)
+    assert np.mean(found["error_s"]) == pytest.approx(-3e-12, abs=1.5e-12)
     assert found["duty"] == pytest.approx(0.5, abs=0.01)
     assert found["power_w"] == pytest.approx(0.05 * 2.5 + 0.02 * 1.2, rel=1e-3)
     assert found["conv_s"] == pytest.approx(100e-12, abs=2e-12)
 
 
 def test_window_counts_other_whole_periods_and_duty():
-    time_s, wave, step_at, step_s, stop = window_waves(periods=2, duty=0.4)
-    found = loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
+    found = judge(periods=2, duty=0.4)
     assert found["periods"] == 2
     assert found["duty"] == pytest.approx(0.4, abs=0.01)
 
 
+def test_window_one_period_off_is_counted_as_such():
+    assert judge(periods=1)["periods"] == 1
+    assert judge(periods=4)["periods"] == 4
+
+
 def test_window_fails_decisions_that_follow_the_step():
-    time_s, wave, step_at, step_s, stop = window_waves(periods=3, early_after_step=False)
-    found = loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
+    found = judge(periods=3, against=False)
     assert not found["against_step"]
+    assert found["against"] == 0
 
 
 def test_window_without_feedback_fails():
-    time_s, wave, step_at, step_s, stop = window_waves()
+    fit, time_s, wave, step_at, step_s = window_waves()
     wave["xdll.xbase.fb"] = np.zeros_like(time_s)
     with pytest.raises(measure.MeasureError):
-        loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
+        loop.judge_window(loop.kit.corners()["typ"], fit, time_s, wave, WINDOW_POSITION, step_at, step_s)
+
+
+def test_window_without_the_step_fails():
+    fit, time_s, wave, step_at, step_s = window_waves()
+    with pytest.raises(measure.MeasureError):
+        loop.judge_window(loop.kit.corners()["typ"], fit, time_s, wave, WINDOW_POSITION, step_at, -step_s)
 
 
 # fitted line clock: the source gain that gives the interpolator's rise
@@ -189,63 +243,91 @@ def test_source_gain_for_an_edge_too_fast_fails():
 
 
 # settling run judgement on a synthetic controller
-def settling_waves(start=128, lock=124.5, wrong_way=False, count=10):
+TRACK_S = 2e-9
+
+
+def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cadence=False):
+    """The code moves on every UPDATE_CYCLES-th controller cycle towards LOCK, then dithers."""
     vdd = 1.2
+    updates = loop.UPDATES if updates is None else updates
     fit = straight_fit()
     step = fit.fine_step_s()
-    update_s = 7 * 16 * PERIOD
-    stop = 100e-9 + (count + 1) * update_s
+    cycle_s = loop.DIVIDE * PERIOD
+    first_ctl = TRACK_S + 1e-9
+    stop = first_ctl + (loop.UPDATE_CYCLES * (updates + 1) + 1) * cycle_s
     time_s = np.arange(0.0, stop, 2e-12)
-    ctl = np.arange(1e-9 + 0.3e-9, stop, 16 * PERIOD)
+    ctl = np.arange(first_ctl, stop, cycle_s)
+    moments = ctl[loop.UPDATE_CYCLES::loop.UPDATE_CYCLES][:updates] + 0.3e-9
+    if off_cadence:
+        moments[3] += cycle_s
     positions, position = [], start
-    moments = 100e-9 + update_s * np.arange(1, count + 1)
-    for moment in moments:
+    for k, moment in enumerate(moments):
         direction = -1 if position > lock else 1
-        position += -direction if wrong_way and moment < moments[2] else direction
+        position += -direction if wrong_way and k < 2 else direction
         positions.append((moment, position))
+
     def position_at(t):
         value = start
         for moment, p in positions:
             if t >= moment:
                 value = p
         return value
-    base = np.arange(3e-9, stop, PERIOD) + 200e-12
+
+    base = np.arange(1e-9, stop, PERIOD) + 200e-12
     feedback = np.array([edge + (position_at(edge) - lock) * step for edge in base])
     line = np.array([fit.delay_s(position_at(t)) * 1e9 for t in time_s[::500]])
     wave = {
         "clk_base": square(time_s, base, PERIOD / 2, vdd),
         "fb": square(time_s, feedback, PERIOD / 2, vdd),
         "tline": np.interp(time_s, time_s[::500], line),
-        "tx_rep_en": np.where(time_s > 90e-9, vdd, 0.0),
+        "tx_rep_en": np.where(time_s > TRACK_S, vdd, 0.0),
         "clk_ctl": square(time_s, ctl, 8 * PERIOD, vdd),
     }
     return fit, time_s, wave
 
 
+def settle(offset_s=0.0, **kwargs):
+    fit, time_s, wave = settling_waves(**kwargs)
+    return loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, offset_s)
+
+
 def test_settling_absorbs_the_offset_and_holds():
-    fit, time_s, wave = settling_waves()
-    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+    found = settle()
+    assert found["updates"] == loop.UPDATES
     assert found["wrong"] == 0
-    assert found["checked"] >= 2
+    # five steps off, errors of 5.5 down to 1.5 steps before the updates
+    assert found["checked"] == 5
     assert found["held_span"] == 1
-    assert found["absorb_s"] == pytest.approx(100e-9 + 3 * 7 * 8e-9 - 90e-9, abs=9e-9)
+    assert found["final_positions"] in ([124, 125, 124, 125], [125, 124, 125, 124])
+    assert found["absorb_s"] == pytest.approx(1e-9 + 5 * loop.UPDATE_CYCLES * loop.DIVIDE * PERIOD, abs=9e-9)
     assert found["settled"]
 
 
+def test_settling_counts_exactly_the_first_updates():
+    found = settle(updates=loop.UPDATES + 3)
+    assert found["updates"] == loop.UPDATES
+
+
+def test_settling_detector_offset_narrows_the_checked_updates():
+    fit = straight_fit()
+    # on the 2 ps grid the errors before the first updates read 5.25, 4.29,
+    # 3.34 and 2.38 steps: three exceed 2.2 steps of offset plus one step
+    narrow = settle(offset_s=2.2 * fit.fine_step_s())
+    assert narrow["checked"] < settle()["checked"]
+    assert narrow["checked"] == 3
+
+
 def test_settling_update_against_the_error_fails():
-    # two more updates, so that four follow the absorption and the direction check decides
-    fit, time_s, wave = settling_waves(wrong_way=True, count=12)
-    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+    found = settle(wrong_way=True, start=128)
     assert found["wrong"] >= 1
     assert not found["settled"]
 
 
-def test_settling_without_four_updates_after_absorption_is_not_settled():
-    # five updates from four steps off: fewer than four follow the absorption
-    fit, time_s, wave = settling_waves(count=5)
-    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
-    assert 0 < found["held_after"] < loop.HELD_UPDATES
-    assert found["wrong"] == 0 and found["held_span"] <= 2
+def test_settling_that_never_reaches_the_lock_is_not_settled():
+    # twelve steps off: the eleven updates all walk towards the lock
+    found = settle(start=137)
+    assert found["wrong"] == 0
+    assert found["held_span"] > 2
     assert not found["settled"]
 
 
@@ -253,19 +335,14 @@ def test_settling_without_a_start_of_tx_rep_fails():
     fit, time_s, wave = settling_waves()
     wave["tx_rep_en"] = np.zeros_like(time_s)
     with pytest.raises(measure.MeasureError):
-        loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+        loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, 0.0)
 
 
 def test_settling_with_too_few_updates_fails():
-    fit, time_s, wave = settling_waves(count=3)
     with pytest.raises(measure.MeasureError):
-        loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave)
+        settle(updates=loop.UPDATES - 2)
 
 
-def test_window_with_one_period_reads_one_decision():
-    # a short copy path: the step reaches the feedback one period after clk_base
-    time_s, wave, step_at, step_s, stop = window_waves(periods=1)
-    found = loop.judge_window(loop.kit.corners()["typ"], time_s, wave, step_at, step_s, stop)
-    assert found["periods"] == 1
-    assert len(found["decisions"]) == 1
-    assert found["against_step"]
+def test_settling_off_the_update_cadence_fails():
+    with pytest.raises(measure.MeasureError):
+        settle(off_cadence=True)

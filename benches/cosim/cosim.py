@@ -41,8 +41,12 @@ class CosimError(RuntimeError):
     pass
 
 
-def build(folder, presets=None, name="dll_ctrl"):
-    """Compile the wrapper and the RTL into FOLDER/NAME.vvp; PRESETS maps PRESET_* to values."""
+def build(folder, presets=None, name="dll_ctrl", deposit=False):
+    """Compile the wrapper and the RTL into FOLDER/NAME.vvp; PRESETS maps PRESET_* to values.
+
+    The presets reach the controller through its registers after reset, or
+    with DEPOSIT as its state, tracking from the first controller cycle.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     defines = []
@@ -50,7 +54,7 @@ def build(folder, presets=None, name="dll_ctrl"):
         unknown = set(presets) - set(PRESETS)
         if unknown:
             raise CosimError(f"unknown presets {sorted(unknown)}")
-        defines.append("-DPRESET_ENABLE=1")
+        defines.append("-DPRESET_STATE=1" if deposit else "-DPRESET_ENABLE=1")
         defines += [f"-D{key}={int(value)}" for key, value in presets.items()]
     target = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "dll_ctrl_cosim", "-o", str(target), *defines,

@@ -85,4 +85,42 @@ module dll_ctrl_cosim (
             write_register(4'h8, 16'h0001 | (16'(`TRACK_VOTES) << 4));
         end
     end
+
+`ifdef PRESET_STATE
+    // Tracking from the first controller cycle: the reset synchronisers are
+    // released and the sequencer, registers and code outputs are deposited as
+    // the register presets would leave them, which saves the 60 ns or more
+    // that the synchronisers and the launch take on the product path.
+    initial begin
+        @(posedge rst_n);
+        #1;
+        u_ctrl.u_reset_ctl.meta           = 1'b1;
+        u_ctrl.u_reset_ctl.rst_n_sync     = 1'b1;
+        u_ctrl.u_reset_aon.meta           = 1'b1;
+        u_ctrl.u_reset_aon.rst_n_sync     = 1'b1;
+        u_ctrl.u_regs.preset_position     = 8'(`PRESET_POSITION);
+        u_ctrl.u_regs.preset_band         = 1'(`PRESET_BAND);
+        u_ctrl.u_regs.preset_mirror       = {3'(`PRESET_COARSE), 5'(`PRESET_TRIM)};
+        u_ctrl.u_regs.track_votes         = 4'(`TRACK_VOTES);
+`ifdef TRACK_BLANK
+        u_ctrl.u_regs.track_blank         = 4'(`TRACK_BLANK);
+`endif
+        u_ctrl.u_seq.position             = 8'(`PRESET_POSITION);
+        u_ctrl.u_seq.band                 = 1'(`PRESET_BAND);
+        u_ctrl.u_seq.mirror_code          = {3'(`PRESET_COARSE), 5'(`PRESET_TRIM)};
+        u_ctrl.u_seq.launch_track         = 1'b1;
+        u_ctrl.u_seq.wait_left            = u_ctrl.u_regs.corrector_wait;
+        u_ctrl.u_seq.blank_left           = u_ctrl.u_regs.track_blank;
+        u_ctrl.u_seq.tx_rep_en            = 1'b1;
+        u_ctrl.u_seq.state                = u_ctrl.u_seq.TRACK;
+        #1;
+        u_ctrl.even_sel                   = u_ctrl.even_target;
+        u_ctrl.odd_sel                    = u_ctrl.odd_target;
+        u_ctrl.pi_w                       = u_ctrl.weight_target;
+        u_ctrl.band                       = u_ctrl.seq_band;
+        for (int i = 0; i < 8; i++)
+            u_ctrl.mir_sel[i]             = (3'(i) <= u_ctrl.mirror_code[7:5]);
+        u_ctrl.mir_trim                   = u_ctrl.mirror_code[4:0];
+    end
+`endif
 endmodule
