@@ -90,8 +90,11 @@ module dll_ctrl_cosim (
     // Tracking from the first controller cycle: the reset synchronisers are
     // released and the sequencer, registers and code outputs are deposited as
     // the register presets would leave them, which saves the 60 ns or more
-    // that the synchronisers and the launch take on the product path.
+    // that the synchronisers and the launch take on the product path. rst_n
+    // starts high, which Icarus sees as a rising edge at time zero, so the
+    // deposit waits for the end of the reset pulse itself.
     initial begin
+        @(negedge rst_n);
         @(posedge rst_n);
         #1;
         u_ctrl.u_reset_ctl.meta           = 1'b1;
