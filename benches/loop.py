@@ -50,6 +50,7 @@ WINDOW_CYCLES    = 20
 STEP_CYCLE       = 5
 STEP_FINE        = 4
 WINDOW_DECISIONS = 5
+COUNT_FROM_S     = 10e-9
 
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
@@ -537,8 +538,8 @@ def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
     fine = measure.after(measure.crossings(time_s, wave["fine"], 0.0, "rise"), step_at - PERIOD)
     found = {}
 
-    # divider count over the whole run
-    ctl = measure.crossings(time_s, wave["clk_ctl"], half, "rise")
+    # divider count from after its reset and the bias start
+    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), COUNT_FROM_S)
     counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(ctl[:-1], ctl[1:])]
     if not counts:
         raise measure.MeasureError("clk_ctl has fewer than two edges in the window")
@@ -563,12 +564,12 @@ def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
     found["skew_s"] = measure.wrapped_skew(lock_base, lock_top, PERIOD)
     found["error_s"] = measure.wrapped_skew(lock_base, lock_fb, PERIOD)
     found["duty"] = float(np.mean(measure.duty_cycle(lock_top, lock_fall)))
-    found["power_w"] = (
-        measure.average_power(time_s, wave["i_vcc"], corner.vcml, start)
-        + measure.average_power(time_s, wave["i_vdd"], corner.vdd, start))
 
-    # every decision on a feedback edge that carries the step asks the other way
-    decide = feedback[(feedback >= feedback_marked) & (feedback < time_s[-1] - 0.4 * PERIOD)]
+    # every decision on a feedback edge that carries the step asks the other way;
+    # the detector's output follows its sampling edge by about 0.9 of a period
+    # at typ, so the first read after the marked edge still holds the decision
+    # before it and is not judged
+    decide = feedback[(feedback >= feedback_marked + PERIOD / 2) & (feedback < time_s[-1] - 0.4 * PERIOD)]
     decisions = (np.interp(decide + 0.4 * PERIOD, time_s, wave["early"]) > half).astype(int)
     wanted = 0 if step_s > 0 else 1
     found["decisions"] = decisions.tolist()
@@ -672,36 +673,52 @@ def main():
     result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
                                                      folder / "settle")
     spent("settle", result.cpu_s, settle_stop)
-    settled = judge_settling(corner, fit, time_s, wave, offset_s)
-    np.savez(folder / "settle" / "lock.npz", feedback=settled["errors"][0], error=settled["errors"][1],
-             samples=settled["positions"][0], position=settled["positions"][1])
-    record(settle_target=target, settle_start=start, settle_track_ns=settled["tracking_s"] * 1e9,
-           settle_updates=settled["updates"], settle_moves=settled["moves"],
-           settle_checked=settled["checked"], settle_wrong=settled["wrong"],
-           settle_absorb_ns=settled["absorb_s"] * 1e9, settle_span=settled["held_span"],
-           settle_error_ps=settled["held_error_s"] * 1e12,
-           settle_error_range_ps=settled["held_error_range_s"] * 1e12,
-           settle_settled=int(settled["settled"]))
+    # A settling run that cannot be judged still leaves the window to run, from
+    # the fitted lock position, so that every row shows how far the loop came.
+    try:
+        settled = judge_settling(corner, fit, time_s, wave, offset_s)
+    except measure.MeasureError as error:
+        print(f"loop: settling run not judged: {error}", file=sys.stderr)
+        settled = {"settled": False, "final_positions": [target]}
+        record(settle_judged=0, settle_settled=0)
+    else:
+        np.savez(folder / "settle" / "lock.npz", feedback=settled["errors"][0], error=settled["errors"][1],
+                 samples=settled["positions"][0], position=settled["positions"][1])
+        record(settle_judged=1, settle_target=target, settle_start=start,
+               settle_track_ns=settled["tracking_s"] * 1e9,
+               settle_updates=settled["updates"], settle_moves=settled["moves"],
+               settle_checked=settled["checked"], settle_wrong=settled["wrong"],
+               settle_absorb_ns=settled["absorb_s"] * 1e9, settle_span=settled["held_span"],
+               settle_error_ps=settled["held_error_s"] * 1e12,
+               settle_error_range_ps=settled["held_error_range_s"] * 1e12,
+               settle_settled=int(settled["settled"]))
 
     # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))
     result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, mirror,
                                                               levels, bias, folder / "window")
     spent("window", result.cpu_s, stop)
+    record(power_mw=1e3 * (measure.average_power(time_s, wave["i_vcc"], corner.vcml, WINDOW_START_S)
+                           + measure.average_power(time_s, wave["i_vdd"], corner.vdd, WINDOW_START_S)))
     step_s = fit.delay_s(stepped) - fit.delay_s(position)
-    window = judge_window(corner, fit, time_s, wave, position, step_at, step_s)
+    try:
+        window = judge_window(corner, fit, time_s, wave, position, step_at, step_s)
+    except measure.MeasureError as error:
+        print(f"loop: window not judged: {error}", file=sys.stderr)
+        record(window_judged=0, locked=0, cpu_s=sum(cpu.values()))
+        return 0
     copy_whole = fit.copy_s + PERIOD * round((chan_ps * 1e-12 + window["conv_s"] - fit.copy_s) / PERIOD)
     designed = int(round((fit.delay_s(position) + copy_whole - fit.base_s) / PERIOD))
     count_ok = all(count == DIVIDE for count in window["counts"])
-    record(window_position=position, window_stepped=stepped, window_periods=window["periods"],
-           designed_periods=designed, window_count_ok=int(count_ok),
+    record(window_judged=1, window_position=position, window_stepped=stepped,
+           window_periods=window["periods"], designed_periods=designed, window_count_ok=int(count_ok),
            window_decisions=len(window["decisions"]), window_against=window["against"],
            window_against_step=int(window["against_step"]),
            window_error_ps=float(np.mean(window["error_s"])) * 1e12)
 
     # the loop rows
     record(skew_ps=(float(np.max(np.abs(window["skew_s"]))) + fit.fine_step_s()) * 1e12,
-           duty_pct=window["duty"] * 100, power_mw=window["power_w"] * 1e3,
+           duty_pct=window["duty"] * 100,
            locked=int(settled["settled"] and count_ok and window["against_step"]
                       and window["periods"] == designed),
            cpu_s=sum(cpu.values()))

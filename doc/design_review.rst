@@ -138,18 +138,16 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - A check of detector decisions against the error in lock fails a
        correct loop with a detector offset.
      - high
-     - The window starts in lock and steps its reference by four fine steps
-       after ten cycles; the decisions between the step reaching
-       ``clk_base`` and reaching the feedback must ask for more delay. The
-       settling run checks each update's direction against the error while
-       the error exceeds 1.5 fine steps.
+     - The window starts in lock and steps the held fine code by four fine
+       steps after five cycles (finding 29); every decision on a feedback edge
+       that carries the step must ask for the other way. The settling run
+       checks an update's direction only where the error before it exceeds the
+       detector bench's offset plus one fine step (finding 25).
      - The loop bench's judgement (``loop.window_against_step``,
-       ``loop.settle_wrong``) is tested on synthetic clocks in the unit
-       tests, with a step traced in one period and in three. On transistors
-       at typ (CI run of 368cdc5): the 100 ps window traced the step in its
-       designed one period and its decision asked for more delay; the
-       settling runs checked one and four updates against the error, none
-       wrong.
+       ``loop.settle_wrong``, ``loop.settle_checked``), tested on synthetic
+       clocks in the unit tests: the step traced in one to four periods, a
+       detector that answers late, updates against the error, an offset that
+       narrows the checked updates.
    * - 16
      - Two series-R codes leave 5 to 8 ps of shape error.
      - high
@@ -164,18 +162,11 @@ exercises the case yet, and the case stands on ``signoff/pending``.
    * - 18
      - The substitute's runs cost more than the run they replace.
      - medium
-     - Corrector levels by bisection on short decks; settling run from four
-       steps off; a twenty-cycle window.
-     - The loop bench's printed CPU times (CI run of 368cdc5, typ): the
-       channel, calibration, corrector and fit runs take 22 to 24 minutes of
-       CPU together, the 460 ns settling run about 33 minutes and the window
-       about 17, some 72 to 75 minutes a cell against the plan's 35. The
-       settling run uses one blank controller cycle after each update
-       instead of three, to stay near 400 ns. Its held dither is judged on
-       the four updates after absorption, since the fitted lock position
-       can miss the detector's by two steps (100 ps at typ); the total of
-       eight updates asked before is no longer asked, and neither typ run is
-       settled under either rule.
+     - Corrector levels by bisection on short decks; a settling run of a
+       fixed count of updates; a twenty-cycle window.
+     - The loop bench prints each run's CPU seconds (``loop.cpu_*_s``) and,
+       for the line sweep, settling run and window, its rate in seconds a
+       nanosecond; README gives the figures of the CI run. See finding 21.
    * - 19
      - The high-band cell runs slow of the plan, so the dither takes more of
        the skew.
@@ -185,6 +176,95 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - Not yet covered: the cell and interpolator are unchanged. The loop
        bench prints the largest fine step of its fit
        (``loop.fine_step_max_ps``) and adds it to ``loop.skew_ps``.
+   * - 20
+     - A B-end pull-up equal to the A end's leaves the converter 44 mV of
+       clock on the 300 ps channel at 2.0 GHz, 3.6 ps a millivolt, so bias
+       start-up, self-heating and the corrector level move the copy path by
+       40 to 90 ps.
+     - high
+     - B-end termination switched in only while the echo is armed; the clock
+       sees a keeper of at least 5 kohm.
+     - Not yet covered: the top die still carries the permanent pull-up.
+   * - 21
+     - A loop row took 72 minutes of CPU, mostly in start-up: the window
+       spent 40 of its 50 ns and the line sweep 40 of 53 ns before the first
+       measured edge, and the settling run tracked only from 80 ns.
+     - high
+     - Decks start their measured part from node sets within 15 ns; the
+       settling run tracks within 20 ns; each run prints its CPU and rate;
+       a row is budgeted at 50 minutes.
+     - Partly: the settling run tracks from 2.35 ns, the controller's state
+       deposited through the co-simulation wrapper. The line sweep and the
+       window measure from 30 ns, because ``vbn`` cannot be set and the bias
+       loop needs about 30 ns under the base die's load (design failure 30).
+       CPU seconds and rates are printed by the loop bench; README gives the
+       CI run's figures.
+   * - 22
+     - The converter neither toggles at slow on the 300 ps channel nor moves
+       ``conv_b`` off 42 % duty, because its trim acts at the input and its
+       threshold sits 0.1 V below ``vcml``.
+     - high
+     - Limiting gain before the CMOS stage, a threshold that follows the B
+       end's own mean, a corrector after the gain with at least 6 % of range.
+     - Not yet covered (design failure 21).
+   * - 23
+     - A permanent light B-end load makes the series-R step measure the top
+       die's own resistor, which differs from its copy by the die-to-die
+       spread of ``rsil``.
+     - high
+     - The B-end termination equal to the A end's is switched in while armed,
+       at the top die and its copy.
+     - Not yet covered: the series-R step is not built (``review_r2_2``).
+   * - 24
+     - ``tx``'s cascoded stack does not fit at slow with a larger A-end
+       swing.
+     - high
+     - ``tx`` stays at 4 mA with the keeper-only clock; current sized at fast
+       and stack at slow.
+     - Not yet covered.
+   * - 25
+     - Nine updates cannot show four held ones when the fit misses the
+       detector's lock the far way, and a direction check on held updates
+       fails a correct loop whose detector offset exceeds half a step.
+     - medium
+     - Eleven updates from five steps off, stopped by count; directions
+       checked only above the detector bench's offset plus one fine step, at
+       least two of them; the last four updates within two positions.
+     - The loop bench's settling judgement (``loop.settle_*``), with unit
+       tests on a synthetic controller: a fixed count, an offset that
+       narrows the checked updates, a wrong update, a start too far off to
+       hold, a run too short, updates off the cadence.
+   * - 26
+     - A reference that stops with ``tx`` sinking arms an echo into the
+       restarting clock.
+     - medium
+     - Arm only after 20 ns at the inactive level; qualify only a pulse that
+       starts after arming.
+     - Not yet covered.
+   * - 27
+     - The high band's last fine step runs backwards at slow, a false lock
+       point, and the slow low band stops with "timestep too small".
+     - medium
+     - Load the last tap as the others; end steps within 1.2 times the mean.
+     - Not yet covered (design failure 17; ``span_lo`` and ``cover_lo`` on
+       ``signoff/pending``).
+   * - 28
+     - A 1 us ripple deck at 200 steps a cycle costs more than CI's budget.
+     - medium
+     - The delay spread between ``vcml`` +/- 15 mV from short decks, bounded
+       by one 40 ns deck of 50 MHz ripple.
+     - Not yet covered: the ripple bench is not built.
+   * - 29
+     - A reference step closes again once it reaches ``fb``, so the window's
+       sign check rested on one detector decision.
+     - medium
+     - The window steps the held fine code by four fine steps after five
+       cycles, so the error stays; every decision from the detector's answer
+       to the marked feedback edge on must read against the step, at least
+       five.
+     - The loop bench's window (``loop.window_decisions``,
+       ``loop.window_against``, ``loop.window_periods``), with unit tests on
+       synthetic clocks.
    * - R2.1
      - With the trim at mid-scale during the coarse trials, a channel between
        coarse cells (133 ps at typ) leaves a remainder that the trim cannot
