@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,6 +38,8 @@ SEARCH_SPAN = (0.15, 0.9)
 LINEAR = (0.05, 0.95)
 TOLERANCE_V = 3e-3
 DUTY_TOLERANCE = 0.01
+GUESS_LEVELS = 5
+GUESS_SPACING = 0.9
 MAX_DECKS = 6
 CONFIRM_S = 40e-9
 START_SPAN_S = (3e-9, 8e-9)
@@ -71,6 +73,9 @@ CORRECTORS = {
     "base": Corrector("base", "corrector_base.sp", "xconvb", CLOCK + ("xrefbuf", "xconvb"),
                       edge_s=25e-12),
 }
+# The copy is the same die on a calibrated copy of the channel, so its level lies
+# near the top die's: its search starts round that level instead of the whole span.
+LEADERS = {"copy": "top"}
 
 
 @dataclass
@@ -82,6 +87,7 @@ class Outcome:
     end_duty_pct: float = float("nan")
     drift_mv: float = float("nan")
     in_range: bool = True
+    slope: float = float("nan")
     cpu_s: float = 0.0
     trials: list = field(default_factory=list)
     error: str = ""
@@ -223,10 +229,13 @@ def nodeset(corner, corrector, given, seed_line, bias, folder, tag):
 
 
 def run_deck(corner, corrector, capacitance, mirror, bias, folder, tag, line, stop_s,
-             seed_line=None):
-    """Run one deck; SEED_LINE replaces LINE in the parts' operating points."""
+             seed_line=None, seeds=None):
+    """Run one deck; SEED_LINE replaces LINE in the parts' operating points, and SEEDS,
+    node sets from an earlier deck with the same start, skips them."""
     given = fields(corner, corrector, capacitance, mirror, line, stop_s)
-    seeds, cpu = nodeset(corner, corrector, given, seed_line or line, bias, folder, tag)
+    cpu = 0.0
+    if seeds is None:
+        seeds, cpu = nodeset(corner, corrector, given, seed_line or line, bias, folder, tag)
     text = deck.fill(corrector.deck, HEADER=kit.header(corner),
                      CELLS=link.netlist(LEAVES, LEVELS), NODESET=seeds, STOP=f"{stop_s:.6g}",
                      WAVE=f"{tag}.dat", **given)
@@ -234,7 +243,7 @@ def run_deck(corner, corrector, capacitance, mirror, bias, folder, tag, line, st
     time_s, columns = result.wave(tag)
     if columns.shape[1] != 3:
         raise ngspice.SimulationError(f"{tag}: {columns.shape[1]} columns for 3 vectors")
-    return time_s, columns, result.cpu_s + cpu
+    return time_s, columns, result.cpu_s + cpu, seeds
 
 
 # -----------------------------------------------------------------------------
@@ -284,24 +293,47 @@ def next_levels(low, high):
     return list(np.linspace(start, start + span, LEVELS_A_DECK))
 
 
-def search(corner, corrector, capacitance, mirror, bias, folder, outcome):
+def guess_levels(corner, guess):
+    """GUESS_LEVELS levels centred on a level and slope (V, duty a volt) from another
+    converter, so close that two neighbours round the crossing already meet a tolerance."""
+    level, slope = guess
+    spacing = GUESS_SPACING * max(TOLERANCE_V, DUTY_TOLERANCE / abs(slope))
+    low, high = (fraction * corner.vdd for fraction in SEARCH_SPAN)
+    offsets = (np.arange(GUESS_LEVELS) - (GUESS_LEVELS - 1) / 2) * spacing
+    return list(np.clip(level + offsets, low, high))
+
+
+def search(corner, corrector, capacitance, mirror, bias, folder, outcome, guess=None):
     """Narrow a bracket on dcc round 50 % duty at the converter output, a staircase of
     held levels a deck, then interpolate inside the last bracket. Without a crossing in
     SEARCH_SPAN the level is the end of the span whose duty lies nearer 50 %, and
-    in_range is cleared then and when no level in the bracket runs the clock."""
+    in_range is cleared then and when no level in the bracket runs the clock.
+
+    With GUESS the first deck holds levels round it; when they hold no crossing the
+    search goes on from the whole span, as without a guess.
+    """
     low, high = (fraction * corner.vdd for fraction in SEARCH_SPAN)
-    levels = list(np.linspace(low, high, FIRST_LEVELS))
-    known = []
+    spanned = guess is None
+    levels = guess_levels(corner, guess) if guess else list(np.linspace(low, high, FIRST_LEVELS))
+    known, seeds = [], None
     for index in range(MAX_DECKS):
         line, stop = hold_line(corner, corrector, levels)
-        time_s, columns, cpu = run_deck(corner, corrector, capacitance, mirror, bias, folder,
-                                        f"{corrector.name}_search{index}", line, stop)
+        # Every search deck starts parked at the same level, so the first deck's
+        # node sets serve all of them.
+        time_s, columns, cpu, seeds = run_deck(corner, corrector, capacitance, mirror, bias,
+                                               folder, f"{corrector.name}_search{index}",
+                                               line, stop, seeds=seeds)
         outcome.cpu_s += cpu
         found = level_duties(time_s, columns, corner, levels)
         outcome.trials += found
         known = sorted(set(known) | {(level, value) for level, value, _ in found})
         pairs = [(a, b) for a, b in zip(known[:-1], known[1:])
                  if (a[1] - TARGET) * (b[1] - TARGET) <= 0]
+        if not pairs and not spanned:
+            # the guess missed: the whole span next
+            spanned = True
+            levels = list(np.linspace(low, high, FIRST_LEVELS))
+            continue
         if not pairs:
             # The corrector cannot reach 50 % and integrates to the end nearest it.
             outcome.in_range = False
@@ -317,6 +349,7 @@ def search(corner, corrector, capacitance, mirror, bias, folder, outcome):
         outcome.in_range = False
     if high_duty == low_duty:
         return (low + high) / 2
+    outcome.slope = (high_duty - low_duty) / (high - low)
     return low + (TARGET - low_duty) * (high - low) / (high_duty - low_duty)
 
 
@@ -325,8 +358,8 @@ def confirm(corner, corrector, capacitance, mirror, bias, folder, outcome):
     over START_SPAN_S is the duty at the found level."""
     line = release_lines(corner, corrector, outcome.level_v)
     held = f"vhold {corrector.dcc} 0 {outcome.level_v:.6g}" + busy_line(corrector)
-    time_s, columns, cpu = run_deck(corner, corrector, capacitance, mirror, bias, folder,
-                                    f"{corrector.name}_confirm", line, CONFIRM_S, held)
+    time_s, columns, cpu, _ = run_deck(corner, corrector, capacitance, mirror, bias, folder,
+                                       f"{corrector.name}_confirm", line, CONFIRM_S, held)
     outcome.cpu_s += cpu
     half = corner.vdd / 2
     outcome.start_duty_pct = 100 * duty(time_s, columns[:, 0], half, *START_SPAN_S)
@@ -336,29 +369,61 @@ def confirm(corner, corrector, capacitance, mirror, bias, folder, outcome):
     outcome.drift_mv = (final - outcome.level_v) * 1e3
 
 
-def settle_one(corner, name, capacitance, mirror, bias, folder):
+def search_one(corner, name, capacitance, mirror, bias, folder, guess=None):
     corrector = CORRECTORS[name]
     outcome = Outcome(name)
     try:
-        outcome.level_v = search(corner, corrector, capacitance, mirror, bias, folder, outcome)
+        outcome.level_v = search(corner, corrector, capacitance, mirror, bias, folder, outcome,
+                                 guess)
         trials = sorted(outcome.trials)
         outcome.open_duty_pct = 100 * float(np.interp(
             outcome.level_v, [level for level, _, _ in trials], [value for _, value, _ in trials]))
-        confirm(corner, corrector, capacitance, mirror, bias, folder, outcome)
     except (ngspice.SimulationError, measure.MeasureError, deck.DeckError) as error:
         outcome.error = str(error)
     return outcome
+
+
+def confirm_one(corner, outcome, capacitance, mirror, bias, folder):
+    try:
+        confirm(corner, CORRECTORS[outcome.name], capacitance, mirror, bias, folder, outcome)
+    except (ngspice.SimulationError, measure.MeasureError, deck.DeckError) as error:
+        outcome.error = str(error)
+    return outcome
+
+
+def guess_from(outcome):
+    """A leader's level and slope, when it found a crossing with a running clock."""
+    if outcome.error or not outcome.in_range or not np.isfinite(outcome.slope):
+        return None
+    return outcome.level_v, outcome.slope
 
 
 def settled_levels(corner, capacitance, mirror, folder, workers=WORKERS, details=None):
     """Settled dcc of each corrector ("top", "copy", "base"), with the duty at that level
     ("<name>_duty_pct"), its closed-loop drift ("<name>_drift_mv") and "cpu_s"."""
     folder = Path(folder)
+    mirror = tuple(mirror)
     bias, cpu = bias_seed(corner, folder)
+    given = (capacitance, mirror, bias, folder)
+    settled = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(settle_one, corner, name, capacitance, tuple(mirror), bias, folder)
-                for name in CORRECTORS]
-        outcomes = [job.result() for job in jobs]
+        running = {pool.submit(search_one, corner, name, *given): ("search", name)
+                   for name in CORRECTORS if name not in LEADERS}
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for job in done:
+                stage, name = running.pop(job)
+                outcome = job.result()
+                if stage == "search":
+                    # followers first: their search and confirmation take longest
+                    for follower in (other for other, leader in LEADERS.items() if leader == name):
+                        running[pool.submit(search_one, corner, follower, *given,
+                                            guess_from(outcome))] = ("search", follower)
+                if stage == "confirm" or outcome.error:
+                    settled[name] = outcome
+                else:
+                    running[pool.submit(confirm_one, corner, outcome, *given)] = ("confirm", name)
+    outcomes = [settled[name] for name in CORRECTORS]
     failed = [f"{outcome.name}: {outcome.error}" for outcome in outcomes if outcome.error]
     if details is not None:
         details.extend(outcomes)

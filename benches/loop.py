@@ -41,7 +41,6 @@ HELD_UPDATES    = 4
 TRACK_VOTES     = 4
 TRACK_BLANK     = 1
 UPDATE_CYCLES   = TRACK_VOTES + TRACK_BLANK
-FEEDBACK_FROM_S = 10e-9
 PD_LIMIT_S      = 6e-12
 AON_PERIOD_S    = 5e-9
 
@@ -388,7 +387,8 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     OFFSET_S is the detector bench's offset at the corner; an update is judged
     for direction only where the error before it exceeds that offset by more
     than a fine step, since nearer the lock the detector may rightly ask
-    either way.
+    either way, and only where its votes come after the bias has settled:
+    before SETTLED_S the error moves by tens of picoseconds within one vote.
     """
     half = corner.vdd / 2
     step_s = fit.fine_step_s()
@@ -397,7 +397,7 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     tracking = measure.crossings(time_s, wave["tx_rep_en"], half, "rise")
     if tracking.size == 0:
         raise measure.MeasureError("tx_rep never started")
-    feedback = measure.after(feedback, tracking[0] + FEEDBACK_FROM_S)
+    feedback = measure.after(feedback, max(tracking[0], SETTLED_S))
     errors = measure.wrapped_skew(base, feedback, PERIOD)
 
     ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), tracking[0])
@@ -419,7 +419,10 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     update_s = UPDATE_CYCLES * DIVIDE * PERIOD
     wrong, checked = 0, 0
     for moment, direction, _ in updates:
-        error = error_before(moment - 2 * DIVIDE * PERIOD, update_s / 2)
+        votes_end = moment - 2 * DIVIDE * PERIOD
+        if votes_end - update_s / 2 < SETTLED_S:
+            continue
+        error = error_before(votes_end, update_s / 2)
         if abs(error) > abs(offset_s) + step_s:
             checked += 1
             wrong += int(direction != (1 if error < 0 else -1))

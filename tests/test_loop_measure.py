@@ -264,7 +264,8 @@ def test_source_gain_for_an_edge_too_fast_fails():
 TRACK_S = 2e-9
 
 
-def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cadence=False):
+def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cadence=False,
+                   wrong_updates=2):
     """The code moves on every UPDATE_CYCLES-th controller cycle towards LOCK, then dithers."""
     vdd = 1.2
     updates = loop.UPDATES if updates is None else updates
@@ -281,7 +282,7 @@ def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cad
     positions, position = [], start
     for k, moment in enumerate(moments):
         direction = -1 if position > lock else 1
-        position += -direction if wrong_way and k < 2 else direction
+        position += -direction if wrong_way and k < wrong_updates else direction
         positions.append((moment, position))
 
     def position_at(t):
@@ -313,8 +314,10 @@ def test_settling_absorbs_the_offset_and_holds():
     found = settle()
     assert found["updates"] == loop.UPDATES
     assert found["wrong"] == 0
-    # five steps off, errors of 5.5 down to 1.5 steps before the updates
-    assert found["checked"] == 5
+    # five steps off; the first update's votes come before the bias has
+    # settled, and the next three see errors of 4.29, 3.34 and 2.38 steps
+    # (the 2 ps grid) above one step
+    assert found["checked"] == 4
     assert found["held_span"] == 1
     assert found["final_positions"] in ([124, 125, 124, 125], [125, 124, 125, 124])
     assert found["absorb_s"] == pytest.approx(1e-9 + 5 * loop.UPDATE_CYCLES * loop.DIVIDE * PERIOD, abs=9e-9)
@@ -328,11 +331,17 @@ def test_settling_counts_exactly_the_first_updates():
 
 def test_settling_detector_offset_narrows_the_checked_updates():
     fit = straight_fit()
-    # on the 2 ps grid the errors before the first updates read 5.25, 4.29,
-    # 3.34 and 2.38 steps: three exceed 2.2 steps of offset plus one step
+    # on the 2 ps grid the errors before the second to fourth updates read
+    # 4.29, 3.34 and 2.38 steps: two exceed 2.2 steps of offset plus one step
     narrow = settle(offset_s=2.2 * fit.fine_step_s())
     assert narrow["checked"] < settle()["checked"]
-    assert narrow["checked"] == 3
+    assert narrow["checked"] == 2
+
+
+def test_settling_does_not_judge_an_update_voted_before_the_bias_settles():
+    fit, time_s, wave = settling_waves(wrong_way=True, start=128, wrong_updates=1)
+    found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, 0.0)
+    assert found["wrong"] == 0
 
 
 def test_settling_update_against_the_error_fails():
