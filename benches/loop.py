@@ -277,7 +277,7 @@ def line_sweep(corner, bias, mirror, levels, folder):
     mid = float(np.mean((wave["finep"] + wave["finen"])[time_s > quiet]) / 2)
     half_swing = float((swing[1] - swing[0]) / 4)
 
-    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], corner.vdd / 2, "rise"), quiet)
+    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], corner.vdd / 2, "rise"), COUNT_FROM_S)
     if ctl.size < 2 or np.any(np.abs(np.diff(ctl) - DIVIDE * PERIOD) > 0.1 * PERIOD):
         raise measure.MeasureError("clk_ctl does not run at a sixteenth of the reference")
     divider = float(np.median(delay_after_reference(ctl, rises)))
