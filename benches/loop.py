@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -589,8 +590,15 @@ def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
 # the run
 # ---------------------------------------------------------------------------
 def detector_offset(corner, folder):
-    """The detector bench's offset search at this corner, on nominal devices, in s."""
-    return pd.offset_search(kit.header(corner), corner, Path(folder)) * 1e-12
+    """The detector bench's offset search at this corner, on nominal devices: the
+    offset in s and the CPU seconds of its decks."""
+    def children_s():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    start = children_s()
+    offset_s = pd.offset_search(kit.header(corner), corner, Path(folder)) * 1e-12
+    return offset_s, children_s() - start
 
 
 def lock_position(fit, copy_s, base_s):
@@ -660,8 +668,9 @@ def main():
             raise measure.MeasureError(f"the {name} corrector has no level that gives 50 % duty")
 
     # detector offset at this corner, from the detector bench's own search
-    offset_s = detector_offset(corner, folder / "pd")
+    offset_s, offset_cpu_s = detector_offset(corner, folder / "pd")
     record(pd_offset_ps=offset_s * 1e12)
+    spent("detector", offset_cpu_s)
 
     # forward line and copy path sweep for the fit
     fit, line_s, line_stop = line_sweep(corner, bias, mirror, levels, folder / "line")
