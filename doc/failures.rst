@@ -68,9 +68,25 @@ whatever its width, and those stages' delay mismatch gave about 3 to 4 ps of
 sigma at typ (pd bench, three seeds) against 6 ps at 3 sigma. The input stages
 are now four times wider and built of four repeated instances each, which
 averages the length spread: over 30 fixed-seed samples the offset is -4.70 to
-+4.43 ps at 3 sigma (pd bench, typ). Still open: 3.4 mA against the 2 mA
-budget, a 4.5 ps mean offset at slow, and stress 10 to 30 mV over the limit at
-fast.
++4.43 ps at 3 sigma (pd bench, typ).
+
+That detector was 44 % of the loop bench's settling deck (163 sg13_lv
+instances). In the kit's mismatch model the threshold and mobility spread
+scale with one over the root of W times L, so one device of the summed width
+averages them as well as repeated ones, while the length and width spread
+(2 nm and 4 nm) and the npn13G2 area spread (10 %) are drawn once per
+instance whatever its size. Runs with mismatch left on in one part of the
+detector at a time (twelve seeds each) put most of the offset in the first
+latch's hold pair (0.84 ps sigma) and its loads (0.6 ps); the repeated input
+devices added 0.39 ps and the repeated latch devices 0.27 ps. The detector now
+has one instance a device (77 sg13_lv), a faster first latch (0.5 mA tail,
+shorter loads) whose steeper output halves the hold pair's and loads' share,
+and the second sample clocked 80 ps after fb through two inverters, where the
+old delay chain gave 142 ps. Over 30 fixed-seed samples the offset is -4.75 to
++4.62 ps at 3 sigma, and a 60 ns detector deck takes 20 to 24 s of CPU against
+46 to 58 s (``signoff sim`` of the pd bench and a profile deck, typ). Still
+open: 2.55 to 2.60 mA against the 2 mA budget, and at fast a MOS stress of
+1.338 V against 1.32 V.
 
 7. Converter corrector out of range at fast
 ===========================================

@@ -12,22 +12,17 @@
 * The CMOS clocks steer the tail with NMOS switches and ref enters on an NMOS
 * pair, so ref and fb reach the sampler through identical CMOS stages. Tracks
 * d while ct is high, holds while ch is high. wsw sizes the switches, wtail
-* the tail and lload the loads for a 0.25 V swing. Switches and data pair are
-* three repeated instances, which average the kit's per-instance length spread.
+* the tail and lload the loads for a 0.25 V swing. The latch's share of the
+* offset comes from the hold pair's area spread and the load spread, read
+* against the output's slope at the hand-over, and hardly from its MOS
+* devices: the first sampler runs a larger tail for a steeper output, and
+* each MOS device is one instance.
 .subckt pd_master dp dn ct ch qp qn vcc gnd vb vbh nb wsw=2u wtail=8u lload=89u
 xtail s     nb    gnd   gnd   sg13_lv_nmos w={wtail} l=0.5u  $ tail, 25 uA for each um
-xct1  dt    ct    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ track switch, as the data pair, one of three
-xct2  dt    ct    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ track switch, as the data pair, one of three
-xct3  dt    ct    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ track switch, as the data pair, one of three
-xch1  hc    ch    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ hold switch, as the data pair, one of three
-xch2  hc    ch    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ hold switch, as the data pair, one of three
-xch3  hc    ch    s     gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ hold switch, as the data pair, one of three
-xdp1  xn    dp    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xdp2  xn    dp    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xdp3  xn    dp    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xdn1  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xdn2  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
-xdn3  xp    dn    dt    gnd   sg13_lv_nmos w={wsw/3} l=0.13u $ data pair, full CMOS swing, one of three
+xct   dt    ct    s     gnd   sg13_lv_nmos w={wsw} l=0.13u   $ track switch, as the data pair
+xch   hc    ch    s     gnd   sg13_lv_nmos w={wsw} l=0.13u   $ hold switch, as the data pair
+xdp   xn    dp    dt    gnd   sg13_lv_nmos w={wsw} l=0.13u   $ data pair, full CMOS swing
+xdn   xp    dn    dt    gnd   sg13_lv_nmos w={wsw} l=0.13u   $ data pair, full CMOS swing
 xcn   qn    vb    xn    gnd  npn13G2 Nx=1 selft=0             $ cascode, holds the switch VDS under 1.32 V
 xcp   qp    vb    xp    gnd  npn13G2 Nx=1 selft=0             $ cascode, holds the switch VDS under 1.32 V
 xhc   eh    vbh   hc    gnd  npn13G2 Nx=1 selft=0             $ cascode for the hold pair, lower base
@@ -86,82 +81,38 @@ xo2p  out   ob    vdd   vdd   sg13_lv_pmos w=2u l=0.13u      $ output driver
 
 * ---------------------------------------------------------------- inverters
 .subckt pd_inv in out vdd gnd
-xn    out   in    gnd   gnd   sg13_lv_nmos w=1u l=0.13u      $ delay stage
-xp    out   in    vdd   vdd   sg13_lv_pmos w=2u l=0.13u      $ twice nmos width, balanced edges
+xn    out   in    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ drives both second-sample latches
+xp    out   in    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ twice nmos width, balanced edges
 .ends pd_inv
 
-.subckt pd_inv_small in out vdd gnd
-xn    out   in    gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u    $ small, little kick-back from the port edge
-xp    out   in    vdd   vdd   sg13_lv_pmos w=1u l=0.13u      $ twice nmos width, balanced edges
-.ends pd_inv_small
+.subckt pd_inv_slow in out vdd gnd
+xn    out   in    gnd   gnd   sg13_lv_nmos w=0.5u l=0.14u    $ small and long, sets the 80 ps
+xp    out   in    vdd   vdd   sg13_lv_pmos w=1u l=0.14u      $ twice nmos width, balanced edges
+.ends pd_inv_slow
 
 * ---------------------------------------------------------------- input stage
 * True and complement with equal delay: a pass gate and an inverter against
 * two inverters, behind one input inverter that keeps their kick-back off the
-* port. The outputs rise fast and fall slowly, so each switch pair overlaps on
-* both edges and its tail never floats. Their delay mismatch is the largest
-* part of the offset: the kit spreads each instance's length by a fixed 2 nm,
-* whatever its width, so every device is four repeated instances that average
-* it. The delayed second sample keeps the small single-instance copy.
+* port. Each switch pair still overlaps on both edges, so its tail never
+* floats. Each device is one instance. The kit spreads each instance's length
+* by a fixed 2 nm whatever its width, and that spread, most of it in the two
+* PMOS that drive the rising edges (xap, xtp), is the largest part of the
+* offset. The gentle rises of n0 and a keep down the gate kicks on a and b,
+* the detector's worst MOS stress.
 .subckt pd_split in t b vdd gnd
-xin1  n0    in    gnd   gnd   sg13_lv_nmos w=1.5u l=0.13u    $ input stage, one of four
-xin2  n0    in    gnd   gnd   sg13_lv_nmos w=1.5u l=0.13u    $ input stage, one of four
-xin3  n0    in    gnd   gnd   sg13_lv_nmos w=1.5u l=0.13u    $ input stage, one of four
-xin4  n0    in    gnd   gnd   sg13_lv_nmos w=1.5u l=0.13u    $ input stage, one of four
-xip1  n0    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u      $ input stage, one of four
-xip2  n0    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u      $ input stage, one of four
-xip3  n0    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u      $ input stage, one of four
-xip4  n0    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u      $ input stage, one of four
-xan1  a     n0    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ complement path, one of four
-xan2  a     n0    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ complement path, one of four
-xan3  a     n0    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ complement path, one of four
-xan4  a     n0    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ complement path, one of four
-xap1  a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path, one of four
-xap2  a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path, one of four
-xap3  a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path, one of four
-xap4  a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path, one of four
-xgn1  c     vdd   n0    gnd   sg13_lv_nmos w=2u l=0.13u      $ pass gate, matches one inverter, one of four
-xgn2  c     vdd   n0    gnd   sg13_lv_nmos w=2u l=0.13u      $ pass gate, matches one inverter, one of four
-xgn3  c     vdd   n0    gnd   sg13_lv_nmos w=2u l=0.13u      $ pass gate, matches one inverter, one of four
-xgn4  c     vdd   n0    gnd   sg13_lv_nmos w=2u l=0.13u      $ pass gate, matches one inverter, one of four
-xgp1  c     gnd   n0    vdd   sg13_lv_pmos w=4u l=0.13u      $ pass gate, matches one inverter, one of four
-xgp2  c     gnd   n0    vdd   sg13_lv_pmos w=4u l=0.13u      $ pass gate, matches one inverter, one of four
-xgp3  c     gnd   n0    vdd   sg13_lv_pmos w=4u l=0.13u      $ pass gate, matches one inverter, one of four
-xgp4  c     gnd   n0    vdd   sg13_lv_pmos w=4u l=0.13u      $ pass gate, matches one inverter, one of four
-xtn1  t     c     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xtn2  t     c     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xtn3  t     c     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xtn4  t     c     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xtp1  t     c     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xtp2  t     c     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xtp3  t     c     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xtp4  t     c     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xbn1  b     a     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xbn2  b     a     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xbn3  b     a     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xbn4  b     a     gnd   gnd   sg13_lv_nmos w=2.5u l=0.13u    $ weaker fall, still short, one of four
-xbp1  b     a     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xbp2  b     a     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xbp3  b     a     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
-xbp4  b     a     vdd   vdd   sg13_lv_pmos w=5u l=0.13u      $ strong rise into both samplers, one of four
+xin   n0    in    gnd   gnd   sg13_lv_nmos w=6u l=0.13u      $ input stage, fast fall into both paths
+xip   n0    in    vdd   vdd   sg13_lv_pmos w=8u l=0.13u      $ input stage, gentle rise
+xan   a     n0    gnd   gnd   sg13_lv_nmos w=5u l=0.13u      $ complement path, holds a down against n0's kick
+xap   a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path, gentle rise
+xgn   c     vdd   n0    gnd   sg13_lv_nmos w=4u l=0.13u      $ pass gate, sized as the stage it drives
+xgp   c     gnd   n0    vdd   sg13_lv_pmos w=8u l=0.13u      $ pass gate, sized as the stage it drives
+xtn   t     c     gnd   gnd   sg13_lv_nmos w=6u l=0.13u      $ fall fast enough to cut the gate kick short
+xtp   t     c     vdd   vdd   sg13_lv_pmos w=8u l=0.13u      $ strong rise into both samplers
+xbn   b     a     gnd   gnd   sg13_lv_nmos w=6u l=0.13u      $ fall fast enough to cut the gate kick short
+xbp   b     a     vdd   vdd   sg13_lv_pmos w=8u l=0.13u      $ strong rise into both samplers
 xwt   t     gnd   cparasitic c=10f                            $ estimated wire load, to both samplers
 xwb   b     gnd   cparasitic c=10f                            $ estimated wire load, to both samplers
 .ends pd_split
-
-.subckt pd_split_small in t b vdd gnd
-xin   n0    in    gnd   gnd   sg13_lv_nmos w=1.5u l=0.13u    $ input stage, light port load
-xip   n0    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u      $ input stage, light port load
-xan   a     n0    gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ complement path
-xap   a     n0    vdd   vdd   sg13_lv_pmos w=4u l=0.13u      $ complement path
-xgn   c     vdd   n0    gnd   sg13_lv_nmos w=2u l=0.13u      $ pass gate, matches one inverter
-xgp   c     gnd   n0    vdd   sg13_lv_pmos w=4u l=0.13u      $ pass gate, matches one inverter
-xtn   t     c     gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ weaker fall than rise
-xtp   t     c     vdd   vdd   sg13_lv_pmos w=10u l=0.13u     $ strong rise
-xbn   b     a     gnd   gnd   sg13_lv_nmos w=2u l=0.13u      $ weaker fall than rise
-xbp   b     a     vdd   vdd   sg13_lv_pmos w=10u l=0.13u     $ strong rise
-xwt   t     gnd   cparasitic c=10f                            $ estimated wire load, to both samplers
-xwb   b     gnd   cparasitic c=10f                            $ estimated wire load, to both samplers
-.ends pd_split_small
 
 * ---------------------------------------------------------------- detector
 .subckt pd ref fb early edge_ok vcc vdd gnd vbn
@@ -179,21 +130,19 @@ xcnb  nb    gnd   cap_cmim w=10u l=10u                        $ holds the tail g
 xsr   ref   rt    rb    vdd gnd pd_split
 xsf   fb    ft    fbb   vdd gnd pd_split
 
-* about 80 ps more for the second sample, and its load copied onto ref
-xd1   fb    d1    vdd gnd pd_inv_small
-xd2   d1    d2    vdd gnd pd_inv
-xsd   d2    dt    db    vdd gnd pd_split_small
-xwd1  d1    gnd   cparasitic c=10f                            $ estimated wire load, delay chain
-xwd2  d2    gnd   cparasitic c=5f                             $ estimated wire load, delay chain
-xdum1 ref   rdum1 vdd gnd pd_inv_small
-xwdm1 rdum1 gnd   cparasitic c=10f                            $ estimated wire load, as d1
-xdum2 rdum1 rdum2 vdd gnd pd_inv
-xwdum rdum2 gnd   cparasitic c=15f                            $ estimated wire load, stands in for the split's input
+* second-sample clocks, about 80 ps behind the first
+xdt1  ft    dt1   vdd gnd pd_inv_slow
+xdt2  dt1   dt    vdd gnd pd_inv
+xdb1  fbb   db1   vdd gnd pd_inv_slow
+xdb2  db1   db    vdd gnd pd_inv
+xwdt  dt    gnd   cparasitic c=10f                            $ estimated wire load, to the second sampler
+xwdb  db    gnd   cparasitic c=10f                            $ estimated wire load, to the second sampler
 
-* first sample at the fb edge, second 80 ps later
-xgt   fbb   gta   gnd   rsil w=0.5u l=60u                     $ clock delay, cancels the latch setup time
-xgh   ft    gha   gnd   rsil w=0.5u l=60u                     $ clock delay, cancels the latch setup time
-xma   rt    rb    gta   gha   map   man   vcc gnd vb vbh nb pd_master wsw=6u wtail=12u lload=59.5u
+* first sample at the fb edge, second 80 ps later; the first sampler's
+* 0.5 mA tail gives its output a fast hand-over
+xgt   fbb   gta   gnd   rsil w=0.5u l=27u                     $ clock delay, cancels the latch setup time
+xgh   ft    gha   gnd   rsil w=0.5u l=27u                     $ clock delay, cancels the latch setup time
+xma   rt    rb    gta   gha   map   man   vcc gnd vb vbh nb pd_master wsw=4u wtail=20u lload=32u
 xsa   map   man   ft    fbb   sap   san   vcc gnd vbh nb pd_slave
 xmb   rt    rb    db    dt    mbp   mbn   vcc gnd vb vbh nb pd_master wsw=2u lload=89u
 xsb   mbp   mbn   dt    db    sbp   sbn   vcc gnd vbh nb pd_slave
