@@ -97,9 +97,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - Two decks in one loop script, calibration then the loop from the
        calibrated code with presets; each prints its CPU time.
      - The loop bench, in sign-off, prints the CPU time of each deck
-       (channel, calibration, corrector, line fit, settling run, window);
-       the README records CI's wall time. At typ a cell takes about
-       65 minutes of CPU, over the 30 minutes of the finding.
+       (channel, calibration, corrector, detector offset, line fit, settling
+       run, window); the README records CI's wall time. In the CI run of
+       7501945 a typ cell took 28 to 29 minutes of CPU and the fast 300 ps
+       cell 41 minutes.
    * - 11
      - A 27 mV echo was timed by the A-end pedestal, about 20 ps per mV; the
        search converged to 3/7 where the match is 3/28.
@@ -197,8 +198,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        deposited through the co-simulation wrapper. The line sweep and the
        window measure from 30 ns, because ``vbn`` cannot be set and the bias
        loop needs about 30 ns under the base die's load (design failure 30).
-       CPU seconds and rates are printed by the loop bench; README gives the
-       CI run's figures.
+       CPU seconds and rates are printed by the loop bench. In the CI run of
+       7501945 the loop cells took 1666, 1753 and 2466 s of CPU (typ 100 ps,
+       typ 300 ps, fast 300 ps), and CI 45 minutes of wall time and 173
+       minutes of CPU on 8 cores.
    * - 22
      - The converter neither toggles at slow on the 300 ps channel nor moves
        ``conv_b`` off 42 % duty, because its trim acts at the input and its

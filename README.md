@@ -48,12 +48,12 @@ Table 1. Binding rows
 | mirror_short | ≤ 100 ps | 56.5 | 36.0 | 93.4 | mirror (2) | met |
 | mirror_long | ≥ 300 ps | 547.0 | 337.8 | 906.0 | mirror (2) | met |
 | mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
-| pd_offset | within ±6 ps, 3σ | −4.70 to +4.43 | | | pd, 30 samples | met |
-| lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (3) | open |
-| skew | ≤ 20 ps | 7.2 / 49.9 | none | none | loop (3) | open |
-| duty | 48 to 52 % | 49.5 / 38.7 | none | none | loop (3) | open |
-| power | ≤ 200 mW | 146.8 / 146.2 | | | loop (3) | met |
-| lock_all | `loop.locked` = 1 | 0 / 0 | none | none | loop (3) | open |
+| pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
+| lock_typ | `loop.locked` = 1 | 1 / 0 | | | loop (3) | open: met at 100 ps |
+| skew | ≤ 20 ps | 9.31 / 35.5 | none / 8.99 | none / none | loop (3) | open |
+| duty | 48 to 52 % | 50.40 / 50.28 | none / 49.63 | none / none | loop (3) | open |
+| power | ≤ 200 mW | 144.8 / 143.8 | | | loop (3) | met |
+| lock_all | `loop.locked` = 1 | 1 / 0 | none / 0 | none / none | loop (3) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 
@@ -61,24 +61,19 @@ Table 1. Binding rows
 select change, so sign-off has no slow figure; the slow high-band figures are from a direct run of
 `benches/line.py` at slow, printed before it stopped.
 
-(2) From `signoff sim` of the mirror bench at each corner on this commit's blocks (the echo driver,
-idle detector and converter changed since the last CI run).
+(2) From the CI run of commit 7501945.
 
-(3) Loop figures are given as 100 ps / 300 ps channel, from the loop bench's typ cells in the CI
-run of commit 368cdc5 (schematic). At typ the settling run and the window complete on both
-channels, and `loop.locked` is 0 on both, after three recorded attempts (design failures 27 to
-29). On the 100 ps channel the settling run started 14 ps (about 2.3 fine steps) from where the
-detector held the dither, where the fit put four steps, so it checked the direction of only one
-update where the judgement asks for two; its window is in lock. On the 300 ps channel the copy
-path moves by about 50 ps in the first 40 ns of tracking and does not settle within the decks
-(design failure 29): the settling run needs eight steps, only three updates follow the
-absorption, and the window starts far from steady state (design failure 28). At slow and fast the
-same CI run stopped before the window: in the echo calibration (slow, 100 ps), at the corrector
-bisection (slow 300 ps: no top-die level for 50 % duty, design failure 21; fast 100 ps: a
-corrector deck's operating point stopped with "Unable to find definition of model" for a `rsil`
-in `tx`), or at the 85-minute time-out during the settling run (fast, 300 ps).
+(3) Loop figures are given as 100 ps / 300 ps channel, from the loop bench's typ cells in
+the CI run of commit 7501945 (schematic). The loop bench runs the plan's two-run substitute: a settling run of
+eleven controller updates from five fine steps off on the fitted line, with the copy path, the
+detector and the controller RTL on transistors and in `d_cosim`, then a twenty-cycle window with
+both dies on transistors, whose held fine code steps by four fine steps after five cycles. On the
+100 ps channel both runs pass and `loop.locked` is 1. On the 300 ps channel the settling run
+settles, but in the window the copy path and the top die still drift by 8 to 20 ps a period from
+30 ns, with about 40 mV of clock at the top die's input (design review, finding 20); the window's
+error reads about −20 ps and its traced period count is off by one, so `loop.locked` is 0 there.
 
-Table 2. Loop bench at typ, CI run of commit 368cdc5 (schematic)
+Table 2. Loop bench at typ, CI run of commit 7501945 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -86,25 +81,50 @@ Table 2. Loop bench at typ, CI run of commit 368cdc5 (schematic)
 | channel clock delay at 2.0 / 1.0 GHz | 92.4 / 99.1 ps | 176.0 / 247.2 ps |
 | calibrated mirror code, coarse/trim | 0/18 | 4/3 |
 | calibration error, one way (`loop.cal_error_ps`) | −0.79 ps | −0.70 ps |
-| settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.396 V | 0.643 / 0.647 V |
-| largest fine step of the fitted line | 6.04 ps | 6.03 ps |
-| settling run: fitted lock position, start | 78, 82 | 177, 181 |
-| settling run: updates, directions checked, wrong | 7, 1, 0 | 9, 4, 0 |
-| settling run: held positions, updates after absorption | 78 to 80, 5 | 173 to 175, 3 |
-| settling run: mean error while held | −3.2 ps | −2.0 ps |
-| window: mean `fb` against `clk_base` before the step | 0.7 ps | 43.6 ps, drifting |
-| window: step traced, periods (designed) | 1 (1), against the step | 3 (2) |
-| window: skew with the largest fine step (`loop.skew_ps`) | 7.2 ps | 49.9 ps |
-| window: top-die duty (`loop.duty_pct`) | 49.5 % | 38.7 % |
-| window: both dies (`loop.power_mw`) | 146.8 mW | 146.2 mW |
-| CPU: channel, calibration, correctors, line fit | 132, 283, 386, 505 s | 125, 276, 531, 513 s |
-| CPU: settling run, window | 1995, 1004 s | 2027, 1003 s |
+| settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.394 V | 0.643 / 0.645 V |
+| detector offset, nominal (`loop.pd_offset_ps`) | +0.16 ps | +0.16 ps |
+| largest fine step of the fitted line | 6.20 ps | 6.20 ps |
+| settling run: fitted lock position, start, tracking from | 77, 82, 2.36 ns | 166, 171, 2.36 ns |
+| settling run: updates, moves, directions checked, wrong | 11, 7, 2, 0 | 11, 9, 3, 0 |
+| settling run: last four positions' span, mean error | 1, −0.08 ps | 1, −1.34 ps |
+| settling run: settled (`loop.settle_settled`) | 1 | 1 |
+| window: position, stepped to | 80, 84 | 174, 178 |
+| window: mean `fb` against `clk_base` before the step | +1.5 ps | −19.1 ps, drifting |
+| window: periods traced (designed) | 1 (1) | 1 (2) |
+| window: decisions against the step, judged | 13 of 13 | 14 of 14 |
+| window: skew with the largest fine step (`loop.skew_ps`) | 9.31 ps | 35.5 ps |
+| window: top-die duty (`loop.duty_pct`) | 50.40 % | 50.28 % |
+| window: both dies (`loop.power_mw`) | 144.8 mW | 143.8 mW |
+| `loop.locked` | 1 | 0 |
+| CPU: channel, calibration, correctors, detector offset | 84, 160, 151, 15 s | 86, 165, 185, 13 s |
+| CPU: line sweep (43.5 ns), rate | 177 s, 4.1 s/ns | 196 s, 4.5 s/ns |
+| CPU: settling run (458.5 ns), rate | 721 s, 1.6 s/ns | 758 s, 1.7 s/ns |
+| CPU: window (40.5 ns), rate | 359 s, 8.9 s/ns | 350 s, 8.7 s/ns |
+| CPU of the row (`loop.cpu_s`) | 1666 s (27.8 min) | 1753 s (29.2 min) |
+
+The detector's offset in Table 2 is the detector bench's own bisection at the corner, on nominal
+devices, as the settling judgement uses it. An update's direction is checked only where the error
+before it exceeds that offset plus one fine step and its votes come after the bias has settled
+(30 ns); the settling run is settled when no checked update is wrong, at least two are checked,
+the last four hold within two positions and their mean error lies within one fine step plus 6 ps.
+The window must show the designed whole periods from the marked interpolator edge to the marked
+feedback edge, and every detector decision from its first answer to the marked edge on must ask
+for the other way, at least five.
+
+Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
+operating point, and `vbn` cannot be preset (design failure 30). The bias block's slow nodes,
+every corrector with its filters and hold timer, and the idle timers are preset, and the
+controller's tracking state is deposited through the co-simulation wrapper at the end of the
+2 ns ramp, so the settling run tracks from 2.35 ns. `vbn` settles within 2 mV only after about
+30 ns under the base die's load, so the line sweep and the window measure from 30 ns, not the
+15 ns that design review finding 21 asks for.
 
 The lock transient of the 300 ps settling run (fitted line, transistor copy path and detector,
-controller RTL in `d_cosim`, same CI run) is `doc/lock_transient.png`, written by
-`benches/plot_lock.py`: the copy path's error falls from 48 ps to 0 in the first 40 ns of
-tracking while the loop takes one step, climbs back to 17 ps, and the loop then walks down one
-step an update to dither between positions 173 and 175.
+controller RTL in `d_cosim`) is `doc/lock_transient.png`, written by `benches/plot_lock.py` from a
+direct run of `benches/loop.py` at typ on commit 29efd7a (with the detector before its change to
+one instance a device): the copy path's error moves from +10 ps to −17 ps over the first
+120 ns as its corrector resumes, while the loop walks from position 171 up to dither between 173
+and 174 at −4.5 and 0 ps.
 
 The echo calibration now converges on transistors: over channels of 100 to 300 ps at typ every
 search ended within one trim step of the mirror sweep's match (calibration trials, design failure
@@ -117,12 +137,13 @@ copies the channel network: a channel with a 300 ps step delay delays the 2.0 GH
 176.6 ps and the 1.0 GHz clock by 248.1 ps.
 
 Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`, on a
-clean clone of commit 368cdc5 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
-(mirror rows, `pd_offset`, `power`, the three logic rows) and took 5691 s (about 95 minutes) of
-wall time and 373 minutes of user CPU on this machine with 8 cores: inside the 100 minutes that
-CI may take, over the plan's four hours of CPU. Its typ loop figures are those of Table 2. The
-loop bench's fast 300 ps cell reached its 85-minute time-out in the settling run; that cell, the
-longest, sets the wall time. Later commits change only documents.
+clean clone of commit 7501945 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
+(mirror rows, `pd_offset`, `power`, the three logic rows). It took 2707 s (45 minutes) of wall
+time and 173 minutes of CPU (10303 s user, 78 s system) on this machine with 8 cores, inside the
+75 minutes of wall time and six CPU-hours that CI is given; its loop cells took 1666 s (typ,
+100 ps), 1753 s (typ, 300 ps) and 2466 s (fast, 300 ps) of CPU each, and the three others stopped
+early (see `lock_all` on `signoff/pending`). On a 2-core machine the same CI would not fit its
+120 minutes. Later commits change only documents.
 
 ## 3. Tools
 
