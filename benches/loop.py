@@ -527,7 +527,7 @@ def marked(edges, step_s):
 
 
 def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
-    """Divider count, skew, duty and power in lock, then the code step traced and judged.
+    """Divider count, skew and duty in lock, then the code step traced and judged.
 
     STEP_S is the step's signed delay at the interpolator; the detector must
     answer every feedback edge that carries it by asking for the other way.

@@ -143,7 +143,7 @@ time and 173 minutes of CPU (10303 s user, 78 s system) on this machine with 8 c
 75 minutes of wall time and six CPU-hours that CI is given; its loop cells took 1666 s (typ,
 100 ps), 1753 s (typ, 300 ps) and 2466 s (fast, 300 ps) of CPU each, and the three others stopped
 early (see `lock_all` on `signoff/pending`). On a 2-core machine the same CI would not fit its
-120 minutes. Later commits change only documents.
+120 minutes. Later commits change only documents and one docstring.
 
 ## 3. Tools
 
