@@ -232,7 +232,9 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Eleven updates from five steps off, stopped by count; directions
        checked only above the detector bench's offset plus one fine step, at
-       least two of them; the last four updates within two positions.
+       least two of them, and only on votes taken after the bias has settled
+       (30 ns, design failure 30); the last four updates within two
+       positions.
      - The loop bench's settling judgement (``loop.settle_*``), with unit
        tests on a synthetic controller: a fixed count, an offset that
        narrows the checked updates, a wrong update, a start too far off to
