@@ -13,7 +13,7 @@ from benches import channel, link, mirror
 from weir import codes, deck, kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["conv", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv", "idle_det",
+LEAVES = ["bterm", "conv", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv", "idle_det",
           "bias"]
 LEVELS = ["channel", "dll_top"]
 CHANNELS_PS = (100, 150, 200, 250, 300)

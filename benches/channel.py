@@ -14,18 +14,18 @@ from weir import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS_PS = (100, 200, 300)
-GRID_F = np.geomspace(0.1e-12, 5.0e-12, 16)
+GRID_F = np.geomspace(0.02e-12, 5.0e-12, 20)
 TOLERANCE_PS = 0.5
 
 # timeline: the sizing decks stop after the step, the full deck goes on
-STEP_AT = 1e-9
-SIZE_END = 7e-9
-FAST_START, FAST_STOP = 7e-9, 19e-9
-SLOW_START, SLOW_STOP = 19e-9, 31e-9
-EN_OFF = 31.5e-9
-RESET_CLOCK = 32e-9
-PULSE_ON, PULSE_OFF = 34e-9, 36e-9
-FULL_END = 38e-9
+STEP_AT = link.STEP_AFTER_S
+SIZE_END = STEP_AT + 6e-9
+FAST_START, FAST_STOP = SIZE_END, SIZE_END + 12e-9
+SLOW_START, SLOW_STOP = FAST_STOP, FAST_STOP + 12e-9
+EN_OFF = SLOW_STOP + 0.5e-9
+RESET_CLOCK = SLOW_STOP + 1e-9
+PULSE_ON, PULSE_OFF = SLOW_STOP + 3e-9, SLOW_STOP + 5e-9
+FULL_END = SLOW_STOP + 7e-9
 STATES = {
     "clock": (FAST_START, SLOW_STOP),
     "reset": (EN_OFF + 0.1e-9, PULSE_ON),
@@ -66,7 +66,7 @@ def step_delays(corner, capacitances, folder, name):
     """
     delays, cpu = [], 0.0
     for k, capacitance in enumerate(capacitances):
-        body = copy("s", corner, capacitance, [0.0, STEP_AT], [False, True],
+        body = copy("s", corner, capacitance, *link.disarmed_step(STEP_AT),
                     [0.0], [True], [0.0], [False], SIZE_END)
         time_s, columns, result, _ = link.run(corner, folder, f"{name}{k}", "channel sizing",
                                               cells(), body, SIZE_END, ["sinp", "sinn", "sb"],
@@ -115,8 +115,9 @@ def full_run(corner, capacitance, folder, name):
     fast_times, fast_states = link.clock(FAST_START, FAST_STOP, 0.5e-9, first=False)
     slow_times, slow_states = link.clock(SLOW_START, SLOW_STOP, 1.0e-9, first=False)
     late_times, late_states = link.clock(RESET_CLOCK, FULL_END, 0.5e-9)
-    input_times = [0.0, STEP_AT] + fast_times + slow_times + [SLOW_STOP] + late_times
-    input_states = [False, True] + fast_states + slow_states + [False] + late_states
+    step_times, step_states = link.disarmed_step(STEP_AT)
+    input_times = step_times + fast_times + slow_times + [SLOW_STOP] + late_times
+    input_states = step_states + fast_states + slow_states + [False] + late_states
     body = copy("f", corner, capacitance, input_times, input_states,
                 [0.0, EN_OFF], [True, False], [0.0, PULSE_ON, PULSE_OFF],
                 [False, True, False], FULL_END)
@@ -148,6 +149,10 @@ def main():
             time_s, drive, far, FAST_STOP - 6e-9, FAST_STOP, 0.5e-9)
         figures[f"clock1g_{target}_ps"] = 1e12 * link.clock_delay(
             time_s, drive, far, SLOW_STOP - 8e-9, SLOW_STOP, 1.0e-9)
+        clock2g = (FAST_STOP - 6e-9, FAST_STOP)
+        figures[f"swing_b_2g_{target}_mv"] = 1e3 * link.clock_swing(time_s, far, *clock2g)
+        figures[f"slope_b_{target}_ps_per_mv"] = 1e12 * 1e-3 * link.timing_slope(
+            time_s, far, *clock2g, 0.5e-9)
         settled = (time_s > STEP_AT + 5e-9) & (time_s < FAST_START)
         figures[f"swing_a_{target}_v"] = corner.vcml - float(np.mean(columns["fa"][settled]))
         figures[f"swing_b_{target}_v"] = corner.vcml - float(np.mean(far[settled]))

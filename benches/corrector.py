@@ -16,7 +16,7 @@ from benches import calibrate, channel, link  # noqa: E402
 from weir import codes, deck, kit, measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "cml_buf", "tx", "ch_rep", "conv", "echo_drv", "idle_det"]
+LEAVES = ["bias", "cml_buf", "tx", "ch_rep", "bterm", "conv", "echo_drv", "idle_det"]
 LEVELS = ["channel", "dll_top"]
 
 # -----------------------------------------------------------------------------

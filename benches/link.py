@@ -30,7 +30,7 @@ def bias_ready():
 
 
 def top_die_cells():
-    return ["conv", "echo_drv", "idle_det"] if top_die_ready() else []
+    return ["bterm", "conv", "echo_drv", "idle_det"] if top_die_ready() else []
 
 
 def netlist(leaves, levels):
@@ -65,7 +65,8 @@ def far_end(name, b, corner):
 
 
 def termination(name, b):
-    return f"x{name}rt vcc {b} 0 rsil w=4u l=84u\n"
+    """The top die's keeper alone, for the chain's operating point."""
+    return f"x{name}rt vcc {b} 0 rsil w=0.5u l=571u\n"
 
 
 def _solve(corner, folder, name, cells, power, text):
@@ -194,6 +195,20 @@ def cmos_drive(node, corner, times, states, t_end):
     return f"v{node} {node}s 0 {wave}\nr{node} {node}s {node} {CMOS_OHMS}\n"
 
 
+# The top die starts armed from the operating point, its termination in. A
+# 3 ns pulse first, as in calibration, fires its echo, which disarms it, so
+# that a step from STEP_AFTER_S on sees the B end as the clock does.
+DISARM_S = (0.2e-9, 3.2e-9)
+STEP_AFTER_S = 6.2e-9
+
+
+def disarmed_step(t_step):
+    """Edge times and states of the tx input: the disarming pulse, then a step at T_STEP."""
+    if t_step < STEP_AFTER_S:
+        raise ValueError(f"a step at {t_step:g} s comes before the top die is disarmed")
+    return [0.0, *DISARM_S, t_step], [False, True, False, True]
+
+
 def clock(start, stop, period, first=True):
     """Edge times and states of a clock from START to STOP."""
     count = int(round((stop - start) / (period / 2)))
@@ -281,3 +296,25 @@ def clock_delay(time_s, drive, far, start, stop, period):
             raise measure.MeasureError("too few far-end crossings")
         delays.append(measure.edge_delays(inputs, outputs, period))
     return float(np.mean(np.concatenate(delays)))
+
+
+def clock_swing(time_s, far, start, stop):
+    """Peak-to-peak of a running clock at the far end, in volts."""
+    _, v = _window(time_s, far, start, stop)
+    return float(np.max(v) - np.min(v))
+
+
+def timing_slope(time_s, far, start, stop, period):
+    """Mean of 1 / |dV/dt| where a running clock crosses its own mean level, in s/V:
+    how far a millivolt of offset moves an edge."""
+    whole = start + period * np.floor((stop - start) / period)
+    t, v = _window(time_s, far, start, whole)
+    mean = np.trapezoid(v, t) / (t[-1] - t[0])
+    times = measure.crossings(t, v, mean, "both")
+    if times.size < 4:
+        raise measure.MeasureError("too few far-end crossings for a slope")
+    slopes = np.abs(np.interp(times, t[1:] / 2 + t[:-1] / 2, np.diff(v) / np.diff(t)))
+    if np.any(slopes <= 0):
+        raise measure.MeasureError("far end is flat at a crossing")
+    return float(np.mean(1.0 / slopes))
+

@@ -55,7 +55,7 @@ COUNT_FROM_S     = 10e-9
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
 
-BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "ch_rep", "conv", "echo_drv",
+BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "ch_rep", "bterm", "conv", "echo_drv",
           "idle_det", "rx", "pg", "cal_smp", "pd", "div2", "div8"]
 LEVELS = ["dll_top", "dll_base", "dll", "channel"]
 
@@ -132,6 +132,9 @@ def delay_after_reference(edges, reference_rises, floor_s=0.0):
 # itself; under the base die's load it settles within 2 mV only after
 # about 30 ns from any preset tried, so the measured parts start there
 # (design failure 30).
+# The top die's threshold starts at the running clock's mean: half of tx's
+# 4 mA into the A end's 150 ohm.
+RUNNING_MEAN_V = 0.3
 BIAS_NODES = {"amp": ["amp", "xccomp.1"], "vbg": ["vbg", "xcvbg.1"], "src": ["src"], "da": ["da"]}
 
 
@@ -154,7 +157,8 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
     timer at the threshold, so that the hold is closed from the supply ramp
     on (with the timer empty the filters follow the still converter output
     during the ramp, and the integrator carries that into the level once the
-    clock runs); each idle timer empty; then EXTRA entries.
+    clock runs); a top die's threshold at the running mean; each idle timer
+    empty; then EXTRA entries.
     """
     middle = corner.vdd / 2
     entries = [f"v({scope}.{node})={bias[name]:.4f}"
@@ -163,6 +167,10 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
         entries += [f"v({path}.dcc)={levels[name]:.4f}", f"v({path}.xcdcc.1)={levels[name]:.4f}"]
         entries += [f"v({path}.{node})={middle:.4f}"
                     for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
+        if path.endswith(".xconv"):
+            top = path[:-len(".xconv")]
+            entries += [f"v({top}.{node})={corner.vcml - RUNNING_MEAN_V:.4f}"
+                        for node in ("mean", "xbterm.xcm.1")]
     for path in idles:
         entries += [f"v({path}.tmr)=0", f"v({path}.xct.1)=0"]
     return ".ic " + " ".join(entries + list(extra))
@@ -235,7 +243,7 @@ def line_sweep(corner, bias, mirror, levels, folder):
     text = deck.fill(
         "loop_line.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "conv", "div2", "div8",
-                     "ch_rep", "echo_drv", "idle_det"], ["dll_top"]),
+                     "ch_rep", "bterm", "echo_drv", "idle_det"], ["dll_top"]),
         MIRROR_BITS=corrector.mirror_lines(mirror),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),
         REFERENCE=reference(corner, stop), WEIGHTS="\n".join(weights),
@@ -322,7 +330,7 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
     stop = REF_START_S + (UPDATES * UPDATE_CYCLES + 2) * DIVIDE * PERIOD
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
-        CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "echo_drv", "idle_det"],
+        CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "bterm", "echo_drv", "idle_det"],
                     ["dll_top"]),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", VDD_HALF=f"{corner.vdd / 2:g}",
         RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COARSE = range(8)
 TRIM_FULL = 31
 EXTRA_TRIMS = {0: (1, 15, 16), 7: (1, 15, 16)}
-STEP_AT = 1e-9
-END = 8e-9
+STEP_AT = link.STEP_AFTER_S
+END = STEP_AT + 7e-9
 
 
 def codes():
@@ -37,7 +37,7 @@ def control_nodes(coarse, trim):
 
 def copy(name, corner, coarse, trim):
     return (
-        link.cml_drive(f"{name}in", corner, [0.0, STEP_AT], [False, True], END)
+        link.cml_drive(f"{name}in", corner, *link.disarmed_step(STEP_AT), END)
         + link.copy_bias(name)
         + f"x{name}tx {name}inp {name}inn 0 vdd {name}a vcc vdd 0 {name}vbn tx\n"
         + f"x{name}cr {name}a {name}b {control_nodes(coarse, trim)} vcc vdd 0 ch_rep\n"

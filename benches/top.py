@@ -11,7 +11,7 @@ from benches import top_bias, top_stress
 from weir import kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["conv", "echo_drv", "idle_det", "dll_top"]
+BLOCKS = ["bterm", "conv", "echo_drv", "idle_det", "dll_top"]
 
 # -----------------------------------------------------------------------------
 # stimulus

@@ -67,3 +67,20 @@ def test_cover_refuses_a_falling_coarse_step():
             mirror.cover(delays)
     finally:
         mirror.COARSE = coarse_codes
+
+
+def test_clock_swing_and_slope_of_a_sine():
+    period = 500e-12
+    time_s = np.arange(0.0, 10e-9, 0.25e-12)
+    for amplitude in (0.07, 0.2):
+        far = 2.2 + amplitude * np.sin(2 * np.pi * time_s / period)
+        assert link.clock_swing(time_s, far, 2e-9, 9e-9) == pytest.approx(2 * amplitude, rel=1e-3)
+        slope = link.timing_slope(time_s, far, 2e-9, 9e-9, period)
+        assert slope == pytest.approx(period / (2 * np.pi * amplitude), rel=1e-2)
+
+
+def test_slope_of_a_still_far_end_fails():
+    time_s = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        link.timing_slope(time_s, np.full_like(time_s, 2.2), 2e-9, 9e-9, 500e-12)
+
