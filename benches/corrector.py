@@ -154,19 +154,25 @@ def hold_line(corner, corrector, levels):
         points += [(start, previous), (start + RAMP_S, level)]
         start += DWELL_S
     wave = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return f"vhold {corrector.dcc} 0 pwl({wave})" + busy_line(corrector), start
+    return f"vhold {corrector.dcc} 0 pwl({wave})" + busy_line(corner, corrector), start
 
 
-def busy_line(corrector):
-    """The idle timer starts empty, as on a running channel.
+def busy_line(corner, corrector):
+    """The idle timer starts empty, as on a running channel, and the threshold at the
+    running clock's mean.
 
     From an operating point the B end is still, so the timer sits full and arm
     is high: the first clk_top high longer than 1 ns then fires the echo, whose
-    pull on the B end holds clk_top high for several nanoseconds.
+    pull on the B end holds clk_top high for several nanoseconds. The still,
+    balanced B end sits on its own mean, where the operating point fails unless
+    the threshold is held.
     """
     if not corrector.idle:
         return ""
-    return f"\n.ic v({corrector.idle}.tmr)=0 v({corrector.idle}.xct.1)=0"
+    die = corrector.idle.rsplit(".", 1)[0]
+    mean = corner.vcml - link.RUNNING_MEAN_V
+    return (f"\n.ic v({corrector.idle}.tmr)=0 v({corrector.idle}.xct.1)=0 "
+            f"v({die}.mean)={mean:.4f} v({die}.xbterm.xcm.1)={mean:.4f}")
 
 
 def release_lines(corner, corrector, level):
@@ -182,7 +188,7 @@ def release_lines(corner, corrector, level):
               f"{scope}.avgb": middle, f"{scope}.xcfb.1": middle,
               f"{scope}.od": corner.vdd, f"{scope}.xcod.1": corner.vdd}
     return (".ic " + " ".join(f"v({node})={value:.6g}" for node, value in starts.items())
-            + busy_line(corrector))
+            + busy_line(corner, corrector))
 
 
 # -----------------------------------------------------------------------------
@@ -210,7 +216,8 @@ def nodeset(corner, corrector, given, seed_line, bias, folder, tag):
                      **given)
     hold = seed_line + "\n"
     if corrector.far_end:
-        bare = f"xseedrt vcc {corrector.far_end} 0 rsil w=4u l=85u\n"
+        # 2 kohm: on the keeper's 8 kohm alone the path finds no operating point
+        bare = f"xseedrt vcc {corrector.far_end} 0 rsil w=0.5u l=142u\n"
         parts = [("path", pick(body, corrector.path) + bare),
                  ("die", pick(body, corrector.die) + hold)]
     else:
@@ -357,7 +364,7 @@ def confirm(corner, corrector, capacitance, mirror, bias, folder, outcome):
     """Release dcc from the found level and follow the closed loop for CONFIRM_S; the duty
     over START_SPAN_S is the duty at the found level."""
     line = release_lines(corner, corrector, outcome.level_v)
-    held = f"vhold {corrector.dcc} 0 {outcome.level_v:.6g}" + busy_line(corrector)
+    held = f"vhold {corrector.dcc} 0 {outcome.level_v:.6g}" + busy_line(corner, corrector)
     time_s, columns, cpu, _ = run_deck(corner, corrector, capacitance, mirror, bias, folder,
                                        f"{corrector.name}_confirm", line, CONFIRM_S, held)
     outcome.cpu_s += cpu

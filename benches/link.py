@@ -64,6 +64,11 @@ def far_end(name, b, corner):
     )
 
 
+# A running clock's B end averages half of tx's 4 mA into the A end's 150 ohm
+# below vcc, where the top die's threshold starts in the benches.
+RUNNING_MEAN_V = 0.3
+
+
 def termination(name, b):
     """The top die's keeper alone, for the chain's operating point."""
     return f"x{name}rt vcc {b} 0 rsil w=0.5u l=571u\n"
@@ -196,10 +201,11 @@ def cmos_drive(node, corner, times, states, t_end):
 
 
 # The top die starts armed from the operating point, its termination in. A
-# 3 ns pulse first, as in calibration, fires its echo, which disarms it, so
-# that a step from STEP_AFTER_S on sees the B end as the clock does.
-DISARM_S = (0.2e-9, 3.2e-9)
-STEP_AFTER_S = 6.2e-9
+# 2.5 ns pulse first, long enough to qualify at slow, fires its echo, which
+# disarms it; from STEP_AFTER_S on, past the echo and the B end's recovery
+# at slow, a step sees the B end as the clock does.
+DISARM_S = (0.2e-9, 2.7e-9)
+STEP_AFTER_S = 7.5e-9
 
 
 def disarmed_step(t_step):

@@ -45,6 +45,8 @@ UPDATE_CYCLES   = TRACK_VOTES + TRACK_BLANK
 PD_LIMIT_S      = 6e-12
 AON_PERIOD_S    = 5e-9
 
+COPY_DRIFT_SPAN_S = 40e-9
+
 WINDOW_START_S   = SETTLED_S
 WINDOW_CYCLES    = 20
 STEP_CYCLE       = 5
@@ -132,9 +134,6 @@ def delay_after_reference(edges, reference_rises, floor_s=0.0):
 # itself; under the base die's load it settles within 2 mV only after
 # about 30 ns from any preset tried, so the measured parts start there
 # (design failure 30).
-# The top die's threshold starts at the running clock's mean: half of tx's
-# 4 mA into the A end's 150 ohm.
-RUNNING_MEAN_V = 0.3
 BIAS_NODES = {"amp": ["amp", "xccomp.1"], "vbg": ["vbg", "xcvbg.1"], "src": ["src"], "da": ["da"]}
 
 
@@ -169,7 +168,7 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
                     for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
         if path.endswith(".xconv"):
             top = path[:-len(".xconv")]
-            entries += [f"v({top}.{node})={corner.vcml - RUNNING_MEAN_V:.4f}"
+            entries += [f"v({top}.{node})={corner.vcml - link.RUNNING_MEAN_V:.4f}"
                         for node in ("mean", "xbterm.xcm.1")]
     for path in idles:
         entries += [f"v({path}.tmr)=0", f"v({path}.xct.1)=0"]
@@ -377,6 +376,19 @@ def positions_from_line(fit, line_ns):
     return np.interp(line_ns, table, np.arange(codes.LAST + 1))
 
 
+def copy_drift(corner, time_s, wave, until_s, span_s=COPY_DRIFT_SPAN_S):
+    """Peak-to-peak of the copy path's delay over the SPAN_S before UNTIL_S, in s: each
+    feedback edge behind the rising crossing of the interpolator stand-in, whose phase
+    is the fitted line's delay."""
+    feedback = measure.crossings(time_s, wave["fb"], corner.vdd / 2, "rise")
+    feedback = feedback[(feedback > until_s - span_s) & (feedback <= until_s)]
+    if feedback.size < 3:
+        raise measure.MeasureError("too few feedback edges before the first update")
+    launch = REF_START_S + np.interp(feedback, time_s, wave["tline"]) * 1e-9
+    phase = np.unwrap(2 * np.pi * (feedback - launch) / PERIOD)
+    return float(np.ptp(phase)) * PERIOD / (2 * np.pi)
+
+
 def update_cycles(position):
     """Controller cycles that end an update: every UPDATE_CYCLES, in phase with the moves."""
     moves = np.nonzero(np.diff(position))[0] + 1
@@ -444,6 +456,8 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     centre = float(np.mean(final))
     first = next(k for k, u in enumerate(updates) if abs(u[2] - centre) <= 1)
     found = {
+        # the code moved up to a controller cycle before its sample
+        "first_update_s": float(updates[0][0]) - DIVIDE * PERIOD,
         "updates": len(updates),
         "moves": sum(abs(u[1]) for u in updates),
         "checked": checked,
@@ -704,6 +718,7 @@ def main():
     else:
         np.savez(folder / "settle" / "lock.npz", feedback=settled["errors"][0], error=settled["errors"][1],
                  samples=settled["positions"][0], position=settled["positions"][1])
+        record(copy_drift_ps=1e12 * copy_drift(corner, time_s, wave, settled["first_update_s"]))
         record(settle_judged=1, settle_target=target, settle_start=start,
                settle_track_ns=settled["tracking_s"] * 1e9,
                settle_updates=settled["updates"], settle_moves=settled["moves"],

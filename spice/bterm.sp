@@ -46,8 +46,8 @@ xcbs   vbs gnd cap_cmim w=10u l=10u                 $ 0.15 pF, quiet base
 * termination, switched in while armed
 * -----------------------------------------------------------------------------
 xshift arm garm vbs vcc vdd gnd bterm_shift
-xmterm t garm vcc vcc sg13_lv_pmos w=80u l=0.13u ng=8 $ 30 ohm at VGS -1.1 V
-xrterm t b gnd rsil w=4u l=68u                      $ 120 ohm, with the switch 150 ohm as at the A end
+xmterm t garm vcc vcc sg13_lv_pmos w=24u l=0.13u ng=4 $ 100 ohm at VGS -1.1 V, light on the B end
+xrterm t b gnd rsil w=4u l=28.5u                    $ 50 ohm, with the switch 150 ohm as at the A end
 xwt    t gnd cparasitic c=10f                       $ estimated wire load
 
 * -----------------------------------------------------------------------------

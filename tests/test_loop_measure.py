@@ -373,3 +373,30 @@ def test_settling_with_too_few_updates_fails():
 def test_settling_off_the_update_cadence_fails():
     with pytest.raises(measure.MeasureError):
         settle(off_cadence=True)
+
+
+def test_copy_drift_of_a_still_copy_is_nil():
+    fit, time_s, wave = settling_waves()
+    found = settle()
+    corner = loop.kit.corners()["typ"]
+    assert loop.copy_drift(corner, time_s, wave, found["first_update_s"]) == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_copy_drift_is_the_spread_before_the_first_update():
+    fit, time_s, wave = settling_waves()
+    corner = loop.kit.corners()["typ"]
+    first = settle()["first_update_s"]
+    for drift in (3e-12, 7e-12):
+        # the feedback edges slide later by DRIFT over the 40 ns before the update
+        shift = np.clip((time_s - (first - loop.COPY_DRIFT_SPAN_S)) / loop.COPY_DRIFT_SPAN_S, 0, 1) * drift
+        moved = dict(wave, fb=np.interp(time_s - shift, time_s, wave["fb"]))
+        found = loop.copy_drift(corner, time_s, moved, first)
+        assert found == pytest.approx(drift, abs=0.6e-12)
+
+
+def test_copy_drift_without_feedback_fails():
+    fit, time_s, wave = settling_waves()
+    corner = loop.kit.corners()["typ"]
+    with pytest.raises(measure.MeasureError):
+        loop.copy_drift(corner, time_s, dict(wave, fb=np.zeros_like(time_s)), 40e-9)
+
