@@ -9,12 +9,12 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import channel, link, mirror
+from benches import channel, link, mirror, simulate
 from weir import codes, deck, kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bterm", "conv", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv", "idle_det",
-          "bias"]
+LEAVES = ["bterm", "conv", "cml_buf", "tx", "ch_rep", "rx", "cal_smp", "pg", "echo_drv",
+          "idle_det", "bias"]
 LEVELS = ["channel", "dll_top"]
 CHANNELS_PS = (100, 150, 200, 250, 300)
 
@@ -33,12 +33,13 @@ COARSE_BITS = 3
 TRIM_BITS = 5
 CODE_BITS = COARSE_BITS + TRIM_BITS
 MATCH_STEPS = 1.5
+PULSE_PERIODS = 6
 
 PG_FLOPS = ("s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "sp")
 
 
 def folder_for(corner):
-    return ROOT / "build" / "calibrate" / corner.name
+    return simulate.folder("calibrate") / corner.name
 
 
 def cells():
@@ -50,13 +51,21 @@ def split_code(code):
 
 
 # ---------------------------------------------------------------- operating-point parts
+def reference(corner, t_end):
+    """The reference from a 50 ohm CML source, into refp and refn."""
+    times, states = link.clock(0.0, t_end, REF_PERIOD)
+    return link.cml_drive("ref", corner, times, states, t_end)
+
+
 def clock_part(corner, t_end):
-    """pg on clk_base, and the bias of tx, tx_rep and the receivers, as calibrate_trial.sp
-    holds them; this and the parts below are solved apart for the trial's node sets."""
-    clock_times, clock_states = link.clock(0.0, t_end, REF_PERIOD)
+    """The reference buffer, conv_b and pg on clk_base, on the bias of tx, tx_rep and the
+    receivers, as calibrate_trial.sp holds them; this and the parts below are solved apart
+    for the trial's node sets."""
     return "".join([
         link.copy_bias("c"),
-        link.cmos_drive("clk_base", corner, clock_times, clock_states, t_end),
+        reference(corner, t_end),
+        "xrefbuf refp refn t0p t0n vcc 0 cvbn cml_buf\n",
+        "xconvb t0p t0n 0 clk_base vcc vdd 0 cvbn conv\n",
         link.cmos_drive("fire", corner, [0.0, FIRE_AT, FIRE_AT + FIRE_S], [False, True, False],
                         t_end),
         "xpg fire clk_base pulse vcc vdd 0 cvbn pg\n",
@@ -96,6 +105,7 @@ def initial_state(corner):
         ".ic " + " ".join(f"v(xpg.x{node}.net5)=0 v(xpg.x{node}.net6)={vdd:.4g}"
                           for node in PG_FLOPS),
     ]
+    lines.append(f".ic v(xconvb.dcc)={vdd / 2:.4g}")
     for name, _ in ENDS:
         lines.append(f".ic v(x{name}top.xconv.dcc)={vdd / 2:.4g} "
                      + " ".join(f"v(x{name}top.xecho.{node})=0" for node in ECHO_LOW) + " "
@@ -196,7 +206,6 @@ class Trials:
     def deck(self, coarse, trim, t_end, start):
         """The trial deck at mirror code (COARSE, TRIM), run to T_END from node sets START."""
         corner, vdd = self.corner, self.corner.vdd
-        times, states = link.clock(0.0, t_end, REF_PERIOD)
         mir_sel, mir_trim = codes.mirror_bits(coarse, trim)
         lines = [(f"sel{k}", bit) for k, bit in enumerate(mir_sel)]
         lines += [(f"trim{k}", bit) for k, bit in enumerate(mir_trim)]
@@ -206,7 +215,7 @@ class Trials:
             "calibrate_trial.sp",
             COARSE=coarse, TRIM=trim, HEADER=kit.header(corner), CELLS=self.cells,
             VCC=f"{corner.vcml:g}", VDD=f"{vdd:g}",
-            CLOCK=link.pwl(link.levels(times, states, vdd, 0.0, t_end, link.CMOS_EDGE)),
+            REFERENCE=reference(corner, t_end).rstrip("\n"),
             FIRE_AT=f"{FIRE_AT:g}", FIRE_UP=f"{FIRE_AT + link.CMOS_EDGE:g}",
             FIRE_OFF=f"{FIRE_AT + FIRE_S:g}", FIRE_DOWN=f"{FIRE_AT + FIRE_S + link.CMOS_EDGE:g}",
             FINE_LOW=f"{corner.vcml - link.SWING:g}", CAPACITANCE=f"{self.capacitance:.6g}",
@@ -262,6 +271,9 @@ def judge(corner, time_s, columns):
     if pulse_falls.size != 1:
         raise measure.MeasureError("the pulse did not end inside the trial")
     pulse_end = float(pulse_falls[0])
+    periods = (pulse_end - pulse_at) / REF_PERIOD
+    if round(periods) != PULSE_PERIODS:
+        raise measure.MeasureError(f"pg gave a pulse of {periods:.2f} periods")
     for name in ("xmtop.arm", "xrtop.arm"):
         if np.interp(pulse_at, time_s, columns[name]) < half:
             raise measure.MeasureError(f"{name} was low when the pulse went up")
@@ -291,6 +303,7 @@ def judge(corner, time_s, columns):
         "cal_late": int(late),
         "pulse_s": pulse_at,
         "pulse_end_s": pulse_end,
+        "pulse_periods": periods,
         "rx_s": arrival["echo"],
         "x_rep_s": arrival["echo_rep"],
         "difference_ps": (arrival["echo"] - arrival["echo_rep"]) * 1e12,
@@ -401,7 +414,8 @@ def check(corner, chan_ps, capacitance, folder):
     coarse, trim, done = search(corner, capacitance, folder)
     for index, found in enumerate(done):
         print(f"# {chan_ps} ps trial {index}: code {found['coarse']} {found['trim']} "
-              f"cal_late {found['cal_late']} rx - x_rep {found['difference_ps']:.1f} ps "
+              f"cal_late {found['cal_late']} pulse {found['pulse_periods']:.3f} periods "
+              f"rx - x_rep {found['difference_ps']:.1f} ps "
               f"cpu {found['cpu_s']:.0f} s", file=sys.stderr)
     channel_s, channel_cpu = channel.step_delays(corner, [capacitance], folder / "mirror",
                                                  "channel")

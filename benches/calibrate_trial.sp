@@ -6,14 +6,16 @@ echo calibration trial, mirror code @COARSE@ @TRIM@
 @CELLS@
 
 * -----------------------------------------------------------------------------
-* supplies and pulse generator
+* supplies, base clock and pulse generator
 * -----------------------------------------------------------------------------
-* clk_base comes from a bench gate, because only pg runs on it here.
+* clk_base comes from the reference buffer and conv_b on the bias of tx and
+* tx_rep, as in dll_base, so a pulse tail that disturbs vbn costs pg an edge.
 vcc      vcc      0 @VCC@
 vdd      vdd      0 @VDD@
 xcbias   cvbn vcc vdd 0 bias
-vclk     clk_bases 0 @CLOCK@
-rclk     clk_bases clk_base 100
+@REFERENCE@
+xrefbuf  refp refn t0p t0n vcc 0 cvbn cml_buf
+xconvb   t0p t0n 0 clk_base vcc vdd 0 cvbn conv
 vfire    fires    0 pwl(0 0 @FIRE_AT@ 0 @FIRE_UP@ @VDD@ @FIRE_OFF@ @VDD@ @FIRE_DOWN@ 0)
 rfire    fires    fire 100
 xpg      fire clk_base pulse vcc vdd 0 cvbn pg
@@ -48,7 +50,7 @@ xsmp     echo echo_rep cal_late vcc vdd 0 cvbn cal_smp
 * start
 * -----------------------------------------------------------------------------
 * Both top dies start armed, as after an idle of over 20 ns, with their
-* correctors at mid-supply; pg's flops start cleared, or the first clk_base
+* correctors and conv_b's at mid-supply; pg's flops start cleared, or the first clk_base
 * edges send a stray pulse. The node sets come from the parts' operating
 * points, because the whole deck's own does not converge.
 @START@

@@ -32,6 +32,16 @@ STATES = {
     "pulse": (PULSE_ON, FULL_END),
 }
 
+# series-R stress: 300 ohm channel, B end as for the clock and as while armed
+SERIES_LENGTH = "84u"
+SERIES_C = 0.2e-12
+KEEPER_CLOCK = (0.5e-9, 16e-9)
+KEEPER_OFF_AT = 16.5e-9
+KEEPER_END = 20e-9
+ARMED_PULSE = (1e-9, 11e-9)
+ARMED_END = 15e-9
+A_END_DROP_V = 0.8
+
 
 def folder_for(corner):
     return ROOT / "build" / "channel" / corner.name
@@ -126,6 +136,81 @@ def full_run(corner, capacitance, folder, name):
                     ["finp", "finn", "fb", "fa", "fpl"], [("f", "fb")], stress_lines)
 
 
+# -----------------------------------------------------------------------------
+# series-R stress
+# -----------------------------------------------------------------------------
+def keeper_end(b, armed):
+    """Stand-in for the top die: its 6 kohm keeper, the termination while armed, and a
+    converter-like input load."""
+    lines = "xskeep vcc {b} 0 rsil w=0.5u l=420u\nxswb {b} 0 cparasitic c=30f\n"
+    if armed:
+        lines += "xsterm vcc {b} 0 rsil w=4u l=84u\n"
+    return lines.format(b=b)
+
+
+def series_run(corner, folder, armed):
+    """tx into the 300 ohm channel: a running clock and then off on the keeper alone, or
+    a long pulse and then off with the termination in."""
+    if armed:
+        input_times, input_states = [0.0], [False]
+        en_times, en_states = [0.0], [False]
+        pulse_times, pulse_states = [0.0, *ARMED_PULSE], [False, True, False]
+        t_end, name = ARMED_END, "armed"
+    else:
+        fast_times, fast_states = link.clock(KEEPER_CLOCK[0], 8e-9, 0.5e-9)
+        slow_times, slow_states = link.clock(8e-9, KEEPER_CLOCK[1], 1.0e-9)
+        input_times = [0.0] + fast_times + slow_times + [KEEPER_CLOCK[1]]
+        input_states = [False] + fast_states + slow_states + [False]
+        en_times, en_states = [0.0, KEEPER_OFF_AT], [True, False]
+        pulse_times, pulse_states = [0.0], [False]
+        t_end, name = KEEPER_END, "keeper"
+    body = (
+        link.cml_drive("sin", corner, input_times, input_states, t_end)
+        + link.cmos_drive("sen", corner, en_times, en_states, t_end)
+        + link.cmos_drive("spl", corner, pulse_times, pulse_states, t_end)
+        + link.copy_bias("s")
+        + "xstx sinp sinn spl sen sa vcc vdd 0 svbn tx\n"
+        + f"xsch sa sb 0 channel c={SERIES_C:.6g} length={SERIES_LENGTH}\n"
+        + keeper_end("sb", armed)
+    )
+    cells_text = link.netlist(["tx"] + link.bias_cells(), ["channel"])
+    stress_lines = "xstx sinp sinn spl sen sa vcc vdd 0 svbn tx\n"
+    return link.run(corner, folder, name, "tx stress on a 300 ohm channel", cells_text, body,
+                    t_end, ["sa", "sb", "xstx.vcasc"], [], stress_lines)
+
+
+def series_stress(corner, folder):
+    """Worst device stress of tx by state, on the 300 ohm channel, and the CPU seconds."""
+    figures, cpu = {}, 0.0
+    for armed in (False, True):
+        time_s, columns, result, found = series_run(corner, folder, armed)
+        cpu += result.cpu_s
+        if armed:
+            windows = {"pulse": ARMED_PULSE, "off": (ARMED_PULSE[1] + 1e-9, ARMED_END)}
+            settled = (time_s > ARMED_PULSE[1] - 1e-9) & (time_s < ARMED_PULSE[1])
+            figures["pulse_a_drop_v"] = corner.vcml - float(np.mean(columns["sa"][settled]))
+        else:
+            windows = {"clock": KEEPER_CLOCK, "off": (KEEPER_OFF_AT + 1e-9, KEEPER_END)}
+            clock = (time_s > KEEPER_CLOCK[0]) & (time_s < KEEPER_CLOCK[1])
+            figures["clock_a_drop_v"] = corner.vcml - float(np.min(columns["sa"][clock]))
+            figures["clock_b_pp_v"] = float(np.ptp(columns["sb"][clock & (time_s > 4e-9)
+                                                                 & (time_s < 8e-9)]))
+            figures["cascode_vbc_at_drop_v"] = float(np.max(
+                columns["xstx.vcasc"][clock])) - (corner.vcml - A_END_DROP_V)
+        for state, (start, stop) in windows.items():
+            window = (time_s >= start) & (time_s <= stop)
+            for quantity, value in link_stress.worst(found, columns, window).items():
+                key = f"stress_{quantity}_{state}_v"
+                figures[key] = max(figures.get(key, -np.inf), value)
+            named = set()
+            for value, path, quantity in link_stress.ranking(found, columns, window,
+                                                             2 * len(found)):
+                if quantity not in named:
+                    named.add(quantity)
+                    print(f"# {state}: {quantity} {value:.3f} at {path}", file=sys.stderr)
+    return {f"series_{name}": value for name, value in figures.items()}, cpu
+
+
 def main():
     corner = kit.corner_from_env()
     folder = folder_for(corner)
@@ -166,6 +251,9 @@ def main():
                 stress[key] = max(stress.get(key, -np.inf), value)
 
     figures.update(stress)
+    series, more = series_stress(corner, folder / "series")
+    figures.update(series)
+    cpu += more
     figures["top_die_stand_in"] = 0.0 if link.top_die_ready() else 1.0
     figures["cpu_s"] = cpu
 
