@@ -130,7 +130,7 @@ def fields(corner, corrector, capacitance, mirror, line, stop_s):
         "CLOCK_MID": f"{corner.vcml - link.SWING / 2:g}",
         "CLOCK_P": clock_wave(corrector.edge_s, stop_s, 1),
         "CLOCK_N": clock_wave(corrector.edge_s, stop_s, -1),
-        "DCC": corrector.dcc, "SENSE": f"{corrector.scope}.sense",
+        "DCC": corrector.dcc, "SENSE": f"{corrector.scope}.slew",
         "CORRECTOR": line, "STEP": f"{STEP_S:g}", "MAX_STEP": f"{MAX_STEP_S:g}",
     }
     if corrector.name == "top":
@@ -471,9 +471,9 @@ def main():
         found = settled_levels(corner, capacitance, mirror, folder / "decks", workers, details)
     finally:
         for outcome in details:
-            for level, value, sense in outcome.trials:
+            for level, value, slew in outcome.trials:
                 print(f"# {outcome.name} dcc {level:.4f} V: out {100 * value:.2f} %, "
-                      f"sense {100 * sense:.2f} %", file=sys.stderr)
+                      f"slew {100 * slew:.2f} %", file=sys.stderr)
     figures = {"chan_c_pf": capacitance * 1e12, "mirror_coarse": mirror[0],
                "mirror_trim": mirror[1]}
     for name in CORRECTORS:

@@ -25,14 +25,15 @@ GAP_S = 60e-9
 AFTER_GAP_S = 60e-9
 RUN_S = {"long": 0.6e-6, "short": 0.1e-6}
 
-# Channel capacitors for about 100 and 300 ps at typ; the rsil-cap_cmim delay
-# moves x0.62 at fast and x1.64 at slow, so the capacitors follow inversely.
-CHANNEL_SIDE_UM = {100: 18.0, 300: 35.0}
+# Channel capacitors for a one-way step delay of about 100 and 300 ps at typ
+# from tx to the keeper-only B end; the rsil-cap_cmim delay moves x0.62 at
+# fast and x1.64 at slow, so the capacitors follow inversely.
+CHANNEL_SIDE_UM = {100: 9.7, 300: 22.4}
 RC_FACTOR = {"typ": 1.0, "fast": 0.62, "slow": 1.64}
 
 DUTY_LIMIT_PCT = 2.0
 RUNT_LIMIT_PCT = 40.0
-DCC_NEUTRAL = 0.625
+DCC_NEUTRAL = 0.55
 VCE_MAX_V = 1.6
 VBC_MAX_V = 0.4
 MOS_MAX_V = 1.32
@@ -238,7 +239,9 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
     final = duty_pct(time_s, clock, level, clock_stop - span, clock_stop)
     figures["duty_pct"] = final
     figures["dcc_v"] = float(np.mean(window(time_s, dcc, clock_stop - span, clock_stop)[1]))
-    figures["conv_delay_ps"] = conv_delay(time_s, b_end, clock, level, threshold,
+    # The keeper-only B end runs about 0.3 V under vcml, about its own mean.
+    running = float(np.mean(window(time_s, b_end, clock_stop - span, clock_stop)[1]))
+    figures["conv_delay_ps"] = conv_delay(time_s, b_end, clock, level, running,
                                           clock_stop - span, clock_stop) * 1e12
     if plan == "long":
         figures["settle_ns"] = settling(time_s, clock, level, clock_start, clock_stop,
@@ -270,7 +273,8 @@ def main():
     stress = {}
     print(f"vbn_v = {bias[0]:.4f}")
     print(f"tx_ma = {TX_UNITS * bias[1] * 1e3:.4g}")
-    cases = [(1e9, 300, "long"), (2e9, 300, "long"), (2e9, 100, "short")]
+    cases = [(1e9, 300, "long"), (2e9, 300, "long"), (2e9, 100, "short"),
+             (1e9, 100, "long"), (2e9, 100, "long")]
     only = os.environ.get("TOP_CASES")
     if only:
         cases = [cases[int(k)] for k in only.split(",")]

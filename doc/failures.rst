@@ -293,9 +293,11 @@ which brings the worst to 1.292 V.
 In the first calibration trial deck, ``conv_b`` shared its bias line with
 ``tx``, and ``clk_base`` lost an edge when the pulse tails of ``tx`` and
 ``tx_rep`` turned on, so ``pg`` made a pulse of seven periods instead of six
-(calibration trials, typ). The trial deck now clocks ``pg`` from a bench
-source. In ``dll_base`` the two blocks share ``vbn``, so the hazard stands
-for the chip. Open.
+(calibration trials, typ). ``tx`` now switches no tail on ``vbn`` (design
+failure 31), and the trial deck clocks ``pg`` from ``clk_base`` through the
+reference buffer and ``conv_b`` on ``tx``'s bias, as ``dll_base`` does. With
+the old ``tx`` the first trial's pulse was 6.95 periods; with the new one
+every trial gives 5.95 (calibration trials, typ, 100 and 300 ps channels).
 
 26. Calibration sampler decides late for near-equal echoes
 ==========================================================
@@ -461,3 +463,67 @@ timers, and the idle timers are preset, and the controller starts tracking
 at the end of the supply ramp (2.35 ns), its state deposited through the
 co-simulation wrapper. Open: a bias loop that settles within 15 ns under its
 full load.
+
+31. tx stack did not fit the keeper-only clock at slow
+======================================================
+
+With the B end on its keeper alone the A end swings about 0.6 V at typ and
+up to 0.8 V at slow. With the cascode bias 0.15 V below vcc, an A end 0.8 V
+down puts the output cascode 0.63 V into forward bias (0.35 to 0.39 V already
+at the 0.53 to 0.56 V drop simulated; channel bench's stress print on a
+300 ohm channel, slow, schematic). The pair's bases now sit 0.3 V below the
+input followers, the cascode bias 0.5 V below vcc, and each tail is a
+resistor switched at ground by an NMOS, because a transistor tail on ``vbn``
+under the lowered pair saturates at fast. The worst base-collector forward
+bias is now 0.30 V at slow (0.29 V at the cascode with the A end 0.8 V
+down), and VCE is at most 1.41 V at any corner (same print, three corners).
+The tail current now follows vcc through two VBE: about 0.2 % a millivolt,
+not yet measured as ripple at the A end.
+
+32. Threshold at the running mean while armed
+=============================================
+
+The first ``bterm`` held the converter's threshold at the running clock's
+mean, about 0.3 V below vcc, while armed. With the termination in, a pulse
+steps the B end only 0.15 to 0.26 V down, so ``clk_top`` never rose, no
+pulse qualified and no echo fired (channel sizing deck, typ). While armed
+the threshold now sits 75 mV below vcc, and the B end's own mean follows only
+while disarmed.
+
+33. Sizing deck ran with the termination in
+===========================================
+
+The channel sizing decks start from an operating point with ``tx`` off, where
+the top die has idled and is armed, so the first sizing timed the step with
+the B-end termination in (0.47 pF for 100 ps at typ against 0.14 pF keeper
+only). Starting with ``tx`` sinking instead finds no operating point: the
+chain alone converges only from node sets of the off state, and the whole
+deck then fails with the converter's mean threshold on its own input. The
+sizing and mirror decks now send a pulse first, as calibration does, whose
+echo disarms the top die; the step follows at 7.5 ns. With a 3 ns pulse and
+the step at 6.2 ns the echo at slow was still under way at the step, and the
+sizing grid was not monotonic (channel bench, slow).
+
+34. Mirror too slow at its shortest code with the keeper-only B end
+===================================================================
+
+Without the B-end pull-up the drivers, pads and top die alone give 81 ps at
+slow (channel sizing grid at 5 fF a side), and the mirror's base capacitor,
+first cell, trunk and 20 um switches put its shortest code at 135.7 ps at
+typ and 126 ps at slow, against 100 ps; an 80 um termination switch on the B
+end added about 40 fF more. The mirror's base capacitor is gone, its trunk
+estimate follows the smaller bank (12 fF), its coarse cells are 0.18 pF on
+4 um switches and its trim 7 to 108 fF, and the termination switch is 24 um
+with 50 ohm of rsil: 98.0 ps at slow, 327.9 ps at the longest code at fast
+(mirror code delays, schematic).
+
+35. Corrector decks without an operating point
+==============================================
+
+With the converter's threshold on the B end's own mean, a still, balanced
+clock leaves the converter exactly at its threshold, and the corrector
+bench's top-die deck found no operating point (loop bench, typ, 300 ps); its
+path seed on the keeper's 8 kohm alone failed too. The decks now hold the
+threshold at the running mean for the operating point, and the path seed
+ends on 2 kohm.
+

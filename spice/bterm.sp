@@ -10,13 +10,15 @@ xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u      $ equal edges
 * g sits at vcc while on is low and I * rg below it while on is high. The
 * emitter sits one VBE under vbs, so the current and the swing hold their
 * ratio at every corner; vbs, 0.8 V under vcc, keeps the base-collector
-* junction out of forward bias when on and VCE under 1.6 V when off.
+* junction out of forward bias when on. When off, the emitter is held at vdd,
+* not left to float down, so VCE stays under 1.6 V.
 .subckt bterm_shift on g vbs vcc vdd gnd
 xrg   vcc g gnd rsil w=0.5u l=393u                  $ 5.5 k, 1.1 V at the on current
 xq    g vbs e gnd npn13G2 Nx=1                      $ cascode, takes the swing
 xrd   e n1 gnd rsil w=0.5u l=300u                   $ 4.2 k, rg / rd sets the swing
 xmc   n1 vdd n2 gnd sg13_lv_nmos w=2u l=0.13u       $ keeps the switch VDS under vdd
 xms   n2 on gnd gnd sg13_lv_nmos w=2u l=0.13u       $ switch, 0.2 mA when on
+xmpe  e on vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ holds the emitter at vdd when off
 xwg   g gnd cparasitic c=10f                        $ estimated wire load to the switch gate
 .ends bterm_shift
 
@@ -26,8 +28,9 @@ xwg   g gnd cparasitic c=10f                        $ estimated wire load to the
 * keeper
 * -----------------------------------------------------------------------------
 * The running clock sees only this, so the channel's fundamental is not
-* divided down at the top die.
-xrkeep vcc b gnd rsil w=0.5u l=571u                 $ 8 k, over 5 k at the fast corner
+* divided down at the top die. A MOS, because an 8 k rsil puts tens of fF of
+* substrate capacitance on the B end.
+xmkeep b vbs vcc vcc sg13_lv_pmos w=0.5u l=0.13u    $ 8.3 k at typ, 6.0 k at fast, 10.5 k at slow
 
 * -----------------------------------------------------------------------------
 * shared levels
@@ -58,7 +61,7 @@ xwt    t gnd cparasitic c=10f                       $ estimated wire load
 xmarm  mean garm varm vcc sg13_lv_pmos w=2u l=0.13u $ 1.2 k, settles mean within a few ns
 xhinv  hold runb vdd gnd bterm_inv
 xhshift runb grun vbs vcc vdd gnd bterm_shift
-xrf    b mf gnd rsil w=0.5u l=714u                  $ 10 k filter resistor
-xmrun  mf grun mean vcc sg13_lv_pmos w=2u l=0.13u   $ filter switch, 2.5 k at VGS -0.8 V
-xcm    mean gnd cap_cmim w=14u l=14u                $ 0.3 pF, 3.5 ns with the filter
+xrf    b mf gnd rsil w=0.5u l=143u                  $ 2 k, short: its substrate capacitance loads the B end
+xmrun  mf grun mean vcc sg13_lv_pmos w=4u l=0.13u   $ filter switch, 1.3 k at VGS -0.8 V
+xcm    mean gnd cap_cmim w=21.6u l=21.6u            $ 0.7 pF, 2.3 ns with the filter
 .ends bterm

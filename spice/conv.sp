@@ -2,9 +2,11 @@
 * conv.sp  CML to CMOS converter, duty-cycle corrector, clock buffer
 * -----------------------------------------------------------------------------
 
-.subckt conv_inv in out vdd gnd wn=1u wp=2u
-xmn out in gnd gnd sg13_lv_nmos w={wn} l=0.13u    $ ratio set by caller
-xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u    $ ratio set by caller
+* Wide devices are split into fingers of a few microns: a single 90 um
+* finger of the kit's PMOS carries a quarter of the current of 45 fingers.
+.subckt conv_inv in out vdd gnd wn=1u wp=2u ng=1
+xmn out in gnd gnd sg13_lv_nmos w={wn} l=0.13u ng={ng}  $ ratio set by caller
+xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}  $ ratio set by caller
 .ends conv_inv
 
 .subckt conv inp inn freeze out vcc vdd gnd vbn
@@ -22,27 +24,10 @@ xw1   op1 gnd cparasitic c=5f                         $ estimated wire load
 xw2   on1 gnd cparasitic c=5f                         $ estimated wire load
 
 * -----------------------------------------------------------------------------
-* threshold trim
-* -----------------------------------------------------------------------------
-* The corrector pulls a current from each first-stage load, so its range
-* refers to the input before the gain of both stages. dcc moves one tap
-* against a fixed tap at vtrim, which gives a range of about +/-100 mV at
-* op1 in either direction; dcc = vtrim is no offset. Cascodes keep the NMOS
-* drains near 1 V while the loads sit near vcc.
-xrc1  vcc vcasc gnd rsil w=0.5u l=142u                $ cascode base 0.25 vcc below vcc
-xrc2  vcasc gnd gnd rsil w=0.5u l=428u                $ ratio holds with vcc
-xqc1  op1 vcasc c1 gnd npn13G2 Nx=1                   $ cascode, VCE near 1.2 V
-xqc2  on1 vcasc c2 gnd npn13G2 Nx=1                   $ matches xqc1
-xmt1  c1 dcc s1 gnd sg13_lv_nmos w=8u l=1u            $ low VGS at 170 uA
-xmt2  c2 vtrim s2 gnd sg13_lv_nmos w=8u l=1u          $ matches xmt1
-xrd1  s1 gnd gnd rsil w=0.5u l=107u                   $ 1.5 k, trim gain 0.6 mS
-xrd2  s2 gnd gnd rsil w=0.5u l=107u                   $ matches xrd1
-
-* -----------------------------------------------------------------------------
 * second gain stage
 * -----------------------------------------------------------------------------
-* A 300 ps channel leaves about 40 mV peak to peak of a 2 GHz clock at the
-* B end, so two stages of gain come before the CMOS comparator.
+* The keeper-only B end carries 100 mV peak to peak of a 2 GHz clock at the
+* least, so two stages limit before the CMOS comparator.
 xq5   on2 op1 tail2 gnd npn13G2 Nx=1                  $ unit pair
 xq6   op2 on1 tail2 gnd npn13G2 Nx=1                  $ matches xq5
 xqt2  tail2 vbn et2 gnd npn13G2 Nx=1                  $ unit tail 0.5 mA
@@ -55,31 +40,57 @@ xw4   on2 gnd cparasitic c=5f                         $ estimated wire load
 * -----------------------------------------------------------------------------
 * level shift to the CMOS comparator
 * -----------------------------------------------------------------------------
-xq3   vcc op2 ep gnd npn13G2 Nx=1                     $ follower, 0.2 mA
+* A divider to gnd sets the comparator's common mode as a fixed share of
+* the follower's level at every corner; an npn sink at lp would saturate.
+* The sinks sit on the emitters, so both edges are driven.
+xq3   vcc op2 ep gnd npn13G2 Nx=1                     $ follower, 0.4 mA
 xq4   vcc on2 en gnd npn13G2 Nx=1                     $ matches xq3
-xrsp  ep lp gnd rsil w=0.5u l=196u                    $ 0.55 V shift at 0.2 mA
-xrsn  en ln gnd rsil w=0.5u l=196u                    $ matches xrsp
-xqsp  lp vbn esp gnd npn13G2 Nx=1                     $ 0.4-unit sink
-xqsn  ln vbn esn gnd npn13G2 Nx=1                     $ matches xqsp
+xqsp  ep vbn esp gnd npn13G2 Nx=1                     $ 0.4-unit sink, VCE over 1 V
+xqsn  en vbn esn gnd npn13G2 Nx=1                     $ matches xqsp
 xresp esp gnd gnd rsil w=0.5u l=70u                   $ 0.4-unit resistor
 xresn esn gnd gnd rsil w=0.5u l=70u                   $ matches xresp
+xrsp  ep lp gnd rsil w=0.5u l=210u                    $ 2.9 k, lp at 0.58 of ep
+xrsn  en ln gnd rsil w=0.5u l=210u                    $ matches xrsp
+xrgp  lp gnd gnd rsil w=0.5u l=290u                   $ 4.1 k
+xrgn  ln gnd gnd rsil w=0.5u l=290u                   $ matches xrgp
+xcsp  ep lp cap_cmim w=10u l=10u                      $ 150 fF, edges pass the divider whole
+xcsn  en ln cap_cmim w=10u l=10u                      $ matches xcsp
 
 * -----------------------------------------------------------------------------
 * CMOS comparator
 * -----------------------------------------------------------------------------
-xm1   d1 lp s3 gnd sg13_lv_nmos w=6u l=0.13u          $ gm for 2 GHz into the mirror
-xm2   cmp ln s3 gnd sg13_lv_nmos w=6u l=0.13u         $ matches xm1
-xm3   d1 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u         $ mirror pole above 4 GHz
-xm4   cmp d1 vdd vdd sg13_lv_pmos w=6u l=0.13u        $ matches xm3
-xrs3  s3 gnd gnd rsil w=0.5u l=40u                    $ tail near 0.5 mA
+xm1   d1 lp s3 gnd sg13_lv_nmos w=12u l=0.13u ng=4    $ switches on 0.3 V at slow
+xm2   cmp ln s3 gnd sg13_lv_nmos w=12u l=0.13u ng=4   $ matches xm1
+xm3   d1 d1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4   $ low VSG keeps xm1 saturated at slow
+xm4   cmp d1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  $ matches xm3
+xrs3  s3 gnd gnd rsil w=0.5u l=50u                    $ tail near 0.5 mA
+
+* -----------------------------------------------------------------------------
+* duty trim on a slewed node
+* -----------------------------------------------------------------------------
+* The trim acts after the limiting gain: slew follows cmp through an RC of
+* about 50 ps at typ, and dcc shifts its level by a current from a
+* degenerated push-pull pair, which moves both crossings of the next
+* inverter by a share of the period. A higher dcc lowers slew and shortens
+* the high time. Keep slew free of long resistors: their capacitance to the
+* substrate slows it, and at slow the range then collapses to a step.
+xi1   cmp c1 vdd gnd conv_inv wn=1u wp=2.5u           $ light load on cmp
+xi1b  c1 c2 vdd gnd conv_inv wn=3u wp=7.5u ng=2       $ stiff drive into xrsl
+xrsl  c2 slew gnd rsil w=0.5u l=129u                  $ 1.8 k slew resistor
+xcsl  slew gnd cap_cmim w=2u l=2u                     $ 6 fF, with the devices 50 ps
+xmtn  slew dcc tn gnd sg13_lv_nmos w=2u l=0.13u       $ trim sink, degenerated, small on slew
+xrtn  tn gnd gnd rsil w=0.5u l=286u                   $ 4 k, sets the trim gain
+xmtp  slew dcc tp vdd sg13_lv_pmos w=5u l=0.13u       $ trim source, mirrors xmtn
+xrtp  vdd tp gnd rsil w=0.5u l=286u                   $ matches xrtn
+xmup  slew gnd vdd vdd sg13_lv_pmos w=1u l=1u         $ fixed pull, lifts the 50 % level of dcc above mid-range
 
 * -----------------------------------------------------------------------------
 * clock buffer
 * -----------------------------------------------------------------------------
-xi1   cmp b1 vdd gnd conv_inv wn=0.7u wp=1.8u         $ light load on cmp
-xi2   b1 b2 vdd gnd conv_inv wn=2.2u wp=5.6u          $ fan-out 3
-xi3   b2 b3 vdd gnd conv_inv wn=7u wp=18u             $ fan-out 3
-xi4   b3 out vdd gnd conv_inv wn=20u wp=72u           $ equal edges into 64 clock pins
+xi2   slew b2 vdd gnd conv_inv wn=1.5u wp=6u ng=2     $ threshold near mid-supply
+xi3   b2 b3 vdd gnd conv_inv wn=5u wp=13u ng=3        $ fan-out 2.5
+xi4   b3 b4 vdd gnd conv_inv wn=12u wp=32u ng=8       $ fan-out 2.5
+xi5   b4 out vdd gnd conv_inv wn=30u wp=90u ng=20     $ 40 ps edges into 64 clock pins at slow
 xwout out gnd cparasitic c=100f                       $ estimated clock-net wire load
 
 * -----------------------------------------------------------------------------
@@ -97,36 +108,29 @@ xwpos clkpos gnd cparasitic c=130f                    $ estimated internal clock
 * -----------------------------------------------------------------------------
 * duty-cycle integrator
 * -----------------------------------------------------------------------------
-* Sense through a lightly loaded inverter pair so that the average follows
-* the crossings at mid-supply, not the slow top of the loaded clock edge.
-* The OTA compares the average of sense with that of its complement through
-* an identical driver and filter, so a difference between the drivers'
-* pull-up and pull-down resistance cancels instead of becoming a duty
-* offset. The hold switches sit on the capacitors' side, where they only
-* carry the ripple around mid-supply.
-xs1   out sense1 vdd gnd conv_inv wn=2u wp=3.7u       $ ratio puts the corrector's null at 50 % duty on out
-xs2   sense1 sense vdd gnd conv_inv wn=3u wp=8u       $ low output resistance into the filter
-xs3   sense senseb vdd gnd conv_inv wn=3u wp=8u       $ matches xs2, complement
-xraf  sense avgr gnd rsil w=0.5u l=714u               $ 10 k, 10 ns with xcf
+* The filter averages out itself against half of vdd from a matched divider,
+* so no sense inverter's threshold biases the null. xraf carries the whole
+* clock swing, and the body effect of rsil lifts avg about 7 mV above the
+* mean of out, which settles the duty near 49.5 %. The hold switches sit on
+* the capacitors' side, where they only carry the ripple around mid-supply.
+xraf  out avgr gnd rsil w=0.5u l=714u                 $ 10 k, 10 ns with xcf
 xhn   avgr run avg gnd sg13_lv_nmos w=1u l=0.13u      $ hold switch
 xhp   avgr hold avg vdd sg13_lv_pmos w=2u l=0.13u     $ hold switch
 xcf   avg gnd cap_cmim w=26u l=26u                    $ 1 pF filter
-xrafb senseb avgbr gnd rsil w=0.5u l=714u             $ matches xraf
+xrafb vhalf avgbr gnd rsil w=0.5u l=714u              $ matches xraf
 xhnb  avgbr run avgb gnd sg13_lv_nmos w=1u l=0.13u    $ matches xhn
 xhpb  avgbr hold avgb vdd sg13_lv_pmos w=2u l=0.13u   $ matches xhp
 xcfb  avgb gnd cap_cmim w=26u l=26u                   $ matches xcf
 xrr1  vdd vbias gnd rsil w=0.5u l=357u                $ 0.75 vdd, tail gate
-xrr2  vbias vtrim gnd rsil w=0.5u l=178u              $ half unit
-xrr5  vtrim vhalf gnd rsil w=0.5u l=179u              $ 0.625 vdd, trim reference
-xrr3  vhalf vlow gnd rsil w=0.5u l=357u               $ same unit
-xrr4  vlow gnd gnd rsil w=0.5u l=357u                 $ same unit
-xct   vtrim gnd cap_cmim w=20u l=20u                  $ quiet trim reference
+xrr2  vbias vhalf gnd rsil w=0.5u l=357u              $ same unit
+xrr3  vhalf gnd gnd rsil w=0.5u l=714u                $ two units, 0.5 vdd reference
+xch   vhalf gnd cap_cmim w=20u l=20u                  $ quiet reference
 
-xm5   d5 avg s5 gnd sg13_lv_nmos w=8u l=2u            $ integrator gm, long for gain
-xm6   dcc avgb s5 gnd sg13_lv_nmos w=8u l=2u          $ matches xm5
-xm7   d5 d5 vdd vdd sg13_lv_pmos w=0.5u l=2u          $ diode near vtrim, equal drain voltages
-xm8   dcc d5 vdd vdd sg13_lv_pmos w=0.5u l=2u         $ matches xm7
-xm9   s5 vbias s9 gnd sg13_lv_nmos w=0.5u l=4u        $ tail near 6 uA, slews dcc at 1 mV/ns
+xm5   d5 avg s5 gnd sg13_lv_nmos w=2u l=2u            $ integrator gm, long for gain, narrow to let dcc low
+xm6   dcc avgb s5 gnd sg13_lv_nmos w=2u l=2u          $ matches xm5
+xm7   d5 d5 vdd vdd sg13_lv_pmos w=8u l=1u            $ VSG under 0.8 V at fast, keeps xm5 saturated
+xm8   dcc d5 vdd vdd sg13_lv_pmos w=8u l=1u           $ matches xm7
+xm9   s5 vbias s9 gnd sg13_lv_nmos w=3u l=2u          $ tail, sets the loop's settling with xcdcc
 xm10  s9 otaon gnd gnd sg13_lv_nmos w=1u l=0.13u      $ hold opens the tail
 xcdcc dcc gnd cap_cmim w=58u l=58u                    $ 5 pF, sets the settling time
 
