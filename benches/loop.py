@@ -156,8 +156,10 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
     timer at the threshold, so that the hold is closed from the supply ramp
     on (with the timer empty the filters follow the still converter output
     during the ramp, and the integrator carries that into the level once the
-    clock runs); a top die's threshold at the running mean; each idle timer
-    empty; then EXTRA entries.
+    clock runs); each idle timer empty; then EXTRA entries. A top die's
+    threshold is not preset: at full level while the supplies still ramp from
+    zero it stops the deck at its first time point, and it follows the B end
+    within a few nanoseconds.
     """
     middle = corner.vdd / 2
     entries = [f"v({scope}.{node})={bias[name]:.4f}"
@@ -166,10 +168,6 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
         entries += [f"v({path}.dcc)={levels[name]:.4f}", f"v({path}.xcdcc.1)={levels[name]:.4f}"]
         entries += [f"v({path}.{node})={middle:.4f}"
                     for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
-        if path.endswith(".xconv"):
-            top = path[:-len(".xconv")]
-            entries += [f"v({top}.{node})={corner.vcml - link.RUNNING_MEAN_V:.4f}"
-                        for node in ("mean", "xbterm.xcm.1")]
     for path in idles:
         entries += [f"v({path}.tmr)=0", f"v({path}.xct.1)=0"]
     return ".ic " + " ".join(entries + list(extra))
