@@ -527,3 +527,19 @@ path seed on the keeper's 8 kohm alone failed too. The decks now hold the
 threshold at the running mean for the operating point, and the path seed
 ends on 2 kohm.
 
+36. Mirror switches shorten the copy's clock delay
+==================================================
+
+At the mirror code that the echo calibration picks, the copy's 2.0 GHz
+clock delay falls short of the channel's by 4.1 ps on the 100 ps channel and
+by 31.0 ps on the 300 ps channel (mirror bench's die-to-die cases, nominal
+row, typ, commit e242658, schematic): 122.0 ps through the copy against
+152.9 ps through the channel at the converter input, with equal swings.
+The shortfall appears as soon as coarse cells are on. Each coarse cell of
+0.18 pF sits behind a 4 um switch of about 150 ohm, 27 ps, which the long
+pulse and its echo see whole but the 2.0 GHz clock only in part. Wider
+switches shorten that time but add their drain capacitance to every off
+cell, and the shortest code at slow has 3.5 ps left to its 100 ps row
+(design failure 34). Open: a mirror whose switched cells look like the
+channel's capacitance at 2.0 GHz as well as on a pulse.
+

@@ -8,21 +8,21 @@ xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u      $ equal edges
 .ends bterm_inv
 
 * g sits at vcc while on is low and I * rg below it while on is high. The
-* emitter sits one VBE under vbs, so the current and the swing hold their
-* ratio at every corner; vbs, 0.8 V under vcc, keeps the base-collector
-* junction out of forward bias when on. When off, the emitter is held at vdd,
-* not left to float down, so VCE stays under 1.6 V.
+* emitter sits one VBE under vbs, so the swing is rg / rd times that level;
+* vbs, 0.8 V under vcc, keeps the base-collector junction out of forward
+* bias when on. When off, the emitter is held at vdd, not left to float
+* down, so VCE stays under 1.6 V.
 .subckt bterm_shift on g vbs vcc vdd gnd
-xrg   vcc g gnd rsil w=0.5u l=393u                  $ 5.5 k, 1.1 V at the on current
+xrg   vcc g gnd rsil w=0.5u l=431u                  $ 6 k, 1.07 V at typ, 1.1 V at slow
 xq    g vbs e gnd npn13G2 Nx=1                      $ cascode, takes the swing
-xrd   e n1 gnd rsil w=0.5u l=300u                   $ 4.2 k, rg / rd sets the swing
+xrd   e n1 gnd rsil w=0.5u l=300u                   $ 4.2 k, 0.2 mA on
 xmc   n1 vdd n2 gnd sg13_lv_nmos w=2u l=0.13u       $ keeps the switch VDS under vdd
 xms   n2 on gnd gnd sg13_lv_nmos w=2u l=0.13u       $ switch, 0.2 mA when on
 xmpe  e on vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ holds the emitter at vdd when off
 xwg   g gnd cparasitic c=10f                        $ estimated wire load to the switch gate
 .ends bterm_shift
 
-.subckt bterm b mean arm hold vcc vdd gnd vbn
+.subckt bterm b mean arm hold vcc vdd gnd
 
 * -----------------------------------------------------------------------------
 * keeper
@@ -35,13 +35,13 @@ xmkeep b vbs vcc vcc sg13_lv_pmos w=0.5u l=0.13u    $ 8.3 k at typ, 6.0 k at fas
 * -----------------------------------------------------------------------------
 * shared levels
 * -----------------------------------------------------------------------------
-* A unit tail through a resistor chain from vcc: varm, the threshold while
-* armed, and vbs for both level shifts.
-xrarm  vcc varm gnd rsil w=0.5u l=10.5u             $ 0.375 unit resistors, 75 mV
-xrbs   varm vbs gnd rsil w=0.5u l=101.5u            $ 3.625 unit resistors, 0.725 V more
-xqd    vbs vbs vd gnd npn13G2 Nx=1                  $ diode, keeps the sink's VCE low
-xqs    vd vbn es gnd npn13G2 Nx=1                   $ unit sink
-xres   es gnd gnd rsil w=0.5u l=28u                 $ unit resistor
+* A divider from vcc, so that the switches work as soon as vcc is up: varm,
+* the threshold while armed, 3 % under vcc, and vbs for both level shifts at
+* 0.68 vcc, which holds the shifts' swing within 1.04 to 1.12 V over the
+* corners as VBE falls with vcc.
+xrarm  vcc varm gnd rsil w=0.5u l=42.9u             $ 0.6 k, 3 % of the divider
+xrbs   varm vbs gnd rsil w=0.5u l=414u              $ 5.8 k, 29 % of the divider
+xrdiv  vbs gnd gnd rsil w=0.5u l=971u               $ 13.6 k, 68 % of the divider
 xcarm  varm gnd cap_cmim w=10u l=10u                $ 0.15 pF, quiet level
 xcbs   vbs gnd cap_cmim w=10u l=10u                 $ 0.15 pF, quiet base
 
@@ -62,6 +62,6 @@ xmarm  mean garm varm vcc sg13_lv_pmos w=2u l=0.13u $ 1.2 k, settles mean within
 xhinv  hold runb vdd gnd bterm_inv
 xhshift runb grun vbs vcc vdd gnd bterm_shift
 xrf    b mf gnd rsil w=0.5u l=143u                  $ 2 k, short: its substrate capacitance loads the B end
-xmrun  mf grun mean vcc sg13_lv_pmos w=4u l=0.13u   $ filter switch, 1.3 k at VGS -0.8 V
-xcm    mean gnd cap_cmim w=21.6u l=21.6u            $ 0.7 pF, 2.3 ns with the filter
+xmrun  mf grun mean vcc sg13_lv_pmos w=16u l=0.13u ng=4 $ filter switch, 0.3 k; strong enough to charge mean from zero
+xcm    mean gnd cap_cmim w=21.6u l=21.6u            $ 0.7 pF, 1.6 ns with the filter
 .ends bterm

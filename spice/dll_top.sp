@@ -9,7 +9,7 @@
 * -----------------------------------------------------------------------------
 * The termination is in only while the echo is armed; the converter's
 * threshold is then fixed, and otherwise the B end's own mean.
-xbterm b mean arm arm vcc vdd gnd vbn bterm
+xbterm b mean arm arm vcc vdd gnd bterm
 xwb    b gnd cparasitic c=30f                         $ estimated wire load, pad to blocks
 
 * The B end falls while tx sinks, so it goes to the inverting input and
