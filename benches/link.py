@@ -202,10 +202,11 @@ def cmos_drive(node, corner, times, states, t_end):
 
 # The top die starts armed from the operating point, its termination in. A
 # 2.5 ns pulse first, long enough to qualify at slow, fires its echo, which
-# disarms it; from STEP_AFTER_S on, past the echo and the B end's recovery
-# at slow, a step sees the B end as the clock does.
+# disarms it about 1 ns after the one-shot ends; from STEP_AFTER_S on, past
+# the release and the B end's recovery at slow, a step sees the B end as the
+# clock does.
 DISARM_S = (0.2e-9, 2.7e-9)
-STEP_AFTER_S = 7.5e-9
+STEP_AFTER_S = 9e-9
 
 
 def disarmed_step(t_step):

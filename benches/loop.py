@@ -36,7 +36,9 @@ FIT_WEIGHTS   = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 FIT_START_S   = SETTLED_S
 FIT_HOLD_S    = 3 * PERIOD
 
-OFFSET_STEPS    = 5
+# Six steps off: with the fit two steps off the lock the near way, two updates
+# after the first still see an error beyond the detector's offset plus a step.
+OFFSET_STEPS    = 6
 UPDATES         = 11
 HELD_UPDATES    = 4
 TRACK_VOTES     = 4

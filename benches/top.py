@@ -23,7 +23,13 @@ IDLE_S = 40e-9
 PULSE_S = 2e-9
 GAP_S = 60e-9
 AFTER_GAP_S = 60e-9
-RUN_S = {"long": 0.6e-6, "short": 0.1e-6}
+RUN_S = {"long": 0.6e-6, "short": 0.1e-6, "stop30": 0.1e-6, "stop100": 0.1e-6}
+
+# The reference stopped with tx sinking, then the clock back without a start
+# pulse: no echo may fire into it. These runs start as tx does, with 4 ns of
+# quiet after the start pulse, so their echo is measured alone.
+STOP_HIGH_S = {"stop30": 30e-9, "stop100": 100e-9}
+START_QUIET_S = 4e-9
 
 # Channel capacitors for a one-way step delay of about 100 and 300 ps at typ
 # from tx to the keeper-only B end; the rsil-cap_cmim delay moves x0.62 at
@@ -34,13 +40,19 @@ RC_FACTOR = {"typ": 1.0, "fast": 0.62, "slow": 1.64}
 DUTY_LIMIT_PCT = 2.0
 RUNT_LIMIT_PCT = 40.0
 DCC_NEUTRAL = 0.55
+STRAY_PULSE_RATIO = 0.25
+ECHO_STEP_MIN_MV = 100.0
+
+# The echo is one to two times tx's current; its tail repeats tx's eight
+# units, and 5 % covers their different VCE.
+ECHO_RATIO = (0.95, 2.0)
 VCE_MAX_V = 1.6
 VBC_MAX_V = 0.4
 MOS_MAX_V = 1.32
 
 
 def tx_current(frequency, plan, unit_a):
-    """PWL of the tx stand-in: clock, idle, one 2 ns pulse, clock, and for a long run a gap."""
+    """PWL of the tx stand-in: clock, idle, one 2 ns pulse, clock, then a long or stop run's gap."""
     period = 1.0 / frequency
     amps = TX_UNITS * unit_a
     points = [(0.0, 0.0)]
@@ -61,7 +73,8 @@ def tx_current(frequency, plan, unit_a):
     start = WARM_S + IDLE_S
     marks = {"idle_start": WARM_S, "pulse": start}
     high(start, start + PULSE_S + period / 2)
-    clock(start + PULSE_S + period, start + RUN_S[plan])
+    quiet = START_QUIET_S if plan in STOP_HIGH_S else period / 2
+    clock(start + PULSE_S + period / 2 + quiet, start + RUN_S[plan])
     end = start + RUN_S[plan]
     if plan == "long":
         marks["gap"] = end
@@ -69,6 +82,14 @@ def tx_current(frequency, plan, unit_a):
         marks["restart"] = restart
         high(restart, restart + PULSE_S + period / 2)
         clock(restart + PULSE_S + period, restart + AFTER_GAP_S)
+        end = restart + AFTER_GAP_S
+    elif plan in STOP_HIGH_S:
+        stop = max(end, points[-1][0] + EDGE_S)
+        marks["gap"] = stop
+        restart = stop + STOP_HIGH_S[plan]
+        marks["restart"] = restart
+        high(stop, restart)
+        clock(restart + period / 2, restart + AFTER_GAP_S)
         end = restart + AFTER_GAP_S
     marks["end"] = end
     text = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
@@ -111,7 +132,9 @@ xcb   b 0 cap_cmim w={side:.2f}u l={side:.2f}u
 xtop  b clk_top vcc vdd 0 vbn dll_top
 .ic v(xtop.xconv.dcc)={DCC_NEUTRAL * corner.vdd:.4f}
 
-.option method=trap
+* The operating point goes straight to gmin stepping: a direct Newton solve
+* can overflow an HBT's self-heating and leave no operating point at all.
+.option method=trap rshunt=1e12 noopiter
 .save v(a) v(b) v(clk_top) v(xtop.arm) v(xtop.xconv.dcc) @q.xtop.xecho.xqa.qnpn13g2[ic] all
 .tran {period / 50:.4e} {marks['end']:.6e}
 .control
@@ -192,6 +215,8 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
     windows = {"idle": (marks["idle_start"] + 25e-9, pulse),
                "echo": (pulse, pulse + 5e-9),
                "clock": (pulse + 5e-9, pulse + RUN_S[plan])}
+    if "gap" in marks:
+        windows["gap"] = (marks["gap"], marks["end"])
     lines = top_stress.control_lines(devices, windows)
     text, marks = deck(corner, bias, frequency, channel_ps, plan, lines)
     name = f"top_{frequency / 1e9:g}g_{channel_ps}ps_{plan}"
@@ -204,11 +229,16 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
     figures = {"cpu_s": result.cpu_s}
 
     # channel and idle timer
+    # The idle B end sits near vcc, the running clock's mean 0.3 V below it
+    # and the armed pulse's level 0.2 V below it; the step is timed halfway.
     threshold = corner.vcml - 0.1
     t, vb = window(time_s, b_end, 0.0, pulse + 1e-9)
-    b_falls = measure.crossings(t, vb, threshold, "fall")
     b_rises = measure.crossings(t, vb, threshold, "rise")
-    figures["chan_step_ps"] = (b_falls[-1] - (pulse + EDGE_S / 2)) * 1e12
+    idle_b = float(np.interp(pulse, time_s, b_end))
+    pulse_b = float(np.interp(pulse + PULSE_S, time_s, b_end))
+    t, vb = window(time_s, b_end, pulse, pulse + PULSE_S)
+    b_falls = measure.crossings(t, vb, (idle_b + pulse_b) / 2, "fall")
+    figures["chan_step_ps"] = (b_falls[0] - (pulse + EDGE_S / 2)) * 1e12
     before = b_rises[b_rises < pulse]
     last_edge = before[-1] if before.size else marks["idle_start"]
     arm_rise = measure.crossings(*window(time_s, arm, last_edge, pulse), level, "rise")
@@ -218,15 +248,17 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
     arm_fall = measure.crossings(*window(time_s, arm, pulse, pulse + 40e-9), level, "fall")
     if arm_fall.size == 0:
         raise measure.MeasureError("arm never fell after the pulse")
-    figures["arm_release_ns"] = (arm_fall[0] - b_falls[-1]) * 1e9
+    figures["arm_release_ns"] = (arm_fall[0] - b_falls[0]) * 1e9
 
     # echo and armed start
     width, peak, echo_start = pulse_width(time_s, echo, pulse, pulse + 6e-9)
     figures["echo_width_ns"] = width * 1e9
     figures["echo_ma"] = peak * 1e3
-    figures["echo_start_ns"] = (echo_start - b_falls[-1]) * 1e9
+    figures["echo_start_ns"] = (echo_start - b_falls[0]) * 1e9
     t, va = window(time_s, a_end, echo_start - 0.2e-9, echo_start + width + 0.5e-9)
     figures["echo_a_step_mv"] = (float(np.interp(echo_start, t, va)) - float(np.min(va))) * 1e3
+    figures["echo_b_min_v"] = float(np.min(window(time_s, b_end, echo_start,
+                                                  echo_start + width + 0.5e-9)[1]))
     quiet = window(time_s, echo, pulse + 6e-9, pulse + RUN_S[plan])[1]
     figures["echo_stray_ma"] = float(np.max(np.abs(quiet))) * 1e3
     t, vc = window(time_s, clock, pulse - 1e-9, pulse + 40e-9)
@@ -239,9 +271,8 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
     final = duty_pct(time_s, clock, level, clock_stop - span, clock_stop)
     figures["duty_pct"] = final
     figures["dcc_v"] = float(np.mean(window(time_s, dcc, clock_stop - span, clock_stop)[1]))
-    # The keeper-only B end runs about 0.3 V under vcml, about its own mean.
-    running = float(np.mean(window(time_s, b_end, clock_stop - span, clock_stop)[1]))
-    figures["conv_delay_ps"] = conv_delay(time_s, b_end, clock, level, running,
+    b_mean = float(np.mean(window(time_s, b_end, clock_stop - span, clock_stop)[1]))
+    figures["conv_delay_ps"] = conv_delay(time_s, b_end, clock, level, b_mean,
                                           clock_stop - span, clock_stop) * 1e12
     if plan == "long":
         figures["settle_ns"] = settling(time_s, clock, level, clock_start, clock_stop,
@@ -256,6 +287,15 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
         figures["min_pulse_pct"] = 100.0 * measure.narrowest_pulse(t, vc, level) / period
         width, peak, _ = pulse_width(time_s, echo, marks["restart"], marks["restart"] + 6e-9)
         figures["gap_echo_width_ns"] = width * 1e9
+    if plan in STOP_HIGH_S:
+        t, i = window(time_s, echo, marks["gap"], marks["end"])
+        level_a = STRAY_PULSE_RATIO * TX_UNITS * bias[1]
+        figures["stop_echo_pulses"] = float(measure.crossings(t, i, level_a, "rise").size)
+        figures["stop_echo_max_ma"] = float(np.max(i)) * 1e3
+        figures["stop_arm_max_v"] = float(np.max(window(time_s, arm, marks["gap"],
+                                                        marks["end"])[1]))
+        t, vc = window(time_s, clock, marks["restart"], marks["restart"] + 40e-9)
+        figures["min_pulse_pct"] = 100.0 * measure.narrowest_pulse(t, vc, level) / period
 
     # stress
     worst = top_stress.worst(result.values, devices, windows)
@@ -274,12 +314,14 @@ def main():
     print(f"vbn_v = {bias[0]:.4f}")
     print(f"tx_ma = {TX_UNITS * bias[1] * 1e3:.4g}")
     cases = [(1e9, 300, "long"), (2e9, 300, "long"), (2e9, 100, "short"),
-             (1e9, 100, "long"), (2e9, 100, "long")]
+             (1e9, 100, "long"), (2e9, 100, "long"),
+             (2e9, 300, "stop30"), (2e9, 300, "stop100"),
+             (1e9, 300, "stop30"), (1e9, 300, "stop100")]
     only = os.environ.get("TOP_CASES")
     if only:
         cases = [cases[int(k)] for k in only.split(",")]
     for frequency, channel_ps, plan in cases:
-        tag = f"{frequency / 1e9:g}g_{channel_ps}ps"
+        tag = f"{frequency / 1e9:g}g_{channel_ps}ps" + (f"_{plan}" if plan in STOP_HIGH_S else "")
         try:
             figures, worst = run_case(corner, bias, frequency, channel_ps, plan, folder)
         except (ngspice.SimulationError, measure.MeasureError, top_stress.NetlistError) as exc:
@@ -292,11 +334,17 @@ def main():
             stress[key] = max(stress.get(key, (-1e9, "")), value)
         if plan == "long" and abs(figures["duty_pct"] - 50.0) > DUTY_LIMIT_PCT:
             failures.append(f"duty_{tag}")
-        if plan == "long" and figures["min_pulse_pct"] < RUNT_LIMIT_PCT:
+        if "min_pulse_pct" in figures and figures["min_pulse_pct"] < RUNT_LIMIT_PCT:
             failures.append(f"runt_{tag}")
+        if figures.get("stop_echo_pulses", 0.0) > 0:
+            failures.append(f"stray_echo_{tag}")
         echo_ratio = figures["echo_ma"] / (TX_UNITS * bias[1] * 1e3)
-        if not 0.5 < figures["echo_width_ns"] < 1.6 or not 0.12 < echo_ratio < 0.2:
+        if (not 0.5 < figures["echo_width_ns"] < 1.6
+                or not ECHO_RATIO[0] <= echo_ratio <= ECHO_RATIO[1]):
             failures.append(f"echo_{tag}")
+        if (corner.name == "typ" and channel_ps == 300
+                and figures["echo_a_step_mv"] < ECHO_STEP_MIN_MV):
+            failures.append(f"echo_step_{tag}")
 
     limits = {"vce": VCE_MAX_V, "vbc": VBC_MAX_V, "vgs": MOS_MAX_V, "vds": MOS_MAX_V}
     names = {"vce": "stress_vce_max_v", "vbc": "stress_vbc_fwd_max_v",
