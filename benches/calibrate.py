@@ -201,7 +201,7 @@ class Trials:
         skip = ["vcc", "vdd"] + [f"x{name}rt." for name, _ in ENDS]
         kept = [f"v({node})={value:.9g}" for node, value in values.items()
                 if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
-        return ".nodeset " + " ".join(kept) + "\n", cpu
+        return deck.statement(".nodeset", kept) + "\n", cpu
 
     def deck(self, coarse, trim, t_end, start):
         """The trial deck at mirror code (COARSE, TRIM), run to T_END from node sets START."""

@@ -232,7 +232,7 @@ def nodeset(corner, corrector, given, seed_line, bias, folder, tag):
     kept = [f"v({node})={value:.9g}" for node, value in seeds.items()
             if node not in ("vcc", "vdd") and not node.endswith(".dt")
             and not node.startswith("xseedrt.")]
-    return ".nodeset " + " ".join(kept), cpu
+    return deck.statement(".nodeset", kept), cpu
 
 
 def run_deck(corner, corrector, capacitance, mirror, bias, folder, tag, line, stop_s,

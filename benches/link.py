@@ -8,6 +8,7 @@ import numpy as np
 
 from benches import link_stress
 from weir import kit, measure, ngspice
+from weir.deck import statement
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING = 0.3
@@ -70,7 +71,8 @@ RUNNING_MEAN_V = 0.3
 
 
 def termination(name, b):
-    """The top die's keeper alone, for the chain's operating point."""
+    """An 8 kohm rsil in place of the top die, near its keeper, for the chain's
+    operating point."""
     return f"x{name}rt vcc {b} 0 rsil w=0.5u l=571u\n"
 
 
@@ -110,7 +112,7 @@ def nodesets(corner, folder, name, cells, power, body, ends):
 
     kept = [f"v({node})={value:.9g}" for node, value in values.items()
             if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
-    return ".nodeset " + " ".join(kept) + "\n", cpu
+    return statement(".nodeset", kept) + "\n", cpu
 
 
 def bench_vbn(corner, folder):

@@ -59,8 +59,8 @@ COUNT_FROM_S     = 10e-9
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
 
-BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "ch_rep", "bterm", "conv", "echo_drv",
-          "idle_det", "rx", "pg", "cal_smp", "pd", "div2", "div8"]
+BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "ch_rep", "bterm", "conv",
+          "echo_drv", "idle_det", "rx", "pg", "cal_smp", "pd", "div2", "div8"]
 LEVELS = ["dll_top", "dll_base", "dll", "channel"]
 
 
@@ -172,7 +172,7 @@ def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
                     for node in ("avg", "xcf.1", "avgb", "xcfb.1", "tl", "xctl.1")]
     for path in idles:
         entries += [f"v({path}.tmr)=0", f"v({path}.xct.1)=0"]
-    return ".ic " + " ".join(entries + list(extra))
+    return deck.statement(".ic", entries + list(extra))
 
 
 def ramp(level):
@@ -329,8 +329,8 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
     stop = REF_START_S + (UPDATES * UPDATE_CYCLES + 2) * DIVIDE * PERIOD
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
-        CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "bterm", "echo_drv", "idle_det"],
-                    ["dll_top"]),
+        CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "bterm", "echo_drv",
+                     "idle_det"], ["dll_top"]),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", VDD_HALF=f"{corner.vdd / 2:g}",
         RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),
         AON_HIGH=f"{AON_PERIOD_S / 2 - 50e-12:.4e}", AON_PERIOD=f"{AON_PERIOD_S:.4e}",
@@ -390,16 +390,24 @@ def copy_drift(corner, time_s, wave, until_s, span_s=COPY_DRIFT_SPAN_S):
 
 
 def update_cycles(position):
-    """Controller cycles that end an update: every UPDATE_CYCLES, in phase with the moves."""
+    """Controller cycles that end an update: every UPDATE_CYCLES, in phase with the moves.
+
+    Where a step changes a multiplexer's tap the controller moves the tap first
+    and the weight one cycle later, so that move alone lands one cycle after the
+    others; an update is therefore read one cycle after its end.
+    """
     moves = np.nonzero(np.diff(position))[0] + 1
     if moves.size == 0:
         raise measure.MeasureError("the code never moves in the settling run")
-    phases = set((moves % UPDATE_CYCLES).tolist())
-    if len(phases) != 1:
-        raise measure.MeasureError("the code moves off the controller's update cadence")
-    phase = phases.pop()
+    phases = moves % UPDATE_CYCLES
+    phase = int(np.bincount(phases, minlength=UPDATE_CYCLES).argmax())
+    for move, move_phase in zip(moves, phases):
+        crosses = (codes.line_taps(int(position[move - 1]))[:2]
+                   != codes.line_taps(int(position[move]))[:2])
+        if move_phase != phase and not (crosses and move_phase == (phase + 1) % UPDATE_CYCLES):
+            raise measure.MeasureError("the code moves off the controller's update cadence")
     first = phase if phase >= UPDATE_CYCLES - 1 else phase + UPDATE_CYCLES
-    return np.arange(first, len(position), UPDATE_CYCLES)
+    return np.arange(first, len(position) - 1, UPDATE_CYCLES)
 
 
 def judge_settling(corner, fit, time_s, wave, offset_s):
@@ -428,7 +436,8 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     if ends.size < UPDATES:
         raise measure.MeasureError(f"the settling run ended after {ends.size} of {UPDATES} updates")
     ends = ends[:UPDATES]
-    updates = [(samples[k], int(position[k] - position[k - 1]), int(position[k])) for k in ends]
+    updates = [(samples[k], int(position[k + 1] - position[k + 1 - UPDATE_CYCLES]),
+                int(position[k + 1])) for k in ends]
 
     def error_before(moment, span_s):
         inside = (feedback > moment - span_s) & (feedback <= moment)

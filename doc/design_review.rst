@@ -209,7 +209,14 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - Limiting gain before the CMOS stage, a threshold that follows the B
        end's own mean, a corrector after the gain with at least 6 % of range.
-     - Not yet covered (design failure 21).
+     - The top-die bench (``benches/top.py``, run outside sign-off; its deck
+       at 1.0 and 2.0 GHz on 100 and 300 ps) settles at 49.27 to 49.87 % at
+       typ, slow and fast, and the corrector's range at 2.0 GHz is about
+       +/-18 % at typ and +/-11 % at fast (converter unit decks, schematic;
+       design failures 37 to 41). ``conv_b`` settles at 49.68 to 49.86 % from
+       the reference buffer (same unit decks). The loop bench prints the
+       three correctors' bisected levels and whether each is in range
+       (``loop.dcc_*``).
    * - 23
      - A permanent light B-end load makes the series-R step measure the top
        die's own resistor, which differs from its copy by the die-to-die
@@ -217,20 +224,29 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - The B-end termination equal to the A end's is switched in while armed,
        at the top die and its copy.
-     - Not yet covered: the series-R step is not built (``review_r2_2``).
+     - Partly: ``bterm`` switches the termination in while armed. The mirror
+       bench's die-to-die cases (top die's rsil at +/-14 %, top die 10 K
+       warmer) print the 2.0 GHz clock-delay error at the code the echo
+       picks; a direct run at typ on commit e242658 gave 2 to 4 ps from the
+       spread within a coarse cell and 11 to 12 ps where the code crosses
+       into the next one, and 0.5 ps or less for 10 K. The series-R step is
+       not built (``review_r2_2``).
    * - 24
      - ``tx``'s cascoded stack does not fit at slow with a larger A-end
        swing.
      - high
      - ``tx`` stays at 4 mA with the keeper-only clock; current sized at fast
        and stack at slow.
-     - Not yet covered.
+     - The channel bench's stress print on a 300 ohm channel by state (keeper
+       only clock, a long terminated pulse, off) at every corner, with the
+       cascode's base-collector bias at an A end 0.8 V down (design failure
+       31).
    * - 25
      - Nine updates cannot show four held ones when the fit misses the
        detector's lock the far way, and a direction check on held updates
        fails a correct loop whose detector offset exceeds half a step.
      - medium
-     - Eleven updates from five steps off, stopped by count; directions
+     - Eleven updates from six steps off, stopped by count; directions
        checked only above the detector bench's offset plus one fine step, at
        least two of them, and only on votes taken after the bias has settled
        (30 ns, design failure 30); the last four updates within two
@@ -245,7 +261,11 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - Arm only after 20 ns at the inactive level; qualify only a pulse that
        starts after arming.
-     - Not yet covered.
+     - The top-die bench (``benches/top.py``, run outside sign-off) with the
+       reference stopped high for 30 and 100 ns at 1.0 and 2.0 GHz: no echo
+       at typ, slow and fast; idle to arm 29.2 ns at typ, 23.4 ns at fast,
+       34 ns at slow (design failure 45). Runts after such a restart remain,
+       because the missing-edge clock gate is not built.
    * - 27
      - The high band's last fine step runs backwards at slow, a false lock
        point, and the slow low band stops with "timestep too small".

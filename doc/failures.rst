@@ -96,9 +96,10 @@ the input, so duty at ``clk_top`` read 44.7 % at fast, 2.0 GHz (top-die bench).
 ``dcc`` now moves one current tap against a fixed one, about 100 mV either way,
 and the corrector compares the sensed clock with its own complement through an
 identical path. Settled duty is 51.0 to 51.95 % at typ, fast and slow
-(top-die bench), always high by a sense-path delay of about 9 ps. Still open:
-the slow corner at 2.0 GHz on the 300 ps channel, where ``clk_top`` hardly
-toggles and ``dcc`` runs to its rail.
+(top-die bench), always high by a sense-path delay of about 9 ps. At slow on
+the 300 ps channel at 2.0 GHz ``clk_top`` hardly toggled and ``dcc`` ran to
+its rail; with the keeper-only B end and the converter of design failures 37
+to 41 it settles at 49.27 % there (top-die bench deck, slow, schematic).
 
 8. Idle detector too slow at slow
 =================================
@@ -258,8 +259,10 @@ reaches about 18 mV referred to the input, which cannot move a 300 mV input
 with fast edges to 50 %. The loop needs only the rising edge of
 ``clk_base``, so the loop bench presets this corrector at the end of its
 range, where it settles. At slow, neither ``conv_b`` nor ``conv`` on the
-300 ps channel toggles at 2.0 GHz. Open: the converter needs a trim of
-larger range or a different input stage.
+300 ps channel toggled at 2.0 GHz. The trim now acts on a slewed node
+after the limiting gain (design failures 37 to 41): ``conv_b`` from the
+reference buffer settles at 49.86 % at typ, 49.75 % at slow and 49.68 % at
+fast, with about +/-11 % of range at fast (converter unit deck, schematic).
 
 22. Second echo from the echo's own pull
 ========================================
@@ -543,3 +546,145 @@ cell, and the shortest code at slow has 3.5 ps left to its 100 ps row
 (design failure 34). Open: a mirror whose switched cells look like the
 channel's capacitance at 2.0 GHz as well as on a pulse.
 
+37. Wide converter devices without fingers
+==========================================
+
+A single 90 um finger of the kit's ``sg13_lv_pmos`` carries 3.5 mA at slow
+against 12.5 mA as 45 fingers, so the converter's clock buffer (single
+fingers of 20 and 72 um) gave 100 to 200 ps edges at slow and swallowed
+2.0 GHz pulses (converter unit deck, slow, schematic). ``conv_inv`` takes a
+finger count, and every wide device uses fingers of 5 um or less.
+
+38. Converter level-shift sink saturated
+========================================
+
+The level shift's npn sink sat at the comparator input, which swings 0.79 to
+0.96 V at slow against ``vbn`` at 0.95 V; it saturated, roughly halved the
+comparator's drive, and ``cmp`` followed the input as a sine (converter unit
+deck, slow). The sinks now sit on the follower emitters, and a compensated
+rsil divider sets the comparator's input.
+
+39. Long rsil on the converter's slewed node
+============================================
+
+A 15 kohm rsil pull-up on the trimmed node added tens of fF of substrate
+capacitance, and at slow the trim became a step (converter unit deck, slow).
+The fixed offset is a small PMOS instead.
+
+40. Corrector amplifier starved at fast
+=======================================
+
+The integrator's 0.5/2 um PMOS mirror needed 0.97 V of gate drive at fast,
+which left its input pair in triode, so ``dcc`` drifted against the error
+(converter unit deck, fast). The mirror is now 8/1 um.
+
+41. Corrector null below 50 %
+=============================
+
+The integrator now averages ``out`` itself against half of ``vdd`` from a
+matched divider, so no sense inverter biases its null. Its filter resistor
+carries the whole clock swing, and rsil's body effect lifts the average 6 to
+8 mV above the mean of ``out``, so every case settles at 49.3 to 49.9 %
+(top-die bench deck, 1.0 and 2.0 GHz, 100 and 300 ps, three corners).
+Open: within the 50 +/- 1 % asked for, but biased low.
+
+42. Idle detector starved by the keeper-only B end
+==================================================
+
+Without the permanent pull-up the running clock holds the B end 0.3 V below
+vcc, and the busy comparator's 0.3/6 um pair, on 2 uA, took 15 to 18 ns to
+leave busy, so ``arm`` never rose in the top-die bench's idle at typ. The
+pair is now 0.5/1 um on a 10 kohm tail, and the B end is filtered after its
+follower, where the filter loads only an emitter.
+
+43. Echo leak through the keeper
+================================
+
+Between echoes the echo side of ``echo_drv`` leaked 56 uA at typ and 155 uA
+at slow, which through the keeper held the idle B end up to 47 mV low, past
+the busy threshold at slow (DC check, slow). A wider steering margin and a
+doubled dump transistor bring it to 42 uA.
+
+44. Termination out under the echo
+==================================
+
+``disarm`` emptied the idle timer as the echo fired, and a fast busy
+comparator dropped ``arm`` within the pulse; either switched the B-end
+termination out while the echo pulled the B end, which then fell about
+1 V. The timer now empties only after about 8 ns of busy, and ``disarm`` is a
+1 ns pulse after the one-shot ends: lowest B end 2.04 V at typ (top-die
+bench, stop-high cases).
+
+45. Busy threshold against vcc
+==============================
+
+Busy compared the B end with vcc less 52 to 65 mV, while the converter's
+base currents sag the idle B end through the keeper (19 mV at slow), so at
+slow busy released 15 to 19 ns late and ``arm`` came about 44 ns after the
+idle (top-die bench, slow). The B end is now compared with a replica of its
+own idle level: keeper copies carrying a copy of those base currents.
+Idle to arm is 29.2 ns at typ, 23.4 ns at fast and 34 ns at slow (same
+bench). The replica chain costs about 0.15 mA of the block's 0.35 mA,
+against 0.1 mA budgeted. Open: the budget.
+
+46. Idle timer spread and arm dropping within the echo
+======================================================
+
+The timer's RC spreads 2.6 times from fast to slow, and its VBE trip point
+brought that only to about 1.8 times (18 ns at fast, over 40 ns at slow).
+It now charges toward 0.67 vdd, near which the fast corner's trip sits, for
+about 1.5 times. A first version of that divider discharged while the B end
+was busy, so ``arm`` fell within the echo and the B end fell to 1.33 V with
+``xqa``'s base-collector junction 0.76 V forward; both ends of the divider
+now open while the B end is busy.
+
+47. Floating stack nodes in the echo logic
+==========================================
+
+Series-stack nodes of ``echo_drv``'s NOR and AOI cells, left floating with
+both devices off, took the gate swing and sat 0.17 V past the rail for tens
+of ns (|VDS| 1.38 V at typ, 1.46 V at fast); latch nodes held by a single
+0.5 um device were pushed 0.09 to 0.13 V past the rails. 40 fF on the stack
+nodes and 20 fF on the latch nodes bring every device of ``echo_drv`` and
+``idle_det`` to 1.317 V or less at every corner (top-die bench).
+
+48. Top-die bench without an operating point
+============================================
+
+Direct Newton solves of the top-die bench's deck overflowed an HBT's
+self-heating, and small netlist changes flipped whether an operating point
+was found at all. The bench goes straight to gmin stepping and shunts every
+node with 1 Tohm, as the bias, divider and detector benches do.
+
+49. Threshold slow to start in the loop decks
+=============================================
+
+Presetting the converter's threshold at the running mean stopped the loop's
+line deck at its first time point: with ``uic`` the supplies start at zero,
+and 2.2 V on that node forward-biased its switches' wells. Without the
+preset the threshold charged from zero at about 70 mV/ns, because the
+filter switch's gate came from a level shift on ``vbn``, which settles only
+after about 30 ns, and ``fb`` did not toggle within the 43.5 ns deck (line
+deck, typ, 300 ps). The shared levels of ``bterm`` now come from a divider
+of vcc and the filter switch is 16 um, so the threshold follows the B end
+within a few nanoseconds of the supply ramp.
+
+50. Self-heating NaN in the idle detector's reference
+=====================================================
+
+The loop's settling deck on the 300 ps channel stopped at 171.5 ns with
+"timestep too small" after the temperature of ``idle_det``'s starved VBE
+diode went NaN (loop bench, typ). A 0.15 pF capacitor on that reference lets
+the same deck run to its end.
+
+51. Too few judged updates when the fit misses the near way
+===========================================================
+
+On the 100 ps channel the fit put the lock two fine steps short of where
+the loop held, so the settling run started three steps off instead of five:
+the first update's votes came before the bias settled, and only one later
+update saw an error beyond the detector's offset plus one step, against two
+required (loop bench, typ, 100 ps; the window was in lock at 8.65 ps of skew
+and 49.89 % duty). The run now starts six steps off, still eleven updates,
+which leaves two judged updates for a fit two steps short and reaches the
+lock within eight updates for a fit two steps long.

@@ -35,8 +35,10 @@ source that computes it at that corner, named as such in the bench.
 ==========
 
 The channel is single-ended. ``tx`` sinks its current from the A end and holds
-the A-end termination (150 ohm rsil to ``vcc``); ``dll_top`` holds the B-end
-termination (150 ohm rsil to ``vcc``). The bench channel is a pi of
+the A-end termination (150 ohm rsil to ``vcc``); ``dll_top`` holds, in
+``bterm``, a MOS keeper of about 8 kohm for the running clock and a B-end
+termination of 150 ohm (a PMOS switch and rsil to ``vcc``) switched in only
+while ``arm`` is high. The bench channel is a pi of
 ``cap_cmim`` to ``gnd``, a series rsil of 150 ohm, and ``cap_cmim`` to ``gnd``,
 both capacitors equal. ``ch_rep`` is the same pi with switched capacitors and
 has no terminations of its own: it sits between ``tx_rep`` and the copy of
@@ -57,6 +59,7 @@ tapmux        in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n sel0 sel1 sel2 s
 pi            ap an bp bn w0 .. w30 outp outn vcc vdd gnd vbn
 tx            inp inn pulse en a vcc vdd gnd vbn
 ch_rep        a b sel0 .. sel7 trim0 .. trim4 vcc vdd gnd
+bterm         b mean arm hold vcc vdd gnd
 conv          inp inn freeze out vcc vdd gnd vbn
 echo_drv      clk arm qual b disarm vcc vdd gnd vbn
 idle_det      b clk disarm arm qual vcc vdd gnd vbn
@@ -80,14 +83,21 @@ Notes on the ports:
 - ``ch_rep``: ``sel`` is a thermometer, ``sel_k`` high for k up to the coarse
   code c (0 to 7, so code 0 has one cell on); ``trim`` is binary, bit k adds
   2^k trim units.
+- ``bterm``: ``mean`` is the converter's threshold: 3 % under ``vcc`` while
+  ``arm`` is high, otherwise the B end's own mean through a 1.6 ns filter,
+  held while ``hold`` is high (``dll_top`` ties ``hold`` to ``arm``).
 - ``conv``: ``out`` is the CMOS flop clock after the clock buffer and the flop
-  load; ``freeze`` high holds the duty-cycle corrector's state.
+  load; ``freeze`` high holds the duty-cycle corrector's state. The corrector
+  trims a slewed node after the limiting gain; a higher ``dcc`` shortens the
+  high time.
 - ``echo_drv``: a one-shot sink of about 1 ns at the ``tx`` current from
   ``b``, on the falling ``clk`` that ends a pulse which ``qual`` marked as held
-  high for over 1 ns, while ``arm`` is high. One echo for each arming;
-  ``disarm`` empties the idle timer when it fires.
-- ``idle_det``: ``arm`` rises after 20 ns without an edge at ``b``; it also
-  freezes the corrector. ``qual`` rises once ``clk`` (``clk_top``) has been
+  high for over 1 ns, while ``arm`` is high, and only from a pulse that
+  started after ``arm`` rose. One echo for each arming; ``disarm``, a 1 ns
+  pulse after the one-shot ends, empties the idle timer.
+- ``idle_det``: ``arm`` rises 20 to 40 ns after ``b`` has gone idle, judged
+  against a replica of the idle B end's own level; it also freezes the
+  corrector. ``qual`` rises once ``clk`` (``clk_top``) has been
   high for about 1 ns, which a running clock of 1.0 GHz or more never is.
 - ``rx``: ``out`` is CMOS, high once the A end falls 0.1 V below ``vcc``
   (half the settled echo), counted only after ``pulse`` has ended and the A

@@ -9,7 +9,7 @@ xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u      $ equal edges
 
 * g sits at vcc while on is low and I * rg below it while on is high. The
 * emitter sits one VBE under vbs, so the swing is rg / rd times that level;
-* vbs, 0.8 V under vcc, keeps the base-collector junction out of forward
+* vbs, about 0.8 V under vcc, keeps the base-collector junction out of forward
 * bias when on. When off, the emitter is held at vdd, not left to float
 * down, so VCE stays under 1.6 V.
 .subckt bterm_shift on g vbs vcc vdd gnd

@@ -84,3 +84,15 @@ def test_slope_of_a_still_far_end_fails():
     with pytest.raises(measure.MeasureError):
         link.timing_slope(time_s, np.full_like(time_s, 2.2), 2e-9, 9e-9, 500e-12)
 
+
+def test_disarmed_step_pulses_first_then_steps():
+    times, states = link.disarmed_step(link.STEP_AFTER_S + 1e-9)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(link.STEP_AFTER_S + 1e-9)
+    assert states == [False, True, False, True]
+    assert times[1] < times[2] < times[3]
+
+
+def test_step_before_the_top_die_is_disarmed_fails():
+    with pytest.raises(ValueError):
+        link.disarmed_step(link.STEP_AFTER_S - 1e-9)
+

@@ -27,3 +27,20 @@ def test_unused_value_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         deck.fill("no_such_deck.sp")
+
+
+def test_statement_splits_long_lines_and_keeps_every_entry():
+    entries = [f"v(n{k})={k}" for k in range(deck.ENTRIES_PER_LINE * 2 + 3)]
+    lines = deck.statement(".nodeset", entries).splitlines()
+    assert len(lines) == 3
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert [item for line in lines for item in line.split()[1:]] == entries
+
+
+def test_statement_of_a_few_entries_is_one_line():
+    assert deck.statement(".ic", ["v(a)=1", "v(b)=0"]) == ".ic v(a)=1 v(b)=0"
+
+
+def test_statement_of_no_entries_is_empty():
+    assert deck.statement(".ic", []) == ""
+

@@ -265,7 +265,7 @@ TRACK_S = 2e-9
 
 
 def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cadence=False,
-                   wrong_updates=2):
+                   wrong_updates=2, late_at_taps=False):
     """The code moves on every UPDATE_CYCLES-th controller cycle towards LOCK, then dithers."""
     vdd = 1.2
     updates = loop.UPDATES if updates is None else updates
@@ -282,7 +282,11 @@ def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cad
     positions, position = [], start
     for k, moment in enumerate(moments):
         direction = -1 if position > lock else 1
-        position += -direction if wrong_way and k < wrong_updates else direction
+        moved = position + (-direction if wrong_way and k < wrong_updates else direction)
+        # as the controller does, a step that changes a tap lands a cycle late
+        if late_at_taps and loop.codes.line_taps(moved)[:2] != loop.codes.line_taps(position)[:2]:
+            moment += cycle_s
+        position = moved
         positions.append((moment, position))
 
     def position_at(t):
@@ -399,4 +403,13 @@ def test_copy_drift_without_feedback_fails():
     corner = loop.kit.corners()["typ"]
     with pytest.raises(measure.MeasureError):
         loop.copy_drift(corner, time_s, dict(wave, fb=np.zeros_like(time_s)), 40e-9)
+
+
+def test_settling_reads_a_step_across_a_tap_one_cycle_late():
+    # positions 124 and 123 sit on different taps, so every step between them is late
+    found = settle(start=130, lock=123.5, late_at_taps=True)
+    assert found["updates"] == loop.UPDATES
+    assert found["wrong"] == 0
+    assert found["final_positions"] in ([123, 124, 123, 124], [124, 123, 124, 123])
+    assert found["settled"]
 

@@ -26,3 +26,17 @@ def fill(template, **values):
     if missing or unused:
         raise DeckError(f"deck fields missing {sorted(missing)}, unused {sorted(unused)}")
     return FIELD.sub(lambda match: str(values[match.group(1)]), text)
+
+
+# ngspice mishandles a very long line: a .nodeset line of about 11,000
+# characters left every subcircuit's local models undefined ("Unable to find
+# definition of model"), so long statements go out a few entries a line.
+ENTRIES_PER_LINE = 40
+
+
+def statement(keyword, entries):
+    """KEYWORD (.ic, .nodeset) over ENTRIES, ENTRIES_PER_LINE a line; empty for none."""
+    entries = list(entries)
+    return "\n".join(f"{keyword} " + " ".join(entries[k:k + ENTRIES_PER_LINE])
+                     for k in range(0, len(entries), ENTRIES_PER_LINE))
+
