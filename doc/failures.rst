@@ -674,8 +674,12 @@ within a few nanoseconds of the supply ramp.
 
 The loop's settling deck on the 300 ps channel stopped at 171.5 ns with
 "timestep too small" after the temperature of ``idle_det``'s starved VBE
-diode went NaN (loop bench, typ). A 0.15 pF capacitor on that reference lets
-the same deck run to its end.
+diode went NaN (loop bench, typ). A 0.15 pF capacitor on that reference let
+that deck run to its end, but with the later idle detector the 100 ps
+settling deck of a CI run stopped the same way at 76.5 ns. The diode, which
+dissipates a few microwatts, now runs with the kit's self-heating off
+(``selft=0``), with which the CI deck runs past that point; a simulation
+choice, listed on ``signoff/pending`` as ``idle_selft``.
 
 51. Too few judged updates when the fit misses the near way
 ===========================================================
@@ -688,3 +692,27 @@ required (loop bench, typ, 100 ps; the window was in lock at 8.65 ps of skew
 and 49.89 % duty). The run now starts six steps off, still eleven updates,
 which leaves two judged updates for a fit two steps short and reaches the
 lock within eight updates for a fit two steps long.
+
+52. A long node-set line leaves ngspice without its models
+==========================================================
+
+In CI the copy corrector's deck on the 100 ps channel at typ stopped with
+"Unable to find definition of model xbias.xrfeed:rmod_rsil", after warnings
+that nodes of the bias block did not exist; the same message about
+``xtop.xrterm:rmod_rsil`` stopped the fast 100 ps and slow 300 ps loop rows of
+earlier CI runs. The deck's ``.nodeset`` line had grown to 11,347 characters
+with the new echo driver's nodes, and ngspice then set up none of the kit's
+subcircuit-local models. The same deck with the line split into lines of 40
+entries runs to its end (scratch run of the CI deck). Every bench now writes
+its ``.nodeset`` and ``.ic`` statements 40 entries a line.
+
+53. A step across a tap read as off the update cadence
+======================================================
+
+In CI the 300 ps settling run at typ was not judged: "the code moves off the
+controller's update cadence". Where a step changes a multiplexer's tap the
+controller moves the tap first and the weight one controller cycle later, so
+that move lands a cycle after the others (settling deck of that CI run: one
+move of 4.16 ps at cycle 26 of a cadence of five). The judgement now allows a
+move one cycle late only where it changes a tap, and reads each update one
+cycle after its end.

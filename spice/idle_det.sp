@@ -104,8 +104,8 @@ xmtn  tmr empty gnd gnd sg13_lv_nmos w=4u l=0.13u     $ empties the timer after 
 
 * VBE reference and the timer comparator
 xmvr  vref gnd vdd vdd sg13_lv_pmos w=0.3u l=2u       $ starved, a few uA into the diode
-xqvr  vref vref gnd gnd npn13G2 Nx=1                  $ diode, one VBE
-xcvr  vref gnd cap_cmim w=10u l=10u                   $ 0.15 pF; without it the starved diode's self-heating went NaN in a loop deck
+xqvr  vref vref gnd gnd npn13G2 Nx=1 selft=0         $ diode, one VBE; no self-heating, which went NaN at a few uA
+xcvr  vref gnd cap_cmim w=10u l=10u                   $ 0.15 pF, quiet reference
 xm6   d6 tmr st gnd sg13_lv_nmos w=4u l=0.5u          $ wide, VGS near VT at low common mode
 xm7   tcmp vref st gnd sg13_lv_nmos w=4u l=0.5u       $ matches xm6
 xm8   d6 d6 vdd vdd sg13_lv_pmos w=2u l=0.5u          $ mirror load
