@@ -185,7 +185,12 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - B-end termination switched in only while the echo is armed; the clock
        sees a keeper of at least 5 kohm.
-     - Not yet covered: the top die still carries the permanent pull-up.
+     - The channel bench's rows of the project's own, ``b_swing`` and
+       ``b_slope`` (2.0 GHz, 300 ps channel, keeper only): 175.2 mV and
+       1.16 ps/mV at typ, 195.5 mV and 1.05 ps/mV at slow, 175.4 mV and
+       1.15 ps/mV at fast (CI run of commit 21abad2, schematic); the loop
+       bench prints the copy path's drift before the first update
+       (``loop.copy_drift_ps``).
    * - 21
      - A loop row took 72 minutes of CPU, mostly in start-up: the window
        spent 40 of its 50 ns and the line sweep 40 of 53 ns before the first

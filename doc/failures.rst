@@ -716,3 +716,23 @@ that move lands a cycle after the others (settling deck of that CI run: one
 move of 4.16 ps at cycle 26 of a cadence of five). The judgement now allows a
 move one cycle late only where it changes a tap, and reads each update one
 cycle after its end.
+
+54. Self-heating NaN in the idle detector's level shift
+=======================================================
+
+With its VBE diode's self-heating off (design failure 50), the 100 ps
+settling deck of the CI run of commit 21abad2 at typ stopped at 408 ns with
+"timestep too small" at ``idle_det``'s level-shift diode ``xqdr``, the
+temperature node again the first to fail. Open: the cause in the idle
+detector's starved devices is not found; the same choice for the whole
+block, or larger currents, is untried.
+
+55. Settling run one update short
+=================================
+
+Reading each update one cycle after its end (design failure 53) needs one
+controller cycle more than the settling deck runs, which stops two cycles
+after the eleventh update's end: the 300 ps settling run of the CI run of
+commit 21abad2 at typ ended after 10 of 11 updates and was not judged. Open:
+the deck must run one cycle longer; the unit tests' synthetic runs are
+longer than the deck and did not show it.

@@ -32,118 +32,108 @@ are in `doc/failures.rst`.
 
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas; nothing is drawn or extracted yet, and the edge-by-edge model is not built. Each comes from
-the named bench at the named corner, as printed by `signoff run` unless the run column says
-otherwise. Table 1 lists the binding rows of the specification.
+the named bench at the named corner, as printed by `signoff run` in the CI run of commit
+21abad2 unless the run column says otherwise. Table 1 lists the binding rows of the
+specification and the project's own rows.
 
-Table 1. Binding rows
+Table 1. Binding rows and the project's own rows
 
 | Row | Limit | typ | fast | slow | Run | State |
 |---|---|---|---|---|---|---|
-| span_hi | ≥ 550 ps | 1100 | 694 | 1740 (1) | line | open: slow run stops |
-| span_lo | ≥ 1100 ps | 1948 | 1212 | none (1) | line | open: slow run stops |
-| cover_hi | ≥ 1.0 | 0.984 | 1.001 | 0.976 (1) | line | open: tap loading |
-| cover_lo | ≥ 1.0 | 1.001 | 1.002 | none (1) | line | open: slow run stops |
-| runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 (1) | line | open: slow run stops |
-| runt_lo | ≥ 40 % | 49.7 | 49.5 | none (1) | line | open: slow run stops |
-| mirror_short | ≤ 100 ps | 56.5 | 36.0 | 93.4 | mirror (2) | met |
-| mirror_long | ≥ 300 ps | 547.0 | 337.8 | 906.0 | mirror (2) | met |
-| mirror_cover | ≥ 1.0 | 1.292 | 1.290 | 1.294 | mirror (2) | met |
+| span_hi | ≥ 550 ps | 1100 | 694 | 1740 (1) | line (3) | open: slow run stops |
+| span_lo | ≥ 1100 ps | 1948 | 1212 | none (1) | line (3) | open: slow run stops |
+| cover_hi | ≥ 1.0 | 0.984 | 1.001 | 0.976 (1) | line (3) | open: tap loading |
+| cover_lo | ≥ 1.0 | 1.001 | 1.002 | none (1) | line (3) | open: slow run stops |
+| runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 (1) | line (3) | open: slow run stops |
+| runt_lo | ≥ 40 % | 49.7 | 49.5 | none (1) | line (3) | open: slow run stops |
+| mirror_short | ≤ 100 ps | 59.1 | 39.1 | 92.9 | mirror | met |
+| mirror_long | ≥ 300 ps | 569.6 | 357.9 | 909.2 | mirror | met |
+| mirror_cover | ≥ 1.0 | 1.158 | 1.157 | 1.154 | mirror | met |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
-| lock_typ | `loop.locked` = 1 | 1 / 0 | | | loop (3) | open: met at 100 ps |
-| skew | ≤ 20 ps | 9.31 / 35.5 | none / 8.99 | none / none | loop (3) | open |
-| duty | 48 to 52 % | 50.40 / 50.28 | none / 49.63 | none / none | loop (3) | open |
-| power | ≤ 200 mW | 144.8 / 143.8 | | | loop (3) | met |
-| lock_all | `loop.locked` = 1 | 1 / 0 | none / 0 | none / none | loop (3) | open |
+| lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (2) | open: a regression at 100 ps |
+| skew | ≤ 20 ps | none / 253 | none / none | none / none | loop (2) | open |
+| duty | 48 to 52 % | none / 90.8 | none / none | none / none | loop (2) | open |
+| power | ≤ 200 mW | none / 141.4 | | | loop (2) | met at 300 ps |
+| lock_all | `loop.locked` = 1 | 0 / 0 | 0 / 0 | none / none | loop (2) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
+| b_swing (own) | ≥ 100 mV pp | 175.2 | 175.4 | 195.5 | channel | met |
+| b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
 
 (1) The line bench's slow run ends with "timestep too small" in the low band after a multiplexer
-select change, so sign-off has no slow figure; the slow high-band figures are from a direct run of
-`benches/line.py` at slow, printed before it stopped.
+select change, so sign-off has no slow low-band figure; the slow high-band figures are printed
+before it stops.
 
-(2) From the CI run of commit 7501945.
+(3) The typ column of the line rows is from the CI run of commit 7501945; the fast and slow
+columns read the same in the run of 21abad2, whose typ line cell had not printed when this was
+written.
 
-(3) Loop figures are given as 100 ps / 300 ps channel, from the loop bench's typ cells in
-the CI run of commit 7501945 (schematic). The loop bench runs the plan's two-run substitute: a settling run of
-eleven controller updates from five fine steps off on the fitted line, with the copy path, the
-detector and the controller RTL on transistors and in `d_cosim`, then a twenty-cycle window with
-both dies on transistors, whose held fine code steps by four fine steps after five cycles. On the
-100 ps channel both runs pass and `loop.locked` is 1. On the 300 ps channel the settling run
-settles, but in the window the copy path and the top die still drift by 8 to 20 ps a period from
-30 ns, with about 40 mV of clock at the top die's input (design review, finding 20); the window's
-error reads about −20 ps and its traced period count is off by one, so `loop.locked` is 0 there.
+(2) Loop figures are given as 100 ps / 300 ps channel. "none" is a row that stopped before the
+figure; `signoff/pending` says where. The loop bench runs the plan's two-run substitute: a
+settling run of eleven controller updates from six fine steps off on the fitted line, with the
+copy path, the detector and the controller RTL on transistors and in `d_cosim`, then a
+twenty-cycle window with both dies on transistors, whose held fine code steps by four fine steps
+after five cycles.
 
-Table 2. Loop bench at typ, CI run of commit 7501945 (schematic)
+The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
+the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
+moves an edge, with the B end on its keeper alone. They hold at every corner since the top die
+carries a keeper for the clock and a termination switched in only while the echo is armed
+(design review, finding 20); the first loop's top die saw 44 mV there.
+
+Table 2. Loop bench at typ, CI run of commit 21abad2 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
-| channel step delay (`loop.chan_step_ps`) | 100.0 ps | 300.0 ps |
-| channel clock delay at 2.0 / 1.0 GHz | 92.4 / 99.1 ps | 176.0 / 247.2 ps |
-| calibrated mirror code, coarse/trim | 0/18 | 4/3 |
-| calibration error, one way (`loop.cal_error_ps`) | −0.79 ps | −0.70 ps |
-| settled corrector, top / copy (`loop.dcc_*_v`) | 0.370 / 0.394 V | 0.643 / 0.645 V |
-| detector offset, nominal (`loop.pd_offset_ps`) | +0.16 ps | +0.16 ps |
-| largest fine step of the fitted line | 6.20 ps | 6.20 ps |
-| settling run: fitted lock position, start, tracking from | 77, 82, 2.36 ns | 166, 171, 2.36 ns |
-| settling run: updates, moves, directions checked, wrong | 11, 7, 2, 0 | 11, 9, 3, 0 |
-| settling run: last four positions' span, mean error | 1, −0.08 ps | 1, −1.34 ps |
-| settling run: settled (`loop.settle_settled`) | 1 | 1 |
-| window: position, stepped to | 80, 84 | 174, 178 |
-| window: mean `fb` against `clk_base` before the step | +1.5 ps | −19.1 ps, drifting |
-| window: periods traced (designed) | 1 (1) | 1 (2) |
-| window: decisions against the step, judged | 13 of 13 | 14 of 14 |
-| window: skew with the largest fine step (`loop.skew_ps`) | 9.31 ps | 35.5 ps |
-| window: top-die duty (`loop.duty_pct`) | 50.40 % | 50.28 % |
-| window: both dies (`loop.power_mw`) | 144.8 mW | 143.8 mW |
-| `loop.locked` | 1 | 0 |
-| CPU: channel, calibration, correctors, detector offset | 84, 160, 151, 15 s | 86, 165, 185, 13 s |
-| CPU: line sweep (43.5 ns), rate | 177 s, 4.1 s/ns | 196 s, 4.5 s/ns |
-| CPU: settling run (458.5 ns), rate | 721 s, 1.6 s/ns | 758 s, 1.7 s/ns |
-| CPU: window (40.5 ns), rate | 359 s, 8.9 s/ns | 350 s, 8.7 s/ns |
-| CPU of the row (`loop.cpu_s`) | 1666 s (27.8 min) | 1753 s (29.2 min) |
+| channel, one side (`loop.chan_c_pf`) | 0.158 pF | 0.724 pF |
+| calibrated mirror code (`loop.mirror_code`) | 17 | 118 |
+| calibration error, one way (`loop.cal_error_ps`) | −0.82 ps | −0.74 ps |
+| correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
+| settling run | stopped at 408 ns (design failure 54) | 10 of 11 updates, not judged (design failure 55) |
+| window: `fb` against `clk_base` | none | −0.8 ps |
+| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | none | 253 ps, 90.8 % |
+| window: periods traced (designed) | none | 7 (2) |
+| both dies (`loop.power_mw`) | none | 141.4 mW |
+| `loop.locked` | none | 0 |
 
-The detector's offset in Table 2 is the detector bench's own bisection at the corner, on nominal
-devices, as the settling judgement uses it. An update's direction is checked only where the error
-before it exceeds that offset plus one fine step and its votes come after the bias has settled
-(30 ns); the settling run is settled when no checked update is wrong, at least two are checked,
-the last four hold within two positions and their mean error lies within one fine step plus 6 ps.
-The window must show the designed whole periods from the marked interpolator edge to the marked
-feedback edge, and every detector decision from its first answer to the marked edge on must ask
-for the other way, at least five.
+At typ the echo calibration now lands within a trim step on both channels (about 2.2 ps a
+step) and all three correctors have a level inside their range, with the converter whose trim
+acts after the gain. Neither loop row locks: the 100 ps settling deck stops on a NaN in the idle
+detector's self-heating (design failure 54), and the 300 ps settling run ends one update short
+of the eleven judged, because the judgement now reads each update one cycle after its end
+(design failure 55). In the 300 ps window the copy path is in lock, but `clk_top` runs at 90.8 %
+duty, not yet examined. `lock_typ` was met at 100 ps in the CI run of commit 7501945, so this
+landing regresses it; the row stays on `signoff/pending` with these causes.
 
 Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
 operating point, and `vbn` cannot be preset (design failure 30). The bias block's slow nodes,
 every corrector with its filters and hold timer, and the idle timers are preset, and the
 controller's tracking state is deposited through the co-simulation wrapper at the end of the
 2 ns ramp, so the settling run tracks from 2.35 ns. `vbn` settles within 2 mV only after about
-30 ns under the base die's load, so the line sweep and the window measure from 30 ns, not the
-15 ns that design review finding 21 asks for.
+30 ns under the base die's load, so the line sweep and the window measure from 30 ns, and the
+copy path's drift before the first update (`loop.copy_drift_ps`) includes that start.
 
-The lock transient of the 300 ps settling run (fitted line, transistor copy path and detector,
-controller RTL in `d_cosim`) is `doc/lock_transient.png`, written by `benches/plot_lock.py` from a
-direct run of `benches/loop.py` at typ on commit 29efd7a (with the detector before its change to
-one instance a device): the copy path's error moves from +10 ps to −17 ps over the first
-120 ns as its corrector resumes, while the loop walks from position 171 up to dither between 173
-and 174 at −4.5 and 0 ps.
+The lock transient `doc/lock_transient.png` is still the one drawn from a direct run at typ on commit 29efd7a, before this landing; no settling run of this landing was judged.
 
-The echo calibration now converges on transistors: over channels of 100 to 300 ps at typ every
-search ended within one trim step of the mirror sweep's match (calibration trials, design failure
-12). The base-die corrector cannot reach 50 % duty at any level (design failure 21); the loop uses
-only the rising edge of `clk_base`.
+The mirror bench's die-to-die cases print the 2.0 GHz clock-delay error left at the mirror code
+that the echo picks, with the top die's rsil at ±14 % against the base die's and the top die
+10 K warmer (a direct run at typ on commit e242658: 2 to 4 ps where the picked code stays in its coarse cell, 11 to 12 ps where it crosses into the next, 0.5 ps or less for 10 K). At the nominal code the copy's clock delay falls short of the
+channel's by about 4 ps on the 100 ps channel and 31 ps on the 300 ps channel, because the
+mirror's switched cells show the 2.0 GHz clock less of their capacitance than a pulse sees
+(design failure 36); the series-R step is not built.
 
-The controller's cocotb bench (`logic`, Icarus, no corners) runs 10 cases with 0 failures and 0
-unknown outputs after reset. The channel bench (`benches/channel.py`, typ) shows why the mirror
-copies the channel network: a channel with a 300 ps step delay delays the 2.0 GHz clock by only
-176.6 ps and the 1.0 GHz clock by 248.1 ps.
+The top-die bench (`benches/top.py`, run outside sign-off) shows the converter settling at
+49.3 to 49.9 % duty at 1.0 and 2.0 GHz on the 100 and 300 ps channels at every corner, the idle
+detector arming 23 to 34 ns after the B end goes idle, and no echo after a reference stopped high
+for 30 or 100 ns (design failures 37 to 49). The controller's cocotb bench (`logic`, Icarus, no
+corners) runs 10 cases with 0 failures.
 
-Every open row stands on `signoff/pending` with its reason. The latest CI run of `.ci/run`, on a
-clean clone of commit 7501945 with an empty `HOME`, ended SIGNOFF OPEN with 8 of 25 items met
-(mirror rows, `pd_offset`, `power`, the three logic rows). It took 2707 s (45 minutes) of wall
-time and 173 minutes of CPU (10303 s user, 78 s system) on this machine with 8 cores, inside the
-75 minutes of wall time and six CPU-hours that CI is given; its loop cells took 1666 s (typ,
-100 ps), 1753 s (typ, 300 ps) and 2466 s (fast, 300 ps) of CPU each, and the three others stopped
-early (see `lock_all` on `signoff/pending`). On a 2-core machine the same CI would not fit its
-120 minutes. Later commits change only documents and one docstring.
+Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of commit 21abad2 with an empty `HOME` was still
+running when this README was written; its verdict, wall and CPU time are in the issue's
+closing note. The previous complete CI run, on commit 7501945, took 2707 s (45 minutes) of wall
+time and 173 minutes of CPU on 8 cores, inside the 75 minutes of wall time and six CPU-hours that
+CI is given.
+
 
 ## 3. Tools
 
