@@ -128,11 +128,15 @@ detector arming 23 to 34 ns after the B end goes idle, and no echo after a refer
 for 30 or 100 ns (design failures 37 to 49). The controller's cocotb bench (`logic`, Icarus, no
 corners) runs 10 cases with 0 failures.
 
-Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of commit 21abad2 with an empty `HOME` was still
-running when this README was written; its verdict, wall and CPU time are in the issue's
-closing note. The previous complete CI run, on commit 7501945, took 2707 s (45 minutes) of wall
-time and 173 minutes of CPU on 8 cores, inside the 75 minutes of wall time and six CPU-hours that
-CI is given.
+Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of commit 21abad2 with an empty `HOME` ended SIGNOFF
+FAIL (exit 1) after 48 minutes 14 s of wall time and 207 minutes of CPU (12260 s user, 99 s
+system) on 8 cores, inside the 75 minutes and six CPU-hours that CI is given, but not green: the
+mirror bench exited 1 in its new die-to-die cases (its configuration did not list `cml_buf`,
+which the calibration trial deck now holds), so the mirror rows, met before, had no value; the
+power row at 100 ps had no figure and was not on that commit's pending list; and the typ and
+slow line runs stopped at their operating point. A later commit adds `cml_buf` and the
+calibration blocks to the mirror bench's cells and the power row to `signoff/pending`; no CI
+run has been made of it. The previous complete CI run, on commit 7501945, ended SIGNOFF OPEN.
 
 
 ## 3. Tools
