@@ -46,9 +46,9 @@ Table 1. Binding rows and the project's own rows
 | cover_lo | ≥ 1.0 | 1.001 | 1.002 | none (1) | line (3) | open: slow run stops |
 | runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 (1) | line (3) | open: slow run stops |
 | runt_lo | ≥ 40 % | 49.7 | 49.5 | none (1) | line (3) | open: slow run stops |
-| mirror_short | ≤ 100 ps | 59.1 | 39.1 | 92.9 | mirror | met |
-| mirror_long | ≥ 300 ps | 569.6 | 357.9 | 909.2 | mirror | met |
-| mirror_cover | ≥ 1.0 | 1.158 | 1.157 | 1.154 | mirror | met |
+| mirror_short | ≤ 100 ps | 59.1 | 39.1 | 92.9 | mirror (4) | open: bench exited 1 |
+| mirror_long | ≥ 300 ps | 569.6 | 357.9 | 909.2 | mirror (4) | open: bench exited 1 |
+| mirror_cover | ≥ 1.0 | 1.158 | 1.157 | 1.154 | mirror (4) | open: bench exited 1 |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
 | lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (2) | open: a regression at 100 ps |
 | skew | ≤ 20 ps | none / 253 | none / none | none / none | loop (2) | open |
@@ -67,6 +67,9 @@ before it stops.
 (3) The typ column of the line rows is from the CI run of commit 7501945; the fast and slow
 columns read the same in the run of 21abad2, whose typ line cell had not printed when this was
 written.
+
+(4) The mirror bench printed these figures in the CI run of 21abad2, then exited 1 in its
+die-to-die cases, so sign-off took no value from it; they met their rows in every earlier CI run.
 
 (2) Loop figures are given as 100 ps / 300 ps channel. "none" is a row that stopped before the
 figure; `signoff/pending` says where. The loop bench runs the plan's two-run substitute: a
