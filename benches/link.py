@@ -211,11 +211,17 @@ DISARM_S = (0.2e-9, 2.7e-9)
 STEP_AFTER_S = 9e-9
 
 
+def disarm_pulse():
+    """Edge times and states of the tx input from zero through the disarming pulse."""
+    return [0.0, *DISARM_S], [False, True, False]
+
+
 def disarmed_step(t_step):
     """Edge times and states of the tx input: the disarming pulse, then a step at T_STEP."""
     if t_step < STEP_AFTER_S:
         raise ValueError(f"a step at {t_step:g} s comes before the top die is disarmed")
-    return [0.0, *DISARM_S, t_step], [False, True, False, True]
+    times, states = disarm_pulse()
+    return times + [t_step], states + [True]
 
 
 def clock(start, stop, period, first=True):
@@ -290,12 +296,17 @@ def step_delay(time_s, drive, far, t_step, t_settled):
     return float(half[0] - rises[0])
 
 
+def _period_mean(time_s, value, start, stop, period):
+    """Mean of VALUE over the whole periods from START before STOP."""
+    whole = start + period * np.floor((stop - start) / period)
+    t, v = _window(time_s, value, start, whole)
+    return np.trapezoid(v, t) / (t[-1] - t[0])
+
+
 def clock_delay(time_s, drive, far, start, stop, period):
     """Mean crossing delay of a running clock: far end against its own mean level."""
     t, v = _window(time_s, far, start, stop)
-    whole = start + period * np.floor((stop - start) / period)
-    t_mean, v_mean = _window(time_s, far, start, whole)
-    mean = np.trapezoid(v_mean, t_mean) / (t_mean[-1] - t_mean[0])
+    mean = _period_mean(time_s, far, start, stop, period)
     td, vd = _window(time_s, drive, start - period, stop)
     delays = []
     for edge_in, edge_out in (("rise", "fall"), ("fall", "rise")):
@@ -318,8 +329,7 @@ def timing_slope(time_s, far, start, stop, period):
     how far a millivolt of offset moves an edge."""
     whole = start + period * np.floor((stop - start) / period)
     t, v = _window(time_s, far, start, whole)
-    mean = np.trapezoid(v, t) / (t[-1] - t[0])
-    times = measure.crossings(t, v, mean, "both")
+    times = measure.crossings(t, v, _period_mean(time_s, far, start, stop, period), "both")
     if times.size < 4:
         raise measure.MeasureError("too few far-end crossings for a slope")
     slopes = np.abs(np.interp(times, t[1:] / 2 + t[:-1] / 2, np.diff(v) / np.diff(t)))

@@ -347,8 +347,9 @@ def wrapped(difference, period):
 def clock_input(name, corner):
     """The disarming pulse, which fires the echo and leaves the keeper alone, then the clock."""
     times, states = link.clock(CLOCK_AT, CLOCK_END, CLOCK_PERIOD)
-    return link.cml_drive(f"{name}in", corner, [0.0, *link.DISARM_S, *times],
-                          [False, True, False, *states], CLOCK_END)
+    pulse_times, pulse_states = link.disarm_pulse()
+    return link.cml_drive(f"{name}in", corner, pulse_times + times, pulse_states + states,
+                          CLOCK_END)
 
 
 def channel_clock(name, corner, capacitance):
