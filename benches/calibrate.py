@@ -167,7 +167,7 @@ class Trials:
                        for name in BIASES}
             alone = ""
             for name, b in ENDS:
-                alone += sources[name] + link.far_end(name, b, corner)
+                alone += sources[name] + link.top_alone(name, b, corner)
             fixed_clock = clock
             for name in BIASES:
                 fixed_clock = fixed_clock.replace(link.copy_bias(name), sources[name])
@@ -198,7 +198,7 @@ class Trials:
             self.fixed[0].update(values)
             cpu += result.cpu_s
 
-        skip = ["vcc", "vdd"] + [f"x{name}rt." for name, _ in ENDS]
+        skip = ["vcc", "vdd"] + [f"x{name}{part}." for name, _ in ENDS for part in ("rt", "ra")]
         kept = [f"v({node})={value:.9g}" for node, value in values.items()
                 if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
         return deck.statement(".nodeset", kept) + "\n", cpu

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from weir import kit, measure, ngspice  # noqa: E402
+from weir.deck import statement  # noqa: E402
 import line_support as support  # noqa: E402
 
 BANDS = {"hi": (0, 2.0e9), "lo": (1, 1.0e9)}
@@ -18,10 +19,14 @@ SOURCE_EDGE_S = 20e-12
 CODE_EDGE_S = 30e-12
 SWING_V = 0.3
 START_PERIODS = 6
+# In the low band at the slow corner a 20 ps time step stops the run with
+# timestep too small as a tap's tail turns on, so both bands step at most 10 ps.
+MAX_STEP_S = 10e-12
 # Find the operating point at P = 62 and move to P = 0 when the walk starts: with
 # tap 0 selected the operating point does not converge (NaN at the tap 0 buffer).
 OPERATING_POINT_STATE = ("start", 62, 2, 3, 0, False)
 LINE_INSTANCES = {"xref", "xeven", "xodd", "xpi"} | {f"xd{cell}" for cell in range(8)}
+LOAD_INSTANCES = ("xtx", "xtxrep")
 
 
 def figure(name, value):
@@ -91,9 +96,11 @@ def instances(netlist):
                 + " 0 bp bn vcc vdd 0 vbn tapmux")
     weights = " ".join(f"w{k}" for k in range(31))
     rows.append(f"xpi ap an bp bn {weights} outp outn vcc vdd 0 vbn pi")
+    # tx and tx_rep in the state of tracking, en high, as the interpolator
+    # drives them in the loop; with en low the clock tail's node floats.
     if ".subckt tx " in netlist.lower():
-        for name in ("xtx", "xtxrep"):
-            rows.append(f"{name} outp outn 0 0 {name}_a vccl vdd 0 vbn tx")
+        for name in LOAD_INSTANCES:
+            rows.append(f"{name} outp outn 0 vdd {name}_a vccl vdd 0 vbn tx")
     else:
         rows.append("xtx outp outn sl1p sl1n vccl 0 vbn cml_buf")
         rows.append("xtxrep outp outn sl2p sl2n vccl 0 vbn cml_buf")
@@ -102,15 +109,11 @@ def instances(netlist):
     return rows
 
 
-def build_deck(corner, band_name, netlist, header):
+def sources(corner, band_name, netlist, walk, times):
+    """Supplies, bias stand-in if no bias block, reference and code sources."""
     band, frequency = BANDS[band_name]
     period = 1.0 / frequency
-    walk, times, stop = schedule(period)
-    rows = instances(netlist)
-    line_rows = [r.split() for r in rows if r.split()[0] in LINE_INSTANCES]
-    devices = support.flatten(line_rows, support.subcircuits(netlist))
-    lines = [f"* line bench, {band_name} band, {corner.name}", header, netlist, ""]
-    lines += [
+    lines = [
         "* supplies; vccl feeds bias and loads, outside the line's current",
         "vcc vcc 0 {vcml}",
         "vccl vccl 0 {vcml}",
@@ -136,16 +139,75 @@ def build_deck(corner, band_name, netlist, header):
         "rsn sn inn 50",
         "",
     ]
-    lines += code_sources(walk, times, corner)
-    lines += rows
+    return lines + code_sources(walk, times, corner)
+
+
+def driven_nets(lines):
+    """Nets that a voltage source to ground holds in LINES."""
+    return {words[1].lower() for words in (line.split() for line in lines)
+            if len(words) > 2 and words[0][0].lower() == "v" and words[2] == "0"}
+
+
+def seed_entries(values, driven):
+    """Node sets from operating point VALUES, less DRIVEN nets and resistors' thermal nodes."""
+    return [f"v({node})={value:.9g}" for node, value in values.items()
+            if node not in driven and not node.endswith(".dt")]
+
+
+def solve(lines, folder, name):
+    return ngspice.run("\n".join(lines) + "\n.control\nop\nprint all\n.endc\n.end\n", folder, name)
+
+
+def seeds(corner, band_name, netlist, header, folder):
+    """Node sets for the loaded line, and the CPU seconds.
+
+    With tx and tx_rep on the interpolator's output the deck's operating
+    point diverges (NaN in the npn13G2 self-heating), so the line without its
+    loads is solved first, then the loads alone on the line's output, vbn and
+    supplies; their voltages seed the whole deck.
+    """
+    walk, times, _ = schedule(1.0 / BANDS[band_name][1])
+    given = sources(corner, band_name, netlist, walk, times)
+    rows = instances(netlist)
     emitters = " ".join(f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab")
-    lines += [
+    line = [f"* line bench, {band_name} band, {corner.name}, line alone", header, netlist, ""]
+    line += given + [r for r in rows if r.split()[0] not in LOAD_INSTANCES]
+    line += [
         "",
         "* Start the interpolator's tail emitters near their level: an off tail's",
         "* emitter floats, and Newton diverges from zero there.",
         f".nodeset {emitters} v(vbn)=1.05",
+    ]
+    first = solve(line, folder, f"line_{band_name}_alone")
+    values = dict(first.values)
+
+    loads = [f"* line bench, {band_name} band, {corner.name}, loads alone", header, netlist, "",
+             "vccl vccl 0 {vcml}", "vdd vdd 0 {vdd}"]
+    loads += [f"v{net} {net} 0 {values[net]:.9g}" for net in ("vbn", "outp", "outn")]
+    loads += [r for r in rows if r.split()[0] in LOAD_INSTANCES]
+    second = solve(loads, folder, f"line_{band_name}_loads")
+    values.update(second.values)
+    start = statement(".nodeset", seed_entries(values, driven_nets(given)))
+    return start, first.cpu_s + second.cpu_s
+
+
+def build_deck(corner, band_name, netlist, header, start):
+    """The loaded line's walk deck, its operating point seeded by the node sets START."""
+    _, frequency = BANDS[band_name]
+    period = 1.0 / frequency
+    walk, times, stop = schedule(period)
+    rows = instances(netlist)
+    line_rows = [r.split() for r in rows if r.split()[0] in LINE_INSTANCES]
+    devices = support.flatten(line_rows, support.subcircuits(netlist))
+    lines = [f"* line bench, {band_name} band, {corner.name}", header, netlist, ""]
+    lines += sources(corner, band_name, netlist, walk, times)
+    lines += rows
+    lines += [
+        "",
+        "* start from the line alone and its loads alone",
+        start,
         ".option method=trap",
-        f".tran {period / 50:.4e} {stop:.6e}",
+        f".tran {period / 50:.4e} {stop:.6e} 0 {MAX_STEP_S:.4e}",
         ".control",
         "run",
         "wrdata line.dat v(outp)-v(outn) i(vcc) i(vdd)",
@@ -212,9 +274,10 @@ def main():
 
     for band_name in ("hi", "lo"):
         _, frequency = BANDS[band_name]
-        deck, walk, times, stop, devices = build_deck(corner, band_name, netlist, header)
+        start, seed_cpu = seeds(corner, band_name, netlist, header, folder)
+        deck, walk, times, stop, devices = build_deck(corner, band_name, netlist, header, start)
         result = ngspice.run(deck, folder, f"line_{band_name}")
-        cpu += result.cpu_s
+        cpu += seed_cpu + result.cpu_s
         found = analyse(result, walk, times, stop, 1.0 / frequency)
         stress = support.worst_stress(result.values, devices)
 

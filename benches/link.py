@@ -70,6 +70,28 @@ def far_end(name, b, corner):
 RUNNING_MEAN_V = 0.3
 
 
+def armed_start(name, die, b, corner):
+    """The DC path and node sets that lead a top die DIE at node B, solved alone, to its
+    idle, armed operating point, as every deck that starts from its values begins.
+
+    The path stands for the channel and the A end's 150 ohm termination, 300 ohm to vcc:
+    on the keeper alone the echo side's leak pulls an idle, unarmed B end down to about
+    1.1 V, a second operating point, busy and unarmed, in which a supply ramp at slow
+    settles and near which the solver failed.
+    """
+    vdd, vcc = corner.vdd, corner.vcml
+    armed = {"arm": vdd, "xidle.armb": 0, "xidle.busy": 0, "xidle.charge": vdd,
+             "xidle.tcmp": vdd, "xbterm.garm": vcc - 1.1, "mean": 0.97 * vcc}
+    entries = [f"v({die}.{node})={value:.4g}" for node, value in armed.items()]
+    return (f"x{name}ra vcc {b} 0 rsil w=2u l=84u\n"
+            + statement(".nodeset", entries + [f"v({b})={vcc - 0.01:.4g}"]) + "\n")
+
+
+def top_alone(name, b, corner):
+    """The top die at node B as solved alone for node sets."""
+    return far_end(name, b, corner) + armed_start(name, f"x{name}top", b, corner)
+
+
 def termination(name, b):
     """An 8 kohm rsil in place of the top die, near its keeper, for the chain's
     operating point."""
@@ -95,7 +117,7 @@ def nodesets(corner, folder, name, cells, power, body, ends):
     biases, skip = "", ["vcc", "vdd"]
     for end, _ in ends:
         biases += copy_bias(end)
-        skip.append(f"x{end}rt.")
+        skip += [f"x{end}rt.", f"x{end}ra."]
     first = _solve(corner, folder, f"{name}_bias", cells, power, biases)
     values, cpu = dict(first.values), first.cpu_s
 
@@ -104,7 +126,7 @@ def nodesets(corner, folder, name, cells, power, body, ends):
         fixed = f"v{end}vbn {end}vbn 0 {values[f'{end}vbn']:.9g}\n"
         text = far_end(end, b, corner)
         chain = chain.replace(text, termination(end, b)).replace(copy_bias(end), fixed)
-        alone += fixed + text
+        alone += fixed + top_alone(end, b, corner)
     for part, text in (("chain", chain), ("top", alone)):
         result = _solve(corner, folder, f"{name}_{part}", cells, power, text)
         values.update(result.values)

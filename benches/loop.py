@@ -44,6 +44,7 @@ HELD_UPDATES    = 4
 TRACK_VOTES     = 4
 TRACK_BLANK     = 1
 UPDATE_CYCLES   = TRACK_VOTES + TRACK_BLANK
+SETTLE_CYCLES   = (UPDATES + 1) * UPDATE_CYCLES + 2
 PD_LIMIT_S      = 6e-12
 AON_PERIOD_S    = 5e-9
 
@@ -319,14 +320,19 @@ def line_sources(fit):
 
 
 def settling_run(corner, fit, start, mirror, levels, bias, folder):
-    """The settling deck, stopped by count after UPDATES updates and one cycle more."""
+    """The settling deck, stopped by count after UPDATES updates and one update more.
+
+    update_cycles() reads each update one controller cycle after its end and
+    the updates' phase against tracking's start is the controller's, so the
+    deck runs a whole update past the UPDATES-th: enough at any phase.
+    """
     presets = {"PRESET_POSITION": start, "PRESET_BAND": 0, "PRESET_COARSE": mirror[0],
                "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES, "TRACK_BLANK": TRACK_BLANK}
     vvp = cosim.build(folder, presets, deposit=True)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
     even, odd, weight = line_sources(fit)
     gain = source_gain(fit.edge_s)
-    stop = REF_START_S + (UPDATES * UPDATE_CYCLES + 2) * DIVIDE * PERIOD
+    stop = REF_START_S + SETTLE_CYCLES * DIVIDE * PERIOD
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
         CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "bterm", "echo_drv",
@@ -713,14 +719,19 @@ def main():
     # settling run from OFFSET_STEPS fine steps off, for UPDATES updates
     target = lock_position(fit, fit.copy_s, fit.base_s)
     start = target + OFFSET_STEPS if target + OFFSET_STEPS <= codes.LAST else target - OFFSET_STEPS
-    result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
-                                                     folder / "settle")
-    spent("settle", result.cpu_s, settle_stop)
-    # A settling run that cannot be judged still leaves the window to run, from
-    # the fitted lock position, so that every row shows how far the loop came.
+    # A settling run that stops or cannot be judged still leaves the window to
+    # run, from the fitted lock position, so that every row shows how far the
+    # loop came; the loop is then not locked.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
+        result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
+                                                         folder / "settle")
+        spent("settle", result.cpu_s, settle_stop)
         settled = judge_settling(corner, fit, time_s, wave, offset_s)
-    except measure.MeasureError as error:
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        if "settle" not in cpu:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent("settle", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
         print(f"loop: settling run not judged: {error}", file=sys.stderr)
         settled = {"settled": False, "final_positions": [target]}
         record(settle_judged=0, settle_settled=0)

@@ -457,10 +457,17 @@ def cases(channels=CASE_CHANNELS_PS, folder=None):
         print(f"{name} = {value:.6g}")
 
 
+# The die-to-die cases search a mirror code for the nominal die and each case
+# on both channels, about 45 minutes at typ, more than the sign-off budget of
+# the code sweep beside them; they run alone, outside sign-off, with --cases.
 if __name__ == "__main__":
     try:
-        main()
-        cases()
+        if sys.argv[1:] == ["--cases"]:
+            cases()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {sys.argv[1:]}, only --cases")
+        else:
+            main()
     except Exception as error:
         print(f"mirror bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -270,14 +270,21 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        reference stopped high for 30 and 100 ns at 1.0 and 2.0 GHz: no echo
        at typ, slow and fast; idle to arm 29.2 ns at typ, 23.4 ns at fast,
        34 ns at slow (design failure 45). Runts after such a restart remain,
-       because the missing-edge clock gate is not built.
+       because the missing-edge clock gate is not built. From power-up the
+       detector arms only after the same idle time, and not at all with a
+       clock on the B end (``idle_det`` deck with a supply ramp at three
+       corners, design failure 56); a clock that restarts a quarter period
+       after the pulse delays the echo into it (design failure 61,
+       ``echo_restart``).
    * - 27
      - The high band's last fine step runs backwards at slow, a false lock
        point, and the slow low band stops with "timestep too small".
      - medium
      - Load the last tap as the others; end steps within 1.2 times the mean.
-     - Not yet covered (design failure 17; ``span_lo`` and ``cover_lo`` on
-       ``signoff/pending``).
+     - Partly: the slow low band now runs whole in the line bench (design
+       failure 60); its cover is 0.994 and the high band's last fine step at
+       slow still runs backwards, -6.8 ps (direct runs of the line bench,
+       schematic; ``cover_hi`` and ``cover_lo`` on ``signoff/pending``).
    * - 28
      - A 1 us ripple deck at 200 steps a cycle costs more than CI's budget.
      - medium

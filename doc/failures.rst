@@ -723,9 +723,13 @@ cycle after its end.
 With its VBE diode's self-heating off (design failure 50), the 100 ps
 settling deck of the CI run of commit 21abad2 at typ stopped at 408 ns with
 "timestep too small" at ``idle_det``'s level-shift diode ``xqdr``, the
-temperature node again the first to fail. Open: the cause in the idle
-detector's starved devices is not found; the same choice for the whole
-block, or larger currents, is untried.
+temperature node again the first to fail, and the slow loop rows of that
+CI run stopped in the operating point of the calibration's top-die seed
+deck with ``xrtop.xidle.xqer``'s temperature NaN. Every npn13G2 of
+``idle_det`` (0.1 mA or less, about 0.17 mW at most, under 2 K of rise at the
+kit's 11 K/mW) now runs with the kit's self-heating off; with that the slow
+seed deck of the CI run converges in 6 s. A simulation choice, listed on
+``signoff/pending`` as ``idle_selft``.
 
 55. Settling run one update short
 =================================
@@ -733,6 +737,148 @@ block, or larger currents, is untried.
 Reading each update one cycle after its end (design failure 53) needs one
 controller cycle more than the settling deck runs, which stops two cycles
 after the eleventh update's end: the 300 ps settling run of the CI run of
-commit 21abad2 at typ ended after 10 of 11 updates and was not judged. Open:
-the deck must run one cycle longer; the unit tests' synthetic runs are
-longer than the deck and did not show it.
+commit 21abad2 at typ ended after 10 of 11 updates and was not judged; its
+57 controller cycles after ``tx_rep`` started held moves at every fifth
+from the fifth, so the eleventh update's reading needed a 58th. The unit
+tests' synthetic runs are longer than the deck and did not show it. The
+updates' phase against the start of tracking is the controller's, so the
+deck now runs one whole update more, enough at any phase, for about 40 ns
+more of settling run.
+
+56. The idle detector armed at power-up with the clock running
+==============================================================
+
+In the loop's window deck of the CI run of commit 21abad2 (typ, 300 ps;
+both dies from a supply ramp, the clock on the B end from 4 ns) ``arm`` rose
+in both top dies within 8 ns of the ramp, put the B-end terminations in and
+held each converter's threshold at its armed level; ``clk_top`` first
+toggled at 23 ns, its echo fired into its running clock at 28 ns and
+``clk_top`` ran at 90.8 % duty in the window (scratch run of that deck with
+more vectors). Three of ``idle_det``'s levels came up slower than its timer
+(an ``idle_det`` deck with a supply ramp, typ): the VBE reference, a starved
+diode on 0.15 pF, took 24 ns; the replica of the idle B end, four keeper
+copies on 0.15 pF, about 40 ns; and the busy threshold ``lt``, slewed up
+from zero by its 0.5/1 um taps, over 50 ns. With the timer reading an idle
+B end until then, the die armed at 6 to 9 ns. The reference and the replica
+now sit on 20 fF, and an NMOS from ``vdd`` with its gate on ``er2`` lifts
+``lt`` to a threshold voltage under its level within a nanosecond and is
+off once ``lt`` has settled. The same deck with a B end idle from the ramp
+arms at 27 to 30 ns at typ, about 28 ns at slow and 21 to 24 ns at fast;
+with a 150 mV clock on it from 4 ns, ``busy`` rises at 12 to 21 ns and
+``arm`` stays low to 60 ns at the three corners. The window deck of that CI
+run with the new detector no longer arms either die.
+
+57. Armed busy comparator on its trip point at slow
+===================================================
+
+With the catch of design failure 56 the channel sizing deck's top die alone
+found no operating point at slow. In the operating point that converged
+without the catch, the armed B end sat 9 mV below ``vcc``, held there by the
+echo side's leak through the termination, 1.5 mV above the replica, and
+``lt`` only 9 mV under the B end's shifted level: ``cmp`` stood at 0.734 V
+against ``xi1``'s trip near 0.75 V. The armed tap now sits 30 mV under the
+replica's shifted level and the unarmed 80 mV, as before: ``cmp`` then
+stands at 0.798 V, and the deck converges with the catch.
+
+58. A top die solved alone has a second operating point
+=======================================================
+
+The seed decks that solve a top die alone for the benches' node sets left
+its B end on the keeper. A supply ramp of that deck at slow settled with the
+B end at 1.12 V: the echo side's leak, tens of microamps, is more than the
+keeper supplies, so ``xqa`` saturates, the B end reads busy and the die
+never arms. The armed operating point, with the termination holding the B
+end near ``vcc``, also stands, and near the other the solver failed (the
+calibration seed of both slow loop rows in the CI run of commit 21abad2,
+again at slow with design failure 57's first change). In a product the B end
+always has the channel and the A end's termination as its DC path. The top
+die alone now carries that path, 300 ohm to ``vcc``, and node sets of the
+armed state; the slow seed deck that failed then converges (scratch run).
+
+59. Threshold charged from zero through the filter switch
+=========================================================
+
+With design failure 56 repaired, the window deck's converter thresholds
+still charged from zero through the filter switch for 20 ns (0.08 V/ns) and
+the converters toggled from 25 ns. The threshold's 0.7 pF now goes to
+``vcc``, to which every level of the B end is tied, so the threshold rides
+up with the supply ramp and moves only the last 0.1 to 0.3 V through the
+filter: the converters toggle from 18 ns, and the window's duty is 50.8 to
+55.2 % from 30 ns (the same scratch deck, typ, 300 ps).
+
+60. Line bench without an operating point after the tx change
+=============================================================
+
+The line bench loads the interpolator with two ``tx``. With their tails
+switched at ground (design failure 31) and ``en`` low, each tail node
+floated, and the typ and slow line runs of the CI run of commit 21abad2
+stopped at their operating point with the self-heating of the reference
+buffer's ``xq1`` NaN. The loads now run with ``en`` high, their state
+while the interpolator drives them, and the deck starts from node sets of
+the line alone and the loads alone on its output; the low band steps at
+most 10 ps, since at 20 ps the slow run stopped as a tap's tail turned on.
+Both bands then run at the three corners (line bench, direct runs).
+
+61. Echo held off by a clock that restarts at once
+==================================================
+
+In the top-die bench's long cases the clock restarts a quarter period after
+the 2 ns pulse. With the termination in, that clock holds the B end about
+0.1 V under ``vcc``, below the armed threshold, so ``clk_top`` stays high but
+for runts, no falling edge reaches the fire latch, and the echo fires 16 ns
+late, inside the running clock, once the termination is out (top-die bench,
+typ, 2.0 GHz, 300 ps; the same with ``idle_det`` as at commit d3656a3). The
+controller leaves a controller cycle between the pulse and the clock, and the
+cases with 4 ns of quiet fire on time. Open: listed as ``echo_restart`` on
+``signoff/pending``.
+
+62. bterm's level shift over VCE as it turns on
+===============================================
+
+As a level shift of ``bterm`` turns on, its switch pulls the emitter down
+from ``vdd`` before the collector current has pulled ``g`` down from
+``vcc``: VCE reached 1.694 V at fast against 1.6 V (top-die bench, fast,
+2.0 GHz, 300 ps, reference stopped high for 30 ns, echo window). 40 fF from
+``g`` to the emitter makes ``g`` follow: 1.565 V in the same case, with the
+echo, arming and duty figures unchanged.
+
+63. Decks side by side read an empty .spiceinit
+===============================================
+
+After design failure 52 the same message came back: the corrector's base
+seed deck of a direct loop run at typ on the 300 ps channel stopped with
+"Unable to find definition of model xrefbuf.xrt:rmod_rsil", and its lines
+are at most 3,600 characters; run again alone, in the same folder, the deck
+ran clean twice. The corrector bench runs its searches side by side in one
+folder, and every run rewrote the folder's ``.spiceinit`` in place, so for
+a moment the file was empty; an ngspice that read it then loaded none of
+the kit's OSDI models, ``rsil``'s among them. The file is now replaced whole,
+and only when its content differs. Design failure 52's split of long
+statements stays; that the long line, not this race, made its failure was
+not shown.
+
+64. Self-heating NaN in the echo driver's tail
+==============================================
+
+The 300 ps settling deck at typ stopped with "timestep too small" at the
+copy's ``echo_drv`` tail ``xqt``, once at 34 ns and once at 268.5 ns, and
+the slow 100 ps deck at 169 ns (direct runs of the loop bench on this
+change's netlists before the repair), the temperature
+again the first value to fail; in the CI run of commit 21abad2 the same deck
+had run through. With the kit's self-heating off on ``xqt`` alone, or on the
+steered pair and its tail, the deck of the second run passed that point
+(scratch runs of that deck). The pair and tail now run with it off, a
+simulation choice listed on ``signoff/pending`` as ``echo_selft``.
+
+65. The 300 ps settling deck still stops on a self-heating NaN
+==============================================================
+
+With design failure 64's repair the 300 ps settling deck at typ of a
+direct run of the loop bench stopped at 259.5 ns with "timestep too small"
+at the copy converter's level-shift sink ``xqsn``, within 10 ns of where the
+run before had stopped at the echo tail. As in design failures 27, 50, 54
+and 64, the stop moves from device to device as each is taken out, so
+self-heating is where it shows, not its cause, which is not found. Open. The
+loop bench now runs its window from the fitted lock position when the
+settling run stops, as it did when a run could not be judged, so the power,
+skew and duty rows keep a figure; the loop is then not locked.

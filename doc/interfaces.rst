@@ -96,8 +96,8 @@ Notes on the ports:
   started after ``arm`` rose. One echo for each arming; ``disarm``, a 1 ns
   pulse after the one-shot ends, empties the idle timer.
 - ``idle_det``: ``arm`` rises 20 to 40 ns after ``b`` has gone idle, judged
-  against a replica of the idle B end's own level; it also freezes the
-  corrector. ``qual`` rises once ``clk`` (``clk_top``) has been
+  against a replica of the idle B end's own level, and from power-up only
+  after ``b`` has been idle as long; it also freezes the corrector. ``qual`` rises once ``clk`` (``clk_top``) has been
   high for about 1 ns, which a running clock of 1.0 GHz or more never is.
 - ``rx``: ``out`` is CMOS, high once the A end falls 0.1 V below ``vcc``
   (half the settled echo), counted only after ``pulse`` has ended and the A

@@ -20,6 +20,7 @@ xmc   n1 vdd n2 gnd sg13_lv_nmos w=2u l=0.13u       $ keeps the switch VDS under
 xms   n2 on gnd gnd sg13_lv_nmos w=2u l=0.13u       $ switch, 0.2 mA when on
 xmpe  e on vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ holds the emitter at vdd when off
 xwg   g gnd cparasitic c=10f                        $ estimated wire load to the switch gate
+xcge  g e cap_cmim w=5.2u l=5.2u                    $ 40 fF, g follows e down as the switch turns on
 .ends bterm_shift
 
 .subckt bterm b mean arm hold vcc vdd gnd
@@ -62,6 +63,9 @@ xmarm  mean garm varm vcc sg13_lv_pmos w=2u l=0.13u $ 1.2 k, settles mean within
 xhinv  hold runb vdd gnd bterm_inv
 xhshift runb grun vbs vcc vdd gnd bterm_shift
 xrf    b mf gnd rsil w=0.5u l=143u                  $ 2 k, short: its substrate capacitance loads the B end
-xmrun  mf grun mean vcc sg13_lv_pmos w=16u l=0.13u ng=4 $ filter switch, 0.3 k; strong enough to charge mean from zero
-xcm    mean gnd cap_cmim w=21.6u l=21.6u            $ 0.7 pF, 1.6 ns with the filter
+xmrun  mf grun mean vcc sg13_lv_pmos w=16u l=0.13u ng=4 $ filter switch, 0.3 k, small beside the filter resistor
+* The filter's capacitor goes to vcc, to which the B end's levels are all
+* tied: mean then rides up with vcc at power-up instead of charging from zero
+* through the filter switch, which took about 20 ns in the loop decks.
+xcm    mean vcc cap_cmim w=21.6u l=21.6u            $ 0.7 pF, 1.6 ns with the filter
 .ends bterm

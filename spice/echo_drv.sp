@@ -123,9 +123,15 @@ xcsa  basea firep cap_cmim w=5.2u l=5.2u              $ 40 fF, a third of the ba
 xrr1  vcc baser gnd rsil w=0.5u l=120u                $ 1.68 k, 0.787 vcc with xrr2
 xrr2  baser gnd gnd rsil w=0.5u l=443u                $ 6.22 k
 xcr   baser gnd cap_cmim w=18u l=18u                  $ 0.5 pF, holds the dump base
-xqa   b basea emit gnd npn13G2 Nx=4                   $ echo side, 1 mA an emitter
-xqb   vcc baser emit gnd npn13G2 Nx=8                 $ dump side, twice xqa, its lower VBE holds xqa off
-xqt   emit vbn et gnd npn13G2 Nx=8                    $ eight units, equal to the tx sink
+* The steered pair and its tail run with the kit's self-heating off, a
+* simulation choice: the tail's temperature went NaN in the loop's settling
+* deck (design failure 64). Between echoes the tail dissipates about 3.4 mW
+* and the dump side about 5.6 mW, 6 and 10 K at the kit's rth; without that
+* rise the dump side's VBE reads some 20 mV high, and the echo side's leak
+* with it.
+xqa   b basea emit gnd npn13G2 Nx=4 selft=0                $ echo side, 1 mA an emitter
+xqb   vcc baser emit gnd npn13G2 Nx=8 selft=0              $ dump side, twice xqa, its lower VBE holds xqa off
+xqt   emit vbn et gnd npn13G2 Nx=8 selft=0                 $ eight units, equal to the tx sink
 xrt   et gnd gnd rsil w=4u l=28u                      $ eight unit widths
 xwb   b gnd cparasitic c=10f                          $ estimated wire load to the B end
 xwe   emit gnd cparasitic c=5f                        $ estimated wire load, common emitter

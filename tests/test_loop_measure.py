@@ -413,3 +413,19 @@ def test_settling_reads_a_step_across_a_tap_one_cycle_late():
     assert found["final_positions"] in ([123, 124, 123, 124], [124, 123, 124, 123])
     assert found["settled"]
 
+
+
+@pytest.mark.parametrize("phase", range(loop.UPDATE_CYCLES))
+def test_settling_deck_holds_every_update_at_any_phase(phase):
+    # the deck's controller cycles after tracking starts, sampled between edges
+    cycles = np.arange(loop.SETTLE_CYCLES - 1)
+    position = 100 - np.cumsum((cycles % loop.UPDATE_CYCLES == phase) & (cycles > 0))
+    assert loop.update_cycles(position).size >= loop.UPDATES
+
+
+def test_settling_deck_one_update_shorter_misses_an_update_at_some_phase():
+    cycles = np.arange(loop.SETTLE_CYCLES - loop.UPDATE_CYCLES)
+    sizes = [loop.update_cycles(100 - np.cumsum((cycles % loop.UPDATE_CYCLES == phase)
+                                                & (cycles > 0))).size
+             for phase in range(loop.UPDATE_CYCLES)]
+    assert min(sizes) < loop.UPDATES

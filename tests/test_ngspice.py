@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from weir import ngspice
+from weir import kit, ngspice
 
 DIVIDER = """divider
 v1 in 0 dc 2
@@ -52,3 +52,17 @@ def test_a_missing_waveform_fails(tmp_path):
 def test_values_parse_only_name_number_lines():
     values = ngspice.parse_values("delay = 1.5e-10\nnot a figure\nv(mid) = 0.5\nswing = 0.3 V\n")
     assert values == {"delay": 1.5e-10, "swing": 0.3}
+
+
+def test_spiceinit_is_written_whole_and_left_when_equal(tmp_path):
+    path = ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == kit.spiceinit()
+    stamp = path.stat().st_mtime_ns
+    ngspice.write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == stamp
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_spiceinit_of_another_content_is_replaced(tmp_path):
+    (tmp_path / ".spiceinit").write_text("")
+    assert ngspice.write_spiceinit(tmp_path).read_text() == kit.spiceinit()

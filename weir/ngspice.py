@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # weir/ngspice.py  batch ngspice runs and their results
 # ---------------------------------------------------------------------------
+import os
 import re
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,11 +54,28 @@ def problems(log):
             and not any(word in line.lower() for word in HARMLESS)]
 
 
+def write_spiceinit(folder):
+    """FOLDER's .spiceinit, replaced whole and only when it differs.
+
+    Benches run decks side by side in one folder; rewritten in place, the file
+    was empty for a moment, and an ngspice that read it then loaded no OSDI
+    models and failed with "Unable to find definition of model ...:rmod_rsil".
+    """
+    path = Path(folder) / ".spiceinit"
+    text = kit.spiceinit()
+    if path.is_file() and path.read_text() == text:
+        return path
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
+
+
 def run(deck, folder, name="deck", timeout_s=3600):
     """Run DECK in FOLDER with ngspice -b. Any error line fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
