@@ -12,10 +12,12 @@ all: test
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt -e .
 
-# main job: the loop bench at the typical corner, and its lock-transient plot
+# main job: the loop bench at the typical corner on both channels, and the
+# lock-transient plot of the 100 ps run, whose settling run runs whole
 lock: install
+	SIGNOFF_CORNER=typ $(PYTHON) benches/loop.py --chan-ps 100
 	SIGNOFF_CORNER=typ $(PYTHON) benches/loop.py --chan-ps 300
-	$(PYTHON) benches/plot_lock.py build/loop/typ_300/settle/lock.npz
+	$(PYTHON) benches/plot_lock.py build/loop/typ_100/settle/lock.npz
 
 # tests: unit tests, logic bench, then sign-off whole
 test: install unit logic signoff

@@ -2,7 +2,8 @@
 # benches/plot_lock.py  lock transient plot from a settling run
 # ---------------------------------------------------------------------------
 """Writes doc/lock_transient.png from the lock.npz that the loop bench leaves
-in its settling folder:  python3 benches/plot_lock.py build/loop/typ_300/settle/lock.npz"""
+in its settling folder:  python3 benches/plot_lock.py build/loop/typ_100/settle/lock.npz"""
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +16,17 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def main(source, target=ROOT / "doc" / "lock_transient.png", title="typ, 300 ps channel"):
+def title_of(source):
+    """"typ, 100 ps channel" from a settling folder such as .../typ_100/settle or
+    .../typ_chan_ps_100/settle."""
+    match = re.fullmatch(r"(typ|slow|fast)\D*?(\d+)", Path(source).parent.parent.name)
+    if not match:
+        raise ValueError(f"{source} is not in a loop bench's corner and channel folder")
+    return f"{match.group(1)}, {match.group(2)} ps channel"
+
+
+def main(source, target=ROOT / "doc" / "lock_transient.png"):
+    title = title_of(source)
     data = np.load(source)
     figure, (error_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     error_axis.plot(data["feedback"] * 1e9, data["error"] * 1e12, ".", markersize=2)
