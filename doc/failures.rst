@@ -882,3 +882,17 @@ self-heating is where it shows, not its cause, which is not found. Open. The
 loop bench now runs its window from the fitted lock position when the
 settling run stops, as it did when a run could not be judged, so the power,
 skew and duty rows keep a figure; the loop is then not locked.
+
+66. Corrector decks start armed at slow
+=======================================
+
+In the CI run of commit 212072b both slow loop rows stopped in the corrector
+bisection: "the top corrector has no level that gives 50 % duty", with
+``clk_top`` rising 6 to 8 times in decks of 17 to 26 ns. The corrector decks
+hold the idle timer empty through their operating point (``.ic``), as on a
+running channel, but a standalone operating point ignores ``.ic``, so the die
+seed of design failure 58 solved the armed state, and its node sets led the
+deck's operating point there at slow. Holding the timer at zero in the die
+seed with a source, and node sets of the unarmed state, gives the running
+state at slow (B end 2.354 V, ``arm`` low, threshold 2.352 V; scratch run of
+that CI seed deck). Open: not yet in the bench.

@@ -33,50 +33,42 @@ are in `doc/failures.rst`.
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas; nothing is drawn or extracted yet, and the edge-by-edge model is not built. Each comes from
 the named bench at the named corner, as printed by `signoff run` in the CI run of commit
-21abad2 unless the run column says otherwise. Table 1 lists the binding rows of the
+212072b unless the run column says otherwise. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
 
 | Row | Limit | typ | fast | slow | Run | State |
 |---|---|---|---|---|---|---|
-| span_hi | ≥ 550 ps | 1100 | 694 | 1740 (1) | line (3) | open: slow run stops |
-| span_lo | ≥ 1100 ps | 1948 | 1212 | none (1) | line (3) | open: slow run stops |
-| cover_hi | ≥ 1.0 | 0.984 | 1.001 | 0.976 (1) | line (3) | open: tap loading |
-| cover_lo | ≥ 1.0 | 1.001 | 1.002 | none (1) | line (3) | open: slow run stops |
-| runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 (1) | line (3) | open: slow run stops |
-| runt_lo | ≥ 40 % | 49.7 | 49.5 | none (1) | line (3) | open: slow run stops |
-| mirror_short | ≤ 100 ps | 59.1 | 39.1 | 92.9 | mirror (4) | open: bench exited 1 |
-| mirror_long | ≥ 300 ps | 569.6 | 357.9 | 909.2 | mirror (4) | open: bench exited 1 |
-| mirror_cover | ≥ 1.0 | 1.158 | 1.157 | 1.154 | mirror (4) | open: bench exited 1 |
+| span_hi | ≥ 550 ps | 1100 | 694 | 1740 | line | met |
+| span_lo | ≥ 1100 ps | 1939 | 1202 | 3113 | line | met |
+| cover_hi | ≥ 1.0 | 0.984 | 1.001 | 0.976 | line | open: tap loading |
+| cover_lo | ≥ 1.0 | 1.001 | 1.006 | 0.994 | line | open |
+| runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 | line | met |
+| runt_lo | ≥ 40 % | 49.6 | 49.8 | 48.9 | line | met |
+| mirror_short | ≤ 100 ps | 59.2 | 39.1 | 93.4 | mirror | met |
+| mirror_long | ≥ 300 ps | 570.0 | 358.0 | 910.6 | mirror | met |
+| mirror_cover | ≥ 1.0 | 1.151 | 1.157 | 1.154 | mirror | met |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
-| lock_typ | `loop.locked` = 1 | 0 / 0 | | | loop (2) | open: a regression at 100 ps |
-| skew | ≤ 20 ps | none / 253 | none / none | none / none | loop (2) | open |
-| duty | 48 to 52 % | none / 90.8 | none / none | none / none | loop (2) | open |
-| power | ≤ 200 mW | none / 141.4 | | | loop (2) | met at 300 ps |
-| lock_all | `loop.locked` = 1 | 0 / 0 | 0 / 0 | none / none | loop (2) | open |
+| lock_typ | `loop.locked` = 1 | 1 / none | | | loop (1) | open: 300 ps settling deck stops |
+| skew | ≤ 20 ps | 8.1 / none | 13.0 / none | none / none | loop (1) | open |
+| duty | 48 to 52 % | 50.7 / none | 49.7 / none | none / none | loop (1) | open |
+| power | ≤ 200 mW | 144.3 / none | | | loop (1) | open: 300 ps cell voided |
+| lock_all | `loop.locked` = 1 | 1 / none | 1 / none | none / none | loop (1) | open |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
-| b_swing (own) | ≥ 100 mV pp | 175.2 | 175.4 | 195.5 | channel | met |
+| b_swing (own) | ≥ 100 mV pp | 175.2 | 175.4 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
 
-(1) The line bench's slow run ends with "timestep too small" in the low band after a multiplexer
-select change, so sign-off has no slow low-band figure; the slow high-band figures are printed
-before it stops.
-
-(3) The typ column of the line rows is from the CI run of commit 7501945; the fast and slow
-columns read the same in the run of 21abad2, whose typ line cell had not printed when this was
-written.
-
-(4) The mirror bench printed these figures in the CI run of 21abad2, then exited 1 in its
-die-to-die cases, so sign-off took no value from it; they met their rows in every earlier CI run.
-
-(2) Loop figures are given as 100 ps / 300 ps channel. "none" is a row that stopped before the
+(1) Loop figures are given as 100 ps / 300 ps channel. "none" is a row that stopped before the
 figure; `signoff/pending` says where. The loop bench runs the plan's two-run substitute: a
 settling run of eleven controller updates from six fine steps off on the fitted line, with the
 copy path, the detector and the controller RTL on transistors and in `d_cosim`, then a
 twenty-cycle window with both dies on transistors, whose held fine code steps by four fine steps
-after five cycles.
+after five cycles. Where the settling run cannot be judged, the window still runs from the
+fitted lock position, and the row is not locked; where the settling deck stops with a simulator
+error, the bench still runs the window, but `signoff` voids the whole cell, which is printed as
+none here (Table 2 gives the 300 ps window's own figures).
 
 The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
 the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
@@ -84,29 +76,34 @@ moves an edge, with the B end on its keeper alone. They hold at every corner sin
 carries a keeper for the clock and a termination switched in only while the echo is armed
 (design review, finding 20); the first loop's top die saw 44 mV there.
 
-Table 2. Loop bench at typ, CI run of commit 21abad2 (schematic)
+Table 2. Loop bench at typ, CI run of commit 212072b (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
-| channel, one side (`loop.chan_c_pf`) | 0.158 pF | 0.724 pF |
-| calibrated mirror code (`loop.mirror_code`) | 17 | 118 |
-| calibration error, one way (`loop.cal_error_ps`) | −0.82 ps | −0.74 ps |
+| channel, one side (`loop.chan_c_pf`) | 0.158 pF | 0.723 pF |
+| calibrated mirror code (`loop.mirror_code`) | 17 | 119 |
+| calibration error, one way (`loop.cal_error_ps`) | −0.64 ps | +1.89 ps |
 | correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
-| settling run | stopped at 408 ns (design failure 54) | 10 of 11 updates, not judged (design failure 55) |
-| window: `fb` against `clk_base` | none | −0.8 ps |
-| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | none | 253 ps, 90.8 % |
-| window: periods traced (designed) | none | 7 (2) |
-| both dies (`loop.power_mw`) | none | 141.4 mW |
-| `loop.locked` | none | 0 |
+| settling run | 11 updates, 2 checked, 0 wrong, settled | stopped at 259.5 ns (design failure 65) |
+| copy path's drift before the first update (`loop.copy_drift_ps`) | 122 ps | none |
+| window: `fb` against `clk_base` | −2.7 ps | −24.8 ps (from the fitted position) |
+| window: periods traced (designed) | 1 (1) | 2 (2) |
+| window: decisions against the step | 13 of 13 | 9 of 13 |
+| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | 8.1 ps, 50.7 % | 10.5 ps, 54.5 % |
+| both dies (`loop.power_mw`) | 144.3 mW | 144.2 mW |
+| `loop.locked` | 1 | 0 |
 
-At typ the echo calibration now lands within a trim step on both channels (about 2.2 ps a
-step) and all three correctors have a level inside their range, with the converter whose trim
-acts after the gain. Neither loop row locks: the 100 ps settling deck stops on a NaN in the idle
-detector's self-heating (design failure 54), and the 300 ps settling run ends one update short
-of the eleven judged, because the judgement now reads each update one cycle after its end
-(design failure 55). In the 300 ps window the copy path is in lock, but `clk_top` runs at 90.8 %
-duty, not yet examined. `lock_typ` was met at 100 ps in the CI run of commit 7501945, so this
-landing regresses it; the row stays on `signoff/pending` with these causes.
+On the 100 ps channel the loop locks on transistors at typ: the settling run walks from six fine
+steps off to the detector's lock and dithers, and in the window both dies run from a supply
+ramp, `clk_top` lands 8.1 ps from `clk_base` (the figure includes one fine step) at 50.7 % duty,
+and every detector decision after the code step asks the other way. That meets `lock_typ` at
+100 ps again, lost in the CI run of 21abad2 to a self-heating NaN in the idle detector (design
+failure 54). The top die now comes up running: in that run's window `clk_top` had stood at
+90.8 % duty because both idle detectors armed within 8 ns of the supply ramp, before their
+references were up (design failures 56 to 59). On the 300 ps channel the settling deck stops at
+259.5 ns on a self-heating NaN in the copy path, at the same time in this CI run as in a direct
+run of the same netlists, and at another device each time one is repaired (design failures 64
+and 65); the window from the fitted position then runs 24.8 ps from lock, so the row stays open.
 
 Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
 operating point, and `vbn` cannot be preset (design failure 30). The bias block's slow nodes,
@@ -116,30 +113,33 @@ controller's tracking state is deposited through the co-simulation wrapper at th
 30 ns under the base die's load, so the line sweep and the window measure from 30 ns, and the
 copy path's drift before the first update (`loop.copy_drift_ps`) includes that start.
 
-The lock transient `doc/lock_transient.png` is still the one drawn from a direct run at typ on commit 29efd7a, before this landing; no settling run of this landing was judged.
+The lock transient `doc/lock_transient.png` is drawn by `benches/plot_lock.py` from the 100 ps
+settling run at typ of the CI run of commit 212072b.
 
-The mirror bench's die-to-die cases print the 2.0 GHz clock-delay error left at the mirror code
-that the echo picks, with the top die's rsil at ±14 % against the base die's and the top die
-10 K warmer (a direct run at typ on commit e242658: 2 to 4 ps where the picked code stays in its coarse cell, 11 to 12 ps where it crosses into the next, 0.5 ps or less for 10 K). At the nominal code the copy's clock delay falls short of the
-channel's by about 4 ps on the 100 ps channel and 31 ps on the 300 ps channel, because the
-mirror's switched cells show the 2.0 GHz clock less of their capacitance than a pulse sees
-(design failure 36); the series-R step is not built.
+The mirror bench's die-to-die cases (`benches/mirror.py --cases`, outside sign-off since they
+take about 45 minutes at typ) print the 2.0 GHz clock-delay error left at the mirror code that
+the echo picks, with the top die's rsil at ±14 % against the base die's and the top die 10 K
+warmer. The last complete run of them is a direct run at typ on commit e242658: 2 to 4 ps where
+the picked code stays in its coarse cell, 11 to 12 ps where it crosses into the next, 0.5 ps or
+less for 10 K. At the nominal code the copy's clock delay falls short of the channel's by about
+4 ps on the 100 ps channel and 31 ps on the 300 ps channel, because the mirror's switched cells
+show the 2.0 GHz clock less of their capacitance than a pulse sees (design failure 36); the
+series-R step is not built.
 
 The top-die bench (`benches/top.py`, run outside sign-off) shows the converter settling at
 49.3 to 49.9 % duty at 1.0 and 2.0 GHz on the 100 and 300 ps channels at every corner, the idle
 detector arming 23 to 34 ns after the B end goes idle, and no echo after a reference stopped high
-for 30 or 100 ns (design failures 37 to 49). The controller's cocotb bench (`logic`, Icarus, no
+for 30 or 100 ns (design failures 37 to 49; the runs of this change repeated the 30 ns case at typ
+and fast). In its long cases, where the clock restarts a quarter period after the pulse, the echo
+fires 16 ns late (design failure 61). The controller's cocotb bench (`logic`, Icarus, no
 corners) runs 10 cases with 0 failures.
 
-Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of commit 21abad2 with an empty `HOME` ended SIGNOFF
-FAIL (exit 1) after 48 minutes 14 s of wall time and 207 minutes of CPU (12260 s user, 99 s
-system) on 8 cores, inside the 75 minutes and six CPU-hours that CI is given, but not green: the
-mirror bench exited 1 in its new die-to-die cases (its configuration did not list `cml_buf`,
-which the calibration trial deck now holds), so the mirror rows, met before, had no value; the
-power row at 100 ps had no figure and was not on that commit's pending list; and the typ and
-slow line runs stopped at their operating point. A later commit adds `cml_buf` and the
-calibration blocks to the mirror bench's cells and the power row to `signoff/pending`; no CI
-run has been made of it. The previous complete CI run, on commit 7501945, ended SIGNOFF OPEN.
+Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
+clone of commit 212072b with an empty `HOME` ended SIGNOFF FAIL (exit 1) after 55 minutes 47 s of
+wall time and 293 minutes of CPU (17467 s user, 111 s system) on 8 cores, inside the 75 minutes
+and six CPU-hours that CI is given: every failing item stood on `signoff/pending` but the power
+row, whose 300 ps cell the settling deck's simulator error voided. The next commit lists that
+row as a regression at 300 ps; its CI run is given below this paragraph once made.
 
 
 ## 3. Tools
@@ -156,13 +156,19 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | runs the loop bench at the typical corner (the main job) |
+| `make lock` | runs the loop bench at the typical corner on both channels (the main job) |
 | `make test` | installs the project's Python package, runs the unit tests and the controller's bench, then `signoff run` on `signoff/deskew.toml` |
 
-`make lock` runs the loop bench at typ on the 300 ps channel: it sizes the channel, runs the
-echo calibration and the corrector bisection on transistors, sweeps the forward line and copy path
-for the fit, runs the settling run and the transistor window, and writes `doc/lock_transient.png`
-from the settling run.
+`make lock` runs the loop bench at typ on the 100 ps and then the 300 ps channel: each run sizes
+the channel, runs the echo calibration and the corrector bisection on transistors, sweeps the
+forward line and copy path for the fit, runs the settling run and the transistor window. It then
+writes `doc/lock_transient.png` from the 100 ps settling run, the one that runs whole (the 300 ps
+settling deck stops on a self-heating NaN, design failure 65). Each run takes about 40 minutes of
+CPU at typ.
+
+`python3 benches/mirror.py --cases` runs the mirror bench's die-to-die cases at the corner in
+`SIGNOFF_CORNER`, outside sign-off (about 45 minutes at typ), and `benches/top.py` the top-die
+bench, also outside sign-off.
 
 `make line`, `make mirror` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
