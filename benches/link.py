@@ -72,7 +72,9 @@ RUNNING_MEAN_V = 0.3
 
 def armed_start(name, die, b, corner):
     """The DC path and node sets that lead a top die DIE at node B, solved alone, to its
-    idle, armed operating point, as every deck that starts from its values begins.
+    idle, armed operating point, in which the calibration and channel decks begin. The
+    corrector decks hold the idle timer empty instead, which this seed does not follow
+    (design failure 66).
 
     The path stands for the channel and the A end's 150 ohm termination, 300 ohm to vcc:
     on the keeper alone the echo side's leak pulls an idle, unarmed B end down to about

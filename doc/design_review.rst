@@ -187,10 +187,12 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        sees a keeper of at least 5 kohm.
      - The channel bench's rows of the project's own, ``b_swing`` and
        ``b_slope`` (2.0 GHz, 300 ps channel, keeper only): 175.2 mV and
-       1.16 ps/mV at typ, 195.5 mV and 1.05 ps/mV at slow, 175.4 mV and
-       1.15 ps/mV at fast (CI run of commit 21abad2, schematic); the loop
+       1.16 ps/mV at typ, 195.9 mV and 1.05 ps/mV at slow, 175.4 mV and
+       1.15 ps/mV at fast (CI run of commit 212072b, schematic). The loop
        bench prints the copy path's drift before the first update
-       (``loop.copy_drift_ps``).
+       (``loop.copy_drift_ps``): 122 ps at typ and 104 ps at fast on the
+       100 ps channel in that run, against one fine step (``copy_drift`` on
+       ``signoff/pending``).
    * - 21
      - A loop row took 72 minutes of CPU, mostly in start-up: the window
        spent 40 of its 50 ns and the line sweep 40 of 53 ns before the first
@@ -204,9 +206,13 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        window measure from 30 ns, because ``vbn`` cannot be set and the bias
        loop needs about 30 ns under the base die's load (design failure 30).
        CPU seconds and rates are printed by the loop bench. In the CI run of
-       7501945 the loop cells took 1666, 1753 and 2466 s of CPU (typ 100 ps,
-       typ 300 ps, fast 300 ps), and CI 45 minutes of wall time and 173
-       minutes of CPU on 8 cores.
+       212072b the loop cells took 2173 and 1835 s of CPU at typ (100 and
+       300 ps, the latter stopped in its settling run) and 3064 and 3074 s at
+       fast, and CI 56 minutes of wall time and 293 minutes of CPU on 8
+       cores. A slow cell that runs whole needs about 57 minutes (a direct
+       run at slow, 300 ps, 3416 s), most in calibration trials whose
+       operating point takes gmin stepping; the loop bench's time-out is
+       60 minutes, so that CI stays within its wall time.
    * - 22
      - The converter neither toggles at slow on the 300 ps channel nor moves
        ``conv_b`` off 42 % duty, because its trim acts at the input and its
@@ -231,8 +237,9 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        at the top die and its copy.
      - Partly: ``bterm`` switches the termination in while armed. The mirror
        bench's die-to-die cases (top die's rsil at +/-14 %, top die 10 K
-       warmer) print the 2.0 GHz clock-delay error at the code the echo
-       picks; a direct run at typ on commit e242658 gave 2 to 4 ps from the
+       warmer; ``benches/mirror.py --cases``, outside sign-off for their
+       45 minutes at typ) print the 2.0 GHz clock-delay error at the code
+       the echo picks; a direct run at typ on commit e242658 gave 2 to 4 ps from the
        spread within a coarse cell and 11 to 12 ps where the code crosses
        into the next one, and 0.5 ps or less for 10 K. The series-R step is
        not built (``review_r2_2``).

@@ -129,9 +129,9 @@ xcr   baser gnd cap_cmim w=18u l=18u                  $ 0.5 pF, holds the dump b
 * and the dump side about 5.6 mW, 6 and 10 K at the kit's rth; without that
 * rise the dump side's VBE reads some 20 mV high, and the echo side's leak
 * with it.
-xqa   b basea emit gnd npn13G2 Nx=4 selft=0                $ echo side, 1 mA an emitter
-xqb   vcc baser emit gnd npn13G2 Nx=8 selft=0              $ dump side, twice xqa, its lower VBE holds xqa off
-xqt   emit vbn et gnd npn13G2 Nx=8 selft=0                 $ eight units, equal to the tx sink
+xqa   b basea emit gnd npn13G2 Nx=4 selft=0           $ echo side, 1 mA an emitter
+xqb   vcc baser emit gnd npn13G2 Nx=8 selft=0         $ dump side, twice xqa, its lower VBE holds xqa off
+xqt   emit vbn et gnd npn13G2 Nx=8 selft=0            $ eight units, equal to the tx sink
 xrt   et gnd gnd rsil w=4u l=28u                      $ eight unit widths
 xwb   b gnd cparasitic c=10f                          $ estimated wire load to the B end
 xwe   emit gnd cparasitic c=5f                        $ estimated wire load, common emitter

@@ -25,16 +25,16 @@ xmp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u    $ ratio set by caller
 * under vcc, from a tenth of the unit current; the smaller current's lower
 * VBE is taken up in the emitter resistor.
 xrgc  vcc vbsr gnd rsil w=0.5u l=1143u                $ 16 k, 0.8 V at 50 uA
-xqgd  vbsr vbsr vgd gnd npn13G2 Nx=1 selft=0                  $ diode, keeps the sink's VCE low
-xqgs  vgd vbn egs gnd npn13G2 Nx=1 selft=0                    $ 0.1-unit sink
+xqgd  vbsr vbsr vgd gnd npn13G2 Nx=1 selft=0          $ diode, keeps the sink's VCE low
+xqgs  vgd vbn egs gnd npn13G2 Nx=1 selft=0            $ 0.1-unit sink
 xrgs  egs gnd gnd rsil w=0.5u l=370u                  $ 5.2 k, 0.26 V at 50 uA
 xcgc  vbsr gnd cap_cmim w=10u l=10u                   $ 0.15 pF, quiet gate
 xmk1  vcc vbsr rk1 vcc sg13_lv_pmos w=0.5u l=0.13u    $ keeper copy
 xmk2  rk1 vbsr rk2 vcc sg13_lv_pmos w=0.5u l=0.13u    $ keeper copy
 xmk3  rk2 vbsr rk3 vcc sg13_lv_pmos w=0.5u l=0.13u    $ keeper copy
 xmk4  rk3 vbsr rep vcc sg13_lv_pmos w=0.5u l=0.13u    $ keeper copy
-xqrb  vcc rep erb gnd npn13G2 Nx=1 selft=0                    $ base-current copy, 95 uA
-xqrs  erb vbn ers gnd npn13G2 Nx=1 selft=0                    $ 0.19-unit sink
+xqrb  vcc rep erb gnd npn13G2 Nx=1 selft=0            $ base-current copy, 95 uA
+xqrs  erb vbn ers gnd npn13G2 Nx=1 selft=0            $ 0.19-unit sink
 xrrs  ers gnd gnd rsil w=0.5u l=183u                  $ 2.56 k, 0.24 V at 95 uA
 xcrep rep gnd cap_cmim w=3.65u l=3.65u                $ 20 fF, the replica ready within a few ns of power-up
 
@@ -50,13 +50,13 @@ xcrep rep gnd cap_cmim w=3.65u l=3.65u                $ 20 fF, the replica ready
 * only an emitter: the follower pulls up hard and would otherwise hold the
 * peaks of a running clock, whose mean sits 0.3 V below vcc, or 0.1 V below
 * with the termination in.
-xqeb  vcc b eb gnd npn13G2 Nx=1 selft=0                       $ follower, about 40 uA
-xqdb  eb eb lb gnd npn13G2 Nx=1 selft=0                       $ second VBE of shift
+xqeb  vcc b eb gnd npn13G2 Nx=1 selft=0               $ follower, about 40 uA
+xqdb  eb eb lb gnd npn13G2 Nx=1 selft=0               $ second VBE of shift
 xmsb  lb vbn gnd gnd sg13_lv_nmos w=0.5u l=1.2u       $ 40 uA, slews with a falling B end
 xrfb  lb lbf gnd rsil w=0.5u l=179u                   $ 2.5 k, 0.5 ns with xcfb
 xcfb  lbf gnd cap_cmim w=11.6u l=11.6u                $ 0.2 pF of the 0.5 ns filter
-xqer  vcc rep er gnd npn13G2 Nx=1 selft=0                     $ matches xqeb
-xqdr  er er er2 gnd npn13G2 Nx=1 selft=0                      $ matches xqdb
+xqer  vcc rep er gnd npn13G2 Nx=1 selft=0             $ matches xqeb
+xqdr  er er er2 gnd npn13G2 Nx=1 selft=0              $ matches xqdb
 xroa  er2 lra gnd rsil w=0.5u l=54u                   $ 30 mV at 40 uA
 xrou  lra lr gnd rsil w=0.5u l=89u                    $ 50 mV more
 xmsr  lr vbn gnd gnd sg13_lv_nmos w=0.5u l=1.2u       $ matches xmsb
@@ -117,8 +117,8 @@ xmtn  tmr empty gnd gnd sg13_lv_nmos w=4u l=0.13u     $ empties the timer after 
 
 * VBE reference and the timer comparator
 xmvr  vref gnd vdd vdd sg13_lv_pmos w=0.3u l=2u       $ starved, a few uA into the diode
-xqvr  vref vref gnd gnd npn13G2 Nx=1 selft=0         $ diode, one VBE; no self-heating, which went NaN at a few uA
-xcvr  vref gnd cap_cmim w=3.65u l=3.65u                 $ 20 fF: vref leads the timer at power-up
+xqvr  vref vref gnd gnd npn13G2 Nx=1 selft=0          $ diode, one VBE; no self-heating, which went NaN at a few uA
+xcvr  vref gnd cap_cmim w=3.65u l=3.65u                $ 20 fF: vref leads the timer at power-up
 xm6   d6 tmr st gnd sg13_lv_nmos w=4u l=0.5u          $ wide, VGS near VT at low common mode
 xm7   tcmp vref st gnd sg13_lv_nmos w=4u l=0.5u       $ matches xm6
 xm8   d6 d6 vdd vdd sg13_lv_pmos w=2u l=0.5u          $ mirror load

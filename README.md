@@ -138,8 +138,13 @@ Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/r
 clone of commit 212072b with an empty `HOME` ended SIGNOFF FAIL (exit 1) after 55 minutes 47 s of
 wall time and 293 minutes of CPU (17467 s user, 111 s system) on 8 cores, inside the 75 minutes
 and six CPU-hours that CI is given: every failing item stood on `signoff/pending` but the power
-row, whose 300 ps cell the settling deck's simulator error voided. The next commit lists that
-row as a regression at 300 ps; its CI run is given below this paragraph once made.
+row, whose 300 ps cell the settling deck's simulator error voided. Commit 7ebc59b lists that
+row on `signoff/pending` as a regression at 300 ps. The CI run of `.ci/run` on a clean clone of
+commit 7ebc59b with an empty `HOME` ended SIGNOFF OPEN (exit 0): every failing item stands on
+`signoff/pending`, with the same figures as above. It took 52 minutes 0 s of wall time and 269
+minutes of CPU (16014 s user, 99 s system) on 8 cores, inside the 75 minutes and six CPU-hours
+that CI is given; 129 unit tests passed. Later commits change only documents, a docstring and
+the spacing before comments in two netlists.
 
 
 ## 3. Tools
