@@ -97,8 +97,8 @@ def path_part(corner, capacitance, coarse, trim, t_end):
 
 
 def initial_state(corner):
-    """pg's flops cleared, master and slave, and both top dies armed: primed set, spent,
-    seen and fired clear, the corrector at mid-supply."""
+    """pg's flops cleared, master and slave, and the base die's corrector at mid-supply;
+    link.far_end arms both top dies."""
     vdd = corner.vdd
     lines = [
         ".ic " + " ".join(f"v(xpg.{node})=0" for node in PG_FLOPS) + f" v(xpg.s2n)={vdd:.4g}",
@@ -106,10 +106,7 @@ def initial_state(corner):
                           for node in PG_FLOPS),
     ]
     lines.append(f".ic v(xconvb.dcc)={vdd / 2:.4g}")
-    for name, _ in ENDS:
-        lines.append(f".ic v(x{name}top.xconv.dcc)={vdd / 2:.4g} "
-                     + " ".join(f"v(x{name}top.xecho.{node})=0" for node in ECHO_LOW) + " "
-                     + " ".join(f"v(x{name}top.xecho.{node})={vdd:.4g}" for node in ECHO_HIGH))
+    # the top dies' corrector and echo latches are set by link.far_end
     return "\n".join(lines) + "\n"
 
 
@@ -130,8 +127,6 @@ def receivers_part(corner, t_end):
     ])
 
 
-ECHO_LOW = ("spent", "primedn", "primedb", "seen", "fired", "late")
-ECHO_HIGH = ("spentn", "setp", "primed", "seenn", "firedn", "fdly", "rc")
 BIASES = ("c", "m", "r")
 ENDS = (("m", "bm"), ("r", "br"))
 VECTORS = ["clk_base", "pulse", "echo", "echo_rep", "cal_late", "xmtop.arm", "xrtop.arm",
@@ -149,6 +144,9 @@ class Trials:
         self.power = link.supplies(corner, self.folder)
         self.count = 0
         self.fixed = None
+        # once one trial has needed the long run, the others start with it: at
+        # slow every trial decides after T_END, and the short run is wasted
+        self.long = False
 
     def seed(self, clock, path, code):
         """Nodesets from the three biases, the clock part, the paths on bare terminations,
@@ -199,9 +197,7 @@ class Trials:
             cpu += result.cpu_s
 
         skip = ["vcc", "vdd"] + [f"x{name}{part}." for name, _ in ENDS for part in ("rt", "ra")]
-        kept = [f"v({node})={value:.9g}" for node, value in values.items()
-                if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
-        return deck.statement(".nodeset", kept) + "\n", cpu
+        return deck.node_sets(values, skip) + "\n", cpu
 
     def deck(self, coarse, trim, t_end, start):
         """The trial deck at mirror code (COARSE, TRIM), run to T_END from node sets START."""
@@ -229,7 +225,7 @@ class Trials:
         clock = clock_part(self.corner, T_END)
         path = path_part(self.corner, self.capacitance, coarse, trim, T_END)
         start, cpu = self.seed(clock, path, f"{self.count}_{coarse}_{trim}")
-        for t_end in (T_END, T_END_LONG):
+        for t_end in (T_END_LONG,) if self.long else (T_END, T_END_LONG):
             text = self.deck(coarse, trim, t_end, start)
             result = ngspice.run(text, self.folder, f"trial{self.count}_{coarse}_{trim}")
             cpu += result.cpu_s
@@ -241,6 +237,7 @@ class Trials:
                 found = judge(self.corner, time_s, columns)
             except Undecided:
                 # a replica far longer than the channel echoes after the short trial
+                self.long = True
                 continue
             self.count += 1
             found["cpu_s"] = cpu

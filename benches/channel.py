@@ -16,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGETS_PS = (100, 200, 300)
 GRID_F = np.geomspace(0.02e-12, 5.0e-12, 20)
 TOLERANCE_PS = 0.5
+# one channel (the loop bench's): a coarse grid, then false position within
+# the bracket; step delay is smooth and rises with C, so a few decks suffice
+COARSE_F = np.geomspace(0.02e-12, 5.0e-12, 7)
+SEARCH_DECKS = 5
 
 # timeline: the sizing decks stop after the step, the full deck goes on
 STEP_AT = link.STEP_AFTER_S
@@ -89,8 +93,54 @@ def step_delays(corner, capacitances, folder, name):
 
 
 def channel_capacitance(corner, chan_ps, folder=None):
-    """Typical cap_cmim value of each pi side that gives CHAN_PS of step delay at CORNER."""
-    return channel_capacitances(corner, [chan_ps], folder)[0][0]
+    """Capacitance of each pi side that gives CHAN_PS of step delay at CORNER, and CPU s."""
+    folder = Path(folder) if folder else folder_for(corner)
+    count = iter(range(1000))
+
+    def delays(capacitances):
+        return step_delays(corner, capacitances, folder, f"size{next(count)}")
+
+    return search_capacitance(delays, chan_ps * 1e-12)
+
+
+def search_capacitance(delays, target_s, grid=COARSE_F, decks=SEARCH_DECKS,
+                       tolerance_s=TOLERANCE_PS * 1e-12):
+    """The capacitance whose delay is TARGET_S within TOLERANCE_S, and the CPU s spent.
+
+    DELAYS maps capacitances to (delays in s, CPU s). The GRID brackets the
+    target; then at most DECKS more runs by false position (Illinois: an end
+    kept twice has its error halved, so the search cannot stall at one end).
+    """
+    found, cpu = delays(grid)
+    found = np.asarray(found, dtype=float)
+    if not np.all(np.isfinite(found)) or np.any(np.diff(found) <= 0):
+        raise measure.MeasureError("step delay is not monotonic in the capacitance")
+    if not found[0] <= target_s <= found[-1]:
+        raise measure.MeasureError(
+            f"target outside the grid's {found[0] * 1e12:.0f} to {found[-1] * 1e12:.0f} ps")
+    upper = int(np.searchsorted(found, target_s))
+    if found[upper] - target_s <= tolerance_s:
+        return float(grid[upper]), cpu
+    if upper > 0 and target_s - found[upper - 1] <= tolerance_s:
+        return float(grid[upper - 1]), cpu
+    low = [float(grid[upper - 1]), found[upper - 1] - target_s]
+    high = [float(grid[upper]), found[upper] - target_s]
+    kept = None
+    for _ in range(decks):
+        guess = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
+        (delay,), more = delays([guess])
+        cpu += more
+        error = float(delay) - target_s
+        if not np.isfinite(error):
+            raise measure.MeasureError("a sizing deck gave no step delay")
+        if abs(error) <= tolerance_s:
+            return guess, cpu
+        moved, other = (low, high) if error < 0 else (high, low)
+        moved[:] = [guess, error]
+        if kept is other:
+            other[1] /= 2
+        kept = other
+    raise measure.MeasureError("sizing did not converge")
 
 
 def channel_capacitances(corner, targets_ps, folder=None):

@@ -219,9 +219,9 @@ def nodeset(corner, corrector, given, seed_line, bias, folder, tag):
         # 2 kohm: on the keeper's 8 kohm alone the path finds no operating point
         bare = f"xseedrt vcc {corrector.far_end} 0 rsil w=0.5u l=142u\n"
         die = corrector.idle.rsplit(".", 1)[0]
-        armed = link.armed_start("seed", die, corrector.far_end, corner)
+        running = link.running_start("seed", die, corrector.far_end, corner)
         parts = [("path", pick(body, corrector.path) + bare),
-                 ("die", pick(body, corrector.die) + hold + armed)]
+                 ("die", pick(body, corrector.die) + hold + running)]
     else:
         parts = [("path", pick(body, corrector.path) + hold)]
     seeds = {node: value for node, value in bias.items() if node.startswith("xbias.")}
@@ -231,10 +231,7 @@ def nodeset(corner, corrector, given, seed_line, bias, folder, tag):
         result = link._solve(corner, folder, f"seed_{tag}_{part}", cells, "", fixed + text)
         seeds.update(result.values)
         cpu += result.cpu_s
-    kept = [f"v({node})={value:.9g}" for node, value in seeds.items()
-            if node not in ("vcc", "vdd") and not node.endswith(".dt")
-            and not node.startswith(("xseedrt.", "xseedra."))]
-    return deck.statement(".nodeset", kept), cpu
+    return deck.node_sets(seeds, ["vcc", "vdd", "xseedrt.", "xseedra."]), cpu
 
 
 def run_deck(corner, corrector, capacitance, mirror, bias, folder, tag, line, stop_s,

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from weir import kit, measure, ngspice  # noqa: E402
-from weir.deck import statement  # noqa: E402
+from weir.deck import node_sets  # noqa: E402
 import line_support as support  # noqa: E402
 
 BANDS = {"hi": (0, 2.0e9), "lo": (1, 1.0e9)}
@@ -148,16 +148,6 @@ def driven_nets(lines):
             if len(words) > 2 and words[0][0].lower() == "v" and words[2] == "0"}
 
 
-def seed_entries(values, driven):
-    """Node sets from operating point VALUES, less DRIVEN nets and resistors' thermal nodes."""
-    return [f"v({node})={value:.9g}" for node, value in values.items()
-            if node not in driven and not node.endswith(".dt")]
-
-
-def solve(lines, folder, name):
-    return ngspice.run("\n".join(lines) + "\n.control\nop\nprint all\n.endc\n.end\n", folder, name)
-
-
 def seeds(corner, band_name, netlist, header, folder):
     """Node sets for the loaded line, and the CPU seconds.
 
@@ -178,16 +168,16 @@ def seeds(corner, band_name, netlist, header, folder):
         "* emitter floats, and Newton diverges from zero there.",
         f".nodeset {emitters} v(vbn)=1.05",
     ]
-    first = solve(line, folder, f"line_{band_name}_alone")
+    first = ngspice.operating_point("\n".join(line), folder, f"line_{band_name}_alone")
     values = dict(first.values)
 
     loads = [f"* line bench, {band_name} band, {corner.name}, loads alone", header, netlist, "",
              "vccl vccl 0 {vcml}", "vdd vdd 0 {vdd}"]
     loads += [f"v{net} {net} 0 {values[net]:.9g}" for net in ("vbn", "outp", "outn")]
     loads += [r for r in rows if r.split()[0] in LOAD_INSTANCES]
-    second = solve(loads, folder, f"line_{band_name}_loads")
+    second = ngspice.operating_point("\n".join(loads), folder, f"line_{band_name}_loads")
     values.update(second.values)
-    start = statement(".nodeset", seed_entries(values, driven_nets(given)))
+    start = node_sets(values, driven_nets(given))
     return start, first.cpu_s + second.cpu_s
 
 

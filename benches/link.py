@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import link_stress
 from weir import kit, measure, ngspice
-from weir.deck import statement
+from weir.deck import node_sets, statement
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING = 0.3
@@ -48,12 +48,26 @@ def top_die_levels():
     return ["dll_top"] if top_die_ready() else []
 
 
+# A fresh arming of the echo: spent, seen and fired clear, primed set. spent is a
+# latch while arm is high, so an operating point may find it either way.
+ECHO_ARMED_LOW = ("spent", "primedn", "primedb", "seen", "fired", "late")
+ECHO_ARMED_HIGH = ("spentn", "setp", "primed", "seenn", "firedn", "fdly", "rc")
+
+
+def armed_echo(die, vdd):
+    """v(node)=value entries of the echo latches of die DIE, freshly armed."""
+    return ([f"v({die}.xecho.{node})=0" for node in ECHO_ARMED_LOW]
+            + [f"v({die}.xecho.{node})={vdd:.4g}" for node in ECHO_ARMED_HIGH])
+
+
 def far_end(name, b, corner):
-    """The top die at node B, or its stand-in until dll_top exists."""
+    """The top die at node B, armed with its corrector at mid-supply, or its stand-in
+    until dll_top exists."""
     if top_die_ready():
+        entries = [f"v(x{name}top.xconv.dcc)={corner.vdd / 2:.4g}"]
         return (
             f"x{name}top {b} clk{name} vcc vdd 0 {name}vbn dll_top\n"
-            f".ic v(x{name}top.xconv.dcc)={corner.vdd / 2:.4g}\n"
+            + statement(".ic", entries + armed_echo(f"x{name}top", corner.vdd)) + "\n"
         )
     return (
         f"* stand-in for dll_top: B-end termination and a CML input\n"
@@ -70,11 +84,21 @@ def far_end(name, b, corner):
 RUNNING_MEAN_V = 0.3
 
 
+# bterm's level shifts hold an on PMOS gate this far below vcc (VGS -1.1 V).
+GATE_ON_V = 1.1
+
+
+def _die_start(name, die, b, corner, levels):
+    """The path to B that stands for the channel and the A end, node sets LEVELS on the
+    die's nodes, and B just under vcc."""
+    entries = [f"v({die}.{node})={value:.4g}" for node, value in levels.items()]
+    return (f"x{name}ra vcc {b} 0 rsil w=2u l=84u\n"
+            + statement(".nodeset", entries + [f"v({b})={corner.vcml - 0.01:.4g}"]) + "\n")
+
+
 def armed_start(name, die, b, corner):
     """The DC path and node sets that lead a top die DIE at node B, solved alone, to its
-    idle, armed operating point, in which the calibration and channel decks begin. The
-    corrector decks hold the idle timer empty instead, which this seed does not follow
-    (design failure 66).
+    idle, armed operating point, in which the calibration and channel decks begin.
 
     The path stands for the channel and the A end's 150 ohm termination, 300 ohm to vcc:
     on the keeper alone the echo side's leak pulls an idle, unarmed B end down to about
@@ -83,10 +107,23 @@ def armed_start(name, die, b, corner):
     """
     vdd, vcc = corner.vdd, corner.vcml
     armed = {"arm": vdd, "xidle.armb": 0, "xidle.busy": 0, "xidle.charge": vdd,
-             "xidle.tcmp": vdd, "xbterm.garm": vcc - 1.1, "mean": 0.97 * vcc}
-    entries = [f"v({die}.{node})={value:.4g}" for node, value in armed.items()]
-    return (f"x{name}ra vcc {b} 0 rsil w=2u l=84u\n"
-            + statement(".nodeset", entries + [f"v({b})={vcc - 0.01:.4g}"]) + "\n")
+             "xidle.tcmp": vdd, "xbterm.garm": vcc - GATE_ON_V, "mean": 0.97 * vcc}
+    armed.update({f"xecho.{node}": 0 for node in ECHO_ARMED_LOW})
+    armed.update({f"xecho.{node}": vdd for node in ECHO_ARMED_HIGH})
+    return _die_start(name, die, b, corner, armed)
+
+
+def running_start(name, die, b, corner):
+    """The same path, with the idle timer held empty by a source and node sets of the
+    unarmed, running state, in which the corrector decks begin: their .ic on the timer
+    does not reach a standalone operating point, which then found the armed state at
+    slow (design failure 66)."""
+    vdd, vcc = corner.vdd, corner.vcml
+    running = {"arm": 0, "xidle.armb": vdd, "xidle.busy": 0, "xidle.charge": vdd,
+               "xidle.tcmp": 0, "xbterm.garm": vcc, "xbterm.grun": vcc - GATE_ON_V,
+               "mean": vcc - RUNNING_MEAN_V}
+    return (f"v{name}tmr {die}.xidle.tmr 0 0\n"
+            + _die_start(name, die, b, corner, running))
 
 
 def top_alone(name, b, corner):
@@ -101,9 +138,8 @@ def termination(name, b):
 
 
 def _solve(corner, folder, name, cells, power, text):
-    deck = (f"* {name} operating point\n" + kit.header(corner) + cells + "\n" + power + text
-            + ".control\nop\nprint all\n.endc\n.end\n")
-    return ngspice.run(deck, folder, name)
+    deck = f"* {name} operating point\n" + kit.header(corner) + cells + "\n" + power + text
+    return ngspice.operating_point(deck, folder, name)
 
 
 def nodesets(corner, folder, name, cells, power, body, ends):
@@ -134,9 +170,7 @@ def nodesets(corner, folder, name, cells, power, body, ends):
         values.update(result.values)
         cpu += result.cpu_s
 
-    kept = [f"v({node})={value:.9g}" for node, value in values.items()
-            if not node.endswith(".dt") and not any(node.startswith(p) for p in skip)]
-    return statement(".nodeset", kept) + "\n", cpu
+    return node_sets(values, skip) + "\n", cpu
 
 
 def bench_vbn(corner, folder):

@@ -45,12 +45,22 @@ TRACK_VOTES     = 4
 TRACK_BLANK     = 1
 UPDATE_CYCLES   = TRACK_VOTES + TRACK_BLANK
 SETTLE_CYCLES   = (UPDATES + 1) * UPDATE_CYCLES + 2
+# The settling run's first votes wait until the bias has settled from the
+# supply ramp, as on a product whose bias has long been up; the copy path
+# runs from the start, so its idle detector never arms.
+FIRST_BLANK     = int(np.ceil((SETTLED_S - REF_START_S) / (DIVIDE * PERIOD)))
+FIRST_UPDATE    = FIRST_BLANK + TRACK_VOTES
+SETTLE_RUN_CYCLES = SETTLE_CYCLES + FIRST_BLANK - TRACK_BLANK
 PD_LIMIT_S      = 6e-12
 AON_PERIOD_S    = 5e-9
 
 COPY_DRIFT_SPAN_S = 40e-9
 
-WINDOW_START_S   = SETTLED_S
+# The window judges lock once the top die's corrector has settled: both dies
+# start from the supply ramp, and until the base die's bias settles the
+# forward line's clock pulls clk_top's duty off; its corrector then takes
+# about 15 ns to return (design failure 70).
+WINDOW_START_S   = SETTLED_S + 15e-9
 WINDOW_CYCLES    = 20
 STEP_CYCLE       = 5
 STEP_FINE        = 4
@@ -327,12 +337,13 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
     deck runs a whole update past the UPDATES-th: enough at any phase.
     """
     presets = {"PRESET_POSITION": start, "PRESET_BAND": 0, "PRESET_COARSE": mirror[0],
-               "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES, "TRACK_BLANK": TRACK_BLANK}
+               "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES, "TRACK_BLANK": TRACK_BLANK,
+               "PRESET_FIRST_BLANK": FIRST_BLANK}
     vvp = cosim.build(folder, presets, deposit=True)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
     even, odd, weight = line_sources(fit)
     gain = source_gain(fit.edge_s)
-    stop = REF_START_S + SETTLE_CYCLES * DIVIDE * PERIOD
+    stop = REF_START_S + SETTLE_RUN_CYCLES * DIVIDE * PERIOD
     text = deck.fill(
         "loop_settle.sp", HEADER=kit.header(corner),
         CELLS=cells(["bias", "cml_buf", "conv", "pd", "tx", "ch_rep", "bterm", "echo_drv",
@@ -347,7 +358,9 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
         DIV_DELAY=f"{max(fit.divider_s, 1e-12):.4e}",
         CONTROLLER=cosim.instance(vvp, corner.vdd, nodes),
         START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"]),
-        STEP="10p", STOP=f"{stop:.6e}",
+        # 5 ps, as the line and window decks: at 10 ps the 300 ps deck stopped on a
+        # timestep collapse (design failure 65)
+        STEP="5p", STOP=f"{stop:.6e}",
         VECTORS=" ".join(f"v({name})" for name in SETTLE_VECTORS))
     result = ngspice.run(text, folder, "settle")
     time_s, columns = result.wave("settle")
@@ -412,7 +425,9 @@ def update_cycles(position):
                    != codes.line_taps(int(position[move]))[:2])
         if move_phase != phase and not (crosses and move_phase == (phase + 1) % UPDATE_CYCLES):
             raise measure.MeasureError("the code moves off the controller's update cadence")
-    first = phase if phase >= UPDATE_CYCLES - 1 else phase + UPDATE_CYCLES
+    first = phase
+    while first < FIRST_UPDATE - 1:
+        first += UPDATE_CYCLES
     return np.arange(first, len(position) - 1, UPDATE_CYCLES)
 
 
@@ -672,8 +687,7 @@ def main():
             record(**{f"cpu_{stage}_s_per_ns": seconds / (circuit_s * 1e9)})
 
     # bench channel at this corner
-    capacitances, sizing_s = channel.channel_capacitances(corner, [chan_ps], folder / "channel")
-    capacitance = float(capacitances[0])
+    capacitance, sizing_s = channel.channel_capacitance(corner, chan_ps, folder / "channel")
     time_s, columns, result, _ = channel.full_run(corner, capacitance, folder / "channel", "full")
     drive = columns["finp"] - columns["finn"]
     record(chan_c_pf=capacitance * 1e12,
@@ -722,7 +736,6 @@ def main():
     # A settling run that stops or cannot be judged still leaves the window to
     # run, from the fitted lock position, so that every row shows how far the
     # loop came; the loop is then not locked.
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
                                                          folder / "settle")
@@ -730,8 +743,7 @@ def main():
         settled = judge_settling(corner, fit, time_s, wave, offset_s)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         if "settle" not in cpu:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            spent("settle", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+            spent("settle", getattr(error, "cpu_s", 0.0))
         print(f"loop: settling run not judged: {error}", file=sys.stderr)
         settled = {"settled": False, "final_positions": [target]}
         record(settle_judged=0, settle_settled=0)

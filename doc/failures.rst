@@ -878,10 +878,16 @@ direct run of the loop bench stopped at 259.5 ns with "timestep too small"
 at the copy converter's level-shift sink ``xqsn``, within 10 ns of where the
 run before had stopped at the echo tail. As in design failures 27, 50, 54
 and 64, the stop moves from device to device as each is taken out, so
-self-heating is where it shows, not its cause, which is not found. Open. The
-loop bench now runs its window from the fitted lock position when the
-settling run stops, as it did when a run could not be judged, so the power,
-skew and duty rows keep a figure; the loop is then not locked.
+self-heating is where it shows, not its cause, which is not found. The same
+deck from the CI run of commit 7ebc59b stopped at the same time point when
+run again as it was, and again with ``itl4=100``; it ran its whole 498.5 ns
+with a 5 ps time-step limit in place of 10 ps (1074 CPU seconds), with
+``method=gear`` (1127 s), with ``trtol`` 1 in place of 7 (1391 s) and with
+``reltol`` 2e-4 (1455 s) (scratch runs of that deck, one change each). The
+settling deck now runs at 5 ps, as the line and window decks do; a direct
+run of the loop bench at typ on the 300 ps channel then ran the settling
+deck whole. The NaN's cause stays unknown, so the same kind of stop may come
+back at another time point.
 
 66. Corrector decks start armed at slow
 =======================================
@@ -892,7 +898,87 @@ bisection: "the top corrector has no level that gives 50 % duty", with
 hold the idle timer empty through their operating point (``.ic``), as on a
 running channel, but a standalone operating point ignores ``.ic``, so the die
 seed of design failure 58 solved the armed state, and its node sets led the
-deck's operating point there at slow. Holding the timer at zero in the die
-seed with a source, and node sets of the unarmed state, gives the running
-state at slow (B end 2.354 V, ``arm`` low, threshold 2.352 V; scratch run of
-that CI seed deck). Open: not yet in the bench.
+deck's operating point there at slow. The die seed now holds the timer at
+zero with a source and starts from node sets of the unarmed state
+(``link.running_start``). With that alone the slow 300 ps corrector bench
+still found no level, for the cause in design failure 67; with both repairs
+it settled the top corrector at 0.628 V and the copy's at 0.656 V
+(``benches/corrector.py`` at slow, 300 ps, mirror code 64, schematic).
+
+67. An unarmed echo driver could fire
+=====================================
+
+``echo_drv``'s primed latch cleared only on firing, so an operating point or a
+power-up that left primed, ready and seen set fired an echo on the first
+falling ``clk_top`` with ``arm`` low. In the slow 300 ps corrector deck the
+operating point did so: once ``clk_top`` toggled, the echo fired at 18 ns,
+pulled the B end from 1.93-2.12 V down to 1.21-1.34 V for 2 ns, and the
+converter stopped (scratch run of that deck with the latches recorded). In
+the settling deck the copy die's primed and ready latches also came up set
+during the supply ramp with ``arm`` low. primed now clears while ``arm`` is
+low (a three-input NOR), and ready and seen clear with it. While armed the
+spent latch holds either state, and the channel's operating point then
+found it set as often as clear, so no echo fired and the B end stayed
+terminated (channel sizing at slow: 171.7 ps of step delay on 0.5 pF
+against 357.8 ps before the change): the decks that start armed now set a
+fresh arming in their ``.ic`` (spent clear, primed set), as the calibration
+decks did already, which gives 357.7 ps (scratch runs of the sizing deck).
+
+68. The flop load left out the latch switches
+=============================================
+
+The converter's stand-in for the 64 flops' clock pins held only their two
+clock inverters, so the second inverter's output carried the inverters'
+Miller charge with no load of its own and overshot the rail: ``xmgn`` reached
+1.337 V of VDS at fast against 1.32 V (top-die bench, fast, 2.0 GHz, 300 ps,
+reference stopped high for 30 ns). Each ``sg13g2_dfrbp_1`` also drives the
+gates of its latch switches from both clock phases (N4, N10, P6 and P9 from
+the first, N5, N9, P4 and P11 from the second); with those gates in the
+stand-in the worst VDS is 1.317 V in the same case, duty 49.59 % against
+49.78 % (schematic).
+
+69. The settling run tracked while the bias still rang
+======================================================
+
+``loop.copy_drift_ps`` read 87 to 122 ps against one fine step. A recorded
+run of the typ 300 ps settling deck's first 60 ns showed why: the bias
+comes up with the supply ramp, ``vbn`` overshoots to 1.117 V at 10 ns and
+settles to 1.046 V by 28 ns, and the copy path's delay follows it, 2590 ps
+at 6 ns, 2531 ps at 16 ns, 2544 ps from 28 ns on within 1 ps; the B end's
+threshold stayed within 6 mV of the B end's mean throughout (scratch run,
+schematic). The controller, released 0.35 ns after the ramp, took the first
+update's votes in that time, so that update could not be judged either.
+
+First fix tried and dropped: releasing the controller's reset at 30 ns.
+The copy die then sat 30 ns with no clock, its idle detector armed (arm at
+1.2 V by 28 ns), its B end stayed terminated until about 51 ns, and the
+copy path's delay jumped 34 ps when the termination let go; the direct
+typ runs read ``copy_drift_ps`` 212 ps (300 ps channel) and 201 ps
+(100 ps channel), worse than before.
+
+Fix: the copy path runs from the start as before, so its idle detector
+never arms, and the controller's first blank after reset lasts
+``FIRST_BLANK`` = 4 controller cycles (bench preset ``PRESET_FIRST_BLANK``
+deposited with the tracking state), the cycles that end past 30 ns, as on
+a product whose bias has long been up when tracking starts. The first
+update and the drift window (40 ns before it) follow it.
+
+70. The window judged duty while the top die's corrector still recovered
+========================================================================
+
+The typ 300 ps window read 54.4 % duty and 21.8 ps of skew in lock (direct
+run of the loop bench, schematic), where the corrector decks had settled
+the top die within 1 %. The window's ``clk_top``, read a cycle in four from
+its waveform, ran 60.2 % at 22 ns, 55.1 % at 30 ns, 52.0 % at 34 ns and
+51.0 % at 38 ns: both dies start from the supply ramp, and until the base
+die's bias settles (about 30 ns) the forward line's clock pulls the top
+die's duty off; its corrector then returns with a time constant of about
+6 ns. The window measured its lock from 30 ns over the five cycles before
+the code step, inside that return. The specification's duty is the one
+after the corrector settles, so the window now judges lock from 45 ns,
+15 ns later (``WINDOW_START_S``); the window deck is 15 ns longer.
+
+Judged from 45 ns, the same cell reads 50.7 % duty and 29.1 ps of skew
+(direct run of the loop bench, schematic): ``fb`` sits within 0.6 ps of
+``clk_base`` and ``clk_top`` 23 ps from it, the copy path's shortfall of
+design failure 36, which the reading at 30 ns had partly hidden.

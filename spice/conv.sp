@@ -96,14 +96,21 @@ xwout out gnd cparasitic c=100f                       $ estimated clock-net wire
 * -----------------------------------------------------------------------------
 * flop load
 * -----------------------------------------------------------------------------
-* The clock pins of 64 sg13g2_dfrbp_1, as their two clock inverters with
-* 64 fingers each.
-xmfn  clkneg out gnd gnd sg13_lv_nmos w=47.36u l=0.13u ng=64   $ 64 x 0.74u clock pin
-xmfp  clkneg out vdd vdd sg13_lv_pmos w=71.68u l=0.13u ng=64   $ 64 x 1.12u clock pin
-xmgn  clkpos clkneg gnd gnd sg13_lv_nmos w=47.36u l=0.13u ng=64 $ 64 x 0.74u second stage
-xmgp  clkpos clkneg vdd vdd sg13_lv_pmos w=71.68u l=0.13u ng=64 $ 64 x 1.12u second stage
-xwneg clkneg gnd cparasitic c=130f                    $ estimated internal clock wiring, 2 fF a flop
-xwpos clkpos gnd cparasitic c=130f                    $ estimated internal clock wiring, 2 fF a flop
+* The clock pins of 64 sg13g2_dfrbp_1: their two clock inverters, and the
+* gates of the latch switches that each inverter drives, with source and
+* drain on the rail of their well.
+xmfn  clkneg out gnd gnd sg13_lv_nmos w=47.36u l=0.13u ng=64     $ 64 x 0.74u clock pin
+xmfp  clkneg out vdd vdd sg13_lv_pmos w=71.68u l=0.13u ng=64     $ 64 x 1.12u clock pin
+xmgn  clkpos clkneg gnd gnd sg13_lv_nmos w=47.36u l=0.13u ng=64  $ 64 x 0.74u second stage
+xmgp  clkpos clkneg vdd vdd sg13_lv_pmos w=71.68u l=0.13u ng=64  $ 64 x 1.12u second stage
+xmln1 gnd clkneg gnd gnd sg13_lv_nmos w=53.76u l=0.13u ng=128    $ 64 x 2 x 0.42u, N4 and N10
+xmlp1 vdd clkneg vdd vdd sg13_lv_pmos w=26.88u l=0.13u ng=64     $ 64 x 0.42u, P6
+xmlp2 vdd clkneg vdd vdd sg13_lv_pmos w=64u l=0.13u ng=64        $ 64 x 1.0u, P9
+xmln2 gnd clkpos gnd gnd sg13_lv_nmos w=26.88u l=0.13u ng=64     $ 64 x 0.42u, N5
+xmln3 gnd clkpos gnd gnd sg13_lv_nmos w=47.36u l=0.13u ng=64     $ 64 x 0.74u, N9
+xmlp3 vdd clkpos vdd vdd sg13_lv_pmos w=53.76u l=0.13u ng=128    $ 64 x 2 x 0.42u, P4 and P11
+xwneg clkneg gnd cparasitic c=130f                      $ estimated internal clock wiring, 2 fF a flop
+xwpos clkpos gnd cparasitic c=130f                      $ estimated internal clock wiring, 2 fF a flop
 
 * -----------------------------------------------------------------------------
 * duty-cycle integrator

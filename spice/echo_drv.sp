@@ -22,6 +22,21 @@ xwm  mid gnd cparasitic c=1f                      $ estimated shared-diffusion l
 xcm  mid gnd cap_cmim w=5.2u l=5.2u               $ 40 fF, holds a floating mid within the rails
 .ends echo_drv_nor
 
+* out = not (a or b or c)
+.subckt echo_drv_nor3 a b c out vdd gnd
+xmpa mida a vdd vdd sg13_lv_pmos w=3u l=0.13u     $ series pull-up, 3x
+xmpb midb b mida vdd sg13_lv_pmos w=3u l=0.13u    $ series pull-up, 3x
+xmpc out c midb vdd sg13_lv_pmos w=3u l=0.13u     $ series pull-up, 3x
+xmna out a gnd gnd sg13_lv_nmos w=0.5u l=0.13u    $ pull-down
+xmnb out b gnd gnd sg13_lv_nmos w=0.5u l=0.13u    $ pull-down
+xmnc out c gnd gnd sg13_lv_nmos w=0.5u l=0.13u    $ pull-down
+xw   out gnd cparasitic c=3f                      $ estimated wire load
+xwa  mida gnd cparasitic c=1f                     $ estimated shared-diffusion load
+xwb  midb gnd cparasitic c=1f                     $ estimated shared-diffusion load
+xca  mida gnd cap_cmim w=5.2u l=5.2u              $ 40 fF, holds a floating mid within the rails
+xcb  midb gnd cap_cmim w=5.2u l=5.2u              $ 40 fF, holds a floating mid within the rails
+.ends echo_drv_nor3
+
 * out = not (a and b or c)
 .subckt echo_drv_aoi a b c out vdd gnd
 xmpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u      $ parallel pull-up of the and term, 2x
@@ -44,23 +59,25 @@ xcn  nab gnd cap_cmim w=5.2u l=5.2u               $ 40 fF, holds a floating nab 
 * -----------------------------------------------------------------------------
 * Five static set-reset latches, each cleared ahead of its set. spent sets
 * when the echo fires and clears only once arm has fallen, so one arming
-* gives one echo: the echo's own pull on the B end, which clk_top follows for
-* about 1 ns, cannot fire a second. primed sets on arm while not spent and
-* clears on firing. ready sets once clk and qual are both low while primed,
-* so a pulse already under way at arming never qualifies. seen sets on a
-* qualified pulse while ready, and fired sets when clk falls after seen and
-* clears at the end of the one-shot. disarm, the 1 ns after the one-shot,
-* empties the idle timer, so arm and the B-end termination hold through the
-* echo. It is a pulse, not a level held until arm falls, so no loop through
-* the idle timer has to settle at the operating point. Nothing is clocked,
-* so no node floats when clk_top stops in either state.
+* gives one echo: the echo's own pull on the B end, which clk_top follows
+* for about 1 ns, cannot fire a second. primed sets on arm while not spent
+* and clears on firing and while arm is low, and ready and seen clear with
+* it, so no latch state left by power-up fires an echo unarmed. ready sets
+* once clk and qual are both low while primed, so a pulse already under way
+* at arming never qualifies. seen sets on a qualified pulse while ready, and
+* fired sets when clk falls after seen and clears at the end of the
+* one-shot. disarm, the 1 ns after the one-shot, empties the idle timer, so
+* arm and the B-end termination hold through the echo. It is a pulse, not a
+* level held until arm falls, so no loop through the idle timer has to
+* settle at the operating point. Nothing is clocked, so no node floats when
+* clk_top stops in either state.
 xic   clk clkb vdd gnd echo_drv_inv                   $ local clock phase
 xia   arm armb vdd gnd echo_drv_inv                   $ clears spent
 xxn   fired spent spentn vdd gnd echo_drv_nor         $ spent latch, set on firing
 xxl   spentn armb spent vdd gnd echo_drv_nor          $ spent latch, cleared by a low arm
 xps   armb spent setp vdd gnd echo_drv_nor            $ arm and not spent
 xpn   setp primed primedn vdd gnd echo_drv_nor        $ primed latch, set by arm
-xpl   primedn fired primed vdd gnd echo_drv_nor       $ primed latch, cleared on firing
+xpl   primedn fired armb primed vdd gnd echo_drv_nor3 $ primed latch, cleared on firing and while arm is low
 xpi   primed primedb vdd gnd echo_drv_inv             $ clears ready
 xqn   qual clk quiet vdd gnd echo_drv_nor             $ both low; clk inner keeps the shared node at vdd
 xqi   quiet quietb vdd gnd echo_drv_inv               $ blocks ready within a pulse

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import link, mirror
+from benches import channel, link, mirror
 from weir import measure
 
 
@@ -96,3 +96,66 @@ def test_step_before_the_top_die_is_disarmed_fails():
     with pytest.raises(ValueError):
         link.disarmed_step(link.STEP_AFTER_S - 1e-9)
 
+
+
+# ---------------------------------------------------------------------------
+# one-channel sizing search
+# ---------------------------------------------------------------------------
+def counted(delay_of):
+    """A DELAYS function for search_capacitance that counts its decks."""
+    calls = []
+
+    def delays(capacitances):
+        calls.extend(capacitances)
+        return [delay_of(c) for c in capacitances], 10.0 * len(capacitances)
+    return delays, calls
+
+
+def rc_delay(c):
+    """Driver and pads 60 ps, then a pi of 300 ohm whose delay grows faster than C."""
+    return 60e-12 + 300 * c * (1 + 0.3 * np.sqrt(c / 1e-12))
+
+
+@pytest.mark.parametrize("target_ps", [100, 300, 700])
+def test_search_finds_the_capacitance_within_tolerance(target_ps):
+    delays, calls = counted(rc_delay)
+    found, cpu = channel.search_capacitance(delays, target_ps * 1e-12)
+    assert rc_delay(found) == pytest.approx(target_ps * 1e-12, abs=channel.TOLERANCE_PS * 1e-12)
+    assert len(calls) <= len(channel.COARSE_F) + channel.SEARCH_DECKS
+    assert cpu == pytest.approx(10.0 * len(calls))
+
+
+def test_search_of_a_straight_line_needs_one_deck():
+    delays, calls = counted(lambda c: 50e-12 + 400 * c)
+    found, _ = channel.search_capacitance(delays, 300e-12)
+    assert 50e-12 + 400 * found == pytest.approx(300e-12, abs=1e-15)
+    assert len(calls) == len(channel.COARSE_F) + 1
+
+
+def test_search_of_a_strongly_curved_delay_does_not_stall():
+    # plain false position keeps the low end for ever here and misses in five decks
+    curved = lambda c: 50e-12 + 100e-12 * np.exp(c / 0.6e-12)
+    delays, calls = counted(curved)
+    found, _ = channel.search_capacitance(delays, 900e-12)
+    assert curved(found) == pytest.approx(900e-12, abs=channel.TOLERANCE_PS * 1e-12)
+
+
+def test_search_fails_outside_the_grid():
+    for target in (10e-12, 5e-9):
+        delays, _ = counted(rc_delay)
+        with pytest.raises(measure.MeasureError):
+            channel.search_capacitance(delays, target)
+
+
+def test_search_fails_on_a_falling_or_garbled_grid():
+    for broken in (lambda c: 1e-9 - 100 * c, lambda c: np.nan if c > 1e-12 else 100 * c):
+        delays, _ = counted(broken)
+        with pytest.raises(measure.MeasureError):
+            channel.search_capacitance(delays, 200e-12)
+
+
+def test_search_fails_when_it_does_not_converge():
+    # a delay that jumps over the target between any two capacitances
+    delays, _ = counted(lambda c: 200e-12 + (c > 0.3e-12) * 100e-12 + 10 * c)
+    with pytest.raises(measure.MeasureError):
+        channel.search_capacitance(delays, 250e-12)

@@ -44,3 +44,15 @@ def test_statement_of_a_few_entries_is_one_line():
 def test_statement_of_no_entries_is_empty():
     assert deck.statement(".ic", []) == ""
 
+
+def test_node_sets_leave_out_driven_nets_instances_and_thermal_nodes():
+    values = {"vcc": 2.5, "vccl": 2.4, "outp": 2.2335598260, "xtx.tail1": 0.4746,
+              "xpi.xqa0.t": 0.01, "xbias.xr1.dt": 0.0, "xseedra.n1": 1.0}
+    text = deck.node_sets(values, ["vcc", "xseedra."])
+    assert text == (".nodeset v(vccl)=2.4 v(outp)=2.23355983 v(xtx.tail1)=0.4746 "
+                    "v(xpi.xqa0.t)=0.01")
+
+
+def test_node_sets_of_nothing_is_empty():
+    assert deck.node_sets({"vcc": 2.5}, {"vcc"}) == ""
+

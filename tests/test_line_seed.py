@@ -11,13 +11,6 @@ def test_driven_nets_are_the_sources_to_ground():
     assert line.driven_nets(lines) == {"vcc", "even_sel0", "vbn"}
 
 
-def test_seed_entries_leave_out_driven_nets_and_resistor_thermal_nodes():
-    values = {"vcc": 2.5, "outp": 2.2335598260, "xtx.tail1": 0.4746, "xpi.xqa0.t": 0.01,
-              "xbias.xr1.dt": 0.0}
-    entries = line.seed_entries(values, {"vcc"})
-    assert entries == ["v(outp)=2.23355983", "v(xtx.tail1)=0.4746", "v(xpi.xqa0.t)=0.01"]
-
-
 def test_walk_deck_holds_the_loads_enabled_and_the_given_start():
     corner = kit.corners()["typ"]
     netlist = ".subckt tx inp inn pulse en a vcc vdd gnd vbn\n.ends tx\n"

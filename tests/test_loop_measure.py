@@ -273,10 +273,10 @@ def settling_waves(start=130, lock=124.5, wrong_way=False, updates=None, off_cad
     step = fit.fine_step_s()
     cycle_s = loop.DIVIDE * PERIOD
     first_ctl = TRACK_S + 1e-9
-    stop = first_ctl + (loop.UPDATE_CYCLES * (updates + 1) + 1) * cycle_s
+    stop = first_ctl + (loop.FIRST_UPDATE + loop.UPDATE_CYCLES * updates + 1) * cycle_s
     time_s = np.arange(0.0, stop, 2e-12)
     ctl = np.arange(first_ctl, stop, cycle_s)
-    moments = ctl[loop.UPDATE_CYCLES::loop.UPDATE_CYCLES][:updates] + 0.3e-9
+    moments = ctl[loop.FIRST_UPDATE::loop.UPDATE_CYCLES][:updates] + 0.3e-9
     if off_cadence:
         moments[3] += cycle_s
     positions, position = [], start
@@ -318,13 +318,13 @@ def test_settling_absorbs_the_offset_and_holds():
     found = settle()
     assert found["updates"] == loop.UPDATES
     assert found["wrong"] == 0
-    # five steps off; the first update's votes come before the bias has
-    # settled, and the next three see errors of 4.29, 3.34 and 2.38 steps
-    # (the 2 ps grid) above one step
-    assert found["checked"] == 4
+    # five and a half steps off: the errors before the first five updates,
+    # about 5.5 down to 1.5 steps, exceed one step
+    assert found["checked"] == 5
     assert found["held_span"] == 1
     assert found["final_positions"] in ([124, 125, 124, 125], [125, 124, 125, 124])
-    assert found["absorb_s"] == pytest.approx(1e-9 + 5 * loop.UPDATE_CYCLES * loop.DIVIDE * PERIOD, abs=9e-9)
+    assert found["absorb_s"] == pytest.approx(
+        1e-9 + (loop.FIRST_UPDATE + 4 * loop.UPDATE_CYCLES) * loop.DIVIDE * PERIOD, abs=9e-9)
     assert found["settled"]
 
 
@@ -335,14 +335,16 @@ def test_settling_counts_exactly_the_first_updates():
 
 def test_settling_detector_offset_narrows_the_checked_updates():
     fit = straight_fit()
-    # on the 2 ps grid the errors before the second to fourth updates read
-    # 4.29, 3.34 and 2.38 steps: two exceed 2.2 steps of offset plus one step
+    # of the errors of about 5.5, 4.5, 3.5 and 2.5 steps before the first
+    # updates, three exceed 2.2 steps of offset plus one step
     narrow = settle(offset_s=2.2 * fit.fine_step_s())
     assert narrow["checked"] < settle()["checked"]
-    assert narrow["checked"] == 2
+    assert narrow["checked"] == 3
 
 
-def test_settling_does_not_judge_an_update_voted_before_the_bias_settles():
+def test_settling_does_not_judge_an_update_voted_before_the_bias_settles(monkeypatch):
+    # a first update one update period after tracking starts votes before SETTLED_S
+    monkeypatch.setattr(loop, "FIRST_UPDATE", loop.UPDATE_CYCLES)
     fit, time_s, wave = settling_waves(wrong_way=True, start=128, wrong_updates=1)
     found = loop.judge_settling(loop.kit.corners()["typ"], fit, time_s, wave, 0.0)
     assert found["wrong"] == 0
@@ -418,14 +420,14 @@ def test_settling_reads_a_step_across_a_tap_one_cycle_late():
 @pytest.mark.parametrize("phase", range(loop.UPDATE_CYCLES))
 def test_settling_deck_holds_every_update_at_any_phase(phase):
     # the deck's controller cycles after tracking starts, sampled between edges
-    cycles = np.arange(loop.SETTLE_CYCLES - 1)
-    position = 100 - np.cumsum((cycles % loop.UPDATE_CYCLES == phase) & (cycles > 0))
+    cycles = np.arange(loop.SETTLE_RUN_CYCLES - 1)
+    position = 100 - np.cumsum((cycles % loop.UPDATE_CYCLES == phase) & (cycles > loop.FIRST_BLANK))
     assert loop.update_cycles(position).size >= loop.UPDATES
 
 
 def test_settling_deck_one_update_shorter_misses_an_update_at_some_phase():
-    cycles = np.arange(loop.SETTLE_CYCLES - loop.UPDATE_CYCLES)
+    cycles = np.arange(loop.SETTLE_RUN_CYCLES - loop.UPDATE_CYCLES)
     sizes = [loop.update_cycles(100 - np.cumsum((cycles % loop.UPDATE_CYCLES == phase)
-                                                & (cycles > 0))).size
+                                                & (cycles > loop.FIRST_BLANK))).size
              for phase in range(loop.UPDATE_CYCLES)]
     assert min(sizes) < loop.UPDATES

@@ -66,3 +66,10 @@ def test_spiceinit_is_written_whole_and_left_when_equal(tmp_path):
 def test_spiceinit_of_another_content_is_replaced(tmp_path):
     (tmp_path / ".spiceinit").write_text("")
     assert ngspice.write_spiceinit(tmp_path).read_text() == kit.spiceinit()
+
+
+def test_a_missing_wave_keeps_the_run_cpu_seconds(tmp_path):
+    result = ngspice.Result(log="", cpu_s=12.5, folder=tmp_path)
+    with pytest.raises(ngspice.SimulationError) as caught:
+        result.wave("absent")
+    assert caught.value.cpu_s == 12.5

@@ -40,3 +40,13 @@ def statement(keyword, entries):
     return "\n".join(f"{keyword} " + " ".join(entries[k:k + ENTRIES_PER_LINE])
                      for k in range(0, len(entries), ENTRIES_PER_LINE))
 
+
+def node_sets(values, skip=()):
+    """.nodeset statement from operating-point VALUES, less the nets named in SKIP, the
+    nodes inside an instance named in SKIP with a trailing dot, and the resistors'
+    thermal nodes."""
+    inside = tuple(name for name in skip if name.endswith("."))
+    return statement(".nodeset", [f"v({node})={value:.9g}" for node, value in values.items()
+                                  if node not in skip and not node.startswith(inside)
+                                  and not node.endswith(".dt")])
+

@@ -33,7 +33,11 @@ HARMLESS = (
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed, with the CPU seconds it spent."""
+
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 @dataclass
@@ -44,7 +48,10 @@ class Result:
     folder: Path = None
 
     def wave(self, name):
-        return read_wrdata(self.folder / f"{name}.dat")
+        try:
+            return read_wrdata(self.folder / f"{name}.dat")
+        except SimulationError as error:
+            raise SimulationError(str(error), self.cpu_s) from error
 
 
 def problems(log):
@@ -88,7 +95,7 @@ def run(deck, folder, name="deck", timeout_s=3600):
             timeout=timeout_s,
         )
     except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran over {timeout_s} s") from exc
+        raise SimulationError(f"{name}: ngspice ran over {timeout_s} s", timeout_s) from exc
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -96,9 +103,14 @@ def run(deck, folder, name="deck", timeout_s=3600):
     found = problems(log)
     if done.returncode != 0 or found:
         tail = "\n".join(found[:10] or log.splitlines()[-20:])
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode})\n{tail}")
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode})\n{tail}", cpu)
     result = Result(log=log, values=parse_values(log), cpu_s=cpu, folder=folder)
     return result
+
+
+def operating_point(deck, folder, name):
+    """DECK's operating point, every node printed into the result's values."""
+    return run(deck + "\n.control\nop\nprint all\n.endc\n.end\n", folder, name)
 
 
 def parse_values(log):

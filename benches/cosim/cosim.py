@@ -34,7 +34,7 @@ OUTPUTS = [
     ("cal_err", 1),
 ]
 PRESETS = ("PRESET_POSITION", "PRESET_BAND", "PRESET_COARSE", "PRESET_TRIM", "PRESET_WAIT",
-           "TRACK_VOTES", "TRACK_BLANK", "SEARCH_SETTLE")
+           "PRESET_FIRST_BLANK", "TRACK_VOTES", "TRACK_BLANK", "SEARCH_SETTLE")
 
 
 class CosimError(RuntimeError):

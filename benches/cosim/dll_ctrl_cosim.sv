@@ -113,7 +113,11 @@ module dll_ctrl_cosim (
         u_ctrl.u_seq.mirror_code          = {3'(`PRESET_COARSE), 5'(`PRESET_TRIM)};
         u_ctrl.u_seq.launch_track         = 1'b1;
         u_ctrl.u_seq.wait_left            = u_ctrl.u_regs.corrector_wait;
+`ifdef PRESET_FIRST_BLANK
+        u_ctrl.u_seq.blank_left           = 4'(`PRESET_FIRST_BLANK);
+`else
         u_ctrl.u_seq.blank_left           = u_ctrl.u_regs.track_blank;
+`endif
         u_ctrl.u_seq.tx_rep_en            = 1'b1;
         u_ctrl.u_seq.state                = u_ctrl.u_seq.TRACK;
         #1;
