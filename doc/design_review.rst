@@ -188,11 +188,12 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The channel bench's rows of the project's own, ``b_swing`` and
        ``b_slope`` (2.0 GHz, 300 ps channel, keeper only): 175.2 mV and
        1.16 ps/mV at typ, 195.9 mV and 1.05 ps/mV at slow, 175.4 mV and
-       1.15 ps/mV at fast (CI run of commit 212072b, schematic). The loop
-       bench prints the copy path's drift before the first update
-       (``loop.copy_drift_ps``): 122 ps at typ and 104 ps at fast on the
-       100 ps channel in that run, against one fine step (``copy_drift`` on
-       ``signoff/pending``).
+       1.15 ps/mV at fast (CI run of commit c98e891, schematic). The loop
+       bench prints the copy path's drift over the 40 ns before the first
+       update (``loop.copy_drift_ps``), a row of the project's own at typ
+       against one fine step: 1.07 and 3.26 ps on the 100 and 300 ps
+       channels in that run (0.38 and 1.86 ps at fast, 4.54 and 25.1 ps at
+       slow, printed, not judged), after design failures 67 and 69.
    * - 21
      - A loop row took 72 minutes of CPU, mostly in start-up: the window
        spent 40 of its 50 ns and the line sweep 40 of 53 ns before the first
@@ -202,17 +203,22 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        settling run tracks within 20 ns; each run prints its CPU and rate;
        a row is budgeted at 50 minutes.
      - Partly: the settling run tracks from 2.35 ns, the controller's state
-       deposited through the co-simulation wrapper. The line sweep and the
-       window measure from 30 ns, because ``vbn`` cannot be set and the bias
-       loop needs about 30 ns under the base die's load (design failure 30).
+       deposited through the co-simulation wrapper, and its first votes come
+       after 30 ns (design failure 69). The line sweep measures from 30 ns,
+       because ``vbn`` cannot be set and the bias loop needs about 30 ns
+       under the base die's load (design failure 30), and the window from
+       45 ns, once the top die's corrector has recovered from the start
+       (design failure 70). The fast cells run over the 50 minutes budgeted.
        CPU seconds and rates are printed by the loop bench. In the CI run of
-       212072b the loop cells took 2173 and 1835 s of CPU at typ (100 and
-       300 ps, the latter stopped in its settling run) and 3064 and 3074 s at
-       fast, and CI 56 minutes of wall time and 293 minutes of CPU on 8
-       cores. A slow cell that runs whole needs about 57 minutes (a direct
-       run at slow, 300 ps, 3416 s), most in calibration trials whose
-       operating point takes gmin stepping; the loop bench's time-out is
-       60 minutes, so that CI stays within its wall time.
+       c98e891 the loop cells took 2475 and 2512 s of CPU at typ (100 and
+       300 ps), 3511 and 3333 s at fast and 2707 and 2778 s at slow, every
+       one run whole, and CI 63 minutes of wall time and 346 minutes of CPU
+       on 8 cores. The channel is sized from a seven-point grid and false
+       position (about 120 s a cell against 250 s from the twenty-point
+       grid), and once one calibration trial has needed the long run the
+       others start with it (slow calibrations 670 to 690 s against about
+       1095 s); the window's 15 ns more (design failure 70) cost 140 to
+       250 s a cell. The loop bench's time-out is 70 minutes.
    * - 22
      - The converter neither toggles at slow on the 300 ps channel nor moves
        ``conv_b`` off 42 % duty, because its trim acts at the input and its
@@ -227,7 +233,14 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        design failures 37 to 41). ``conv_b`` settles at 49.68 to 49.86 % from
        the reference buffer (same unit decks). The loop bench prints the
        three correctors' bisected levels and whether each is in range
-       (``loop.dcc_*``).
+       (``loop.dcc_*``), and its window, judged from 45 ns once the top
+       die's corrector has recovered from the start (design failure 70),
+       reads 50.0 and 50.7 % at typ and 49.8 and 50.7 % at fast (100 and
+       300 ps, CI run of commit c98e891). At slow it reads 52.1 % on the
+       100 ps channel and 45.6 % on the 300 ps channel, where the
+       interpolator's 2.0 GHz output is about 100 mV peak to peak and the
+       B end swings 45 mV in the window (``lock_all`` on
+       ``signoff/pending``).
    * - 23
      - A permanent light B-end load makes the series-R step measure the top
        die's own resistor, which differs from its copy by the die-to-die
@@ -266,7 +279,11 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The loop bench's settling judgement (``loop.settle_*``), with unit
        tests on a synthetic controller: a fixed count, an offset that
        narrows the checked updates, a wrong update, a start too far off to
-       hold, a run too short, updates off the cadence.
+       hold, a run too short, updates off the cadence. The controller's
+       first blank after reset lasts four controller cycles, so that the
+       first update's votes come after 30 ns (design failure 69); in the
+       CI run of commit c98e891 every loop cell settled in eleven updates with
+       none of the checked ones wrong.
    * - 26
      - A reference that stops with ``tx`` sinking arms an echo into the
        restarting clock.
@@ -282,7 +299,9 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        clock on the B end (``idle_det`` deck with a supply ramp at three
        corners, design failure 56); a clock that restarts a quarter period
        after the pulse delays the echo into it (design failure 61,
-       ``echo_restart``).
+       ``echo_restart``). An echo driver whose primed latch comes up set
+       from power-up could fire unarmed; primed now clears while arm is low
+       (design failure 67).
    * - 27
      - The high band's last fine step runs backwards at slow, a false lock
        point, and the slow low band stops with "timestep too small".

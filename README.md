@@ -33,7 +33,7 @@ are in `doc/failures.rst`.
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas; nothing is drawn or extracted yet, and the edge-by-edge model is not built. Each comes from
 the named bench at the named corner, as printed by `signoff run` in the CI run of commit
-212072b unless the run column says otherwise. Table 1 lists the binding rows of the
+c98e891 unless the run column says otherwise. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
@@ -47,74 +47,82 @@ Table 1. Binding rows and the project's own rows
 | runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 | line | met |
 | runt_lo | ≥ 40 % | 49.6 | 49.8 | 48.9 | line | met |
 | mirror_short | ≤ 100 ps | 59.2 | 39.1 | 93.4 | mirror | met |
-| mirror_long | ≥ 300 ps | 570.0 | 358.0 | 910.6 | mirror | met |
-| mirror_cover | ≥ 1.0 | 1.151 | 1.157 | 1.154 | mirror | met |
+| mirror_long | ≥ 300 ps | 570.0 | 358.0 | 910.5 | mirror | met |
+| mirror_cover | ≥ 1.0 | 1.157 | 1.157 | 1.154 | mirror | met |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
-| lock_typ | `loop.locked` = 1 | 1 / none | | | loop (1) | open: 300 ps settling deck stops |
-| skew | ≤ 20 ps | 8.1 / none | 13.0 / none | none / none | loop (1) | open |
-| duty | 48 to 52 % | 50.7 / none | 49.7 / none | none / none | loop (1) | open |
-| power | ≤ 200 mW | 144.3 / none | | | loop (1) | open: 300 ps cell voided |
-| lock_all | `loop.locked` = 1 | 1 / none | 1 / none | none / none | loop (1) | open |
+| lock_typ | `loop.locked` = 1 | 1 / 1 | | | loop (1) | met |
+| skew | ≤ 20 ps | 10.1 / 29.1 | 9.5 / 21.8 | 17.2 / 124.0 | loop (1) | open: copy path short at 300 ps; slow |
+| duty | 48 to 52 % | 50.0 / 50.7 | 49.8 / 50.7 | 52.1 / 45.6 | loop (1) | open: slow |
+| power | ≤ 200 mW | 148.7 / 148.7 | | | loop (1) | met |
+| lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
 | model_agree, lock_time, relock_time | | | | | model | model not built |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
-| b_swing (own) | ≥ 100 mV pp | 175.2 | 175.4 | 195.9 | channel | met |
+| b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
+| copy_drift (own) | ≤ 6 ps | 1.07 / 3.26 | (0.38 / 1.86) | (4.54 / 25.1) | loop (1) | met at typ; fast and slow printed, not judged |
 
-(1) Loop figures are given as 100 ps / 300 ps channel. "none" is a row that stopped before the
-figure; `signoff/pending` says where. The loop bench runs the plan's two-run substitute: a
-settling run of eleven controller updates from six fine steps off on the fitted line, with the
-copy path, the detector and the controller RTL on transistors and in `d_cosim`, then a
-twenty-cycle window with both dies on transistors, whose held fine code steps by four fine steps
-after five cycles. Where the settling run cannot be judged, the window still runs from the
-fitted lock position, and the row is not locked; where the settling deck stops with a simulator
-error, the bench still runs the window, but `signoff` voids the whole cell, which is printed as
-none here (Table 2 gives the 300 ps window's own figures).
+(1) Loop figures are given as 100 ps / 300 ps channel. The loop bench runs the plan's two-run
+substitute: a settling run of eleven controller updates from six fine steps off on the fitted
+line, with the copy path, the detector and the controller RTL on transistors and in `d_cosim`,
+then a window with both dies on transistors, whose held fine code steps by four fine steps five
+cycles after the window opens at 45 ns. Skew is the largest |`clk_top` − `clk_base`| in lock plus
+one fine step.
 
 The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
 the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
 moves an edge, with the B end on its keeper alone. They hold at every corner since the top die
 carries a keeper for the clock and a termination switched in only while the echo is armed
-(design review, finding 20); the first loop's top die saw 44 mV there.
+(design review, finding 20); the first loop's top die saw 44 mV there. The copy_drift row, also
+the project's own, is the peak to peak of the copy path's delay over the 40 ns before the
+settling run's first update, judged at typ against one fine step.
 
-Table 2. Loop bench at typ, CI run of commit 212072b (schematic)
+Table 2. Loop bench at typ, CI run of commit c98e891 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
-| channel, one side (`loop.chan_c_pf`) | 0.158 pF | 0.723 pF |
-| calibrated mirror code (`loop.mirror_code`) | 17 | 119 |
-| calibration error, one way (`loop.cal_error_ps`) | −0.64 ps | +1.89 ps |
+| channel, one side (`loop.chan_c_pf`) | 0.158 pF | 0.724 pF |
+| calibrated mirror code (`loop.mirror_code`) | 18 | 119 |
+| calibration error, one way (`loop.cal_error_ps`) | +1.55 ps | +1.67 ps |
 | correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
-| settling run | 11 updates, 2 checked, 0 wrong, settled | stopped at 259.5 ns (design failure 65) |
-| copy path's drift before the first update (`loop.copy_drift_ps`) | 122 ps | none |
-| window: `fb` against `clk_base` | −2.7 ps | −24.8 ps (from the fitted position) |
+| settling run | 11 updates, 3 checked, 0 wrong, settled | 11 updates, 2 checked, 0 wrong, settled |
+| copy path's drift before the first update (`loop.copy_drift_ps`) | 1.07 ps | 3.26 ps |
+| window: `fb` against `clk_base` | 0.0 ps | −0.6 ps |
 | window: periods traced (designed) | 1 (1) | 2 (2) |
-| window: decisions against the step | 13 of 13 | 9 of 13 |
-| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | 8.1 ps, 50.7 % | 10.5 ps, 54.5 % |
-| both dies (`loop.power_mw`) | 144.3 mW | 144.2 mW |
-| `loop.locked` | 1 | 0 |
+| window: decisions against the step | 13 of 13 | 13 of 13 |
+| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | 10.1 ps, 50.0 % | 29.1 ps, 50.7 % |
+| both dies (`loop.power_mw`) | 148.7 mW | 148.7 mW |
+| `loop.locked` | 1 | 1 |
 
-On the 100 ps channel the loop locks on transistors at typ: the settling run walks from six fine
-steps off to the detector's lock and dithers, and in the window both dies run from a supply
-ramp, `clk_top` lands 8.1 ps from `clk_base` (the figure includes one fine step) at 50.7 % duty,
-and every detector decision after the code step asks the other way. That meets `lock_typ` at
-100 ps again, lost in the CI run of 21abad2 to a self-heating NaN in the idle detector (design
-failure 54). The top die now comes up running: in that run's window `clk_top` had stood at
-90.8 % duty because both idle detectors armed within 8 ns of the supply ramp, before their
-references were up (design failures 56 to 59). On the 300 ps channel the settling deck stops at
-259.5 ns on a self-heating NaN in the copy path, at the same time in this CI run as in a direct
-run of the same netlists, and at another device each time one is repaired (design failures 64
-and 65); the window from the fitted position then runs 24.8 ps from lock, so the row stays open.
+The loop locks on transistors at typ on both channels, and at fast: each settling run walks from
+six fine steps off to the detector's lock in eleven updates and dithers, and in each window both
+dies run from a supply ramp, `fb` lands within 4 ps of `clk_base`, the code step reaches the
+feedback in its designed periods, and every detector decision after it asks the other way. The
+300 ps settling deck, which had stopped on a self-heating NaN (design failure 65), runs whole at a
+5 ps step. The settling run's controller leaves its first blank after four controller cycles,
+once the bias has settled from the supply ramp, so that the copy path's drift before the first
+update is 1.07 and 3.26 ps (design failure 69; it read 104 to 122 ps before). The window judges
+lock from 45 ns, once the top die's corrector has recovered from the start (design failure 70).
+
+On the 300 ps channel `clk_top` runs 23 ps (typ) and 16 ps (fast) from `fb`, so the skew row
+stays open there: at the mirror code that the echo picks, the copy's 2.0 GHz clock delay falls
+short of the channel's, because the mirror's switched cells show the clock less of their
+capacitance than a pulse sees (design failure 36); the series-R step is not built. At slow the
+loop does not lock: on the 100 ps channel the code step takes three periods to reach the
+feedback against two designed and the duty is 52.1 %; on the 300 ps channel the interpolator's
+2.0 GHz output in the window is about 100 mV peak to peak (330 mV at typ), `tx` hardly switches,
+the B end swings 45 mV and `clk_top` hardly toggles. Slow calibrations end +0.65 and +15.6 ps
+from the channel's one-way step delay (100 and 300 ps).
 
 Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
 operating point, and `vbn` cannot be preset (design failure 30). The bias block's slow nodes,
 every corrector with its filters and hold timer, and the idle timers are preset, and the
 controller's tracking state is deposited through the co-simulation wrapper at the end of the
-2 ns ramp, so the settling run tracks from 2.35 ns. `vbn` settles within 2 mV only after about
-30 ns under the base die's load, so the line sweep and the window measure from 30 ns, and the
-copy path's drift before the first update (`loop.copy_drift_ps`) includes that start.
+2 ns ramp; `vbn` settles within 2 mV only after about 30 ns under the base die's load, so the
+line sweep measures from 30 ns, the settling run's first votes come after it, and the window
+from 45 ns.
 
 The lock transient `doc/lock_transient.png` is drawn by `benches/plot_lock.py` from the 100 ps
-settling run at typ of the CI run of commit 212072b.
+settling run at typ of the CI run of commit c98e891.
 
 The mirror bench's die-to-die cases (`benches/mirror.py --cases`, outside sign-off since they
 take about 45 minutes at typ) print the 2.0 GHz clock-delay error left at the mirror code that
@@ -122,30 +130,26 @@ the echo picks, with the top die's rsil at ±14 % against the base die's and the
 warmer. The last complete run of them is a direct run at typ on commit e242658: 2 to 4 ps where
 the picked code stays in its coarse cell, 11 to 12 ps where it crosses into the next, 0.5 ps or
 less for 10 K. At the nominal code the copy's clock delay falls short of the channel's by about
-4 ps on the 100 ps channel and 31 ps on the 300 ps channel, because the mirror's switched cells
-show the 2.0 GHz clock less of their capacitance than a pulse sees (design failure 36); the
-series-R step is not built.
+4 ps on the 100 ps channel and 31 ps on the 300 ps channel (design failure 36).
 
 The top-die bench (`benches/top.py`, run outside sign-off) shows the converter settling at
 49.3 to 49.9 % duty at 1.0 and 2.0 GHz on the 100 and 300 ps channels at every corner, the idle
 detector arming 23 to 34 ns after the B end goes idle, and no echo after a reference stopped high
-for 30 or 100 ns (design failures 37 to 49; the runs of this change repeated the 30 ns case at typ
-and fast). In its long cases, where the clock restarts a quarter period after the pulse, the echo
-fires 16 ns late (design failure 61). The controller's cocotb bench (`logic`, Icarus, no
-corners) runs 10 cases with 0 failures.
+for 30 or 100 ns (design failures 37 to 49). Its 30 ns case at fast, 2.0 GHz, 300 ps, run again
+with the flops' latch switches in the converter's load, gives 49.59 % duty and a worst VDS of
+1.317 V (design failure 68), and an echo current of 5.52 mA against `tx`'s 5.96 mA
+(`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
+quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
+cocotb bench (`logic`, Icarus, no corners) runs 10 cases with 0 failures.
 
-Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
-clone of commit 212072b with an empty `HOME` ended SIGNOFF FAIL (exit 1) after 55 minutes 47 s of
-wall time and 293 minutes of CPU (17467 s user, 111 s system) on 8 cores, inside the 75 minutes
-and six CPU-hours that CI is given: every failing item stood on `signoff/pending` but the power
-row, whose 300 ps cell the settling deck's simulator error voided. Commit 7ebc59b lists that
-row on `signoff/pending` as a regression at 300 ps. The CI run of `.ci/run` on a clean clone of
-commit 7ebc59b with an empty `HOME` ended SIGNOFF OPEN (exit 0): every failing item stands on
-`signoff/pending`, with the same figures as above. It took 52 minutes 0 s of wall time and 269
-minutes of CPU (16014 s user, 99 s system) on 8 cores, inside the 75 minutes and six CPU-hours
-that CI is given; 129 unit tests passed. Later commits change only documents, a docstring and
-the spacing before comments in two netlists.
-
+Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of
+commit c98e891 with an empty `HOME` ended SIGNOFF OPEN (exit 0): every failing item stands on
+`signoff/pending`, and 16 of 28 items passed, `lock_typ`, `power` and `copy_drift` among them. It
+took 62 minutes 46 s of wall time and 346 minutes of CPU (20595 s user, 141 s system) on 8 cores,
+inside the 75 minutes and six CPU-hours that CI is given; 139 unit tests passed. The loop cells
+took 2475 and 2512 s of CPU at typ, 3511 and 3333 s at fast and 2707 and 2778 s at slow (100 and
+300 ps); the loop bench's time-out is 70 minutes. Later commits change only documents, the
+reasons on `signoff/pending` and the lock-transient plot, redrawn from that run.
 
 ## 3. Tools
 
@@ -167,8 +171,7 @@ On a fresh machine two commands do all the set-up:
 `make lock` runs the loop bench at typ on the 100 ps and then the 300 ps channel: each run sizes
 the channel, runs the echo calibration and the corrector bisection on transistors, sweeps the
 forward line and copy path for the fit, runs the settling run and the transistor window. It then
-writes `doc/lock_transient.png` from the 100 ps settling run, the one that runs whole (the 300 ps
-settling deck stops on a self-heating NaN, design failure 65). Each run takes about 40 minutes of
+writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 40 minutes of
 CPU at typ.
 
 `python3 benches/mirror.py --cases` runs the mirror bench's die-to-die cases at the corner in
