@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # benches/channel.py  bench channel sizing and its clock delays
 # -----------------------------------------------------------------------------
+import itertools
 import sys
 from pathlib import Path
 
@@ -95,7 +96,7 @@ def step_delays(corner, capacitances, folder, name):
 def channel_capacitance(corner, chan_ps, folder=None):
     """Capacitance of each pi side that gives CHAN_PS of step delay at CORNER, and CPU s."""
     folder = Path(folder) if folder else folder_for(corner)
-    count = iter(range(1000))
+    count = itertools.count()
 
     def delays(capacitances):
         return step_delays(corner, capacitances, folder, f"size{next(count)}")

@@ -73,3 +73,13 @@ def test_a_missing_wave_keeps_the_run_cpu_seconds(tmp_path):
     with pytest.raises(ngspice.SimulationError) as caught:
         result.wave("absent")
     assert caught.value.cpu_s == 12.5
+
+
+def test_a_time_out_reports_the_cpu_spent_not_the_time_out(tmp_path, monkeypatch):
+    def over(*args, **kwargs):
+        raise ngspice.subprocess.TimeoutExpired(args[0], kwargs["timeout"])
+    monkeypatch.setattr(ngspice.subprocess, "run", over)
+    with pytest.raises(ngspice.SimulationError) as caught:
+        ngspice.run("* deck\n.end\n", tmp_path, "slow", timeout_s=3600)
+    assert "ran over 3600 s" in str(caught.value)
+    assert 0.0 <= caught.value.cpu_s < 1.0

@@ -86,6 +86,11 @@ def run(deck, folder, name="deck", timeout_s=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def cpu_since():
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
     try:
         done = subprocess.run(
             ["ngspice", "-b", path.name],
@@ -95,11 +100,11 @@ def run(deck, folder, name="deck", timeout_s=3600):
             timeout=timeout_s,
         )
     except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran over {timeout_s} s", timeout_s) from exc
+        # subprocess.run has killed and reaped ngspice, so its CPU is counted
+        raise SimulationError(f"{name}: ngspice ran over {timeout_s} s", cpu_since()) from exc
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = cpu_since()
     found = problems(log)
     if done.returncode != 0 or found:
         tail = "\n".join(found[:10] or log.splitlines()[-20:])
