@@ -136,7 +136,8 @@ The top-die bench (`benches/top.py`, run outside sign-off) shows the converter s
 49.3 to 49.9 % duty at 1.0 and 2.0 GHz on the 100 and 300 ps channels at every corner, the idle
 detector arming 23 to 34 ns after the B end goes idle, and no echo after a reference stopped high
 for 30 or 100 ns (design failures 37 to 49). Its 30 ns case at fast, 2.0 GHz, 300 ps, run again
-with the flops' latch switches in the converter's load, gives 49.59 % duty and a worst VDS of
+with the flops' latch switches in the converter's load (a direct run of the top-die bench on the
+converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VDS of
 1.317 V (design failure 68), and an echo current of 5.52 mA against `tx`'s 5.96 mA
 (`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
@@ -148,8 +149,10 @@ commit c98e891 with an empty `HOME` ended SIGNOFF OPEN (exit 0): every failing i
 took 62 minutes 46 s of wall time and 346 minutes of CPU (20595 s user, 141 s system) on 8 cores,
 inside the 75 minutes and six CPU-hours that CI is given; 139 unit tests passed. The loop cells
 took 2475 and 2512 s of CPU at typ, 3511 and 3333 s at fast and 2707 and 2778 s at slow (100 and
-300 ps); the loop bench's time-out is 70 minutes. Later commits change only documents, the
-reasons on `signoff/pending` and the lock-transient plot, redrawn from that run.
+300 ps); the loop bench's time-out is 70 minutes. Later commits were not run in CI: they change
+documents, the reasons on `signoff/pending` and the lock-transient plot (redrawn from that run),
+remove a stray scratch log, and make `ngspice.run` report a timed-out run's measured CPU instead
+of the time-out (a path no CI deck took; unit-tested).
 
 ## 3. Tools
 
