@@ -110,7 +110,8 @@ capacitance than a pulse sees (design failure 36); the series-R step is not buil
 loop does not lock: on the 100 ps channel the code step takes three periods to reach the
 feedback against two designed and the duty is 52.1 %; on the 300 ps channel the interpolator's
 2.0 GHz output in the window is about 100 mV peak to peak (330 mV at typ), `tx` hardly switches,
-the B end swings 45 mV and `clk_top` hardly toggles. Slow calibrations end +0.65 and +15.6 ps
+the B end swings 45 mV and `clk_top` hardly toggles (read from the window waveforms of a direct
+loop run, schematic, on the tree before the window moved to 45 ns). Slow calibrations end +0.65 and +15.6 ps
 from the channel's one-way step delay (100 and 300 ps).
 
 Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
