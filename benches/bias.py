@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 import numpy as np
 
-from weir import kit, ngspice
-from benches import simulate, stress
+from weir import kit, ngspice, stress
+from benches import simulate
 
 UNITS = 150
 GROUP = 10
@@ -59,7 +59,7 @@ def settle_time(time_s, value, final):
 def main():
     corner = kit.corner_from_env()
     cells = kit.cell_netlist(["bias"])
-    found = stress.devices(cells, "bias", "xbias", ["vbn", "vcc", "vdd", "0"])
+    found = stress.flatten(cells, "xbias vbn vcc vdd 0 bias")
     nodes = stress.probe_nodes(found)
     lines, count = simulate.wrdata_lines("bias_nodes", nodes)
     result = ngspice.run(deck(corner, lines), simulate.folder("bias"), "bias")

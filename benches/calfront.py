@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import calstress
-from weir import kit, measure, ngspice
+from weir import kit, measure, ngspice, stress
 
 CELLS = ["rx", "cal_smp", "pg"]
 CHANNELS_PS = (100, 300)
@@ -28,11 +27,6 @@ ECHO_UNITS = 8.0
 T_END = T_PULSE + PULSE_S + 3.5e-9
 PULSE_PERIODS = 6
 PG_END = 40e-9
-
-# ---------------------------------------------------------------- stress limits
-VCE_MAX = 1.6
-VBC_MAX = 0.4
-MOS_MAX = 1.32
 
 # ---------------------------------------------------------------- offset search
 ROUNDS = 2
@@ -210,8 +204,8 @@ def search_offset(corner, chan_ps, capacitance, where, library, problems):
         if round_index == 0:
             run_shifts.append(None)
         body, vectors = echo_deck(corner, capacitance, t_echo, run_shifts)
-        found_devices = calstress.devices(library, stress_instances()) if round_index == 0 else []
-        stress_nodes = calstress.nodes_of(found_devices)
+        found_devices = stress.flatten(library, stress_instances()) if round_index == 0 else []
+        stress_nodes = stress.probe_nodes(found_devices)
         text = deck(corner, f"echo arbiter, {chan_ps} ps channel, round {round_index}",
                     "\n".join(body), T_END, 1e-12, vectors + stress_nodes)
         result = ngspice.run(text, where, f"echo{chan_ps}_{round_index}")
@@ -294,19 +288,20 @@ def first_round(found, found_devices, shifts, chan_ps, corner, problems):
     # stress in each state
     states = {"off": (0, T_EN), "idle": (T_EN + 0.5e-9, T_PULSE), "cal": (T_PULSE, T_END)}
     for state, span in states.items():
-        worst = calstress.worst(found_devices, found, span)
+        keep = (found["time"] >= span[0]) & (found["time"] <= span[1])
+        worst = stress.worst(found_devices, found, keep)
         figures.update(stress_figures(f"stress_{state}_{chan_ps}", worst, problems))
     return figures
 
 
 def stress_figures(prefix, worst, problems):
     figures = {}
-    limits = {"vce": VCE_MAX, "vbc": VBC_MAX, "vgs": MOS_MAX, "vds": MOS_MAX}
-    for key, (value, device) in worst.items():
+    for key in ("vce", "vbc", "vgs", "vds", "vgb"):
+        value, device = worst[key]
         if not np.isfinite(value):
             continue
         figures[f"{prefix}_{key}_max_v"] = value
-        if value > limits[key]:
+        if value > stress.LIMITS[key]:
             problems.append(f"{prefix}: {key} {value:.3f} V on {device}")
     return figures
 
@@ -334,11 +329,9 @@ def pulse_bench(corner, where, library, problems):
         line = f"xpg{tag} fire{tag} ref{tag} pulse{tag} vcc vdd 0 vbn pg"
         body.append(line)
         instances.append(line)
-    stdcells = calstress.subcircuits(Path(kit.stdcell_spice()).read_text())
-    full = dict(library)
-    full.update(stdcells)
-    found_devices = calstress.devices(full, instances)
-    stress_nodes = calstress.nodes_of(found_devices)
+    stdcells = Path(kit.stdcell_spice()).read_text()
+    found_devices = stress.flatten(library + "\n" + stdcells, instances)
+    stress_nodes = stress.probe_nodes(found_devices)
     vectors = ["ref2g", "pulse2g", "ref1g", "pulse1g"]
     text = deck(corner, "pulse generator", "\n".join(body), PG_END, 2e-12,
                 vectors + stress_nodes, stdcells=True)
@@ -364,7 +357,7 @@ def pulse_bench(corner, where, library, problems):
             problems.append(f"pg {tag}: pulse of {np.mean(widths) * 1e9:.3f} ns")
     # Kit cells leave a stack node that a fast edge kicked past the rail floating
     # while both of its devices are off; that is reported here and not judged.
-    worst = calstress.worst(found_devices, found)
+    worst = stress.worst(found_devices, found)
     figures.update(stress_figures("stress_pg_cells", worst, []))
     return figures
 
@@ -373,7 +366,7 @@ def main():
     corner = kit.corner_from_env()
     where = folder()
     problems = []
-    library = calstress.subcircuits(kit.cell_netlist(CELLS))
+    library = kit.cell_netlist(CELLS)
     figures = {}
     try:
         sized = size_channels(corner, where)
@@ -381,7 +374,7 @@ def main():
             figures[f"chan_c_{chan_ps}_pf"] = capacitance * 1e12
             figures.update(search_offset(corner, chan_ps, capacitance, where, library, problems))
         figures.update(pulse_bench(corner, where, library, problems))
-    except (ngspice.SimulationError, measure.MeasureError, calstress.StressError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, stress.StressError) as error:
         problems.append(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

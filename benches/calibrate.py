@@ -9,7 +9,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import channel, link, mirror, simulate
+from benches import channel, link, replica, simulate
 from weir import codes, deck, kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -341,15 +341,11 @@ def search(corner, capacitance, folder):
 # ---------------------------------------------------------------- mirror check
 def mirror_delay(corner, coarse, trim, folder):
     """One-way step delay of the mirror at (COARSE, TRIM), as the mirror bench takes it."""
-    body_text = mirror.copy("m", corner, coarse, trim)
-    cells_text = link.netlist(["tx", "ch_rep"] + link.top_die_cells() + link.bias_cells(),
-                              link.top_die_levels())
     time_s, columns, result, _ = link.run(corner, folder, f"mirror{coarse}_{trim}",
-                                          "mirror code delay", cells_text, body_text,
-                                          mirror.END, ["minp", "minn", "mb"], [("m", "mb")])
-    drive = columns["minp"] - columns["minn"]
-    delay = link.step_delay(time_s, drive, columns["mb"], mirror.STEP_AT, mirror.END - 0.05e-9)
-    return delay, result.cpu_s
+                                          "mirror code delay", replica.cells(),
+                                          replica.copy("m", corner, coarse, trim), replica.END,
+                                          ["minp", "minn", "mb"], [("m", "mb")])
+    return replica.step_delay(time_s, columns, "m"), result.cpu_s
 
 
 def code_error(corner, capacitance, mirror_code, folder):

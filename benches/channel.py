@@ -10,7 +10,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import link, link_stress
+from benches import link
 from weir import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,15 +250,10 @@ def series_stress(corner, folder):
                 columns["xstx.vcasc"][clock])) - (corner.vcml - A_END_DROP_V)
         for state, (start, stop) in windows.items():
             window = (time_s >= start) & (time_s <= stop)
-            for quantity, value in link_stress.worst(found, columns, window).items():
+            for quantity, (value, path) in link.stress_figures(found, columns, window).items():
                 key = f"stress_{quantity}_{state}_v"
                 figures[key] = max(figures.get(key, -np.inf), value)
-            named = set()
-            for value, path, quantity in link_stress.ranking(found, columns, window,
-                                                             2 * len(found)):
-                if quantity not in named:
-                    named.add(quantity)
-                    print(f"# {state}: {quantity} {value:.3f} at {path}", file=sys.stderr)
+                print(f"# {state}: {quantity} {value:.3f} at {path}", file=sys.stderr)
     return {f"series_{name}": value for name, value in figures.items()}, cpu
 
 
@@ -297,7 +292,7 @@ def main():
                    for state, (start, stop) in STATES.items()}
         windows["max"] = None
         for state, window in windows.items():
-            for quantity, value in link_stress.worst(found, columns, window).items():
+            for quantity, (value, _) in link.stress_figures(found, columns, window).items():
                 key = f"stress_{quantity}_{state}_v"
                 stress[key] = max(stress.get(key, -np.inf), value)
 

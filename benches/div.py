@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 import numpy as np
 
-from weir import kit, measure, ngspice
-from benches import simulate, stress
+from weir import kit, measure, ngspice, stress
+from benches import simulate
 
 EDGE_S = 20e-12
 SOURCE_OHM = 50
@@ -56,7 +56,7 @@ wrdata {name}.dat v(clk_ctl) v(half) i(vcc) i(vdd)
 def main():
     corner = kit.corner_from_env()
     cells = kit.cell_netlist(["div2"])
-    found = stress.devices(cells, "div2", "xdiv2", ["inp", "inn", "half", "vcc", "vdd", "0", "vbn"])
+    found = stress.flatten(cells, "xdiv2 inp inn half vcc vdd 0 vbn div2")
     nodes = stress.probe_nodes(found)
     folder = simulate.folder("div")
     failed = []

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from weir import kit, measure, ngspice  # noqa: E402
+from weir import kit, measure, ngspice, stress  # noqa: E402
 from weir.deck import node_sets  # noqa: E402
 import line_support as support  # noqa: E402
 
@@ -41,13 +41,13 @@ def note(text):
 
 # ---------------------------------------------------------------- deck -------
 
-def schedule(period_s):
+def schedule(period_s, walk=None):
     """Walk entries with their start times; hold times vary so codes change at many phases.
 
     A measured state is held near three periods: the output settles for one to two
     periods after a weight step, and the last rise of the hold is the one measured.
     """
-    walk = support.controller_walk()
+    walk = support.controller_walk() if walk is None else list(walk)
     times = []
     now = START_PERIODS * period_s
     for index, entry in enumerate(walk):
@@ -181,14 +181,13 @@ def seeds(corner, band_name, netlist, header, folder):
     return start, first.cpu_s + second.cpu_s
 
 
-def build_deck(corner, band_name, netlist, header, start):
-    """The loaded line's walk deck, its operating point seeded by the node sets START."""
+def build_deck(corner, band_name, netlist, header, start, walk=None, devices=()):
+    """The loaded line's walk deck, its operating point seeded by the node sets START, with
+    stress probes on DEVICES."""
     _, frequency = BANDS[band_name]
     period = 1.0 / frequency
-    walk, times, stop = schedule(period)
+    walk, times, stop = schedule(period, walk)
     rows = instances(netlist)
-    line_rows = [r.split() for r in rows if r.split()[0] in LINE_INSTANCES]
-    devices = support.flatten(line_rows, support.subcircuits(netlist))
     lines = [f"* line bench, {band_name} band, {corner.name}", header, netlist, ""]
     lines += sources(corner, band_name, netlist, walk, times)
     lines += rows
@@ -202,7 +201,7 @@ def build_deck(corner, band_name, netlist, header, start):
         "run",
         "wrdata line.dat v(outp)-v(outn) i(vcc) i(vdd)",
     ]
-    lines += support.stress_lines(devices)
+    lines += stress.probe_lines(devices)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), walk, times, stop, devices
 
@@ -260,16 +259,19 @@ def main():
     netlist = kit.cell_netlist(cells)
     header = kit.header(corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "line")) / corner.name
+    line_devices = stress.flatten(netlist, [row for row in instances(netlist)
+                                            if row.split()[0] in LINE_INSTANCES])
     cpu = 0.0
 
     for band_name in ("hi", "lo"):
         _, frequency = BANDS[band_name]
         start, seed_cpu = seeds(corner, band_name, netlist, header, folder)
-        deck, walk, times, stop, devices = build_deck(corner, band_name, netlist, header, start)
+        deck, walk, times, stop, devices = build_deck(corner, band_name, netlist, header, start,
+                                                      devices=line_devices)
         result = ngspice.run(deck, folder, f"line_{band_name}")
         cpu += seed_cpu + result.cpu_s
         found = analyse(result, walk, times, stop, 1.0 / frequency)
-        stress = support.worst_stress(result.values, devices)
+        worst = stress.fold(stress.measured(result.values, devices)["run"])
 
         figure(f"span_{band_name}_ps", found["span"] * 1e12)
         figure(f"cover_{band_name}", found["cover"])
@@ -277,10 +279,11 @@ def main():
         figure(f"fine_end_step_max_{band_name}_ps", found["step_max"] * 1e12)
         figure(f"min_pulse_{band_name}_pct", found["pulse_pct"])
         figure(f"line_current_{band_name}_ma", found["current"] * 1e3)
-        figure(f"stress_vce_max_v_{band_name}", stress["vce"][0])
-        figure(f"stress_vbc_fwd_max_v_{band_name}", stress["vbc"][0])
-        figure(f"stress_mos_max_v_{band_name}", stress["mos"][0])
-        for kind, (value, path) in stress.items():
+        figure(f"stress_vce_max_v_{band_name}", worst["vce"][0])
+        figure(f"stress_vbc_fwd_max_v_{band_name}", worst["vbc"][0])
+        figure(f"stress_mos_max_v_{band_name}", worst["mos"][0])
+        figure(f"stress_mos_vgb_max_v_{band_name}", worst["vgb"][0])
+        for kind, (value, path) in worst.items():
             note(f"  worst {kind} {value:.3f} V at {path}")
 
     figure("cpu_s", cpu)

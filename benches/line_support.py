@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# line_support.py  code walk and device stress for the line bench
+# line_support.py  code walk, delays and pulses for the line bench
 # -----------------------------------------------------------------------------
 import re
 
@@ -105,83 +105,3 @@ def narrowest_outside(time_s, value, start_s, excluded):
         raise measure.MeasureError("no pulse left to check")
     return float(min(keep))
 
-
-# ---------------------------------------------------------------- stress -----
-
-PINS = {"npn13g2": ("c", "b", "e"), "sg13_lv_nmos": ("d", "g", "s"), "sg13_lv_pmos": ("d", "g", "s")}
-
-
-def subcircuits(netlist):
-    """Instance lines of every .subckt, with its port names."""
-    found = {}
-    name = None
-    for raw in netlist.replace("\n+", " ").splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            ports = [w for w in words[2:] if "=" not in w]
-            found[name] = (ports, [])
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0].lower().startswith("x"):
-            found[name][1].append(words)
-    return found
-
-
-def flatten(instances, library, prefix=""):
-    """Devices under INSTANCES as (path, kind, node names), hierarchical as ngspice names them."""
-    devices = []
-    for words in instances:
-        nodes = [w for w in words[1:] if "=" not in w]
-        cell = nodes[-1].lower()
-        nodes = nodes[:-1]
-        path = prefix + words[0].lower()
-        if cell in PINS:
-            devices.append((path, cell, nodes[:3]))
-        elif cell in library:
-            ports, inner = library[cell]
-            mapping = dict(zip(ports, nodes))
-            mapped = []
-            for line in inner:
-                nets = [w for w in line[1:] if "=" not in w]
-                out = [line[0]] + [mapping.get(w, f"{path}.{w}") for w in nets[:-1]] + [nets[-1]]
-                mapped.append(out)
-            devices += flatten(mapped, library, prefix=path + ".")
-    return devices
-
-
-def node(name):
-    return "0" if name in ("0", "gnd") else f"v({name})"
-
-
-def stress_lines(devices):
-    """ngspice control lines that print the worst stress of every device."""
-    lines = []
-    for index, (_, cell, (one, two, three)) in enumerate(devices):
-        a, b, c = node(one), node(two), node(three)
-        if cell == "npn13g2":
-            lines.append(f"let sx_vce_{index} = vecmax({a}-{c})")
-            lines.append(f"let sx_vbc_{index} = vecmax({b}-{a})")
-            lines.append(f"print sx_vce_{index}")
-            lines.append(f"print sx_vbc_{index}")
-        else:
-            lines.append(f"let sx_gs_{index} = vecmax(abs({b}-{c}))")
-            lines.append(f"let sx_ds_{index} = vecmax(abs({a}-{c}))")
-            lines.append(f"print sx_gs_{index}")
-            lines.append(f"print sx_ds_{index}")
-    return lines
-
-
-def worst_stress(values, devices):
-    """Worst VCE, base-collector forward bias and MOS voltage, with the device of each."""
-    worst = {}
-    for kind, keys in (("vce", ("vce",)), ("vbc", ("vbc",)), ("mos", ("gs", "ds"))):
-        found = [(values[f"sx_{key}_{i}"], devices[i][0]) for i in range(len(devices))
-                 for key in keys if f"sx_{key}_{i}" in values]
-        if not found:
-            raise measure.MeasureError(f"no {kind} stress figures")
-        worst[kind] = max(found)
-    return worst

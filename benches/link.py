@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import link_stress
-from weir import kit, measure, ngspice
+from weir import kit, measure, ngspice, stress
 from weir.deck import node_sets, statement
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -315,8 +314,8 @@ def run(corner, folder, name, title, cells, body, t_end, vectors, ends, stress_l
     checked for stress."""
     power = supplies(corner, folder)
     start, start_cpu = nodesets(corner, folder, name, cells, power, body, ends)
-    found = link_stress.devices(cells, stress_lines) if stress_lines else []
-    wanted = list(dict.fromkeys(list(vectors) + link_stress.nodes_of(found)))
+    found = stress.flatten(cells, stress_lines) if stress_lines else []
+    wanted = list(dict.fromkeys(list(vectors) + stress.probe_nodes(found)))
     text = deck(corner, title, cells, body, t_end, wanted, power, start)
     result = ngspice.run(text, folder, name)
     result.cpu_s += start_cpu
@@ -325,6 +324,16 @@ def run(corner, folder, name, title, cells, body, t_end, vectors, ends, stress_l
         raise ngspice.SimulationError(f"{name}: {data.shape[1]} columns for {len(wanted)} vectors")
     columns = {v: data[:, k] for k, v in enumerate(wanted)}
     return time_s, columns, result, found
+
+
+# The link benches count the gate against the drain in their MOS figure.
+STRESS_FIGURES = {"vce": ("vce",), "vbc": ("vbc",), "mos": ("vgs", "vgd", "vds"),
+                  "mos_vgb": ("vgb",)}
+
+
+def stress_figures(found, columns, keep=None):
+    """Worst stress of the devices FOUND at the samples KEEP selects: figure -> (volts, path)."""
+    return stress.fold(stress.worst(found, columns, keep), STRESS_FIGURES)
 
 
 # -----------------------------------------------------------------------------

@@ -13,9 +13,12 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import json  # noqa: E402
+
 from benches import calibrate, channel, corrector, link, pd  # noqa: E402
 from benches.cosim import cosim  # noqa: E402
-from weir import codes, deck, kit, measure, ngspice  # noqa: E402
+from weir import codes, deck, kit, measure, model, ngspice  # noqa: E402
+from weir.loopbench import run_controller  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -431,6 +434,24 @@ def update_cycles(position):
     return np.arange(first, len(position) - 1, UPDATE_CYCLES)
 
 
+def settling_updates(samples, position):
+    """The first UPDATES updates as (moment, direction, position), from the position
+    at the middle of each controller cycle."""
+    ends = update_cycles(position)
+    if ends.size < UPDATES:
+        raise measure.MeasureError(f"the settling run ended after {ends.size} of {UPDATES} updates")
+    return [(samples[k], int(position[k + 1] - position[k + 1 - UPDATE_CYCLES]), int(position[k + 1]))
+            for k in ends[:UPDATES]]
+
+
+def absorb_time(updates, tracking_s):
+    """From tracking's start to the first update within one step of where the last
+    HELD_UPDATES settle."""
+    centre = float(np.mean([u[2] for u in updates[-HELD_UPDATES:]]))
+    first = next(k for k, u in enumerate(updates) if abs(u[2] - centre) <= 1)
+    return float(updates[first][0] - tracking_s)
+
+
 def judge_settling(corner, fit, time_s, wave, offset_s):
     """The first UPDATES updates: directions against the error, absorption and the held dither.
 
@@ -453,12 +474,7 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), tracking[0])
     samples = ctl[:-1] + 0.5 * np.diff(ctl)
     position = np.rint(positions_from_line(fit, np.interp(samples, time_s, wave["tline"])))
-    ends = update_cycles(position)
-    if ends.size < UPDATES:
-        raise measure.MeasureError(f"the settling run ended after {ends.size} of {UPDATES} updates")
-    ends = ends[:UPDATES]
-    updates = [(samples[k], int(position[k + 1] - position[k + 1 - UPDATE_CYCLES]),
-                int(position[k + 1])) for k in ends]
+    updates = settling_updates(samples, position)
 
     def error_before(moment, span_s):
         inside = (feedback > moment - span_s) & (feedback <= moment)
@@ -483,8 +499,6 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     held_errors = errors[held & (feedback <= updates[-1][0])]
     if held_errors.size == 0:
         raise measure.MeasureError("no feedback edge while the code is held")
-    centre = float(np.mean(final))
-    first = next(k for k, u in enumerate(updates) if abs(u[2] - centre) <= 1)
     found = {
         # the code moved up to a controller cycle before its sample
         "first_update_s": float(updates[0][0]) - DIVIDE * PERIOD,
@@ -496,7 +510,7 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
         "held_span": max(final) - min(final),
         "held_error_s": float(np.mean(held_errors)),
         "held_error_range_s": float(np.ptp(held_errors)),
-        "absorb_s": updates[first][0] - tracking[0],
+        "absorb_s": absorb_time(updates, tracking[0]),
         "tracking_s": float(tracking[0]),
         "errors": (feedback, errors),
         "positions": (samples, position),
@@ -504,6 +518,50 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     found["settled"] = (wrong == 0 and checked >= 2 and found["held_span"] <= 2
                         and abs(found["held_error_s"]) <= step_s + PD_LIMIT_S)
     return found
+
+
+# ---------------------------------------------------------------------------
+# the same start on the loop model
+# ---------------------------------------------------------------------------
+def tracking_file(corner, fit, offset_s):
+    """The model's tracking file from this run's own sweeps: the fitted line in the
+    high band (also given as the low band, which the run never selects), the copy
+    path measured whole at the calibrated mirror code, the detector offset and the
+    divider. The loop bench measures no metastable band or detector latency; both
+    are zero here, the latency being far below a controller cycle."""
+    def band():
+        line = lambda position: fit.delay_s(position) * 1e12
+        return {"frequency_hz": FREQUENCY, "coarse_ps": [line(codes.FINE_STEPS * k) for k in range(codes.TAPS + 1)],
+                "even_cell": 2, "odd_cell": 3,
+                "even_fine_ps": [line(2 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)],
+                "odd_fine_ps": [line(3 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)]}
+    return {"generator": "benches/loop.py, from the settling run's own fit", "corner": corner.name,
+            "line": {"hi": band(), "lo": band()}, "copy_ps": fit.copy_s * 1e12,
+            "detector": {"offset_ps": offset_s * 1e12, "band_ps": 0.0, "latency_ps": 0.0},
+            "divider": {"ratio": DIVIDE, "delay_ps": fit.divider_s * 1e12},
+            "base": {"2.0e9": fit.base_s * 1e12, "1.0e9": fit.base_s * 1e12}}
+
+
+def model_settling(corner, fit, start, mirror, offset_s, folder):
+    """Absorption time of the settling run's phase step on the model, in s, and the updates."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "parameters.json"
+    data = tracking_file(corner, fit, offset_s)
+    model.parse(data)
+    parameters.write_text(json.dumps(data, indent=1) + "\n")
+    report = folder / "report.json"
+    report.unlink(missing_ok=True)
+    state = {"frequency_hz": FREQUENCY, "position": int(start), "coarse": mirror[0], "trim": mirror[1],
+             "votes": TRACK_VOTES, "blank": TRACK_BLANK, "first_blank": FIRST_BLANK,
+             "cycles": SETTLE_RUN_CYCLES + 1}
+    run_controller(folder / "cocotb", "agree_case", ROOT / "benches",
+                   {"DLL_MODEL_PARAMETERS": str(parameters), "DLL_MODEL_REPORT": str(report),
+                    "DLL_AGREE_START": json.dumps(state)})
+    if not report.exists():
+        raise measure.MeasureError("the model's settling case wrote no report")
+    found = json.loads(report.read_text())["agree"]
+    updates = settling_updates(np.array(found["samples_s"]), np.array(found["position"]))
+    return absorb_time(updates, found["tracking_s"]), updates
 
 
 # ---------------------------------------------------------------------------
@@ -759,6 +817,14 @@ def main():
                settle_error_ps=settled["held_error_s"] * 1e12,
                settle_error_range_ps=settled["held_error_range_s"] * 1e12,
                settle_settled=int(settled["settled"]))
+        try:
+            absorb_s, model_updates = model_settling(corner, fit, start, mirror, offset_s, folder / "agree")
+        except (measure.MeasureError, model.ModelError) as error:
+            print(f"loop: model not compared: {error}", file=sys.stderr)
+        else:
+            print("loop: model positions " + " ".join(str(u[2]) for u in model_updates), file=sys.stderr)
+            record(model_absorb_ns=absorb_s * 1e9,
+                   agree_pct=100 * abs(absorb_s - settled["absorb_s"]) / settled["absorb_s"])
 
     # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))

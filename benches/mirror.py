@@ -10,15 +10,13 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import calibrate, channel, link, link_stress
+from benches import calibrate, channel, link, replica
 from weir import kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 COARSE = range(8)
 TRIM_FULL = 31
 EXTRA_TRIMS = {0: (1, 15, 16), 7: (1, 15, 16)}
-STEP_AT = link.STEP_AFTER_S
-END = STEP_AT + 7e-9
 
 
 def codes():
@@ -28,22 +26,6 @@ def codes():
         found += [(coarse, 0), (coarse, TRIM_FULL)]
         found += [(coarse, trim) for trim in EXTRA_TRIMS.get(coarse, ())]
     return found
-
-
-def control_nodes(coarse, trim):
-    sel = " ".join("vdd" if k <= coarse else "0" for k in range(8))
-    bits = " ".join("vdd" if (trim >> k) & 1 else "0" for k in range(5))
-    return f"{sel} {bits}"
-
-
-def copy(name, corner, coarse, trim):
-    return (
-        link.cml_drive(f"{name}in", corner, *link.disarmed_step(STEP_AT), END)
-        + link.copy_bias(name)
-        + f"x{name}tx {name}inp {name}inn 0 vdd {name}a vcc vdd 0 {name}vbn tx\n"
-        + f"x{name}cr {name}a {name}b {control_nodes(coarse, trim)} vcc vdd 0 ch_rep\n"
-        + link.far_end(name, f"{name}b", corner)
-    )
 
 
 def cover(delays):
@@ -61,25 +43,22 @@ def cover(delays):
 def main():
     corner = kit.corner_from_env()
     folder = ROOT / "build" / "mirror" / corner.name
-    cells = link.netlist(["tx", "ch_rep"] + link.top_die_cells() + link.bias_cells(),
-                         link.top_die_levels())
+    cells = replica.cells()
 
     # one deck a code: two top dies in one deck can stop the operating point converging
     delays, worst, cpu = {}, {}, 0.0
     for coarse, trim in codes():
-        body = copy("m", corner, coarse, trim)
+        body = replica.copy("m", corner, coarse, trim)
         stress_lines = (
             "xmtx minp minn 0 vdd ma vcc vdd 0 mvbn tx\n"
-            f"xmcr ma mb {control_nodes(coarse, trim)} vcc vdd 0 ch_rep\n"
+            f"xmcr ma mb {replica.control_nodes(coarse, trim)} vcc vdd 0 ch_rep\n"
         )
         time_s, columns, result, found = link.run(
-            corner, folder, f"code{coarse}_{trim}", "mirror code sweep", cells, body, END,
-            ["minp", "minn", "mb"], [("m", "mb")], stress_lines)
+            corner, folder, f"code{coarse}_{trim}", "mirror code sweep", cells, body,
+            replica.END, ["minp", "minn", "mb"], [("m", "mb")], stress_lines)
         cpu += result.cpu_s
-        drive = columns["minp"] - columns["minn"]
-        delays[(coarse, trim)] = link.step_delay(time_s, drive, columns["mb"], STEP_AT,
-                                                 END - 0.05e-9)
-        for quantity, value in link_stress.worst(found, columns).items():
+        delays[(coarse, trim)] = replica.step_delay(time_s, columns, "m")
+        for quantity, (value, _) in link.stress_figures(found, columns).items():
             worst[quantity] = max(worst.get(quantity, -np.inf), value)
 
     order = [delays[(0, t)] for t in (0, 1, 15, 16, TRIM_FULL)]
@@ -100,6 +79,7 @@ def main():
     figures["stress_vce_max_v"] = worst["vce"]
     figures["stress_vbc_max_v"] = worst["vbc"]
     figures["stress_mos_max_v"] = worst["mos"]
+    figures["stress_mos_vgb_max_v"] = worst["mos_vgb"]
     figures["top_die_stand_in"] = 0.0 if link.top_die_ready() else 1.0
     figures["cpu_s"] = cpu
 
@@ -261,7 +241,6 @@ def retarget(text, instance, suffix):
 def top_die_trials(corner, capacitance, folder, parameters):
     """Echo calibration trials whose channel-side top die carries PARAMETERS; the seeds
     stay nominal, as starting points only."""
-    # calibrate imports this bench, so its trials are adapted here, not subclassed
     trials = calibrate.Trials(corner, capacitance, folder)
     trials.cells = top_die_copy(trials.cells, parameters, SUFFIX)
     plain = trials.deck
@@ -344,12 +323,15 @@ def wrapped(difference, period):
     return (difference + period / 2) % period - period / 2
 
 
-def clock_input(name, corner):
+def clock_edges():
     """The disarming pulse, which fires the echo and leaves the keeper alone, then the clock."""
     times, states = link.clock(CLOCK_AT, CLOCK_END, CLOCK_PERIOD)
     pulse_times, pulse_states = link.disarm_pulse()
-    return link.cml_drive(f"{name}in", corner, pulse_times + times, pulse_states + states,
-                          CLOCK_END)
+    return pulse_times + times, pulse_states + states
+
+
+def clock_input(name, corner):
+    return link.cml_drive(f"{name}in", corner, *clock_edges(), CLOCK_END)
 
 
 def channel_clock(name, corner, capacitance):
@@ -362,13 +344,7 @@ def channel_clock(name, corner, capacitance):
 
 
 def mirror_clock(name, corner, code):
-    return (
-        clock_input(name, corner) + link.copy_bias(name)
-        + f"x{name}tx {name}inp {name}inn 0 vdd {name}a vcc vdd 0 {name}vbn tx\n"
-        + f"x{name}cr {name}a {name}b {control_nodes(*calibrate.split_code(code))} "
-        + "vcc vdd 0 ch_rep\n"
-        + link.far_end(name, f"{name}b", corner)
-    )
+    return replica.path(name, corner, *calibrate.split_code(code), *clock_edges(), CLOCK_END)
 
 
 def clock_delay(corner, folder, name, cells, body, side):
@@ -409,8 +385,7 @@ def channel_cases(corner, chan_ps, capacitance, folder, cases):
             found[case] = (code, arrival)
             cpu += spent
 
-    mirror_cells = link.netlist(["tx", "ch_rep"] + link.top_die_cells() + link.bias_cells(),
-                                link.top_die_levels())
+    mirror_cells = replica.cells()
     copies = {}
     for case, (code, arrival) in found.items():
         if code not in copies:

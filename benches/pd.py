@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from weir import kit, measure, ngspice  # noqa: E402
-from benches import simulate, stress  # noqa: E402
+from weir import kit, measure, ngspice, stress  # noqa: E402
+from benches import simulate  # noqa: E402
 
 PERIOD_S = 0.5e-9
 START_S = 0.1e-9
@@ -141,7 +141,7 @@ def output_check(header, corner, folder):
     rises = rise_times(delays)
     stop_s = rises[-1] + READ_S
     cells = kit.cell_netlist(["bias", "pd"])
-    found = stress.devices(cells, "pd", "xpd", ["ref", "fb", "early", "edge_ok", "vcc", "vdd", "0", "vbn"])
+    found = stress.flatten(cells, "xpd ref fb early edge_ok vcc vdd 0 vbn pd")
     nodes = stress.probe_nodes(found)
     lines, count = simulate.wrdata_lines(f"{name}_nodes", nodes)
     result = simulate.run(lambda options, hints: deck(header, corner, delays, stop_s, name, lines, options, hints),

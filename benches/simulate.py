@@ -5,10 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from weir import kit, ngspice
-from benches import stress
+from weir import kit, ngspice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,17 +43,18 @@ def read_groups(result, name, nodes, count, per_line=40):
     return time_s, table
 
 
+STRESS_NAMES = {"vce": "stress_vce_max_v", "vbc": "stress_vbc_fwd_max_v",
+                "mos": "stress_mos_max_v", "vgb": "stress_mos_vgb_max_v"}
+
+
 def stress_figures(prefix, found, table, mask=None):
     """Print the worst stress of one state; returns the list of limits broken."""
-    if mask is not None:
-        table = {node: np.asarray(value)[mask] for node, value in table.items()}
-    result, where = stress.worst(found, table)
-    print(f"{prefix}stress_vce_max_v = {result['vce']:.3f}")
-    print(f"{prefix}stress_vbc_fwd_max_v = {result['vbc']:.3f}")
-    print(f"{prefix}stress_mos_max_v = {result['mos']:.3f}")
-    broken = stress.violations(result)
+    figures = stress.fold(stress.worst(found, table, mask))
+    for key, name in STRESS_NAMES.items():
+        print(f"{prefix}{name} = {figures[key][0]:.3f}")
+    broken = stress.broken(figures)
     for key in broken:
-        print(f"stress over its limit: {key} at {where[key]}", file=sys.stderr)
+        print(f"stress over its limit: {key} at {figures[key][1]}", file=sys.stderr)
     return broken
 
 

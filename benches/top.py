@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import top_bias, top_stress
-from weir import kit, measure, ngspice
+from benches import top_bias
+from weir import kit, measure, ngspice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bterm", "conv", "echo_drv", "idle_det", "dll_top"]
@@ -46,9 +46,9 @@ ECHO_STEP_MIN_MV = 100.0
 # The echo is one to two times tx's current; its tail repeats tx's eight
 # units, and 5 % covers their different VCE.
 ECHO_RATIO = (0.95, 2.0)
-VCE_MAX_V = 1.6
-VBC_MAX_V = 0.4
-MOS_MAX_V = 1.32
+STRESS_NAMES = {"vce": "stress_vce_max_v", "vbc": "stress_vbc_fwd_max_v",
+                "vgs": "stress_mos_vgs_max_v", "vds": "stress_mos_vds_max_v",
+                "vgb": "stress_mos_vgb_max_v"}
 
 
 def tx_current(frequency, plan, unit_a):
@@ -207,9 +207,7 @@ def conv_delay(time_s, b_end, clock, level, threshold, start, stop):
 
 def run_case(corner, bias, frequency, channel_ps, plan, folder):
     netlist = kit.cell_netlist(BLOCKS)
-    subcircuits = top_stress.parse_subcircuits(netlist)
-    devices = top_stress.flatten(subcircuits, "dll_top", "xtop",
-                                 ["b", "clk_top", "vcc", "vdd", "0", "vbn"])
+    devices = stress.flatten(netlist, "xtop b clk_top vcc vdd 0 vbn dll_top")
     _, marks = tx_current(frequency, plan, bias[1])
     pulse = marks["pulse"]
     windows = {"idle": (marks["idle_start"] + 25e-9, pulse),
@@ -217,7 +215,7 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
                "clock": (pulse + 5e-9, pulse + RUN_S[plan])}
     if "gap" in marks:
         windows["gap"] = (marks["gap"], marks["end"])
-    lines = top_stress.control_lines(devices, windows)
+    lines = stress.probe_lines(devices, windows)
     text, marks = deck(corner, bias, frequency, channel_ps, plan, lines)
     name = f"top_{frequency / 1e9:g}g_{channel_ps}ps_{plan}"
     result = ngspice.run(text, folder, name)
@@ -298,7 +296,9 @@ def run_case(corner, bias, frequency, channel_ps, plan, folder):
         figures["min_pulse_pct"] = 100.0 * measure.narrowest_pulse(t, vc, level) / period
 
     # stress
-    worst = top_stress.worst(result.values, devices, windows)
+    measured = stress.measured(result.values, devices, windows)
+    worst = {(state, quantity): result_of[quantity] for state, result_of in measured.items()
+             for quantity in STRESS_NAMES}
     return figures, worst
 
 
@@ -310,7 +310,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "top")) / corner.name
     bias = top_bias.unit_tail(corner, folder)
     failures = []
-    stress = {}
+    worst_seen = {}
     print(f"vbn_v = {bias[0]:.4f}")
     print(f"tx_ma = {TX_UNITS * bias[1] * 1e3:.4g}")
     cases = [(1e9, 300, "long"), (2e9, 300, "long"), (2e9, 100, "short"),
@@ -324,14 +324,14 @@ def main():
         tag = f"{frequency / 1e9:g}g_{channel_ps}ps" + (f"_{plan}" if plan in STOP_HIGH_S else "")
         try:
             figures, worst = run_case(corner, bias, frequency, channel_ps, plan, folder)
-        except (ngspice.SimulationError, measure.MeasureError, top_stress.NetlistError) as exc:
+        except (ngspice.SimulationError, measure.MeasureError, stress.StressError) as exc:
             print(f"# {tag}: {exc}", file=sys.stderr)
             failures.append(tag)
             continue
         for key, value in figures.items():
             print(f"{key}_{tag} = {value:.4g}")
         for key, value in worst.items():
-            stress[key] = max(stress.get(key, (-1e9, "")), value)
+            worst_seen[key] = max(worst_seen.get(key, (-1e9, "")), value)
         if plan == "long" and abs(figures["duty_pct"] - 50.0) > DUTY_LIMIT_PCT:
             failures.append(f"duty_{tag}")
         if "min_pulse_pct" in figures and figures["min_pulse_pct"] < RUNT_LIMIT_PCT:
@@ -346,13 +346,10 @@ def main():
                 and figures["echo_a_step_mv"] < ECHO_STEP_MIN_MV):
             failures.append(f"echo_step_{tag}")
 
-    limits = {"vce": VCE_MAX_V, "vbc": VBC_MAX_V, "vgs": MOS_MAX_V, "vds": MOS_MAX_V}
-    names = {"vce": "stress_vce_max_v", "vbc": "stress_vbc_fwd_max_v",
-             "vgs": "stress_mos_vgs_max_v", "vds": "stress_mos_vds_max_v"}
-    for (state, quantity), (value, device) in sorted(stress.items()):
-        print(f"{names[quantity]}_{state} = {value:.3f}")
-        if value > limits[quantity]:
-            print(f"# {names[quantity]}_{state} at {device}", file=sys.stderr)
+    for (state, quantity), (value, device) in sorted(worst_seen.items()):
+        print(f"{STRESS_NAMES[quantity]}_{state} = {value:.3f}")
+        if value > stress.LIMITS[quantity]:
+            print(f"# {STRESS_NAMES[quantity]}_{state} at {device}", file=sys.stderr)
             failures.append(f"{quantity}_{state}")
     if failures:
         print("# failed: " + " ".join(failures), file=sys.stderr)

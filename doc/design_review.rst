@@ -328,6 +328,82 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - The loop bench's window (``loop.window_decisions``,
        ``loop.window_against``, ``loop.window_periods``), with unit tests on
        synthetic clocks.
+   * - 30
+     - At slow, 2.0 GHz, adjacent high-band taps sit about 215 ps (155
+       degrees) apart, so the interpolator's output at mid code falls to 0.22
+       of its input swing (about 100 mV peak to peak against 330 mV at typ)
+       and ``tx`` hardly switches; the fine steps crowd at mid code.
+     - high
+     - ``pi_buf`` (two limiting CML stages) between ``pi`` and the split into
+       ``tx`` and ``tx_rep``; a speed trim in ``dl_cell`` (finding 35).
+     - Not yet covered: ``pi_buf`` and the every-code rows of the line bench
+       are not built; listed on ``signoff/pending``.
+   * - 31
+     - A pulse sees each coarse capacitor of ``ch_rep`` whole, the 2.0 GHz
+       clock sees it through its switch (27 ps), so at the echo's code the
+       copy's clock delay falls short of the channel's: skew 29.1 ps at typ
+       on the 300 ps channel.
+     - high
+     - Wider coarse switches, and a coarse-code-dependent offset added to the
+       mirror code after the search.
+     - Not yet covered: the correction is not built; the loop bench's skew
+       at 300 ps shows the case (``skew`` on ``signoff/pending``).
+   * - 32
+     - The plan's line table used a fast-to-slow spread of 2.24 where the kit
+       gives 2.65, which understated the slow cell and the dither.
+     - medium
+     - The plan's tables use the kit's spread, with the dither term the
+       largest step over every code at slow.
+     - Not yet covered: the every-code rows of the line bench are not built.
+   * - 33
+     - The remaining benches would take CI past six CPU-hours.
+     - medium
+     - A CPU budget per bench, faults aimed at short benches, loop rows under
+       50 CPU-minutes each, CI under 85 minutes of wall time.
+     - The README gives CI's wall and CPU time and each loop cell's CPU from
+       the CI run; the model bench prints its CPU (``model.cpu_s``).
+   * - 34
+     - A mirror correction measured at typ alone leaves the copy tens of
+       picoseconds short at slow and long at fast on the 300 ps channel,
+       because the switches' resistance spreads by 0.83 to 1.39.
+     - high
+     - The correction scaled by a measure of the corner and by the reference
+       frequency squared, with entries from the mirror bench at three
+       corners.
+     - Not yet covered: the correction is not built. The model already
+       scales the copy's clock shortfall by the frequency squared between its
+       1.0 and 2.0 GHz sweeps (``weir/model.py``).
+   * - 35
+     - With taps 0.4 of a period apart no slewing of the interpolator's
+       inputs evens its steps: they run from 1.6 to 15.6 ps at slow.
+     - high
+     - A two-bit speed trim in ``dl_cell`` picked by the band search from
+       the measured taps per period.
+     - Not yet covered: the speed trim is not built.
+   * - 36
+     - A correction added to the trim can pass the 31 trim steps (a coarse
+       cell is about 26), leaving the copy about 13 ps short on channels of
+       274 to 285 ps at typ.
+     - high
+     - The corrected code carries into the next coarse cell at the capacitor
+       ratio.
+     - Not yet covered: the correction is not built.
+   * - 37
+     - The skew budget's lines were tighter than the rows that verify them, so
+       a design passing every row could sum to 23.6 ps.
+     - medium
+     - The rows carry the budget's values (copy within 4 ps, largest
+       high-band step 6 ps); the budget sums to 18.4 ps.
+     - Not yet covered: those own rows of the line and mirror benches are not
+       built.
+   * - 38
+     - CI's budget left out the every-code sweep and the model fault.
+     - medium
+     - The sweep covers every fine code of two adjacent cells in parallel
+       decks; the model fault is budgeted on the model bench.
+     - The model fault (``pd_edge_ok_inverted``) reruns the model bench at
+       three corners in the CI run; the README gives its CPU. The every-code
+       sweep is not built.
    * - R2.1
      - With the trim at mid-scale during the coarse trials, a channel between
        coarse cells (133 ps at typ) leaves a remainder that the trim cannot

@@ -982,3 +982,19 @@ Judged from 45 ns, the same cell reads 50.7 % duty and 29.1 ps of skew
 (direct run of the loop bench, schematic): ``fb`` sits within 0.6 ps of
 ``clk_base`` and ``clk_top`` 23 ps from it, the copy path's shortfall of
 design failure 36, which the reading at 30 ns had partly hidden.
+
+71. The bias block's cascode PMOS sees 1.365 V from gate to well at fast
+=========================================================================
+
+The device-stress walker now counts sg13_lv gate to bulk, and a PMOS whose
+well sits on ``vcml`` counts its gate against that well. At fast the bias
+block's cascode PMOS ``xmpc``, gate on ``vdd`` and well on ``vcml``, sees
+2.625 V less 1.26 V, 1.365 V against 1.32 V (bias bench, direct run,
+schematic). The earlier walkers read gate to source and drain to source
+only, so the figure was never printed. The same count puts the detector's
+CMOS nodes, which overshoot ``vdd`` by up to 78 mV at fast, at 1.336 to
+1.340 V.
+
+Fix: not made yet. The cascode's gate wants a level that tracks ``vcml``
+(for example ``vcml`` less a fixed drop) rather than ``vdd``; both stand on
+``signoff/pending`` (``stress_bias_vgb``, ``stress_pd``).

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from benches import top, top_stress
+from benches import top
+from weir import stress
 from weir import kit
 
 UNIT_A = 0.5e-3
@@ -49,10 +50,8 @@ def test_long_gap_stays_off_and_restarts_with_a_pulse():
 
 def test_top_die_flattens_with_every_block():
     netlist = kit.level_netlist(top.BLOCKS)
-    subcircuits = top_stress.parse_subcircuits(netlist)
-    devices = top_stress.flatten(subcircuits, "dll_top", "xtop",
-                                 ["b", "clk_top", "vcc", "vdd", "0", "vbn"])
-    names = {device.name for device in devices}
+    devices = stress.flatten(netlist, "xtop b clk_top vcc vdd 0 vbn dll_top")
+    names = {device.path for device in devices}
     assert "xtop.xecho.xqa" in names
     assert "xtop.xidle.xm1" in names
     assert "xtop.xecho.xrn.xmna" in names
@@ -74,7 +73,7 @@ def test_time_points_never_fall(frequency, plan):
 
 def instances(block):
     """Instance lines of BLOCK's own subcircuit, as word lists without parameters."""
-    subcircuits = top_stress.parse_subcircuits(kit.level_netlist([block]))
+    subcircuits = stress.subcircuits(kit.level_netlist([block]))
     return {words[0].lower(): words for words in subcircuits[block][1]}
 
 
@@ -104,7 +103,7 @@ def test_replica_keepers_copy_the_b_end_keeper():
 
 @pytest.mark.parametrize("cell", ["echo_drv_nor", "echo_drv_aoi"])
 def test_every_stack_node_of_the_echo_logic_holds_a_capacitor(cell):
-    subcircuits = top_stress.parse_subcircuits(kit.level_netlist(["echo_drv"]))
+    subcircuits = stress.subcircuits(kit.level_netlist(["echo_drv"]))
     ports, lines = subcircuits[cell]
     plain = [[w for w in words if "=" not in w] for words in lines]
     internal = {net for words in plain if words[-1].lower().startswith("sg13_lv")

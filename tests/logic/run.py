@@ -2,14 +2,19 @@
 # run.py  build and run the controller's cocotb bench on Icarus
 # -----------------------------------------------------------------------------
 import json
+import os
 import sys
 from pathlib import Path
 
-from cocotb_tools.runner import get_results, get_runner
-
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-SOURCES = (ROOT / "rtl" / "sources.f").read_text().split()
+PARAMETERS = ROOT / "tests" / "cases" / "model_typ.json"
+
+# This tree's weir and rtl come first, also for the simulator's Python, which
+# inherits sys.path: a copy of the tree must not run the installed one's RTL.
+sys.path.insert(0, str(ROOT))
+
+from weir.loopbench import run_controller  # noqa: E402
 
 
 def main(build=ROOT / "build" / "dll_ctrl" / "logic"):
@@ -18,26 +23,10 @@ def main(build=ROOT / "build" / "dll_ctrl" / "logic"):
     report = build / "report.json"
     report.unlink(missing_ok=True)
 
-    runner = get_runner("icarus")
-    runner.build(
-        sources=[ROOT / "rtl" / name for name in SOURCES],
-        hdl_toplevel="dll_ctrl",
-        build_dir=build,
-        build_args=["-g2012"],
-        timescale=("1ns", "1ps"),
-        always=True,
-        log_file=build / "build.log",
-    )
-    results = runner.test(
-        test_module="test_dll_ctrl",
-        hdl_toplevel="dll_ctrl",
-        build_dir=build,
-        test_dir=HERE,
-        extra_env={"DLL_LOGIC_REPORT": str(report)},
-        results_xml=str(build / "results.xml"),
-        log_file=build / "test.log",
-    )
-    cases, failures = get_results(results)
+    # the runner lets the caller's environment override its extra variables
+    os.environ["DLL_LOGIC_REPORT"] = str(report)
+    os.environ["DLL_MODEL_PARAMETERS"] = str(PARAMETERS)
+    cases, failures = run_controller(build, "test_dll_ctrl", HERE, {})
     data = json.loads(report.read_text()) if report.exists() else {}
 
     # a reset case that never reported counts as unknown outputs

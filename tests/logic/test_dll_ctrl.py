@@ -1,456 +1,701 @@
 # -----------------------------------------------------------------------------
-# test_dll_ctrl.py  cocotb cases for dll_ctrl around the loop model
+# test_dll_ctrl.py  dll_ctrl cases closed around the loop model
 # -----------------------------------------------------------------------------
-import json
-import os
-from pathlib import Path
+import functools
+from collections import Counter
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import First, RisingEdge, Timer
 
-from loop_model import LoopModel, ModelError
+from weir import codes, model
+from weir.loopbench import OUTPUTS, Bench, locked, now_ps, parameters, record, unknown_bits
 
-OUTPUTS = (
-    "band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim", "tx_en", "tx_rep_en",
-    "fire", "cal_en", "lock", "lol", "lor", "cal_err", "reg_rdata",
-)
-
-ADDR_VERSION = 0x0
-ADDR_STATUS = 0x1
-ADDR_POSITION = 0x2
-ADDR_FINE = 0x3
-ADDR_MIRROR = 0x4
-ADDR_CONTROL = 0x8
-ADDR_PRESET = 0x9
+ADDR_VERSION       = 0x0
+ADDR_STATUS        = 0x1
+ADDR_POSITION      = 0x2
+ADDR_FINE          = 0x3
+ADDR_MIRROR        = 0x4
+ADDR_CONTROL       = 0x8
+ADDR_PRESET        = 0x9
 ADDR_PRESET_MIRROR = 0xA
-ADDR_WAIT = 0xB
+ADDR_WAIT          = 0xB
+ADDR_TIMING        = 0xC
 
-STATE_TRACK = 10
+VERSION        = 0x0001
 STATE_CAL_FAIL = 4
-VERSION = 0x0001
+STATE_TRACK    = 10
 
+# register defaults
+VOTES          = 4
+BLANK          = 3
+SETTLE         = 6
+WAIT           = 125
 
-def unknown_bits(handle):
-    return sum(1 for char in str(handle.value) if char not in "01")
+# status bits from clk_ctl pass a two-flop synchroniser on clk_aon
+SYNC_NS        = 150
 
+HIGH_HZ        = 2.0e9
+LOW_HZ         = 1.0e9
+HIGH_BAND      = 0
+LOW_BAND       = 1
+US             = 1_000_000
+NS             = 1_000
 
-def read(handle):
-    text = str(handle.value)
-    if any(char not in "01" for char in text):
-        raise ModelError(f"{handle._name} is unknown: {text}")
-    return int(text, 2)
-
-
-def record(name, value):
-    path = os.environ.get("DLL_LOGIC_REPORT")
-    if not path:
-        return
-    report = Path(path)
-    data = json.loads(report.read_text()) if report.exists() else {}
-    data[name] = value
-    with open(path, "w") as handle:
-        json.dump(data, handle)
+TRACED = ("fire", "tx_en", "tx_rep_en", "cal_en", "lock", "lol", "lor", "cal_err", "pi_w")
+KEPT = ("band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim")
 
 
 # -----------------------------------------------------------------------------
-# Bench
+# Expectations from the model
 # -----------------------------------------------------------------------------
-class Bench:
-    def __init__(self, dut, model, ctl_ns=8.0, aon_ps=50_000):
-        self.dut = dut
-        self.model = model
-        self.ctl_ps = round(ctl_ns * 1000)
-        self.aon_ps = aon_ps
-        self.errors = []
-        self.ctl_clock = None
-        self.fires = 0
-        self.cal_fires = 0
-        self.lock_drops = 0
-        self.aon_clock = None
-        self.driver = None
-        self.previous = None
-        self.cal_late_fixed = None
+@functools.cache
+def params():
+    return parameters()
 
-    async def start(self, reset_cycles=4):
-        dut = self.dut
-        dut.rst_n.value = 0
-        dut.early.value = 0
-        dut.edge_ok.value = 0
-        dut.cal_late.value = 0
-        dut.reg_we.value = 0
-        dut.reg_addr.value = 0
-        dut.reg_wdata.value = 0
-        self.aon_clock = Clock(dut.clk_aon, self.aon_ps, unit="ps", period_high=self.aon_ps // 2)
-        self.aon_clock.start()
-        self.start_ctl()
-        await Timer(reset_cycles * self.aon_ps, unit="ps")
-        dut.rst_n.value = 1
-        self.driver = cocotb.start_soon(self.drive())
 
-        # the clk_aon reset synchroniser releases two cycles later
-        for _ in range(3):
-            await RisingEdge(dut.clk_aon)
+def new_loop(frequency_hz, channel_ps, seed=1):
+    return model.Loop(params(), frequency_hz, channel_ps, seed)
 
-    def start_ctl(self, ctl_ps=None):
-        if ctl_ps:
-            self.ctl_ps = ctl_ps
-        self.ctl_clock = Clock(self.dut.clk_ctl, self.ctl_ps, unit="ps", period_high=self.ctl_ps // 2)
-        self.ctl_clock.start()
 
-    def stop_ctl(self):
-        self.ctl_clock.stop()
-        self.ctl_clock = None
+def split(code):
+    return code >> 5, code & 31
 
-    def check(self, condition, message):
-        if not condition and len(self.errors) < 20:
-            self.errors.append(f"{cocotb.utils.get_sim_time('ns'):.0f} ns: {message}")
 
-    async def drive(self):
-        dut = self.dut
-        model = self.model
-        while True:
-            await FallingEdge(dut.clk_ctl)
-            try:
-                now = {name: read(getattr(dut, name)) for name in OUTPUTS}
-                line = model.line_ps(now["band"], now["even_sel"], now["odd_sel"], now["pi_w"])
-                mirror = model.mirror_ps(now["mir_sel"], now["mir_trim"])
-            except ModelError as error:
-                self.check(False, str(error))
-                continue
+def codes_at(band, position, mirror):
+    even, odd, weight = codes.line_taps(position)
+    return model.Codes(band, even, odd, weight, *mirror)
 
-            early, edge_ok = model.detector(line, mirror)
-            dut.early.value = early
-            dut.edge_ok.value = edge_ok
-            if now["fire"]:
-                self.fires += 1
-                self.cal_fires += now["cal_en"]
-                late = model.cal_late(mirror) if self.cal_late_fixed is None else self.cal_late_fixed
-                dut.cal_late.value = late
 
-            self.check(not (now["cal_en"] and (now["tx_en"] or now["tx_rep_en"])),
-                       "tx enabled during calibration")
-            if self.previous is not None:
-                before, line_before = self.previous
-                self.check(not (before["fire"] and now["fire"]), "fire wider than one cycle")
-                self.lock_drops += before["lock"] and not now["lock"]
-                if before["tx_en"] and now["tx_en"]:
-                    if before["even_sel"] != now["even_sel"]:
-                        self.check(before["pi_w"] == now["pi_w"] == (1 << 31) - 1,
-                                   "even tap moved while it had weight")
-                    if before["odd_sel"] != now["odd_sel"]:
-                        self.check(before["pi_w"] == now["pi_w"] == 0,
-                                   "odd tap moved while it had weight")
-                    step = model.cell_ps[now["band"]] / 31
-                    self.check(abs(line - line_before) <= 1.01 * step,
-                               f"line jumped {line - line_before:.1f} ps in tracking")
-            self.previous = (now, line)
+def control_ps(loop):
+    return loop.params.ratio * loop.period_ps
 
-    # register access on clk_aon
-    async def write(self, address, data):
-        dut = self.dut
-        await FallingEdge(dut.clk_aon)
-        dut.reg_addr.value = address
-        dut.reg_wdata.value = data
-        dut.reg_we.value = 1
-        await FallingEdge(dut.clk_aon)
-        dut.reg_we.value = 0
 
-    async def read_register(self, address):
-        dut = self.dut
-        await FallingEdge(dut.clk_aon)
-        dut.reg_addr.value = address
-        await RisingEdge(dut.clk_aon)
-        await FallingEdge(dut.clk_aon)
-        return read(dut.reg_rdata)
+def fine_step_ps(band):
+    line = params().bands[band]
+    return max(abs(line.position_ps(p + 1) - line.position_ps(p)) for p in range(codes.LAST))
 
-    async def wait_for(self, condition, timeout_ns, step_ns=20):
-        waited = 0
-        while waited < timeout_ns:
-            if condition():
-                return waited
-            await Timer(step_ns, unit="ns")
-            waited += step_ns
+
+def trim_step_ps():
+    pulse = params().mirror_pulse_ps
+    return max(pulse(c, t + 1) - pulse(c, t) for c in range(codes.TAPS) for t in range(31))
+
+
+def expected_mirror(loop):
+    """The successive search's result, one sampler answer a trial."""
+    code = 0
+    for bit in reversed(range(8)):
+        trial = code | 1 << bit
+        if loop.cal_late(codes_at(HIGH_BAND, 0, split(trial))):
+            code = trial
+    return split(code)
+
+
+def tap_ps(band, tap):
+    return params().bands[band].tap_ps(tap)
+
+
+def cell_point(band, cell, fraction):
+    return tap_ps(band, cell) + fraction * (tap_ps(band, cell + 1) - tap_ps(band, cell))
+
+
+def between(band, position):
+    line = params().bands[band]
+    return (line.position_ps(position) + line.position_ps(position + 1)) / 2
+
+
+def place(loop, band, line_ps, mirror):
+    """Shifts the base path so that the detector's zero lies at LINE_PS on the line."""
+    loop.base_shift_ps = 0.0
+    state = codes_at(band, 0, mirror)
+    shift = line_ps - loop.line_ps(state) + loop.error_ps(state) - loop.params.offset_ps
+    loop.base_shift_ps = model.wrap(shift, loop.period_ps)
+
+
+def zeros(loop, band, mirror):
+    """Positions p where the error less offset turns from early to late between p and p + 1."""
+    found = []
+    for position in range(codes.LAST):
+        before = loop.skew_ps(codes_at(band, position, mirror))
+        after = loop.skew_ps(codes_at(band, position + 1, mirror))
+        if before < 0 <= after and after - before < loop.period_ps / 4:
+            found.append(position + 0.5)
+    return found
+
+
+def search_choice(loop, mirror):
+    """Band and launch position that the search must pick, or None."""
+    per_cell = codes.FINE_STEPS
+    for band in (HIGH_BAND, LOW_BAND):
+        best = None
+        previous = False
+        for k in range(codes.TAPS + 1):
+            error = loop.error_ps(codes_at(band, per_cell * k, mirror))
+            if abs(error - loop.params.offset_ps) <= loop.params.band_ps / 2 + 1.0:
+                raise AssertionError(f"tap {k} of band {band} lies in the detector's metastable band")
+            early, edge_ok = loop.decide(error)
+            if k and previous and not early and edge_ok:
+                score = min(k - 1, codes.TAPS - k)
+                if best is None or score > best[1]:
+                    best = (k, score)
+            previous = early
+        if best and (band == LOW_BAND or 2 <= best[0] <= codes.TAPS - 1):
+            return band, per_cell * (best[0] - 1) + per_cell // 2
+    return None
+
+
+# -----------------------------------------------------------------------------
+# Bench helpers
+# -----------------------------------------------------------------------------
+async def preset(bench, position, band, mirror, wait_cycles=WAIT, control=VOTES << 4 | 1):
+    await bench.write(ADDR_PRESET, position | band << 8)
+    await bench.write(ADDR_PRESET_MIRROR, mirror[0] | mirror[1] << 8)
+    await bench.write(ADDR_WAIT, wait_cycles)
+    await bench.write(ADDR_CONTROL, control)
+
+
+async def rise(dut, name, timeout_ps):
+    """Waits for NAME's next rising edge: True, or False after TIMEOUT_PS."""
+    edge = RisingEdge(getattr(dut, name))
+    found = await First(edge, Timer(timeout_ps, unit="ps"))
+    return found is edge
+
+
+def current(bench):
+    return bench.driver.state()[1]
+
+
+def retained(bench):
+    return tuple(bench.value(name) for name in KEPT)
+
+
+def level_at(trace, name, time_ps):
+    """NAME's value at TIME_PS from the trace, or None before its first change."""
+    level = None
+    for time, value in trace.changes[name]:
+        if time > time_ps:
+            break
+        level = value
+    return level
+
+
+async def lock_rise(bench, after_ps, timeout_ps):
+    """Time of lock's first rise after AFTER_PS, from the trace, or None by TIMEOUT_PS."""
+    def risen():
+        return bench.value("lock") == 1 and bench.trace.times("lock", 1, after_ps)
+
+    if await bench.wait_for(risen, timeout_ps) is None:
         return None
-
-    def value(self, name):
-        return read(getattr(self.dut, name))
-
-    def line(self):
-        return self.model.line_ps(self.value("band"), self.value("even_sel"),
-                                  self.value("odd_sel"), self.value("pi_w"))
-
-    def mirror_code(self):
-        return self.value("mir_sel").bit_length() - 1, self.value("mir_trim")
-
-    async def preset(self, position, band, coarse, trim, wait_cycles=125, control=0x41):
-        await self.write(ADDR_PRESET, position | band << 8)
-        await self.write(ADDR_PRESET_MIRROR, coarse | trim << 8)
-        await self.write(ADDR_WAIT, wait_cycles)
-        await self.write(ADDR_CONTROL, control)
-
-    def finish(self):
-        self.driver.cancel()
-        if self.ctl_clock:
-            self.ctl_clock.stop()
-        self.aon_clock.stop()
-        assert not self.errors, "\n".join(self.errors)
+    return bench.trace.times("lock", 1, after_ps)[0]
 
 
-def locked(bench):
-    return lambda: bench.value("lock") == 1
+def intervals(times):
+    return [later - earlier for earlier, later in zip(times, times[1:])]
+
+
+def check_lock(bench, band):
+    """The held code lies within three fine steps of the model's zero."""
+    state = current(bench)
+    skew = bench.loop.skew_ps(state)
+    limit = 3 * fine_step_ps(band) + params().band_ps
+    assert abs(skew) <= limit, f"locked {skew:.1f} ps from the zero (limit {limit:.1f} ps)"
+    return skew
+
+
+async def preset_lock(dut, frequency_hz, aon_ps=50_000):
+    """A bench preset at the model's zero in the high band, locked."""
+    loop = new_loop(frequency_hz, 200.0)
+    mirror = expected_mirror(loop)
+    target = 3 * codes.FINE_STEPS + 12
+    place(loop, HIGH_BAND, between(HIGH_BAND, target), mirror)
+    bench = Bench(dut, loop, aon_ps=aon_ps, trace=TRACED)
+    await bench.start()
+    await preset(bench, target, HIGH_BAND, mirror)
+    limit = (WAIT + 40 * (VOTES + BLANK)) * control_ps(loop)
+    assert await bench.wait_for(locked(bench), limit) is not None, "no lock from the preset"
+    check_lock(bench, HIGH_BAND)
+    return bench
 
 
 # -----------------------------------------------------------------------------
-# Cases
+# Reset
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def reset_without_unknowns(dut):
     """Every output is defined in reset and after it, with clk_ctl stopped and running."""
-    bench = Bench(dut, LoopModel())
-    dut.rst_n.value = 0
-    dut.early.value = 0
-    dut.edge_ok.value = 0
-    dut.cal_late.value = 0
-    dut.reg_we.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.clk_ctl.value = 0
-    dut.clk_aon.value = 0
-    await Timer(1, unit="ns")
-    unknown = sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    bench = Bench(dut, new_loop(HIGH_HZ, 200.0))
+    for name in ("rst_n", "clk_ctl", "clk_aon", "early", "edge_ok", "cal_late", "reg_we",
+                 "reg_addr", "reg_wdata"):
+        getattr(dut, name).value = 0
 
-    Clock(dut.clk_aon, 50, unit="ns").start()
-    bench.start_ctl()
+    def unknown():
+        return sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+
+    await Timer(1, unit="ns")
+    found = unknown()
+    bench.clocks()
     await Timer(300, unit="ns")
-    unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    found += unknown()
     dut.rst_n.value = 1
     await Timer(300, unit="ns")
-    unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
-    record("reset_unknown", unknown)
-    assert unknown == 0, f"{unknown} unknown output bits"
+    found += unknown()
 
     expected = {"tx_en": 0, "tx_rep_en": 0, "cal_en": 0, "fire": 0, "lock": 0, "lol": 0,
-                "lor": 0, "cal_err": 0, "band": 0, "even_sel": 1, "odd_sel": 1, "pi_w": 0}
-    for name, value in expected.items():
-        assert bench.value(name) == value, f"{name} = {bench.value(name)} after reset"
+                "lor": 0, "cal_err": 0, "band": 0, "even_sel": 1, "odd_sel": 1, "pi_w": 0,
+                "mir_sel": 1, "mir_trim": 0}
+    settled = {name: bench.value(name) for name in expected} if not found else {}
+
+    # on into calibration
+    await Timer(2, unit="us")
+    found += unknown()
+    record("reset_unknown", found)
+    assert found == 0, f"{found} unknown output bits"
+    assert settled == expected, f"after reset: {settled}"
+    bench.finish()
 
 
-async def calibrate(dut, model, control=None, timeout_ns=20_000):
-    bench = Bench(dut, model)
-    await bench.start()
-    if control is not None:
-        await bench.write(ADDR_CONTROL, control)
-    done = await bench.wait_for(lambda: bench.value("cal_en") == 1, 2_000)
-    assert done is not None, "calibration never started"
-    done = await bench.wait_for(lambda: bench.value("cal_en") == 0, timeout_ns)
-    assert done is not None, "calibration never ended"
-    return bench
-
-
+# -----------------------------------------------------------------------------
+# Calibration
+# -----------------------------------------------------------------------------
 @cocotb.test()
 async def calibration_converges(dut):
-    """The mirror search lands within one trim step of the channel, one and three votes."""
-    for channel, control, jitter in ((200.0, 0x40, 0.0), (137.0, 0x44, 0.5), (311.0, 0x40, 0.0)):
-        model = LoopModel(channel_ps=channel, jitter_ps=jitter, seed=3)
-        bench = await calibrate(dut, model, control)
-        coarse, trim = bench.mirror_code()
-        mirror = model.mirror_code_ps(coarse, trim)
-        dut._log.info(f"channel {channel} ps: code {coarse}/{trim}, mirror {mirror} ps, {bench.fires} fires")
-        assert bench.value("cal_err") == 0
-        assert abs(mirror - channel) <= model.mirror_trim_ps + 3 * jitter, (coarse, trim)
-        if jitter == 0.0:
-            assert (coarse, trim) == model.expected_mirror()
+    """The mirror search lands on the model's code, with one vote and with three."""
+    three = VOTES << 4 | 0x4
+    # the last run upsets the first answer of every trial, which a vote of three outvotes
+    runs = ((100.0, VOTES << 4, ()), (200.0, three, ()), (300.0, VOTES << 4, ()),
+            (245.0, three, {3 * trial + 1 for trial in range(8)}))
+    step = trim_step_ps()
+    for channel, control, upsets in runs:
+        loop = new_loop(HIGH_HZ, channel)
+        bench = Bench(dut, loop)
+        bench.driver.cal_upsets = set(upsets)
+        await bench.start()
+        await bench.write(ADDR_CONTROL, control)
+        cycle = control_ps(loop)
+        assert await bench.wait_for(lambda: bench.value("cal_en") == 1, 100 * cycle) is not None
+        assert await bench.wait_for(lambda: bench.value("cal_en") == 0, 400 * cycle) is not None
+        await Timer(round(4 * cycle), unit="ps")
+
+        state = current(bench)
+        found = (state.coarse, state.trim)
+        expected = expected_mirror(loop)
+        pulse = params().mirror_pulse_ps(*found)
+        target = channel - params().sampler_ps / 2
+        dut._log.info(f"channel {channel} ps: code {found}, replica {pulse:.1f} ps, "
+                      f"{bench.driver.cal_fires} pulses")
+        assert bench.value("cal_err") == 0, f"cal_err at {channel} ps"
+        assert found == expected, f"code {found}, model {expected}, channel {channel} ps"
+        assert 0 <= target - pulse <= step, f"replica {pulse:.1f} ps for {target:.1f} ps"
         votes = 3 if control & 0x4 else 1
-        assert bench.cal_fires == 8 * votes, f"{bench.cal_fires} fires"
+        assert bench.driver.cal_fires == 8 * votes, f"{bench.driver.cal_fires} calibration pulses"
+        mirror = await bench.read_register(ADDR_MIRROR)
+        assert mirror == found[0] | found[1] << 8, hex(mirror)
         bench.finish()
 
 
 @cocotb.test()
 async def calibration_fails(dut):
-    """No change of cal_late over the search raises cal_err and stops with tx off."""
-    for channel in (600.0, 20.0):
-        model = LoopModel(channel_ps=channel)
-        bench = await calibrate(dut, model)
+    """A calibration that cannot succeed raises cal_err and stops: no lock, tx off, no pulses."""
+    low = params().mirror_pulse_ps(0, 0) / 2
+    high = params().mirror_pulse_ps(codes.TAPS - 1, 31) + 100.0
+    # channel out of the replica's reach either way, or the sampler stuck either way
+    runs = ((HIGH_HZ, low, None, (0, 0)), (LOW_HZ, high, None, (7, 31)),
+            (HIGH_HZ, 200.0, 0, (0, 0)), (LOW_HZ, 200.0, 1, (7, 31)))
+    for frequency, channel, stuck, code in runs:
+        loop = new_loop(frequency, channel)
+        bench = Bench(dut, loop, trace=TRACED)
+        bench.driver.cal_late_fixed = stuck
+        await bench.start()
+        cycle = control_ps(loop)
+        assert await bench.wait_for(lambda: bench.value("cal_err") == 1, 600 * cycle) is not None, \
+            f"no cal_err, channel {channel} ps, sampler {stuck}"
         await Timer(3, unit="us")
-        assert bench.value("cal_err") == 1, f"channel {channel} ps"
-        assert bench.value("tx_en") == 0 and bench.value("tx_rep_en") == 0
-        assert bench.value("lock") == 0
-        fires = bench.fires
+        fires = bench.driver.fires
         await Timer(2, unit="us")
-        assert bench.fires == fires, "fired after cal_err"
+
+        trace = bench.trace
+        case = f"channel {channel:.0f} ps, sampler stuck at {stuck}"
+        assert bench.driver.fires == fires == 8, f"{bench.driver.fires} pulses, {case}"
+        assert bench.value("cal_en") == 0
+        for name in ("tx_en", "tx_rep_en", "lock"):
+            assert not trace.times(name, 1, bench.reset_ps), f"{name} rose, {case}"
+        state = current(bench)
+        assert (state.coarse, state.trim) == code, f"code {state.coarse}/{state.trim}, {case}"
         status = await bench.read_register(ADDR_STATUS)
-        assert status & 0x8 and (status >> 8) & 0xF == STATE_CAL_FAIL, hex(status)
+        assert status & 0x8 and not status & 0x1, hex(status)
+        assert (status >> 8) & 0xF == STATE_CAL_FAIL, hex(status)
         bench.finish()
 
 
-async def search(dut, model, ctl_ns=8.0, timeout_ns=60_000):
-    bench = Bench(dut, model, ctl_ns=ctl_ns)
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+async def search_to_lock(dut, frequency_hz, channel_ps, zero_ps, expect_band):
+    """Reset, calibration and search with the zero at ZERO_PS of the high band; lock."""
+    loop = new_loop(frequency_hz, channel_ps)
+    mirror = expected_mirror(loop)
+    place(loop, HIGH_BAND, zero_ps, mirror)
+    choice = search_choice(loop, mirror)
+    assert choice is not None and choice[0] == expect_band, f"the model's search gives {choice}"
+
+    bench = Bench(dut, loop, trace=TRACED)
     await bench.start()
-    waited = await bench.wait_for(lambda: bench.value("tx_en") == 1, timeout_ns)
-    return bench, waited
+    assert await rise(dut, "tx_en", 40 * US), "tracking never started"
+    # the interpolator's second step lands on tx_en's edge
+    await Timer(1, unit="ns")
+    launched = current(bench)
+    trace = bench.trace
+    assert bench.value("tx_rep_en") == 1
+    assert (launched.band, launched.coarse, launched.trim) == (choice[0], *mirror), launched
+    assert launched == codes_at(choice[0], choice[1], mirror), \
+        f"launch at {launched}, model position {choice[1]}"
+    assert bench.driver.cal_fires == 8 and bench.driver.fires == 10, \
+        f"{bench.driver.cal_fires} calibration pulses, {bench.driver.fires} in all"
+
+    # tx_rep alone during the search, one step every settle + 1 + votes cycles
+    searched = trace.times("tx_rep_en", 1, bench.reset_ps)[0]
+    steps = [time for time, _ in trace.changes["pi_w"] if searched < time < now_ps() - NS]
+    expected = round((SETTLE + 1 + VOTES) * control_ps(loop))
+    assert Counter(intervals(steps))[expected] >= codes.TAPS - 1, intervals(steps)
+
+    cycle = control_ps(loop)
+    assert await bench.wait_for(locked(bench), (WAIT + 60 * (VOTES + BLANK)) * cycle) is not None, \
+        "no lock"
+    await Timer(2, unit="us")
+    assert bench.value("lock") == 1 and bench.value("lol") == 0
+    assert bench.driver.lock_drops == 0, f"lock dropped {bench.driver.lock_drops} times"
+    skew = check_lock(bench, choice[0])
+    position = await bench.read_register(ADDR_POSITION)
+    nearest = min(zeros(loop, choice[0], mirror), key=lambda zero: abs(zero - choice[1]))
+    assert abs(position - nearest) <= 3, f"position {position}, zero {nearest}"
+    dut._log.info(f"{frequency_hz / 1e9:g} GHz: band {choice[0]}, launch {choice[1]}, "
+                  f"lock at {position} ({skew:.1f} ps)")
+    return bench
 
 
 @cocotb.test()
 async def search_and_lock(dut):
-    """High band chosen with margin, tx off until tracking, then lock near zero skew."""
-    model = LoopModel(period_ps=500.0, crossing_ps=430.0, channel_ps=200.0, jitter_ps=1.0)
-    bench, waited = await search(dut, model)
-    assert waited is not None, "tracking never started"
-    assert bench.value("band") == 0
-    coarse = round(bench.line() / 110.0)
-    assert 2 <= coarse <= 7, coarse
-    start = cocotb.utils.get_sim_time("ns")
-    assert await bench.wait_for(locked(bench), 10_000) is not None, "no lock"
-    dut._log.info(f"lock {cocotb.utils.get_sim_time('ns') - start:.0f} ns after tx_en")
-    await Timer(2, unit="us")
-    assert bench.value("lock") == 1 and bench.value("lol") == 0
-    assert bench.lock_drops == 0, f"lock dropped {bench.lock_drops} times"
-    skew = model.skew_ps(bench.line())
-    dut._log.info(f"line {bench.line():.1f} ps, skew {skew:.1f} ps")
-    assert abs(skew) < 15.0, skew
-    bench.finish()
+    """From reset: calibration, high band with margin, tx off until tracking, lock at the zero."""
+    for frequency, channel, cell, fraction in ((HIGH_HZ, 200.0, 3, 0.3), (LOW_HZ, 300.0, 4, 0.75)):
+        zero = cell_point(HIGH_BAND, cell, fraction)
+        bench = await search_to_lock(dut, frequency, channel, zero, HIGH_BAND)
+        bench.finish()
+
+
+@cocotb.test()
+async def search_crossing_near_end(dut):
+    """A crossing just inside either end of the high band sends the search to the low band."""
+    # The low band's taps can sit within a picosecond of such a zero (typ: its
+    # first tap is 4 ps after the high band's), where the detector's answer is
+    # a toss; the zero moves further in, in 2 ps steps, until no tap of either
+    # band lies that close.
+    def clear(zero):
+        taps = [tap_ps(band, k) for band in (HIGH_BAND, LOW_BAND) for k in range(codes.TAPS + 1)]
+        return all(abs(tap - zero) > params().band_ps / 2 + 1.5 for tap in taps)
+
+    inside = [5.0 + params().band_ps + 2.0 * k for k in range(8)]
+    first = next(m for m in inside if clear(tap_ps(HIGH_BAND, 0) + m))
+    last = next(m for m in inside if clear(tap_ps(HIGH_BAND, codes.TAPS) - m))
+    for zero in (tap_ps(HIGH_BAND, 0) + first, tap_ps(HIGH_BAND, codes.TAPS) - last):
+        bench = await search_to_lock(dut, LOW_HZ, 200.0, zero, LOW_BAND)
+        assert bench.value("band") == LOW_BAND
+        bench.finish()
 
 
 @cocotb.test()
 async def search_early_stuck(dut):
     """early stuck at 0 or 1: no crossing, lol, tx stays off, no lock."""
     for stuck in (0, 1):
-        model = LoopModel(early_stuck=stuck)
-        bench, waited = await search(dut, model, timeout_ns=15_000)
-        assert waited is None, f"tracking started with early stuck at {stuck}"
-        assert bench.value("lol") == 1
-        assert bench.value("lock") == 0
+        bench = Bench(dut, new_loop(HIGH_HZ, 200.0), trace=TRACED)
+        bench.driver.early_stuck = stuck
+        await bench.start()
+        await Timer(15, unit="us")
+        trace = bench.trace
+        assert trace.times("tx_rep_en", 1, bench.reset_ps), "the search never ran"
+        assert not trace.times("tx_en", 1, bench.reset_ps), f"tracking started, early stuck at {stuck}"
+        assert not trace.times("lock", 1, bench.reset_ps)
+        assert bench.value("lol") == 1 and bench.value("cal_err") == 0
         bench.finish()
 
 
-@cocotb.test()
-async def search_crossing_near_end(dut):
-    """A crossing 5 ps inside either end of the high band sends the search to the low band."""
-    for crossing in (5.0, 8 * 110.0 - 5.0):
-        model = LoopModel(period_ps=1000.0, crossing_ps=crossing, channel_ps=200.0)
-        bench, waited = await search(dut, model, ctl_ns=16.0)
-        assert waited is not None, f"tracking never started at {crossing} ps"
-        assert bench.value("band") == 1, f"high band kept for a crossing at {crossing} ps"
-        position = bench.line() / 220.0
-        assert 1.0 <= position <= 7.0, position
-        assert await bench.wait_for(locked(bench), 20_000) is not None, "no lock"
-        assert abs(model.skew_ps(bench.line())) < 15.0
-        bench.finish()
-
-
+# -----------------------------------------------------------------------------
+# Tracking
+# -----------------------------------------------------------------------------
 @cocotb.test()
 async def tracking_carry(dut):
-    """Preset a few steps below coarse boundary 31, track across it and back."""
-    model = LoopModel(crossing_ps=36 * 110.0 / 31, channel_ps=200.0, jitter_ps=0.5)
-    coarse, trim = model.expected_mirror()
-    model.channel_ps = model.mirror_code_ps(coarse, trim)
-    bench = Bench(dut, model)
+    """Preset below coarse boundary 31, track across it, then back across it."""
+    loop = new_loop(HIGH_HZ, 200.0)
+    mirror = expected_mirror(loop)
+    place(loop, HIGH_BAND, between(HIGH_BAND, 36), mirror)
+    bench = Bench(dut, loop, trace=TRACED)
     await bench.start()
-    await bench.preset(position=23, band=0, coarse=coarse, trim=trim, wait_cycles=125)
-    assert await bench.wait_for(lambda: bench.value("tx_en") == 1, 2_000) is not None
-    assert bench.value("cal_en") == 0
-    assert await bench.wait_for(locked(bench), 10_000) is not None, "no lock after the carry"
+    await preset(bench, 23, HIGH_BAND, mirror)
+    assert await bench.wait_for(lambda: bench.value("tx_en") == 1, 2 * US) is not None
+    assert bench.driver.cal_fires == 0
+    cycle = control_ps(loop)
+    assert await bench.wait_for(locked(bench), (WAIT + 60 * (VOTES + BLANK)) * cycle) is not None, \
+        "no lock after the carry"
     position = await bench.read_register(ADDR_POSITION)
     assert 33 <= position <= 39, position
+    check_lock(bench, HIGH_BAND)
 
-    model.crossing_ps = 26 * 110.0 / 31
-    assert await bench.wait_for(lambda: bench.value("lock") == 0, 5_000) is not None
+    place(loop, HIGH_BAND, between(HIGH_BAND, 26), mirror)
+    assert await bench.wait_for(lambda: bench.value("lock") == 0, 5 * US) is not None
     assert bench.value("lol") == 1
-    assert await bench.wait_for(locked(bench), 10_000) is not None, "no relock after the carry back"
+    await Timer(SYNC_NS, unit="ns")
+    status = await bench.read_register(ADDR_STATUS)
+    assert status & 0x2 and not status & 0x1, hex(status)
+    assert await bench.wait_for(locked(bench), 80 * (VOTES + BLANK) * cycle) is not None, \
+        "no relock after the carry back"
     position = await bench.read_register(ADDR_POSITION)
     assert 23 <= position <= 29, position
+    check_lock(bench, HIGH_BAND)
+    assert bench.value("lol") == 0
     bench.finish()
 
 
 @cocotb.test()
 async def tracking_pinned(dut):
-    """A target beyond the line end pins P at 248 and raises lol without lock."""
-    model = LoopModel(crossing_ps=8 * 110.0 + 60.0, channel_ps=105.0)
-    bench = Bench(dut, model)
-    await bench.start()
-    await bench.preset(position=240, band=0, coarse=1, trim=0, wait_cycles=10)
-    assert await bench.wait_for(lambda: bench.value("lol") == 1, 5_000) is not None
-    assert await bench.read_register(ADDR_POSITION) == 248
-    await Timer(3, unit="us")
-    assert bench.value("lock") == 0
-    bench.finish()
+    """A zero beyond either end of the line pins the position there and raises lol without lock."""
+    loop = new_loop(HIGH_HZ, 200.0)
+    mirror = expected_mirror(loop)
+    beyond = min(60.0, loop.period_ps / 4)
+    ends = ((tap_ps(HIGH_BAND, codes.TAPS) + beyond, codes.LAST - 8, codes.LAST),
+            (tap_ps(HIGH_BAND, 0) - beyond, 8, 0))
+    for zero, start, end in ends:
+        loop = new_loop(HIGH_HZ, 200.0)
+        place(loop, HIGH_BAND, zero, mirror)
+        bench = Bench(dut, loop, trace=TRACED)
+        await bench.start()
+        await preset(bench, start, HIGH_BAND, mirror, wait_cycles=10)
+        assert await bench.wait_for(lambda: bench.value("lol") == 1, 5 * US) is not None, \
+            f"no lol with the zero beyond position {end}"
+        assert await bench.read_register(ADDR_POSITION) == end
+        await Timer(3, unit="us")
+        assert await bench.read_register(ADDR_POSITION) == end
+        status = await bench.read_register(ADDR_STATUS)
+        assert status & 0x2 and not status & 0x1, hex(status)
+        assert not bench.trace.times("lock", 1, bench.reset_ps), f"lock pinned at {end}"
+        bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# Loss of reference
+# -----------------------------------------------------------------------------
+@cocotb.test()
+async def lor_no_false_alarm(dut):
+    """clk_ctl at 62.5 and 125 MHz against clk_aon 100 ppm fast and slow: no lor in 20 us."""
+    for frequency in (LOW_HZ, HIGH_HZ):
+        for ppm in (100, -100):
+            aon_ps = round(50_000 / (1 + ppm * 1e-6))
+            bench = await preset_lock(dut, frequency, aon_ps=aon_ps)
+            drops = bench.driver.lock_drops
+            await Timer(20, unit="us")
+            case = f"clk_ctl {1e6 / control_ps(bench.loop):g} MHz, clk_aon {aon_ps} ps"
+            assert not bench.trace.times("lor", 1, bench.reset_ps), f"lor raised, {case}"
+            assert bench.driver.lock_drops == drops, f"lock dropped, {case}"
+            assert bench.value("lock") == 1 and bench.value("lol") == 0, case
+            dut._log.info(f"{case}: no lor over 20 us")
+            bench.finish()
 
 
 @cocotb.test()
 async def loss_of_reference(dut):
-    """clk_ctl stops: lor, lock low, tx off, codes kept; on return, launch and relock."""
-    for ctl_ns in (8.0, 16.0):
-        model = LoopModel(period_ps=ctl_ns * 62.5, crossing_ps=300.0, channel_ps=155.0, jitter_ps=0.5)
-        coarse, trim = model.expected_mirror()
-        bench = Bench(dut, model, ctl_ns=ctl_ns, aon_ps=50_005 if ctl_ns == 8.0 else 49_995)
-        await bench.start()
-        await bench.preset(position=80, band=0, coarse=coarse, trim=trim, wait_cycles=125)
-        assert await bench.wait_for(locked(bench), 15_000) is not None, "no lock"
+    """Reference stopped high or low: codes kept, lor, tx gated; start pulse and relock on return."""
+    gap_ps = 5 * US
+    for frequency in (LOW_HZ, HIGH_HZ):
+        for level in (1, 0):
+            name = f"{frequency / 1e9:g}ghz_{'high' if level else 'low'}"
+            bench = await preset_lock(dut, frequency)
+            await Timer(1, unit="us")
+            trace = bench.trace
+            position = await bench.read_register(ADDR_POSITION)
+            fires = bench.driver.fires
 
-        # running clock: never lor
-        await Timer(20, unit="us")
-        assert bench.value("lor") == 0 and bench.value("lock") == 1
+            bench.driver.stop_reference(level, gap_ps)
+            assert await bench.wait_for(lambda: bench.driver.returned_ps is not None, 100 * NS,
+                                        step_ps=1 * NS) is not None
+            returned = bench.driver.returned_ps
+            stopped = returned - gap_ps
+            await Timer(100, unit="ns")
+            kept = retained(bench)
 
-        kept = (bench.value("even_sel"), bench.value("odd_sel"), bench.value("pi_w"),
-                bench.value("mir_sel"), bench.value("mir_trim"), bench.value("band"))
-        bench.stop_ctl()
-        assert await bench.wait_for(lambda: bench.value("lor") == 1, 2_000) is not None
-        assert bench.value("lock") == 0
-        assert bench.value("tx_en") == 0 and bench.value("tx_rep_en") == 0
-        await Timer(5, unit="us")
-        now = (bench.value("even_sel"), bench.value("odd_sel"), bench.value("pi_w"),
-               bench.value("mir_sel"), bench.value("mir_trim"), bench.value("band"))
-        assert now == kept, "codes lost"
+            assert await bench.wait_for(lambda: bench.value("lor") == 1, 2 * US) is not None, \
+                f"no lor, {name}"
+            for output in ("tx_en", "tx_rep_en", "fire", "lock"):
+                assert bench.value(output) == 0, f"{output} high with lor, {name}"
+            await Timer(SYNC_NS, unit="ns")
+            status = await bench.read_register(ADDR_STATUS)
+            assert status & 0x4 and not status & 0x1, hex(status)
+            await Timer(round(returned - now_ps()) - 200 * NS, unit="ps")
+            assert retained(bench) == kept, f"codes lost in the gap, {name}"
+            assert bench.value("lor") == 1 and bench.value("tx_en") == 0
 
-        fires = bench.fires
-        bench.start_ctl()
-        relock = await bench.wait_for(locked(bench), 4_000, step_ns=10)
-        assert relock is not None, "no relock"
-        assert bench.fires == fires + 1, "no launch pulse on return"
-        dut._log.info(f"clk_ctl {ctl_ns} ns: relock {relock} ns after the reference returned")
-        assert relock <= 2_000
-        record(f"relock_ns_{ctl_ns:g}", relock)
-        bench.finish()
+            await Timer(round(returned - now_ps()), unit="ps")
+            relock = await lock_rise(bench, returned, 4 * US)
+            assert relock is not None, f"no relock, {name}"
+            relock_ps = relock - returned
+            record(f"relock_ns_{name}", round(relock_ps / NS))
+            dut._log.info(f"{name}: lor {(trace.times('lor', 1)[-1] - stopped) / NS:.0f} ns after the "
+                          f"stop, relock {relock_ps / NS:.0f} ns after the return")
+            assert relock_ps <= 2 * US, f"relock {relock_ps / NS:.0f} ns, {name}"
+
+            # one start pulse: lor gone, enables low at the pulse, then tx_rep and tx
+            pulses = trace.times("fire", 1, returned)
+            assert len(pulses) == 1 and bench.driver.fires == fires + 1, f"pulses {pulses}, {name}"
+            pulse = pulses[0]
+            assert trace.times("lor", 0, stopped) and trace.times("lor", 0, stopped)[0] < pulse
+            assert level_at(trace, "tx_en", pulse) == 0 and level_at(trace, "tx_rep_en", pulse) == 0
+            assert trace.times("tx_en", 0, stopped) and trace.times("tx_en", 0, stopped)[0] < pulse
+            assert min(trace.times("tx_en", 1, returned)) > pulse
+            assert min(trace.times("tx_rep_en", 1, returned)) > pulse
+            after = await bench.read_register(ADDR_POSITION)
+            assert abs(after - position) <= 3, f"position {position} before, {after} after"
+            assert retained(bench)[0] == kept[0] and retained(bench)[4:] == kept[4:]
+            assert bench.value("lol") == 0
+            bench.finish()
+
+    # a gap shorter than the lor window: no lor, no pulse, lock kept
+    bench = await preset_lock(dut, LOW_HZ)
+    fires = bench.driver.fires
+    drops = bench.driver.lock_drops
+    bench.driver.stop_reference(1, 300 * NS)
+    await Timer(3, unit="us")
+    assert not bench.trace.times("lor", 1, bench.reset_ps), "lor on a 300 ns gap"
+    assert bench.driver.fires == fires, "start pulse after a 300 ns gap"
+    assert bench.driver.lock_drops == drops and bench.value("lock") == 1
+    bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# Registers
+# -----------------------------------------------------------------------------
+@cocotb.test()
+async def registers_read_back(dut):
+    """Version, reset values, and every override written and read back through its mask."""
+    bench = Bench(dut, new_loop(HIGH_HZ, 200.0))
+    await bench.start()
+    defaults = {ADDR_VERSION: VERSION, ADDR_CONTROL: VOTES << 4, ADDR_PRESET: 0,
+                ADDR_PRESET_MIRROR: 0, ADDR_WAIT: WAIT, ADDR_TIMING: BLANK << 8 | SETTLE}
+    for address, value in defaults.items():
+        found = await bench.read_register(address)
+        assert found == value, f"register {address:#x} = {found:#06x} after reset"
+
+    # control bit 0 would start a preset
+    written = {ADDR_CONTROL: (0xFFFE, 0x00F6), ADDR_PRESET: (0xFFFF, 0x01FF),
+               ADDR_PRESET_MIRROR: (0xFFFF, 0x1F07), ADDR_WAIT: (0xA5C3, 0xA5C3),
+               ADDR_TIMING: (0xFFFF, 0x0FFF), ADDR_VERSION: (0x1234, VERSION)}
+    for address, (data, expected) in written.items():
+        await bench.write(address, data)
+        found = await bench.read_register(address)
+        assert found == expected, f"register {address:#x}: wrote {data:#06x}, read {found:#06x}"
+    patterns = {ADDR_CONTROL: (0x0052, 0x0052), ADDR_PRESET: (0x0135, 0x0135),
+                ADDR_PRESET_MIRROR: (0x0A05, 0x0A05), ADDR_TIMING: (0x0509, 0x0509)}
+    for address, (data, expected) in patterns.items():
+        await bench.write(address, data)
+        found = await bench.read_register(address)
+        assert found == expected, f"register {address:#x}: wrote {data:#06x}, read {found:#06x}"
+    for address in (0x5, 0x7, 0xD, 0xF):
+        assert await bench.read_register(address) == 0, f"register {address:#x} is not empty"
+    bench.finish()
 
 
 @cocotb.test()
-async def registers(dut):
-    """Version, status, override read-back, hold, votes and the corrector wait."""
-    model = LoopModel(crossing_ps=300.0, channel_ps=155.0, jitter_ps=0.5)
-    coarse, trim = model.expected_mirror()
-    bench = Bench(dut, model)
+async def registers_effect(dut):
+    """Status fields, and the effect of preset codes, hold, votes, corrector wait and timing."""
+    loop = new_loop(HIGH_HZ, 200.0)
+    mirror = expected_mirror(loop)
+    cycle = round(control_ps(loop))
+    per_cell = codes.FINE_STEPS
+    start = 2 * per_cell + 4
+    zero = 2 * per_cell + 24
+    place(loop, HIGH_BAND, between(HIGH_BAND, zero), mirror)
+    bench = Bench(dut, loop, trace=TRACED)
     await bench.start()
-    assert await bench.read_register(ADDR_VERSION) == VERSION
+    trace = bench.trace
 
-    await bench.preset(position=60, band=0, coarse=coarse, trim=trim, wait_cycles=400)
-    assert await bench.read_register(ADDR_PRESET) == 60
-    assert await bench.read_register(ADDR_PRESET_MIRROR) == coarse | trim << 8
-    assert await bench.read_register(ADDR_WAIT) == 400
-    assert await bench.read_register(ADDR_CONTROL) == 0x40
-    start = cocotb.utils.get_sim_time("ns")
-    assert await bench.wait_for(locked(bench), 20_000) is not None
-    assert cocotb.utils.get_sim_time("ns") - start >= 400 * 8, "lock before the corrector wait"
+    # search settle: the search steps every settle + 1 + votes cycles
+    settle = 10
+    await bench.write(ADDR_TIMING, BLANK << 8 | settle)
+    assert await rise(dut, "tx_en", 40 * US), "tracking never started"
+    searched = trace.times("tx_rep_en", 1, bench.reset_ps)[0]
+    steps = intervals([time for time, _ in trace.changes["pi_w"] if time > searched])
+    assert Counter(steps)[(settle + 1 + VOTES) * cycle] >= codes.TAPS - 1, steps
+    assert Counter(steps)[(SETTLE + 1 + VOTES) * cycle] == 0, steps
 
+    # preset with hold: codes from the registers, no calibration, position held
+    fires = bench.driver.fires
+    cal_fires = bench.driver.cal_fires
+    written = now_ps()
+    await preset(bench, start, HIGH_BAND, mirror, wait_cycles=WAIT, control=VOTES << 4 | 0x3)
+    await Timer(300, unit="ns")
+    launched = trace.times("fire", 1, written)
+    assert len(launched) == 1, launched
+    launched = launched[0]
+    assert bench.driver.fires == fires + 1 and bench.driver.cal_fires == cal_fires
+    assert bench.value("tx_en") == 1 and bench.value("cal_en") == 0
+    assert current(bench) == codes_at(HIGH_BAND, start, mirror), current(bench)
+    await Timer(2, unit="us")
+    assert await bench.read_register(ADDR_POSITION) == start, "hold did not hold the position"
+    assert bench.value("lock") == 0
+    status = await bench.read_register(ADDR_STATUS)
+    assert (status >> 8) & 0xF == STATE_TRACK and status & 0x1F == 0, hex(status)
+
+    # votes and blanking: one step every blank + votes cycles
+    votes, blank = 2, 8
+    await bench.write(ADDR_TIMING, blank << 8 | SETTLE)
+    await bench.write(ADDR_CONTROL, votes << 4)
+    released = now_ps()
+    await Timer(round(30 * (votes + blank) * cycle), unit="ps")
+    moves = [time for time, _ in trace.changes["pi_w"] if time > released + 2 * (votes + blank) * cycle]
+    moves = intervals(moves)
+    assert moves and all(step % ((votes + blank) * cycle) == 0 for step in moves), moves
+    assert Counter(moves)[(votes + blank) * cycle] >= 5, moves
+    locked_at = await lock_rise(bench, launched, 40 * (votes + blank) * cycle)
+    assert locked_at is not None and locked_at > launched + WAIT * cycle
+    position = await bench.read_register(ADDR_POSITION)
+    assert abs(position - (zero + 0.5)) <= 3, f"position {position}, zero {zero + 0.5}"
+
+    # corrector wait: no lock before it, lock soon after it
+    wait = 400
+    written = now_ps()
+    await bench.write(ADDR_TIMING, BLANK << 8 | SETTLE)
+    await preset(bench, zero, HIGH_BAND, mirror, wait_cycles=wait, control=VOTES << 4 | 1)
+    await Timer(200, unit="ns")
+    launched = trace.times("fire", 1, written)
+    assert len(launched) == 1, launched
+    launched = launched[0]
+    locked_at = await lock_rise(bench, launched, (wait + 40 * (VOTES + BLANK)) * cycle)
+    assert locked_at is not None, "no lock after the corrector wait"
+    waited = locked_at - launched
+    assert wait * cycle <= waited <= (wait + 20 * (VOTES + BLANK)) * cycle, \
+        f"lock {waited / NS:.0f} ns after the launch, wait {wait * cycle / NS:.0f} ns"
+
+    # status fields against the outputs
     await Timer(300, unit="ns")
     status = await bench.read_register(ADDR_STATUS)
-    assert status & 0x1 and (status >> 8) & 0xF == STATE_TRACK, hex(status)
-    mirror = await bench.read_register(ADDR_MIRROR)
-    assert mirror == coarse | trim << 8, hex(mirror)
-
-    # hold freezes P, votes of two still track
-    await bench.write(ADDR_CONTROL, 0x42)
+    assert status & 0x1F == 0x1 and (status >> 8) & 0xF == STATE_TRACK, hex(status)
+    await bench.write(ADDR_CONTROL, VOTES << 4 | 0x2)
     await Timer(200, unit="ns")
-    held = await bench.read_register(ADDR_POSITION)
-    fine = await bench.read_register(ADDR_FINE)
-    assert held == 31 * (fine & 0xF) + (fine >> 8), (held, hex(fine))
+    position = await bench.read_register(ADDR_POSITION)
+    split_position = await bench.read_register(ADDR_FINE)
+    assert position == per_cell * (split_position & 0xF) + (split_position >> 8), \
+        (position, hex(split_position))
+    assert current(bench) == codes_at(HIGH_BAND, position, mirror), (position, current(bench))
+    assert await bench.read_register(ADDR_MIRROR) == mirror[0] | mirror[1] << 8
+    assert await bench.read_register(ADDR_PRESET_MIRROR) == mirror[0] | mirror[1] << 8
+    bench.finish()
 
-    model.crossing_ps += 40.0
-    await Timer(2, unit="us")
-    assert await bench.read_register(ADDR_POSITION) == held, "hold did not freeze P"
-
-    await bench.write(ADDR_CONTROL, 0x20)
-    await Timer(3, unit="us")
-    moved = await bench.read_register(ADDR_POSITION)
-    assert moved - held >= 8, (held, moved)
+    # preset into the low band
+    loop = new_loop(HIGH_HZ, 200.0)
+    target = 4 * per_cell + 10
+    place(loop, LOW_BAND, between(LOW_BAND, target), mirror)
+    bench = Bench(dut, loop)
+    await bench.start()
+    await preset(bench, target - 3, LOW_BAND, mirror)
+    assert await bench.wait_for(locked(bench), (WAIT + 40 * (VOTES + BLANK)) * cycle) is not None
+    assert bench.value("band") == LOW_BAND
+    check_lock(bench, LOW_BAND)
+    await Timer(SYNC_NS, unit="ns")
+    status = await bench.read_register(ADDR_STATUS)
+    assert status & 0x10 and status & 0x1, hex(status)
     bench.finish()

@@ -55,7 +55,9 @@ Table 1. Binding rows and the project's own rows
 | duty | 48 to 52 % | 50.0 / 50.7 | 49.8 / 50.7 | 52.1 / 45.6 | loop (1) | open: slow |
 | power | ≤ 200 mW | 148.7 / 148.7 | | | loop (1) | met |
 | lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
-| model_agree, lock_time, relock_time | | | | | model | model not built |
+| lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
+| relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
+| model_agree | ≤ 20 % | 16.7 / | | | loop (1) | open: other cells not run yet |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
@@ -66,7 +68,13 @@ substitute: a settling run of eleven controller updates from six fine steps off 
 line, with the copy path, the detector and the controller RTL on transistors and in `d_cosim`,
 then a window with both dies on transistors, whose held fine code steps by four fine steps five
 cycles after the window opens at 45 ns. Skew is the largest |`clk_top` − `clk_base`| in lock plus
-one fine step.
+one fine step. Agreement (`loop.agree_pct`) compares the time that the settling run takes to
+absorb its six-step error with the model's, the model started from the same codes and detector
+offset on the run's own fit and copy-path delay, with the RTL in cocotb.
+
+(2) Model figures are the worst over the model bench's cases (the model, fitted to schematic
+sweeps at that corner). Lock is from reset with calibration; the worst case is 1.0 GHz at every
+corner, where a controller cycle is 16 ns. Relock is from the reference's return.
 
 The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
 the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
@@ -121,6 +129,23 @@ controller's tracking state is deposited through the co-simulation wrapper at th
 2 ns ramp; `vbn` settles within 2 mV only after about 30 ns under the base die's load, so the
 line sweep measures from 30 ns, the settling run's first votes come after it, and the window
 from 45 ns.
+
+The model bench (`benches/model.py`) sweeps the blocks on transistors at its corner, writes
+the model's parameter file and runs the controller's RTL on the model in cocotb on Icarus. The
+sweeps are the forward line in both bands (every coarse position, and every fine step of cells
+3 and 4 in the high band at 2.0 GHz; every other fine step of cell 4 in the low band at
+1.0 GHz), the replica's pulse delay at both trim ends of every coarse code and its clock delay
+to the copy's `clk_top` at four codes at 1.0 and 2.0 GHz, the detector's offset, metastable band,
+second sample and latency, the calibration sampler's offset, the divider and the base clock
+path (`benches/line_sweep.py`, `mirror_sweep.py`, `small_sweep.py`). The model
+(`weir/model.py`) takes each reference edge through the line at the controller's codes and the
+copy path at the mirror code, answers with the detector's sign, band and second sample one
+latency later, divides the reference into `clk_ctl` and answers each calibration pulse from the
+pulse delays and the sampler's offset; `weir/loopbench.py` drives the RTL from it. Lock is
+timed from reset over 1.0, 1.5 and 2.0 GHz and 100, 200 and 300 ps channels, and relock after
+the reference stops high or low for 1 and 100 µs at 1.0 and 2.0 GHz, on the 300 ps channel.
+The controller's own bench (`logic`) closes around the same model with the parameter file that
+the model bench wrote at typ (`tests/cases/model_typ.json`).
 
 The lock transient `doc/lock_transient.png` is drawn by `benches/plot_lock.py` from the 100 ps
 settling run at typ of the CI run of commit c98e891.
@@ -182,7 +207,7 @@ CPU at typ.
 `SIGNOFF_CORNER`, outside sign-off (about 45 minutes at typ), and `benches/top.py` the top-die
 bench, also outside sign-off.
 
-`make line`, `make mirror` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
+`make line`, `make mirror`, `make model` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Layout of the repository
@@ -191,8 +216,8 @@ bench, also outside sign-off.
 |---|---|
 | `spice/` | one leaf block a file, and the levels `dll_base.sp`, `dll_top.sp`, `dll.sp` |
 | `rtl/` | the controller `dll_ctrl` and its modules |
-| `benches/` | ngspice benches driven from Python, the co-simulation hook-up and the loop bench |
-| `weir/` | corners, the ngspice runner, edge measurement and code mapping |
-| `tests/` | unit tests of the measurement code, and the controller's cocotb bench in `tests/logic/` |
+| `benches/` | ngspice benches driven from Python, the model's block sweeps, the co-simulation hook-up and the loop bench |
+| `weir/` | corners, the ngspice runner, edge measurement, code mapping, device stress, the loop model and its cocotb drive |
+| `tests/` | unit tests, the controller's cocotb bench in `tests/logic/`, the model's parameter file in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | interfaces, design review record and design failures |
