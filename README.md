@@ -57,7 +57,7 @@ Table 1. Binding rows and the project's own rows
 | lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
 | lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
 | relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
-| model_agree | ≤ 20 % | 16.7 / | | | loop (1) | open: other cells not run yet |
+| model_agree | ≤ 20 % | 16.7 / 47.4 | 3.4 / 16.8 | 17.6 / 28.2 | loop (1) | open: the fit's lock position |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
