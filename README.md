@@ -31,9 +31,9 @@ are in `doc/failures.rst`.
 ## 2. Results
 
 All figures below come from the schematic, with estimated wire loads and the kit's junction
-areas; nothing is drawn or extracted yet, and the edge-by-edge model is not built. Each comes from
-the named bench at the named corner, as printed by `signoff run` in the CI run of commit
-c98e891 unless the run column says otherwise. Table 1 lists the binding rows of the
+areas, or from the edge-by-edge model fitted to schematic sweeps (the model rows); nothing is
+drawn or extracted yet. Each comes from the named bench at the named corner, as printed by
+`signoff run` in the CI run of commit 370f596 unless the run column says otherwise. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
@@ -84,7 +84,7 @@ carries a keeper for the clock and a termination switched in only while the echo
 the project's own, is the peak to peak of the copy path's delay over the 40 ns before the
 settling run's first update, judged at typ against one fine step.
 
-Table 2. Loop bench at typ, CI run of commit c98e891 (schematic)
+Table 2. Loop bench at typ, CI run of commit 370f596 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -167,18 +167,21 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 1.317 V (design failure 68), and an echo current of 5.52 mA against `tx`'s 5.96 mA
 (`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
-cocotb bench (`logic`, Icarus, no corners) runs 10 cases with 0 failures.
+cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean clone of
-commit c98e891 with an empty `HOME` ended SIGNOFF OPEN (exit 0): every failing item stands on
-`signoff/pending`, and 16 of 28 items passed, `lock_typ`, `power` and `copy_drift` among them. It
-took 62 minutes 46 s of wall time and 346 minutes of CPU (20595 s user, 141 s system) on 8 cores,
-inside the 75 minutes and six CPU-hours that CI is given; 139 unit tests passed. The loop cells
-took 2475 and 2512 s of CPU at typ, 3511 and 3333 s at fast and 2707 and 2778 s at slow (100 and
-300 ps); the loop bench's time-out is 70 minutes. Later commits were not run in CI: they change
-documents, the reasons on `signoff/pending` and the lock-transient plot (redrawn from that run),
-remove a stray scratch log, and make `ngspice.run` report a timed-out run's measured CPU instead
-of the time-out (a path no CI deck took; unit-tested).
+Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
+clone of commit 370f596 with an empty `HOME` ended @VERDICT@. It took @WALL@ of wall time and
+@CPU@ minutes of CPU (@USER@ s user, @SYS@ s system) on 8 cores, inside the 85 minutes that CI
+is given; 239 unit tests passed. The loop cells took @LOOPCPU@ s of CPU (typ, fast and slow;
+100 and 300 ps), and each of them now also runs the model from its settling run's start (about
+4 s). The model bench took @MODELCPU@ s of CPU at typ, fast and slow, against the plan's 600 s
+a corner (`model_cpu` on `signoff/pending`): its line sweep alone takes 365 to 448 s. The
+planted faults `pd_edge_ok_inverted` (the model bench at three corners, `lock_time`) and
+`track_early_swapped` (the logic bench, `logic_failures`) @FAULTS@. The CI run of the commit
+before it, 084b988, ran the same benches with the same figures (73 minutes 43 s of wall time,
+426 CPU-minutes) and ended SIGNOFF FAIL on the logic fault alone: the logic bench exited 1 on
+the fault's failed cases, so they were read as a bench that could not run; it now exits 1 only
+when no case ran.
 
 ## 3. Tools
 
@@ -199,13 +202,17 @@ On a fresh machine two commands do all the set-up:
 
 `make lock` runs the loop bench at typ on the 100 ps and then the 300 ps channel: each run sizes
 the channel, runs the echo calibration and the corrector bisection on transistors, sweeps the
-forward line and copy path for the fit, runs the settling run and the transistor window. It then
-writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 40 minutes of
+forward line and copy path for the fit, runs the settling run, the model from the same start and
+the transistor window. It then writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 40 minutes of
 CPU at typ.
 
 `python3 benches/mirror.py --cases` runs the mirror bench's die-to-die cases at the corner in
 `SIGNOFF_CORNER`, outside sign-off (about 45 minutes at typ), and `benches/top.py` the top-die
 bench, also outside sign-off.
+
+`python3 benches/model.py` runs the model bench at the corner in `SIGNOFF_CORNER` (12 to 14
+CPU-minutes; its three sweeps run side by side), and `--write PATH` also copies the parameter
+file there; `tests/cases/model_typ.json` was written that way at typ.
 
 `make line`, `make mirror`, `make model` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
