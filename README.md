@@ -33,7 +33,7 @@ are in `doc/failures.rst`.
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas, or from the edge-by-edge model fitted to schematic sweeps (the model rows); nothing is
 drawn or extracted yet. Each comes from the named bench at the named corner, as printed by
-`signoff run` in the CI run of commit 370f596 unless the run column says otherwise. Table 1 lists the binding rows of the
+`signoff run` in the CI run of commit 084b988 unless the run column says otherwise. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
@@ -84,7 +84,7 @@ carries a keeper for the clock and a termination switched in only while the echo
 the project's own, is the peak to peak of the copy path's delay over the 40 ns before the
 settling run's first update, judged at typ against one fine step.
 
-Table 2. Loop bench at typ, CI run of commit 370f596 (schematic)
+Table 2. Loop bench at typ, CI run of commit 084b988 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -94,6 +94,7 @@ Table 2. Loop bench at typ, CI run of commit 370f596 (schematic)
 | correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
 | settling run | 11 updates, 3 checked, 0 wrong, settled | 11 updates, 2 checked, 0 wrong, settled |
 | copy path's drift before the first update (`loop.copy_drift_ps`) | 1.07 ps | 3.26 ps |
+| model against the settling run, time to absorb (`loop.agree_pct`) | 16.7 % (224 / 192 ns) | 47.4 % (224 / 152 ns) |
 | window: `fb` against `clk_base` | 0.0 ps | −0.6 ps |
 | window: periods traced (designed) | 1 (1) | 2 (2) |
 | window: decisions against the step | 13 of 13 | 13 of 13 |
@@ -170,18 +171,18 @@ quarter period after the pulse, the echo fires 16 ns late (design failure 61). T
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
 Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
-clone of commit 370f596 with an empty `HOME` ended @VERDICT@. It took @WALL@ of wall time and
-@CPU@ minutes of CPU (@USER@ s user, @SYS@ s system) on 8 cores, inside the 85 minutes that CI
-is given; 239 unit tests passed. The loop cells took @LOOPCPU@ s of CPU (typ, fast and slow;
-100 and 300 ps), and each of them now also runs the model from its settling run's start (about
-4 s). The model bench took @MODELCPU@ s of CPU at typ, fast and slow, against the plan's 600 s
-a corner (`model_cpu` on `signoff/pending`): its line sweep alone takes 365 to 448 s. The
-planted faults `pd_edge_ok_inverted` (the model bench at three corners, `lock_time`) and
-`track_early_swapped` (the logic bench, `logic_failures`) @FAULTS@. The CI run of the commit
-before it, 084b988, ran the same benches with the same figures (73 minutes 43 s of wall time,
-426 CPU-minutes) and ended SIGNOFF FAIL on the logic fault alone: the logic bench exited 1 on
-the fault's failed cases, so they were read as a bench that could not run; it now exits 1 only
-when no case ran.
+clone of commit 084b988 with an empty `HOME` took 73 minutes 43 s of wall time and 429 minutes
+of CPU (25581 s user, 186 s system) on 8 cores, inside the 85 minutes that CI is given; 239 unit
+tests passed, and 18 of 28 specification items passed with every failing one on
+`signoff/pending`. It ended SIGNOFF FAIL on one item: the planted logic fault
+`track_early_swapped` was voided, because the logic bench exited 1 on the fault's failed cases,
+which reads as a bench that could not run; commit 370f596 makes it exit 1 only when no case
+ran (on a copy with the fault applied it then prints 7 failures and exits 0, a direct run). The
+planted detector fault `pd_edge_ok_inverted` (the model bench at three corners, `lock_time`)
+was caught. The loop cells took 2539 and 2542 s of CPU at typ, 3451 and 3261 s at fast and
+2735 and 2737 s at slow (100 and 300 ps), each now also running the model from its settling
+run's start (about 4 s). The model bench took 748, 836 and 847 s at typ, fast and slow,
+against the plan's 600 s a corner (`model_cpu` on `signoff/pending`).
 
 ## 3. Tools
 
