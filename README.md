@@ -171,18 +171,21 @@ quarter period after the pulse, the echo fires 16 ns late (design failure 61). T
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
 Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
-clone of commit 084b988 with an empty `HOME` took 73 minutes 43 s of wall time and 429 minutes
-of CPU (25581 s user, 186 s system) on 8 cores, inside the 85 minutes that CI is given; 239 unit
-tests passed, and 18 of 28 specification items passed with every failing one on
-`signoff/pending`. It ended SIGNOFF FAIL on one item: the planted logic fault
-`track_early_swapped` was voided, because the logic bench exited 1 on the fault's failed cases,
-which reads as a bench that could not run; commit 370f596 makes it exit 1 only when no case
-ran (on a copy with the fault applied it then prints 7 failures and exits 0, a direct run). The
-planted detector fault `pd_edge_ok_inverted` (the model bench at three corners, `lock_time`)
-was caught. The loop cells took 2539 and 2542 s of CPU at typ, 3451 and 3261 s at fast and
-2735 and 2737 s at slow (100 and 300 ps), each now also running the model from its settling
-run's start (about 4 s). The model bench took 748, 836 and 847 s at typ, fast and slow,
-against the plan's 600 s a corner (`model_cpu` on `signoff/pending`).
+clone of commit 370f596 with an empty `HOME` ended SIGNOFF OPEN (exit 0): 18 of 28
+specification items passed with every failing one on `signoff/pending`, and both planted
+faults were caught (`pd_edge_ok_inverted` on the model bench at three corners, `lock_time`;
+`track_early_swapped` on the logic bench, `logic_failures`). It took 70 minutes 24 s of wall
+time and 410 minutes of CPU (24419 s user, 169 s system) on 8 cores, inside the 85 minutes
+that CI is given; 239 unit tests passed, and its figures equal those of the run of 084b988
+below. The loop cells took 2539 and 2542 s of CPU at typ, 3451 and 3261 s at fast and 2735
+and 2737 s at slow (100 and 300 ps; run of 084b988), each now also running the model from its
+settling run's start (about 4 s). The model bench took 748, 836 and 847 s at typ, fast and
+slow, against the plan's 600 s a corner (`model_cpu` on `signoff/pending`).
+
+The CI run of commit 084b988 (73 minutes 43 s of wall time, 429 CPU-minutes) ended SIGNOFF
+FAIL on one item: the planted logic fault was voided, because the logic bench exited 1 on the
+fault's failed cases, which reads as a bench that could not run. Commit 370f596 makes it exit 1
+only when no case ran. Later commits change README and `signoff/pending` only.
 
 ## 3. Tools
 
