@@ -2,7 +2,6 @@
 # weir/loopbench.py  cocotb drive of dll_ctrl from the loop model
 # ---------------------------------------------------------------------------
 import json
-import math
 import os
 from pathlib import Path
 
@@ -302,14 +301,6 @@ class Bench:
 
 def locked(bench):
     return lambda: bench.value("lock") == 1
-
-
-def microseconds(value_ps):
-    return None if value_ps is None else value_ps / 1e6
-
-
-def finite_or(value, default):
-    return value if value is not None and math.isfinite(value) else default
 
 
 # ---------------------------------------------------------------------------
