@@ -185,7 +185,8 @@ slow, against the plan's 600 s a corner (`model_cpu` on `signoff/pending`).
 The CI run of commit 084b988 (73 minutes 43 s of wall time, 429 CPU-minutes) ended SIGNOFF
 FAIL on one item: the planted logic fault was voided, because the logic bench exited 1 on the
 fault's failed cases, which reads as a bench that could not run. Commit 370f596 makes it exit 1
-only when no case ran. Later commits change README and `signoff/pending` only.
+only when no case ran. Later commits change README and `signoff/pending`, and remove two
+unused helpers from `weir/loopbench.py` (unit tests and the logic bench rerun, not CI).
 
 ## 3. Tools
 
