@@ -7,7 +7,7 @@ import os
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from weir import model
+from weir import codes, model
 from weir.loopbench import Bench, BenchError, now_ps, parameters, record
 
 
@@ -32,7 +32,7 @@ def deposit(dut, start):
 
 @cocotb.test()
 async def settling(dut):
-    """From the settling run's start, the position at the middle of every controller cycle."""
+    """From the settling run's start, the line position at the middle of every controller cycle."""
     text = os.environ.get("DLL_AGREE_START")
     if not text:
         raise BenchError("DLL_AGREE_START is not set")
@@ -54,7 +54,10 @@ async def settling(dut):
     for _ in range(start["cycles"]):
         await FallingEdge(dut.clk_ctl)
         samples.append(now_ps() * 1e-12)
-        positions.append(int(dut.u_seq.position.value))
+        # the position that the line's codes hold, as the transistor run reads it
+        # from the line's delay, not the sequencer's register a cycle ahead of them
+        _, held = bench.driver.state()
+        positions.append(codes.line_position(held.even_tap, held.odd_tap, held.weight))
     record("agree", {"tracking_s": tracking * 1e-12, "samples_s": samples, "position": positions},
            "DLL_MODEL_REPORT")
     bench.finish()

@@ -507,6 +507,8 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
         "checked": checked,
         "wrong": wrong,
         "final_positions": final,
+        # the positions held between the last HELD_UPDATES updates, one update period each
+        "held_positions": [u[2] for u in updates[-HELD_UPDATES:-1]],
         "held_span": max(final) - min(final),
         "held_error_s": float(np.mean(held_errors)),
         "held_error_range_s": float(np.ptp(held_errors)),
@@ -523,12 +525,26 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
 # ---------------------------------------------------------------------------
 # the same start on the loop model
 # ---------------------------------------------------------------------------
-def tracking_file(corner, fit, offset_s):
+def static_shift_s(fit, settled):
+    """The transistor run's held error less the fitted loop's error at the same
+    positions: how far the fit places the lock from where the transistors hold it.
+
+    The fit is built from separate line and copy sweeps and can place the lock up
+    to two fine steps (about 12 ps at typ) from the transistors' (CI run of
+    084b988); a model started from the same code would then absorb a different
+    phase step. Shifting the model's copy delay by this much gives it the
+    transistors' phase step; the shift is printed as agree_shift_ps."""
+    fitted = [fitted_error_s(fit, fit.copy_s, fit.base_s, p) for p in settled["held_positions"]]
+    return settled["held_error_s"] - float(np.mean(fitted))
+
+
+def tracking_file(corner, fit, offset_s, shift_s=0.0):
     """The model's tracking file from this run's own sweeps: the fitted line in the
     high band (also given as the low band, which the run never selects), the copy
-    path measured whole at the calibrated mirror code, the detector offset and the
-    divider. The loop bench measures no metastable band or detector latency; both
-    are zero here, the latency being far below a controller cycle."""
+    path measured whole at the calibrated mirror code and shifted by SHIFT_S, the
+    detector offset and the divider. The loop bench measures no metastable band
+    or detector latency; both are zero here, the latency being far below a
+    controller cycle."""
     def band():
         line = lambda position: fit.delay_s(position) * 1e12
         return {"frequency_hz": FREQUENCY, "coarse_ps": [line(codes.FINE_STEPS * k) for k in range(codes.TAPS + 1)],
@@ -536,17 +552,17 @@ def tracking_file(corner, fit, offset_s):
                 "even_fine_ps": [line(2 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)],
                 "odd_fine_ps": [line(3 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)]}
     return {"generator": "benches/loop.py, from the settling run's own fit", "corner": corner.name,
-            "line": {"hi": band(), "lo": band()}, "copy_ps": fit.copy_s * 1e12,
+            "line": {"hi": band(), "lo": band()}, "copy_ps": (fit.copy_s + shift_s) * 1e12,
             "detector": {"offset_ps": offset_s * 1e12, "band_ps": 0.0, "latency_ps": 0.0},
             "divider": {"ratio": DIVIDE, "delay_ps": fit.divider_s * 1e12},
             "base": {"2.0e9": fit.base_s * 1e12, "1.0e9": fit.base_s * 1e12}}
 
 
-def model_settling(corner, fit, start, mirror, offset_s, folder):
+def model_settling(corner, fit, start, mirror, offset_s, shift_s, folder):
     """Absorption time of the settling run's phase step on the model, in s, and the updates."""
     folder.mkdir(parents=True, exist_ok=True)
     parameters = folder / "parameters.json"
-    data = tracking_file(corner, fit, offset_s)
+    data = tracking_file(corner, fit, offset_s, shift_s)
     model.parse(data)
     parameters.write_text(json.dumps(data, indent=1) + "\n")
     report = folder / "report.json"
@@ -711,11 +727,17 @@ def detector_offset(corner, folder):
     return offset_s, children_s() - start
 
 
+def fitted_error_s(fit, copy_s, base_s, position):
+    """Feedback edge from the reference edge on the fitted loop at line position
+    POSITION, wrapped into (-period/2, period/2]: positive is late."""
+    value = (fit.delay_s(position) + copy_s - base_s) % PERIOD
+    return value - PERIOD if value > PERIOD / 2 else value
+
+
 def lock_position(fit, copy_s, base_s):
     """The rising-edge crossing of the fitted loop nearest the middle of the line."""
     def error(position):
-        value = (fit.delay_s(position) + copy_s - base_s) % PERIOD
-        return value - PERIOD if value > PERIOD / 2 else value
+        return fitted_error_s(fit, copy_s, base_s, position)
 
     found = [p for p in range(codes.LAST) if error(p) < 0 <= error(p + 1)]
     if not found:
@@ -817,8 +839,11 @@ def main():
                settle_error_ps=settled["held_error_s"] * 1e12,
                settle_error_range_ps=settled["held_error_range_s"] * 1e12,
                settle_settled=int(settled["settled"]))
+        shift_s = static_shift_s(fit, settled)
+        record(agree_shift_ps=shift_s * 1e12)
         try:
-            absorb_s, model_updates = model_settling(corner, fit, start, mirror, offset_s, folder / "agree")
+            absorb_s, model_updates = model_settling(corner, fit, start, mirror, offset_s, shift_s,
+                                                     folder / "agree")
         except (measure.MeasureError, model.ModelError) as error:
             print(f"loop: model not compared: {error}", file=sys.stderr)
         else:

@@ -59,3 +59,17 @@ def test_mirror_codes_outside_range_fail():
         codes.mirror_bits(8, 0)
     with pytest.raises(ValueError):
         codes.mirror_bits(0, 32)
+
+
+def test_line_position_inverts_line_taps():
+    for position in range(codes.LAST + 1):
+        assert codes.line_position(*codes.line_taps(position)) == position
+    # the odd cell counts down: weight 1 on tap 3 from tap 4 is one step before the end of cell 3
+    assert codes.line_position(4, 3, 1) == 4 * codes.FINE_STEPS - 1
+    assert codes.line_position(2, 3, 1) == 2 * codes.FINE_STEPS + 1
+
+
+@pytest.mark.parametrize("taps", [(3, 4, 0), (2, 5, 0), (2, 3, 32), (2, 3, -1), (10, 9, 0)])
+def test_line_position_of_no_line_code_fails(taps):
+    with pytest.raises(ValueError):
+        codes.line_position(*taps)

@@ -431,3 +431,26 @@ def test_settling_deck_one_update_shorter_misses_an_update_at_some_phase():
                                                 & (cycles > loop.FIRST_BLANK))).size
              for phase in range(loop.UPDATE_CYCLES)]
     assert min(sizes) < loop.UPDATES
+
+
+# the model's phase step aligned to the transistors'
+@pytest.mark.parametrize("steps", [2, -3])
+def test_static_shift_moves_the_fitted_lock_to_where_the_transistors_hold(steps):
+    fit = straight_fit(copy_s=100e-12, base_s=0.0)
+    target = loop.lock_position(fit, fit.copy_s, fit.base_s)
+    held = [target + steps, target + steps + 1, target + steps]
+    # the transistors hold with no error where the fit says it is STEPS steps off
+    shift = loop.static_shift_s(fit, {"held_positions": held, "held_error_s": 0.0})
+    step = fit.delay_s(target + 1) - fit.delay_s(target)
+    # the fit's zero lies between target and target + 1; the held mean is a third above target + steps
+    assert -(steps + 1 / 3) * step - 1e-15 <= shift <= -(steps - 2 / 3) * step + 1e-15
+    moved = loop.lock_position(fit, fit.copy_s + shift, fit.base_s)
+    assert abs(moved - (target + steps)) <= 1
+
+
+def test_static_shift_keeps_the_held_error():
+    fit = straight_fit(copy_s=100e-12, base_s=0.0)
+    target = loop.lock_position(fit, fit.copy_s, fit.base_s)
+    at_lock = loop.static_shift_s(fit, {"held_positions": [target + 1] * 3, "held_error_s": 0.0})
+    late = loop.static_shift_s(fit, {"held_positions": [target + 1] * 3, "held_error_s": 3e-12})
+    assert late - at_lock == pytest.approx(3e-12)

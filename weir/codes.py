@@ -18,6 +18,19 @@ def line_taps(position):
     return coarse + 1, coarse, FINE_STEPS - fine
 
 
+def line_position(even, odd, weight):
+    """Line position from its even tap, odd tap and weight on the odd tap: line_taps inverted."""
+    if even % 2 or not odd % 2 or abs(even - odd) != 1 or not 0 <= weight <= FINE_STEPS:
+        raise ValueError(f"taps {even} and {odd} with weight {weight} are no line position")
+    if even < odd:
+        position = even * FINE_STEPS + weight
+    else:
+        position = odd * FINE_STEPS + FINE_STEPS - weight
+    if not 0 <= position <= LAST:
+        raise ValueError(f"taps {even} and {odd} with weight {weight} are outside the line")
+    return position
+
+
 def line_bits(position):
     """even_sel (5, one-hot), odd_sel (4, one-hot) and pi_w (31, thermometer) as 0/1 lists."""
     even, odd, weight = line_taps(position)
