@@ -998,3 +998,26 @@ CMOS nodes, which overshoot ``vdd`` by up to 78 mV at fast, at 1.336 to
 Fix: not made yet. The cascode's gate wants a level that tracks ``vcml``
 (for example ``vcml`` less a fixed drop) rather than ``vdd``; both stand on
 ``signoff/pending`` (``stress_bias_vgb``, ``stress_pd``).
+
+72. The model absorbed a different phase step from the transistors
+===================================================================
+
+The loop bench's agreement started the model from the settling run's codes
+on the run's own line fit and copy-path delay. The fit places the lock up to
+two fine steps from where the transistors hold it (typ 300 ps: 179.4 against
+181.3), so the model walked six steps while the transistors walked four, and
+agreement read 47.4 % at typ 300 ps and 28.2 % at slow 300 ps (CI run of
+084b988, schematic). The model's positions were also read from the
+sequencer's register, a controller cycle ahead of the codes that reach the
+line, while the transistor run reads them back from the line's delay, so
+every model update came 8 ns early.
+
+Fix: the model's copy delay is shifted by the transistor run's held error
+less the fit's error at the same held positions (``loop.agree_shift_ps``,
+between −6.8 and +18.4 ps), so both absorb the same phase step, and the
+model's position is read from the line's codes. On the six settling runs of
+the CI run of 370f596, replayed on the model alone, the model's positions
+equal the transistors' update for update in five cells and agreement is 0.0
+to 4.2 %; at fast 100 ps the two part in the final dither and it reads
+17.2 %. The shift is the fit's static error and is printed, not hidden: the
+model bench's own lock and relock figures do not use it.
