@@ -61,8 +61,13 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - Four qualifying updates after loss of reference; the detector watches
        ``clk_ctl``/16 over three periods; correctors freeze.
-     - Not yet covered (model relock runs and the loss-of-reference logic case
-       are not built).
+     - Model bench relock runs, reference stopped high and low for 1 and
+       100 us at 1.0 and 2.0 GHz: worst 0.99 us at typ and slow, 0.90 us at
+       fast (CI run of 370f596, model on schematic sweeps). Logic bench cases
+       ``loss_of_reference`` (codes unchanged through the gap, relock within
+       2 us) and ``lor_no_false_alarm`` (``clk_ctl`` from 62.5 to 125 MHz
+       against ``clk_aon`` at +/-100 ppm). The copy's corrector has no freeze
+       yet (``review_r2_3`` on the pending list).
    * - 6
      - A 40 ns reference gap re-armed the top die and reset its corrector
        while ``lock`` stayed high.
@@ -70,7 +75,10 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - One ``idle_det`` design in the top die and its copy freezes the
        corrector; the echo current is at most 0.3 of ``tx``.
      - Top-die bench, 60 ns gap and restart, outside sign-off: ``dcc`` drifts
-       2 to 6 mV. The model run with a loss of reference is not built.
+       2 to 6 mV. The model bench's relock runs and the logic case
+       ``loss_of_reference`` keep every code through the gap (CI run of
+       370f596); the top die's restart through its missing-edge gate is not
+       built (``threshold_hold`` on the pending list).
    * - 7
      - The coarse search could stop at a line end and lock there.
      - high
