@@ -70,7 +70,11 @@ then a window with both dies on transistors, whose held fine code steps by four 
 cycles after the window opens at 45 ns. Skew is the largest |`clk_top` − `clk_base`| in lock plus
 one fine step. Agreement (`loop.agree_pct`) compares the time that the settling run takes to
 absorb its six-step error with the model's, the model started from the same codes and detector
-offset on the run's own fit and copy-path delay, with the RTL in cocotb.
+offset on the run's own fit, with the RTL in cocotb. The fit places the lock up to two fine
+steps from where the transistors hold it, so the model's copy delay is shifted by the fit's
+error at the positions the transistors hold (`loop.agree_shift_ps`) and both absorb the same
+phase step (design failure 72); the model's positions are read from the codes that reach the
+line, as the transistor run reads them back from the line's delay.
 
 (2) Model figures are the worst over the model bench's cases (the model, fitted to schematic
 sweeps at that corner). Lock is from reset with calibration; the worst case is 1.0 GHz at every
