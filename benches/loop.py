@@ -81,7 +81,8 @@ LEVELS = ["dll_top", "dll_base", "dll", "channel"]
 def emit(name, value):
     if value is None or not np.isfinite(value):
         raise measure.MeasureError(f"{name} could not be measured")
-    print(f"{name} = {value:.6g}")
+    # flushed, so that a run stopped at its time-out still shows how far it came
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 def stdcells():

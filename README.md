@@ -57,7 +57,7 @@ Table 1. Binding rows and the project's own rows
 | lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
 | lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
 | relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
-| model_agree | ≤ 20 % | 16.7 / 47.4 | 3.4 / 16.8 | 17.6 / 28.2 | loop (1) | open: the fit's lock position |
+| model_agree | ≤ 20 % | 0.003 / 0.003 | no value / 0.12 | 0.05 / 0.05 | loop (1), CI run of b91e331 | open: fast 100 ps ran over its time-out |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
@@ -98,7 +98,7 @@ Table 2. Loop bench at typ, CI run of commit 084b988 (schematic)
 | correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
 | settling run | 11 updates, 3 checked, 0 wrong, settled | 11 updates, 2 checked, 0 wrong, settled |
 | copy path's drift before the first update (`loop.copy_drift_ps`) | 1.07 ps | 3.26 ps |
-| model against the settling run, time to absorb (`loop.agree_pct`) | 16.7 % (224 / 192 ns) | 47.4 % (224 / 152 ns) |
+| model against the settling run, time to absorb (`loop.agree_pct`, CI run of b91e331) | 0.003 % (192 / 192 ns) | 0.003 % (152 / 152 ns) |
 | window: `fb` against `clk_base` | 0.0 ps | −0.6 ps |
 | window: periods traced (designed) | 1 (1) | 2 (2) |
 | window: decisions against the step | 13 of 13 | 13 of 13 |
@@ -173,6 +173,18 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 (`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
+
+The latest CI run, `.ci/run` on a clean clone of commit b91e331 with an empty `HOME`, ended
+SIGNOFF FAIL: the loop cell at fast on the 100 ps channel ran over its 70-minute time-out in
+its window deck and gave no value, so `model_agree`, `lock_all`, `skew` and `duty` read no value
+there. Every loop cell took 25 to 40 % more CPU than the same decks in the run of 370f596 below
+(typ 2937 and 2984 s, fast 3815 s on the 300 ps channel, slow 3178 and 3218 s; the typ 300 ps
+settling deck 1519 s against 1087 s), and the model bench 788, 985 and 927 s, so the machine ran
+slower; the run took 87 minutes 4 s of wall time, over the 85 that CI is given, and 492
+CPU-minutes (29300 s user, 210 s system). Its five completed loop cells read agreement of
+0.003 to 0.12 %, both planted faults were caught, 248 unit tests passed and the logic bench ran
+12 cases with 0 failures; every other figure equals the run of 370f596. The fast loop cells are
+over the plan's 50 CPU-minutes a cell on either machine (`model_agree` on `signoff/pending`).
 
 Every open row stands on `signoff/pending` with its reason. The CI run of `.ci/run` on a clean
 clone of commit 370f596 with an empty `HOME` ended SIGNOFF OPEN (exit 0): 18 of 28
