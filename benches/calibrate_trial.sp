@@ -54,9 +54,7 @@ xsmp     echo echo_rep cal_late vcc vdd 0 cvbn cal_smp
 * edges send a stray pulse. The node sets come from the parts' operating
 * points, because the whole deck's own does not converge.
 @START@
-* Sparse solver, not KLU: a calibration deck run with KLU refused its
-* .nodeset lines, and this deck starts from node sets.
-.option method=trap
+.option method=trap klu
 .control
 tran @STEP@ @T_END@ 0 @STEP@
 wrdata waves.dat @VECTORS@

@@ -24,9 +24,7 @@ xconvb  t0p    t0n   0 clk vcc vdd 0 vbn conv
 @CORRECTOR@
 
 @NODESET@
-* Sparse solver, not KLU: a calibration deck run with KLU refused its
-* .nodeset lines, and this deck starts from node sets.
-.option method=trap
+.option method=trap klu
 .control
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 wrdata @WAVE@ v(clk) v(@DCC@) v(@SENSE@)

@@ -25,9 +25,7 @@ xtop    b      clk   vcc vdd 0 vbn dll_top
 @CORRECTOR@
 
 @NODESET@
-* Sparse solver, not KLU: a calibration deck run with KLU refused its
-* .nodeset lines, and this deck starts from node sets.
-.option method=trap
+.option method=trap klu
 .control
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 wrdata @WAVE@ v(clk) v(@DCC@) v(@SENSE@)

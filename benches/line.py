@@ -195,7 +195,7 @@ def build_deck(corner, band_name, netlist, header, start, walk=None, devices=())
         "",
         "* start from the line alone and its loads alone",
         start,
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran {period / 50:.4e} {stop:.6e} 0 {MAX_STEP_S:.4e}",
         ".control",
         "run",

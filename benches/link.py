@@ -300,7 +300,7 @@ def deck(corner, title, cells, body, t_end, vectors, power, start="", step=STEP_
         + power
         + body
         + start
-        + ".option method=trap\n"
+        + ".option method=trap klu\n"
         + ".control\n"
         + f"tran {step:g} {t_end:g} 0 {step:g}\n"
         + "wrdata waves.dat " + " ".join(f"v({v})" for v in vectors) + "\n"

@@ -56,3 +56,61 @@ def test_node_sets_leave_out_driven_nets_instances_and_thermal_nodes():
 def test_node_sets_of_nothing_is_empty():
     assert deck.node_sets({"vcc": 2.5}, {"vcc"}) == ""
 
+
+
+# node sets under KLU
+DIVIDER = """* divider in a cell
+.subckt ref top out gnd
+xr1 top d1 gnd rsil w=0.5u l=560u
+xr2 d1  d2 gnd rsil w=0.5u
++ l=560u
+xr3 d2  out gnd rsil w=0.5u l=560u
+xr4 out tap gnd rsil w=0.5u l=560u
+c1  tap gnd 1p
+.ends ref
+.subckt pair a b
+xref a b 0 ref
+xr5 a mid 0 rppd w=1u l=2u
+xr6 mid b 0 rppd w=1u l=2u
+.ends
+v1 vcc 0 1.2
+xp vcc y pair
+xq vcc z pair
+xa vcc m 0 rsil w=0.5u l=10u
+xb m 0 0 rsil w=0.5u l=10u
+vc clkc 0 2.475
+vp clkp clkc pwl(0 0 1n 0.15)
+rp clkp 0 1k
+vhold xp.xref.tap 0 0.2
+"""
+
+
+def test_resistor_only_nodes_found_at_every_level():
+    assert deck.resistor_only_nodes(DIVIDER) == {
+        "m", "clkc", "xp.mid", "xq.mid", "xp.xref.d1", "xp.xref.d2", "xq.xref.d1", "xq.xref.d2"}
+
+
+def test_node_with_another_element_or_a_port_is_kept():
+    found = deck.resistor_only_nodes(DIVIDER)
+    assert "xp.xref.tap" not in found
+    assert "xp.xref.out" not in found
+    assert "xp.xref.top" not in found
+    assert "clkp" not in found
+
+
+def test_klu_node_sets_drop_only_resistor_only_nodes():
+    text = DIVIDER + ".nodeset v(m)=0.6 v(vcc)=1.2 v(xp.xref.d1)=0.9\n.nodeset v(xq.mid)=0.5\n.end\n"
+    out = deck.klu_node_sets(text)
+    assert ".nodeset v(vcc)=1.2\n" in out
+    assert "v(m)=" not in out and "xp.xref.d1" not in out and "xq.mid" not in out
+    assert out.count(".nodeset") == 1
+    assert out.endswith(".end\n")
+
+
+def test_garbled_subcircuits_fail():
+    with pytest.raises(deck.DeckError, match="no .ends"):
+        deck.resistor_only_nodes(".subckt open a\nr1 a 0 1k\n")
+    with pytest.raises(deck.DeckError, match="outside"):
+        deck.resistor_only_nodes("r1 a 0 1k\n.ends\n")
+    with pytest.raises(deck.DeckError, match="without nodes"):
+        deck.resistor_only_nodes("xlonely rsil\n")

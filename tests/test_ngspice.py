@@ -83,3 +83,24 @@ def test_a_time_out_reports_the_cpu_spent_not_the_time_out(tmp_path, monkeypatch
         ngspice.run("* deck\n.end\n", tmp_path, "slow", timeout_s=3600)
     assert "ran over 3600 s" in str(caught.value)
     assert 0.0 <= caught.value.cpu_s < 1.0
+
+
+def rsil_chain(options):
+    typical = kit.corners()["typ"]
+    return (f"* rsil chain\n{kit.header(typical)}\nv1 a 0 1\n"
+            "x1 a m 0 rsil w=0.5u l=560u\nx2 m n 0 rsil w=0.5u l=560u\nx3 n 0 0 rsil w=0.5u l=560u\n"
+            f"c1 n 0 1p\n.nodeset v(m)=0.6 v(n)=0.3\n.option {options}\n"
+            ".control\nop\nlet tap = v(n)\nprint tap\n.endc\n.end\n")
+
+
+def test_a_klu_deck_loses_its_node_set_on_a_resistor_only_node(tmp_path):
+    result = ngspice.run(rsil_chain("klu"), tmp_path, "chain")
+    assert result.values["tap"] == pytest.approx(1 / 3, rel=0.02)
+    assert "v(m)" not in (tmp_path / "chain.sp").read_text()
+    assert "v(n)=0.3" in (tmp_path / "chain.sp").read_text()
+
+
+def test_a_sparse_deck_keeps_every_node_set(tmp_path):
+    result = ngspice.run(rsil_chain("method=trap"), tmp_path, "chain")
+    assert result.values["tap"] == pytest.approx(1 / 3, rel=0.02)
+    assert "v(m)=0.6" in (tmp_path / "chain.sp").read_text()

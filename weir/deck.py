@@ -50,3 +50,115 @@ def node_sets(values, skip=()):
                                   if node not in skip and not node.startswith(inside)
                                   and not node.endswith(".dt")])
 
+
+
+# ---------------------------------------------------------------------------
+# node sets under KLU
+# ---------------------------------------------------------------------------
+# A node joined only by the kit's resistors (r3_cmc through OSDI) and by
+# voltage sources has no diagonal entry in the matrix. Sparse makes one for a
+# node set there, but KLU refuses the whole deck, so such node sets are
+# dropped before a KLU run.
+RESISTORS = ("rsil", "rppd", "rhigh")
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].split(";", 1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _scopes(text):
+    """Top level and every subcircuit: (ports, element lines)."""
+    scopes = {"": ([], [])}
+    current = ""
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2 or current:
+                raise DeckError(f"subcircuit line without a name or inside another: {line}")
+            current = words[1]
+            scopes[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            if not current:
+                raise DeckError(f".ends outside a subcircuit: {line}")
+            current = ""
+        elif not line.startswith("."):
+            scopes[current][1].append(words)
+    if current:
+        raise DeckError(f"subcircuit {current} has no .ends")
+    return scopes
+
+
+def _instance(words):
+    """Nodes and subcircuit of an x line."""
+    plain = [w for w in words[1:] if "=" not in w]
+    if len(plain) < 2:
+        raise DeckError(f"instance without nodes or subcircuit: {' '.join(words)}")
+    return plain[:-1], plain[-1]
+
+
+def resistor_only_nodes(text):
+    """Hierarchical names of the nodes that only the kit's resistors and voltage sources
+    join in deck TEXT.
+
+    Every word of any other element counts as a node, so a doubtful node is
+    kept, and the deck fails loudly rather than losing a node set it needs.
+    """
+    scopes = _scopes(text)
+    local = {}
+    for name, (ports, elements) in scopes.items():
+        resistor, other = set(), set()
+        for words in elements:
+            if words[0].startswith("x"):
+                nodes, cell = _instance(words)
+                if cell in RESISTORS and len(nodes) == 3:
+                    resistor.update(nodes[:2])
+                    other.add(nodes[2])
+                    continue
+                other.update(nodes)
+            elif words[0].startswith(("v", "e", "h")) and len(words) >= 3:
+                resistor.update(words[1:3])
+                other.update(w for w in words[3:5] if words[0].startswith("e") and "=" not in w)
+            else:
+                other.update(w for w in words[1:] if "=" not in w and "(" not in w)
+        # a dotted name reaches into an instance, where its other connections are
+        local[name] = {node for node in resistor - other - set(ports) - {"0", "gnd"} if "." not in node}
+
+    found = set()
+
+    def walk(scope, prefix, depth):
+        if depth > 20:
+            raise DeckError(f"subcircuits nest deeper than 20 under {prefix}")
+        found.update(prefix + node for node in local[scope])
+        for words in scopes[scope][1]:
+            if words[0].startswith("x"):
+                cell = _instance(words)[1]
+                if cell in scopes:
+                    walk(cell, f"{prefix}{words[0]}.", depth + 1)
+
+    walk("", "", 0)
+    return found
+
+
+def klu_node_sets(text):
+    """Deck TEXT with its node sets on resistor-only nodes taken out."""
+    dropped = resistor_only_nodes(text)
+    entry = re.compile(r"v\(([^)]+)\)=\S+", re.I)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".nodeset"):
+            kept = [word for word in line.split()[1:]
+                    if not (entry.fullmatch(word) and entry.fullmatch(word).group(1).lower() in dropped)]
+            if not kept:
+                continue
+            line = ".nodeset " + " ".join(kept)
+        lines.append(line)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

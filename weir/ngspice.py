@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from weir import kit
+from weir.deck import klu_node_sets
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -78,11 +79,16 @@ def write_spiceinit(folder):
     return path
 
 
+KLU = re.compile(r"^\.options?\b.*\bklu\b", re.I | re.M)
+
+
 def run(deck, folder, name="deck", timeout_s=3600):
     """Run DECK in FOLDER with ngspice -b. Any error line fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    if KLU.search(deck):
+        deck = klu_node_sets(deck)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
