@@ -57,7 +57,7 @@ Table 1. Binding rows and the project's own rows
 | lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
 | lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
 | relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
-| model_agree | ≤ 20 % | 0.003 / 0.003 | no value / 0.12 | 0.05 / 0.05 | loop (1), CI run of b91e331 | open: fast 100 ps ran over its time-out |
+| model_agree | ≤ 20 % | 0.003 / 0.003 | met (3) / 0.12 | 0.05 / 0.05 | loop (1), CI run of b91e331; (3) CI run of 8e403ba | met |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
@@ -79,6 +79,9 @@ line, as the transistor run reads them back from the line's delay.
 (2) Model figures are the worst over the model bench's cases (the model, fitted to schematic
 sweeps at that corner). Lock is from reset with calibration; the worst case is 1.0 GHz at every
 corner, where a controller cycle is 16 ns. Relock is from the reference's return.
+
+(3) The CI run of 8e403ba met `model_agree` in all six cells, the fast 100 ps cell included;
+only its failing items were kept, so that cell's figure is not known.
 
 The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
 the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
@@ -174,7 +177,17 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-The latest CI run, `.ci/run` on a clean clone of commit b91e331 with an empty `HOME`, ended
+The latest CI run on record is the landing run of commit 8e403ba: it took 4979 s (83 minutes)
+of wall time and ended SIGNOFF FAIL on one item, the pending row of `model_agree`, under which
+nothing failed any more (19 of 29 specification items passed, every other failing item on
+`signoff/pending`); its CPU time and passing figures were not kept. Commit b691a5a takes that
+row off and moves the line, mirror, corrector and calibration decks from Sparse to KLU, which
+left every table of the model bench at fast within 0.001 ps and took its CPU from 740 to
+699 s (direct runs side by side, schematic); at slow, direct runs of the line, channel, mirror and
+model benches on it printed the same figures as the CI run of b91e331 (the model bench in 595 s of
+CPU). It has not run in CI.
+
+The CI run before it, `.ci/run` on a clean clone of commit b91e331 with an empty `HOME`, ended
 SIGNOFF FAIL: the loop cell at fast on the 100 ps channel ran over its 70-minute time-out in
 its window deck and gave no value, so `model_agree`, `lock_all`, `skew` and `duty` read no value
 there. Every loop cell took 25 to 40 % more CPU than the same decks in the run of 370f596 below
