@@ -185,7 +185,9 @@ row off and moves the line, mirror, corrector and calibration decks from Sparse 
 left every table of the model bench at fast within 0.001 ps and took its CPU from 740 to
 699 s (direct runs side by side, schematic); at slow, direct runs of the line, channel, mirror and
 model benches on it printed the same figures as the CI run of b91e331 (the model bench in 595 s of
-CPU). It has not run in CI.
+CPU), and so did the loop bench at slow on the 300 ps channel (agreement 0.047 %, skew 124.0 ps,
+duty 45.6 %); at fast on the 100 ps channel its calibration ended +4.26 ps as before and its
+agreement read 17.2 %, inside the 20 % limit (direct runs, schematic). It has not run in CI.
 
 The CI run before it, `.ci/run` on a clean clone of commit b91e331 with an empty `HOME`, ended
 SIGNOFF FAIL: the loop cell at fast on the 100 ps channel ran over its 70-minute time-out in
