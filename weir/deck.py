@@ -4,6 +4,8 @@
 import re
 from pathlib import Path
 
+from weir import stress
+
 ROOT = Path(__file__).resolve().parent.parent
 FIELD = re.compile(r"@([A-Z][A-Z0-9_]*)@")
 
@@ -51,7 +53,6 @@ def node_sets(values, skip=()):
                                   and not node.endswith(".dt")])
 
 
-
 # ---------------------------------------------------------------------------
 # node sets under KLU
 # ---------------------------------------------------------------------------
@@ -62,24 +63,11 @@ def node_sets(values, skip=()):
 RESISTORS = ("rsil", "rppd", "rhigh")
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].split(";", 1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def _scopes(text):
     """Top level and every subcircuit: (ports, element lines)."""
     scopes = {"": ([], [])}
     current = ""
-    for line in _logical_lines(text):
+    for line in (line.lower() for line in stress.logical_lines(text)):
         words = line.split()
         if words[0] == ".subckt":
             if len(words) < 2 or current:
@@ -150,13 +138,19 @@ def resistor_only_nodes(text):
 
 def klu_node_sets(text):
     """Deck TEXT with its node sets on resistor-only nodes taken out."""
+    if not re.search(r"^\.nodeset", text, re.I | re.M):
+        return text
     dropped = resistor_only_nodes(text)
     entry = re.compile(r"v\(([^)]+)\)=\S+", re.I)
+
+    def needed(word):
+        found = entry.fullmatch(word)
+        return not (found and found.group(1).lower() in dropped)
+
     lines = []
     for line in text.splitlines():
         if line.lower().startswith(".nodeset"):
-            kept = [word for word in line.split()[1:]
-                    if not (entry.fullmatch(word) and entry.fullmatch(word).group(1).lower() in dropped)]
+            kept = [word for word in line.split()[1:] if needed(word)]
             if not kept:
                 continue
             line = ".nodeset " + " ".join(kept)
