@@ -1024,3 +1024,18 @@ model bench's own lock and relock figures do not use it.
 
 In the CI run of 8e403ba agreement was met in all six cells, the fast 100 ps
 cell included (only the run's failing items were kept).
+
+73. KLU refused the node sets of the line, mirror and corrector decks
+=====================================================================
+
+With ``.option klu`` the line sweep's low-band deck at fast stopped before
+its first point ("KLU mode cannot create a new element" for a ``.nodeset``),
+which is why the calibration and corrector decks had stayed on Sparse.
+Searching the deck's node sets one half at a time found the bias block's
+divider nodes ``xbias.d1`` to ``xbias.d4``, which only rsil (r3_cmc) joins,
+and the base corrector deck's ``clkc``, which only voltage sources join:
+neither has a diagonal entry, which Sparse adds for a node set and KLU
+cannot. Fix: ``weir/ngspice.run`` drops the node sets of such nodes from
+any KLU deck (``weir/deck.klu_node_sets``), and the line, mirror, corrector
+and calibration decks run on KLU. The model bench at fast gave every table
+within 0.001 ps of Sparse's (direct runs, schematic).
