@@ -24,7 +24,10 @@ xconvb  t0p    t0n   0 clk vcc vdd 0 vbn conv
 @CORRECTOR@
 
 @NODESET@
-.option method=trap klu
+* Sparse solver, not KLU: KLU refuses the node sets of the bias block's
+* divider nodes, and without them the copy's confirming deck at typ on the
+* 300 ps channel found no operating point (design failure 73).
+.option method=trap
 .control
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 wrdata @WAVE@ v(clk) v(@DCC@) v(@SENSE@)
