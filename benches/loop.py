@@ -17,7 +17,7 @@ import json  # noqa: E402
 
 from benches import calibrate, channel, corrector, link, pd  # noqa: E402
 from benches.cosim import cosim  # noqa: E402
-from weir import codes, deck, kit, measure, model, ngspice  # noqa: E402
+from weir import codes, deck, kit, measure, model, ngspice, stress  # noqa: E402
 from weir.loopbench import run_controller  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,11 +59,14 @@ AON_PERIOD_S    = 5e-9
 
 COPY_DRIFT_SPAN_S = 40e-9
 
-# The window judges lock once the top die's corrector has settled: both dies
-# start from the supply ramp, and until the base die's bias settles the
-# forward line's clock pulls clk_top's duty off; its corrector then takes
-# about 15 ns to return (design failure 70).
-WINDOW_START_S   = SETTLED_S + 15e-9
+# The window starts from the start aid, its bias levels and temperatures
+# from the line deck's end and the top die's bias run, its correctors where
+# the line deck and the top die's confirming deck left them. At typ on the
+# 300 ps channel it then reads at 12 ns the figures that the unaided deck
+# read from 45 ns, within 0.54 ps, 0.33 ps and 0.21 % (scratch runs of the
+# window deck with the CI run's levels), but still drifts by about 0.6 ps a
+# nanosecond, as the unaided deck did across its own lock.
+WINDOW_START_S   = 12e-9
 WINDOW_CYCLES    = 20
 STEP_CYCLE       = 5
 STEP_FINE        = 4
@@ -155,14 +158,162 @@ BIAS_NODES = {"amp": ["amp", "xccomp.1"], "vbg": ["vbg", "xcvbg.1"], "src": ["sr
 
 
 def bias_levels(corner, folder):
+    """The bias block's operating point at the corner: its slow nodes, vbn, and
+    the temperature rise of each of its transistors (under "heat")."""
     text = deck.fill("loop_bias.sp", HEADER=kit.header(corner), CELLS=cells(["bias"]),
-                     VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}")
+                     VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", LOAD="", ANALYSIS="op\nprint all")
     result = ngspice.run(text, folder, "bias")
+    return bias_reading(result.values), result.cpu_s
+
+
+TOP_LOAD_S = 30e-9
+
+
+def top_bias_levels(corner, bias, folder):
+    """The nets of a bias block that carries a top die, read over the last
+    nanosecond of a short run from the aided start at the operating levels:
+    the top die's own vbn load moves the amplifier output by a few millivolts.
+    The die's B end is left to its termination; its tails draw their base
+    current whether or not a clock arrives."""
+    nets = bias_nets()
+    read = ["vbn"] + [f"xbias.{net}" for net in nets]
+    load = "\n".join([
+        "xtop    b clk vcc vdd 0 vbn dll_top",
+        start_aid([("xbias", "vbn", bias["nets"])], renamed(bias["heat"], [("", ["xbias."])])),
+        start_line(corner, bias, ["xbias"], {}, {}, ["xtop.xidle"])])
+    text = deck.fill("loop_bias.sp", HEADER=kit.header(corner),
+                     CELLS=cells(["bias", "conv", "bterm", "echo_drv", "idle_det"], ["dll_top"]),
+                     VCC=ramp(corner.vcml), VDD=ramp(corner.vdd), LOAD=load,
+                     ANALYSIS=f"tran 5p {TOP_LOAD_S:.4e} 0 5p uic\n" + end_readings(read, TOP_LOAD_S))
+    result = ngspice.run(text, folder, "top_bias")
+    ends = end_levels(result.values, read)
+    return line_bias(ends), result.cpu_s
+
+
+def bias_reading(values):
+    """The levels of bias_levels() from the operating point's VALUES: the slow
+    nodes by BIAS_NODES name, every net of the block with vbn (under "nets") and
+    the temperatures (under "heat")."""
     try:
-        levels = {name: result.values[f"xbias.{name}"] for name in BIAS_NODES}
+        levels = {name: values[f"xbias.{name}"] for name in BIAS_NODES}
+        levels["nets"] = {net: values[f"xbias.{net}"] for net in bias_nets()}
+        levels["nets"]["vbn"] = values["vbn"]
     except KeyError as missing:
         raise measure.MeasureError(f"bias operating point lacks {missing}") from None
-    return levels, result.cpu_s
+    levels["heat"] = {name[len("xbias."):]: value for name, value in values.items()
+                      if name.startswith("xbias.") and name.endswith(".t")}
+    if not levels["heat"]:
+        raise measure.MeasureError("bias operating point lacks the transistors' temperatures")
+    if not all(np.isfinite(value) for value in [*levels["nets"].values(), *levels["heat"].values()]):
+        raise measure.MeasureError("bias operating point is not finite")
+    return levels
+
+
+def bias_nets():
+    """The bias block's own nets, from its netlist."""
+    ports, lines = stress.subcircuits(kit.cell_netlist(["bias"]))["bias"]
+    nets = []
+    for words in lines:
+        for node in stress._instance(words)[1]:
+            if node not in ports and node not in stress.GROUND and node not in nets:
+                nets.append(node)
+    return nets
+
+
+# ---------------------------------------------------------------------------
+# start aid
+# ---------------------------------------------------------------------------
+# Through the supply ramp and a nanosecond after it, every net of each die's
+# bias block is pulled to its loaded level and every transistor's temperature
+# to its running value, then all pulls let go. Started from the ramp alone,
+# vbn overshoots and settles under the base die's load only after about 30 ns
+# (design failure 30), and from cold the temperatures rise with a time
+# constant of about 13 ns. The bias levels follow the supply ramp, so that no
+# net is pulled above a rail. Temperatures are pulled rather than preset:
+# with uic the npn13G2 thermal nodes start at zero whatever .ic says.
+AID_HOLD_S    = 3.0e-9
+AID_RELEASE_S = 3.5e-9
+AID_PULL_S    = 0.5
+AID_HEAT_S    = 0.01
+
+
+def start_aid(dies, heat):
+    """Pull sources for DIES, triples of (bias instance, the net on its vbn port,
+    its nets' loaded levels by name with "vbn" for that net), and for the
+    thermal nodes in HEAT (node: kelvin)."""
+    lines = [f"vaid_pull aid_pull 0 pwl(0 1 {AID_HOLD_S:.4e} 1 {AID_RELEASE_S:.4e} 0)",
+             f"vaid_ramp aid_ramp 0 pwl(0 0 {RAMP_S:.4e} 1)"]
+    count = 0
+    for scope, vbn, nets in dies:
+        for net, level in nets.items():
+            node = vbn if net == "vbn" else f"{scope}.{net}"
+            lines.append(f"baid{count} {node} 0 i = {AID_PULL_S:g} * v(aid_pull) * "
+                         f"(v({node}) - {level:.6f} * v(aid_ramp))")
+            count += 1
+    for node, value in heat.items():
+        lines.append(f"baid{count} {node} 0 i = {AID_HEAT_S:g} * v(aid_pull) * (v({node}) - {value:.4f})")
+        count += 1
+    return "\n".join(lines)
+
+
+def top_instances(text):
+    """The instance lines of TEXT outside every subcircuit."""
+    depth, found = 0, []
+    for line in stress.logical_lines(text):
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head.startswith("x"):
+            found.append(line)
+    return found
+
+
+def thermal_nodes(text):
+    """The thermal node of every npn13G2 in the deck TEXT, as ngspice names it.
+    The kit's standard cells, which the deck includes by file, are read as well."""
+    library = Path(stdcells()).read_text()
+    return [device.path + ".t" for device in stress.flatten(library + "\n" + text, top_instances(text))
+            if device.kind == "npn"]
+
+
+def end_readings(nodes, stop_s, span_s=2 * PERIOD):
+    """meas lines that average each of NODES over the SPAN_S before STOP_S."""
+    return "\n".join(f"meas tran end{index} avg v({node}) from={stop_s - span_s:.6e} to={stop_s:.6e}"
+                     for index, node in enumerate(nodes))
+
+
+def end_levels(values, nodes):
+    """The readings of end_readings() from a run's VALUES, by node."""
+    found = {}
+    for index, node in enumerate(nodes):
+        value = values.get(f"end{index}")
+        if value is None or not np.isfinite(value):
+            raise measure.MeasureError(f"no level read at the end for {node}")
+        found[node] = value
+    return found
+
+
+def heated(levels):
+    """The thermal nodes among LEVELS; a device without self-heating reads zero
+    and is left out."""
+    found = {node: value for node, value in levels.items() if node.endswith(".t") and value != 0.0}
+    if not found:
+        raise measure.MeasureError("no transistor read a temperature rise")
+    return found
+
+
+def renamed(levels, moves):
+    """LEVELS with each node renamed by the first (old prefix, new prefixes) pair
+    of MOVES whose old prefix it starts with; nodes under no prefix are left out."""
+    found = {}
+    for node, value in levels.items():
+        for old, new in moves:
+            if node.startswith(old):
+                found.update({prefix + node[len(old):]: value for prefix in new})
+                break
+    return found
 
 
 def start_line(corner, bias, scopes, levels, converters, idles, extra=()):
@@ -254,8 +405,8 @@ def line_sweep(corner, bias, mirror, levels, folder):
     # an off tail's emitter floats
     tails = [f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab"]
     vectors = ["finep", "finen", "clk_ctl", "clk_base", "fb"] + [f"t{k}{side}" for k in range(9) for side in "pn"]
-    text = deck.fill(
-        "loop_line.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
+    fields = dict(
+        HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "conv", "div2", "div8",
                      "ch_rep", "bterm", "echo_drv", "idle_det"], ["dll_top"]),
         MIRROR_BITS=corrector.mirror_lines(mirror),
@@ -263,7 +414,13 @@ def line_sweep(corner, bias, mirror, levels, folder):
         REFERENCE=reference(corner, stop), WEIGHTS="\n".join(weights),
         START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"], tails),
         STEP="5p", STOP=f"{stop:.6e}", VECTORS=" ".join(f"v({name})" for name in vectors))
+    # the base die's bias nets and every temperature at the end, for the window's start
+    read = (thermal_nodes(deck.fill("loop_line.sp", READINGS="", **fields))
+            + ["vbn"] + [f"xbias.{net}" for net in bias_nets()]
+            + [f"{path}.dcc" for path in BASE_DIE.values()])
+    text = deck.fill("loop_line.sp", READINGS=end_readings(read, stop), **fields)
     result = ngspice.run(text, folder, "line")
+    ends = end_levels(result.values, read)
     time_s, columns = result.wave("line")
     wave = dict(zip(vectors, columns.T))
     rises = reference_edges(stop)[::2]
@@ -316,7 +473,7 @@ def line_sweep(corner, bias, mirror, levels, folder):
                   curve=curve, edge_s=edge, mid_v=mid, half_v=half_swing, divider_s=divider,
                   copy_s=float(np.median(copy)),
                   base_s=float(np.median(delay_after_reference(base, rises))))
-    return fit, result.cpu_s, stop
+    return fit, ends, result.cpu_s, stop
 
 
 # ---------------------------------------------------------------------------
@@ -622,18 +779,40 @@ def held_codes(corner, position, mirror, step_at_s, stepped):
     return "\n".join(lines)
 
 
-def window_run(corner, capacitance, position, mirror, levels, bias, folder):
+# line-deck temperatures by window instance: the top die runs as the copy
+# does, and each bias block takes its own operating point's
+WINDOW_HEAT = [("xbias.", []), ("xtop_rep.", ["xdll.xbase.xtop_rep.", "xdll.xtop."]), ("", ["xdll.xbase."])]
+
+
+def line_bias(ends):
+    """The bias nets by name, with vbn, from a deck's end levels ENDS."""
+    try:
+        nets = {net: ends[f"xbias.{net}"] for net in bias_nets()}
+        nets["vbn"] = ends["vbn"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"no end level of {missing}") from None
+    return nets
+
+
+def window_run(corner, capacitance, position, mirror, levels, bias, ends, top_nets, folder):
     step_at = WINDOW_START_S + STEP_CYCLE * PERIOD + PERIOD / 4
     stepped = window_step(position)
     stop = WINDOW_START_S + (WINDOW_CYCLES + 1) * PERIOD
+    scopes = ["xdll.xbase.xbias", "xdll.xbias_top"]
+    heat = renamed(bias["heat"], [("", [f"{scope}." for scope in scopes])])
+    heat.update(renamed(heated(ends), WINDOW_HEAT))
+    dies = [("xdll.xbase.xbias", "xdll.xbase.vbn", line_bias(ends)), ("xdll.xbias_top", "xdll.vbn_top", top_nets)]
+    # the base die's correctors start where the line deck left them, on the
+    # base die's own clock
+    levels = dict(levels, **{name: ends[f"{path}.dcc"] for name, path in BASE_DIE.items()})
     text = deck.fill(
         "loop_window.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(BLOCKS, LEVELS), VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}",
         RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner), REFERENCE=reference(corner, stop),
         CODES=held_codes(corner, position, mirror, step_at, stepped),
         PORTS=" ".join(dll_ports()), CHANNEL_C=f"{capacitance:.6g}",
-        START=start_line(corner, bias, ["xdll.xbase.xbias", "xdll.xbias_top"],
-                         levels, BOTH_DIES, ["xdll.xtop.xidle", "xdll.xbase.xtop_rep.xidle"]),
+        AID=start_aid(dies, heat),
+        START=start_line(corner, bias, scopes, levels, BOTH_DIES, ["xdll.xtop.xidle", "xdll.xbase.xtop_rep.xidle"]),
         STEP="5p", STOP=f"{stop:.6e}",
         VECTORS=" ".join(f"v({name})" for name in WINDOW_VECTORS) + " i(vcc) i(vdd)")
     result = ngspice.run(text, folder, "window")
@@ -805,7 +984,7 @@ def main():
     spent("detector", offset_cpu_s)
 
     # forward line and copy path sweep for the fit
-    fit, line_s, line_stop = line_sweep(corner, bias, mirror, levels, folder / "line")
+    fit, ends, line_s, line_stop = line_sweep(corner, bias, mirror, levels, folder / "line")
     record(fine_step_max_ps=fit.fine_step_s() * 1e12,
            span_hi_fit_ps=(fit.delay_s(codes.LAST) - fit.delay_s(0)) * 1e12,
            copy_delay_ps=fit.copy_s * 1e12, base_delay_ps=fit.base_s * 1e12)
@@ -854,8 +1033,13 @@ def main():
 
     # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))
+    # the top die's corrector starts where its confirming deck's closed loop ended
+    top_level = found["top"] + found["top_drift_mv"] * 1e-3
+    top_nets, top_bias_s = top_bias_levels(corner, bias, folder / "window")
     result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, mirror,
-                                                              levels, bias, folder / "window")
+                                                              dict(levels, top=top_level), bias, ends,
+                                                              top_nets, folder / "window")
+    spent("top_bias", top_bias_s)
     spent("window", result.cpu_s, stop)
     record(power_mw=1e3 * (measure.average_power(time_s, wave["i_vcc"], corner.vcml, WINDOW_START_S)
                            + measure.average_power(time_s, wave["i_vdd"], corner.vdd, WINDOW_START_S)))

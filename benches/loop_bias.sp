@@ -1,6 +1,6 @@
-weir-echo loop bench: bias operating point for the deck presets
+weir-echo loop bench: bias block alone or under a top die
 * -----------------------------------------------------------------------------
-* loop_bias.sp  bias block alone at the corner
+* loop_bias.sp  bias block at the corner, its operating point or a load run
 * -----------------------------------------------------------------------------
 @HEADER@
 @CELLS@
@@ -8,9 +8,9 @@ weir-echo loop bench: bias operating point for the deck presets
 vcc     vcc 0 @VCC@
 vdd     vdd 0 @VDD@
 xbias   vbn vcc vdd 0 bias
+@LOAD@
 
 .control
-op
-print all
+@ANALYSIS@
 .endc
 .end

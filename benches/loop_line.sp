@@ -61,5 +61,6 @@ xtop_rep brep fb vcc vdd 0 vbn dll_top
 .control
 tran @STEP@ @STOP@ 0 @STEP@ uic
 wrdata line.dat @VECTORS@
+@READINGS@
 .endc
 .end

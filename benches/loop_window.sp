@@ -27,6 +27,7 @@ xchan   a b 0 channel c=@CHANNEL_C@
 * -----------------------------------------------------------------------------
 * start
 * -----------------------------------------------------------------------------
+@AID@
 @START@
 .option method=trap klu
 .control
