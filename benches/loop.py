@@ -72,6 +72,9 @@ STEP_CYCLE       = 5
 STEP_FINE        = 4
 WINDOW_DECISIONS = 5
 COUNT_FROM_S     = 10e-9
+# the window's divider count starts a nanosecond after the start aid lets go,
+# so that a window from 12 ns holds at least two clk_ctl edges at every phase
+WINDOW_COUNT_FROM_S = 4.5e-9
 
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
@@ -848,8 +851,8 @@ def judge_window(corner, fit, time_s, wave, position, step_at, step_s):
     fine = measure.after(measure.crossings(time_s, wave["fine"], 0.0, "rise"), step_at - PERIOD)
     found = {}
 
-    # divider count from after its reset and the bias start
-    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), COUNT_FROM_S)
+    # divider count from after its reset and the aided bias start
+    ctl = measure.after(measure.crossings(time_s, wave["clk_ctl"], half, "rise"), WINDOW_COUNT_FROM_S)
     counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(ctl[:-1], ctl[1:])]
     if not counts:
         raise measure.MeasureError("clk_ctl has fewer than two edges in the window")
