@@ -1039,3 +1039,29 @@ cannot. Fix: ``weir/ngspice.run`` drops the node sets of such nodes from
 any KLU deck (``weir/deck.klu_node_sets``), and the line, mirror, corrector
 and calibration decks run on KLU. The model bench at fast gave every table
 within 0.001 ps of Sparse's (direct runs, schematic).
+
+In the CI run of 7377045 the copy's confirming corrector deck at typ on the
+300 ps channel, with those node sets dropped, found no operating point
+(timestep too small at the bias block's ``xq1``), so that loop cell gave no
+figure. The three corrector decks are back on Sparse with every node set;
+the line, mirror and calibration decks stay on KLU.
+
+74. The loop's window waited 45 ns for its bias and temperatures
+================================================================
+
+The window deck started both dies from the supply ramp and judged only its
+last 10.5 ns of 55.5, because vbn settles under the base die's load in about
+30 ns (failure 30) and the top die's corrector then needs 15 ns more
+(failure 70). A deck-side start was built in steps. Thermal nodes preset by
+``.ic`` were ignored under ``uic`` and warmed with a time constant of about
+13 ns, so they are pulled by gated B-sources instead. Pulling vbn and the
+amplifier's output alone left the mirror gate 80 mV off, so every net of
+each die's bias block is pulled. Duty correctors set by bisection left
+``clk_base`` 3 ps late, so they start where the line deck and the top die's
+confirming deck end. Every level comes from a deck the bench runs at that
+corner (the bias operating point, the line deck's end and a 30 ns top-die
+bias deck), and the pulls let go at 3.5 ns. The window now starts at 12 ns.
+At fast on the 300 ps channel its figures moved by at most 0.3 ps and
+0.01 % and its CPU fell from 875 to 298 s. At typ the divider count, taken
+from 10 ns, then saw one ``clk_ctl`` edge, so the window counts from 4.5 ns
+(direct runs of the loop bench, schematic).
