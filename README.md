@@ -33,7 +33,7 @@ are in `doc/failures.rst`.
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas, or from the edge-by-edge model fitted to schematic sweeps (the model rows); nothing is
 drawn or extracted yet. Each comes from the named bench at the named corner, as printed by
-`signoff run` in the CI run of commit 084b988 unless the run column says otherwise. Table 1 lists the binding rows of the
+`signoff run` in the CI run of commit c36cc44 unless the run column says otherwise. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
@@ -51,13 +51,13 @@ Table 1. Binding rows and the project's own rows
 | mirror_cover | ≥ 1.0 | 1.157 | 1.157 | 1.154 | mirror | met |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
 | lock_typ | `loop.locked` = 1 | 1 / 1 | | | loop (1) | met |
-| skew | ≤ 20 ps | 10.1 / 29.1 | 9.5 / 21.8 | 17.2 / 124.0 | loop (1) | open: copy path short at 300 ps; slow |
-| duty | 48 to 52 % | 50.0 / 50.7 | 49.8 / 50.7 | 52.1 / 45.6 | loop (1) | open: slow |
-| power | ≤ 200 mW | 148.7 / 148.7 | | | loop (1) | met |
+| skew | ≤ 20 ps | 10.6 / 29.5 | 10.4 / 21.9 | 32.8 / no value | loop (1) | open: copy path short at 300 ps; slow |
+| duty | 48 to 52 % | 49.7 / 50.5 | 49.5 / 50.7 | 46.9 / no value | loop (1) | open: slow |
+| power | ≤ 200 mW | 149.3 / 149.3 | | | loop (1) | met |
 | lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
 | lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
 | relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
-| model_agree | ≤ 20 % | 0.003 / 0.003 | met (3) / 0.12 | 0.05 / 0.05 | loop (1), CI run of b91e331; (3) CI run of 8e403ba | met |
+| model_agree | ≤ 20 % | 0.003 / 0.003 | 17.2 / 0.12 | 0.05 / 0.05 | loop (1) | met |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
@@ -67,7 +67,7 @@ Table 1. Binding rows and the project's own rows
 substitute: a settling run of eleven controller updates from six fine steps off on the fitted
 line, with the copy path, the detector and the controller RTL on transistors and in `d_cosim`,
 then a window with both dies on transistors, whose held fine code steps by four fine steps five
-cycles after the window opens at 45 ns. Skew is the largest |`clk_top` − `clk_base`| in lock plus
+cycles after the window opens at 12 ns. Skew is the largest |`clk_top` − `clk_base`| in lock plus
 one fine step. Agreement (`loop.agree_pct`) compares the time that the settling run takes to
 absorb its six-step error with the model's, the model started from the same codes and detector
 offset on the run's own fit, with the RTL in cocotb. The fit places the lock up to two fine
@@ -80,9 +80,6 @@ line, as the transistor run reads them back from the line's delay.
 sweeps at that corner). Lock is from reset with calibration; the worst case is 1.0 GHz at every
 corner, where a controller cycle is 16 ns. Relock is from the reference's return.
 
-(3) The CI run of 8e403ba met `model_agree` in all six cells, the fast 100 ps cell included;
-only its failing items were kept, so that cell's figure is not known.
-
 The b_swing and b_slope rows are the project's own (`signoff/deskew.toml`): the 2.0 GHz clock at
 the top die's converter input on the 300 ps channel, peak to peak, and how far a millivolt there
 moves an edge, with the B end on its keeper alone. They hold at every corner since the top die
@@ -91,7 +88,7 @@ carries a keeper for the clock and a termination switched in only while the echo
 the project's own, is the peak to peak of the copy path's delay over the 40 ns before the
 settling run's first update, judged at typ against one fine step.
 
-Table 2. Loop bench at typ, CI run of commit 084b988 (schematic)
+Table 2. Loop bench at typ, CI run of commit c36cc44 (schematic)
 
 | Figure | 100 ps | 300 ps |
 |---|---|---|
@@ -101,12 +98,12 @@ Table 2. Loop bench at typ, CI run of commit 084b988 (schematic)
 | correctors in range, top / copy (`loop.dcc_*_in_range`) | 1 / 1 | 1 / 1 |
 | settling run | 11 updates, 3 checked, 0 wrong, settled | 11 updates, 2 checked, 0 wrong, settled |
 | copy path's drift before the first update (`loop.copy_drift_ps`) | 1.07 ps | 3.26 ps |
-| model against the settling run, time to absorb (`loop.agree_pct`, CI run of b91e331) | 0.003 % (192 / 192 ns) | 0.003 % (152 / 152 ns) |
-| window: `fb` against `clk_base` | 0.0 ps | −0.6 ps |
+| model against the settling run, time to absorb (`loop.agree_pct`) | 0.003 % (192 / 192 ns) | 0.003 % (152 / 152 ns) |
+| window: `fb` against `clk_base` | −0.6 ps | −1.1 ps |
 | window: periods traced (designed) | 1 (1) | 2 (2) |
 | window: decisions against the step | 13 of 13 | 13 of 13 |
-| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | 10.1 ps, 50.0 % | 29.1 ps, 50.7 % |
-| both dies (`loop.power_mw`) | 148.7 mW | 148.7 mW |
+| window: skew, top-die duty (`loop.skew_ps`, `loop.duty_pct`) | 10.6 ps, 49.7 % | 29.5 ps, 50.5 % |
+| both dies (`loop.power_mw`) | 149.3 mW | 149.3 mW |
 | `loop.locked` | 1 | 1 |
 
 The loop locks on transistors at typ on both channels, and at fast: each settling run walks from
@@ -117,7 +114,9 @@ feedback in its designed periods, and every detector decision after it asks the 
 5 ps step. The settling run's controller leaves its first blank after four controller cycles,
 once the bias has settled from the supply ramp, so that the copy path's drift before the first
 update is 1.07 and 3.26 ps (design failure 69; it read 104 to 122 ps before). The window judges
-lock from 45 ns, once the top die's corrector has recovered from the start (design failure 70).
+lock from 12 ns: a start aid holds each die's bias nets and every transistor's temperature at
+levels that the bench measured at that corner until 3.5 ns, and the correctors start where the
+line deck and the top die's confirming deck left them (design failures 70 and 74).
 
 On the 300 ps channel `clk_top` runs 23 ps (typ) and 16 ps (fast) from `fb`, so the skew row
 stays open there: at the mirror code that the echo picks, the copy's 2.0 GHz clock delay falls
@@ -126,17 +125,20 @@ capacitance than a pulse sees (design failure 36); the series-R step is not buil
 loop does not lock: on the 100 ps channel the code step takes three periods to reach the
 feedback against two designed and the duty is 52.1 %; on the 300 ps channel the interpolator's
 2.0 GHz output in the window is about 100 mV peak to peak (330 mV at typ), `tx` hardly switches,
-the B end swings 45 mV and `clk_top` hardly toggles (read from the window waveforms of a direct
-loop run, schematic, on the tree before the window moved to 45 ns). Slow calibrations end +0.65 and +15.6 ps
-from the channel's one-way step delay (100 and 300 ps).
+and in the window from 12 ns the B end swings 47 mV and neither `clk_top` nor `fb` toggles, so
+that cell's window is not judged and gives no skew or duty (direct run of the loop bench on
+9a1fcdb, schematic). Slow calibrations end +0.65 and +15.6 ps from the channel's one-way step
+delay (100 and 300 ps).
 
 Every deck of the loop bench starts from a supply ramp with `uic`: the whole deck finds no
 operating point, and `vbn` cannot be preset (design failure 30). The bias block's slow nodes,
 every corrector with its filters and hold timer, and the idle timers are preset, and the
 controller's tracking state is deposited through the co-simulation wrapper at the end of the
 2 ns ramp; `vbn` settles within 2 mV only after about 30 ns under the base die's load, so the
-line sweep measures from 30 ns, the settling run's first votes come after it, and the window
-from 45 ns.
+line sweep measures from 30 ns and the settling run's first votes come after it. The window
+deck adds the start aid above and measures from 12 ns; at fast on the 300 ps channel its
+figures moved by at most 0.3 ps and 0.01 % from those of the window from 45 ns, and its CPU
+fell from 875 to 298 s (direct runs, schematic).
 
 The model bench (`benches/model.py`) sweeps the blocks on transistors at its corner, writes
 the model's parameter file and runs the controller's RTL on the model in cocotb on Icarus. The
@@ -177,17 +179,29 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-The latest CI run on record is the landing run of commit 8e403ba: it took 4979 s (83 minutes)
-of wall time and ended SIGNOFF FAIL on one item, the pending row of `model_agree`, under which
-nothing failed any more (19 of 29 specification items passed, every other failing item on
-`signoff/pending`); its CPU time and passing figures were not kept. Commit b691a5a takes that
-row off and moves the line, mirror, corrector and calibration decks from Sparse to KLU, which
-left every table of the model bench at fast within 0.001 ps and took its CPU from 740 to
-699 s (direct runs side by side, schematic); at slow, direct runs of the line, channel, mirror and
-model benches on it printed the same figures as the CI run of b91e331 (the model bench in 595 s of
-CPU), and so did the loop bench at slow on the 300 ps channel (agreement 0.047 %, skew 124.0 ps,
-duty 45.6 %); at fast on the 100 ps channel its calibration ended +4.26 ps as before and its
-agreement read 17.2 %, inside the 20 % limit (direct runs, schematic). It has not run in CI.
+The latest CI run on record is `.ci/run` on a clean clone of commit c36cc44 with an empty
+`HOME`. It ended SIGNOFF OPEN: 19 of 28 specification items passed, every failing one stood on
+`signoff/pending`, and both planted faults were caught. It took 67 minutes 5 s of wall time
+and 366 CPU-minutes (21788 s user, 171 s system) on 8 cores; 270 unit tests passed and the
+logic bench ran 12 cases with 0 failures. Its loop cells took 1995 and 2003 s of CPU at typ,
+2893 and 2704 s at fast and 2121 and 2123 s at slow (100 and 300 ps), inside the plan's
+50 CPU-minutes a cell, and the model bench 577, 717 and 641 s at typ, fast and slow.
+The window decks took 197 to 475 s of CPU, against 875 s at fast on the 300 ps channel before
+the start aid. At slow on the 300 ps channel neither `clk_top` nor `fb` toggles in the window
+from 12 ns, so that cell prints no skew or duty (`lock_all`, `skew` and `duty` on
+`signoff/pending`).
+
+The CI run of commit 7377045 (73 minutes 18 s of wall time, 358 CPU-minutes) ended SIGNOFF
+FAIL: the loop cell at typ on the 300 ps channel stopped in the copy's confirming corrector
+deck, which found no operating point on KLU without the node sets that KLU refuses, so seven
+items read no value there (design failure 73). Commit 445171f puts the corrector decks back on
+Sparse. That run's line, mirror and model figures equal the CI run of b91e331's, and its
+model bench took 605, 769 and 697 s at typ, fast and slow.
+
+The landing run of commit 8e403ba took 4979 s (83 minutes) of wall time and ended SIGNOFF FAIL
+on one item, the pending row of `model_agree`, under which nothing failed any more; commit
+b691a5a took that row off and moved the line, mirror, corrector and calibration decks from
+Sparse to KLU.
 
 The CI run before it, `.ci/run` on a clean clone of commit b91e331 with an empty `HOME`, ended
 SIGNOFF FAIL: the loop cell at fast on the 100 ps channel ran over its 70-minute time-out in
