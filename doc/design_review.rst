@@ -214,9 +214,13 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        deposited through the co-simulation wrapper, and its first votes come
        after 30 ns (design failure 69). The line sweep measures from 30 ns,
        because ``vbn`` cannot be set and the bias loop needs about 30 ns
-       under the base die's load (design failure 30), and the window from
-       45 ns, once the top die's corrector has recovered from the start
-       (design failure 70). The fast cells run over the 50 minutes budgeted.
+       under the base die's load (design failure 30). The window measures
+       from 12 ns: a start aid holds each die's bias nets and every
+       transistor's temperature at levels measured at that corner until
+       3.5 ns (design failures 70 and 74). In the CI run of c36cc44 the loop
+       cells took 1995 and 2003 s of CPU at typ, 2893 and 2704 s at fast and
+       2121 and 2123 s at slow (100 and 300 ps), each within the 50 minutes
+       budgeted, and CI 67 minutes of wall time and 366 minutes of CPU.
        CPU seconds and rates are printed by the loop bench. In the CI run of
        c98e891 the loop cells took 2475 and 2512 s of CPU at typ (100 and
        300 ps), 3511 and 3333 s at fast and 2707 and 2778 s at slow, every
@@ -241,13 +245,13 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        design failures 37 to 41). ``conv_b`` settles at 49.68 to 49.86 % from
        the reference buffer (same unit decks). The loop bench prints the
        three correctors' bisected levels and whether each is in range
-       (``loop.dcc_*``), and its window, judged from 45 ns once the top
-       die's corrector has recovered from the start (design failure 70),
-       reads 50.0 and 50.7 % at typ and 49.8 and 50.7 % at fast (100 and
-       300 ps, CI run of commit c98e891). At slow it reads 52.1 % on the
-       100 ps channel and 45.6 % on the 300 ps channel, where the
-       interpolator's 2.0 GHz output is about 100 mV peak to peak and the
-       B end swings 45 mV in the window (``lock_all`` on
+       (``loop.dcc_*``), and its window, judged from 12 ns after the start
+       aid (design failures 70 and 74), reads 49.7 and 50.5 % at typ and
+       49.5 and 50.7 % at fast (100 and 300 ps, CI run of commit c36cc44,
+       schematic). At slow it reads 46.9 % on the 100 ps channel and gives
+       no value on the 300 ps channel, where the interpolator's 2.0 GHz
+       output is about 100 mV peak to peak, the B end swings 47 mV and
+       ``clk_top`` does not toggle in the window (``lock_all`` on
        ``signoff/pending``).
    * - 23
      - A permanent light B-end load makes the series-R step measure the top

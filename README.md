@@ -253,8 +253,8 @@ On a fresh machine two commands do all the set-up:
 `make lock` runs the loop bench at typ on the 100 ps and then the 300 ps channel: each run sizes
 the channel, runs the echo calibration and the corrector bisection on transistors, sweeps the
 forward line and copy path for the fit, runs the settling run, the model from the same start and
-the transistor window. It then writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 40 minutes of
-CPU at typ.
+the transistor window. It then writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 33 minutes of
+CPU at typ (1995 and 2003 s in the CI run of c36cc44).
 
 `python3 benches/mirror.py --cases` runs the mirror bench's die-to-die cases at the corner in
 `SIGNOFF_CORNER`, outside sign-off (about 45 minutes at typ), and `benches/top.py` the top-die
