@@ -17,11 +17,13 @@ def deposit(dut, start):
     dut.u_reset_ctl.rst_n_sync.value = 1
     dut.u_regs.preset_position.value = start["position"]
     dut.u_regs.preset_band.value = 0
+    dut.u_regs.preset_speed.value = start["speed"]
     dut.u_regs.preset_mirror.value = start["coarse"] << 5 | start["trim"]
     dut.u_regs.track_votes.value = start["votes"]
     dut.u_regs.track_blank.value = start["blank"]
     dut.u_seq.position.value = start["position"]
     dut.u_seq.band.value = 0
+    dut.u_seq.speed.value = start["speed"]
     dut.u_seq.mirror_code.value = start["coarse"] << 5 | start["trim"]
     dut.u_seq.launch_track.value = 1
     dut.u_seq.wait_left.value = int(dut.u_regs.corrector_wait.value)
@@ -48,6 +50,8 @@ async def settling(dut):
     dut.pi_w.value = int(dut.weight_target.value)
     dut.mir_sel.value = (1 << (start["coarse"] + 1)) - 1
     dut.mir_trim.value = start["trim"]
+    # the speed output follows the sequencer's register one clk_ctl edge later
+    dut.speed.value = start["speed"]
 
     tracking = now_ps()
     samples, positions = [], []

@@ -11,7 +11,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import link
-from weir import kit, measure
+from weir import kit, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS_PS = (100, 200, 300)

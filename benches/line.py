@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +11,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from weir import kit, measure, ngspice, stress  # noqa: E402
+from weir import kit, measure, ngspice, stress, trim  # noqa: E402
 from weir.deck import node_sets  # noqa: E402
 import line_support as support  # noqa: E402
 
+CELLS = ("cml_buf", "dl_cell", "tapmux", "pi", "pi_buf", "bias", "tx")
 BANDS = {"hi": (0, 2.0e9), "lo": (1, 1.0e9)}
 SOURCE_EDGE_S = 20e-12
 CODE_EDGE_S = 30e-12
@@ -25,8 +27,33 @@ MAX_STEP_S = 10e-12
 # Find the operating point at P = 62 and move to P = 0 when the walk starts: with
 # tap 0 selected the operating point does not converge (NaN at the tap 0 buffer).
 OPERATING_POINT_STATE = ("start", 62, 2, 3, 0, False)
-LINE_INSTANCES = {"xref", "xeven", "xodd", "xpi"} | {f"xd{cell}" for cell in range(8)}
+LINE_INSTANCES = {"xref", "xeven", "xodd", "xpi", "xpibuf", "xload8"} | {f"xd{cell}" for cell in range(8)}
 LOAD_INSTANCES = ("xtx", "xtxrep")
+# Fine steps over coarse cells 2 and 3, an even and an odd cell, in one deck a
+# band behind a lead state, side by side with the controller's walks. Four
+# decks a band each paid a lead and an operating point (42.6 CPU-minutes at
+# typ); with cell 2's steps closing the main walk, that walk paid a second lead
+# for the jump into them and ran longest of the four decks.
+STEP_FIRST, STEP_LAST = 62, 124
+WORKERS = 4
+SPEED_PROBE = trim.SLOWEST
+TAPS_PERIODS = 4
+# From the operating point the line's delay settles with the devices'
+# temperatures, so the probe reads its taps after 20 ns (design failure 79).
+TAPS_SETTLE_S = 20e-9
+# Fine steps held 1.5 periods read up to 1.2 ps off those held 2.8 periods in
+# the high band at 2.0 GHz, and up to 0.35 ps off in the low band at 1.0 GHz,
+# where 1.5 periods are 1.5 ns (positions 62 to 93 at typ; scratch decks on
+# the trimmed line, schematic), so a fine step's state is held 1.4 ns or 1.5
+# periods. The controller's walk keeps near three periods in both bands: its
+# weight jumps move most of the interpolator's current at once, and at 1.5
+# periods in the low band cover_lo read 0.994 against 1.008 and a cell's end
+# step -1.2 ps against +2.7 ps (line bench, typ, schematic).
+SETTLED_HOLD_S = 1.4e-9
+# A fine-step run starts from the operating point, where one device of every
+# pair is hot and the other cold; the kit's thermal time constant of a
+# one-emitter device is about 4.7 ns, so its lead state is held 20 ns.
+LEAD_S = 20e-9
 
 
 def figure(name, value):
@@ -44,17 +71,42 @@ def note(text):
 def schedule(period_s, walk=None):
     """Walk entries with their start times; hold times vary so codes change at many phases.
 
-    A measured state is held near three periods: the output settles for one to two
-    periods after a weight step, and the last rise of the hold is the one measured.
+    A state of the controller's walk is held near three periods; a fine step's
+    state, one unit of weight away from the last, at least SETTLED_HOLD_S and 1.5
+    periods. The last rise of a hold is the one measured.
     """
-    walk = support.controller_walk() if walk is None else list(walk)
+    # the main walk starts once the line's temperatures have settled
+    settle_s = LEAD_S if walk is None else 0.0
+    walk = main_walk() if walk is None else list(walk)
     times = []
-    now = START_PERIODS * period_s
+    now = START_PERIODS * period_s + settle_s
     for index, entry in enumerate(walk):
         times.append(now)
-        hold = 1.5 if entry[5] else 2.8
+        if entry[0] == "lead":
+            hold = LEAD_S / period_s
+        elif entry[5]:
+            hold = 1.5
+        elif entry[0] == "fine" and entry[1] % support.FINE == 0:
+            # a multiplexer changes its tap: held as the controller's walk is,
+            # since at 1.5 periods in the low band the fall edge read 5.7 ps
+            # late there (line bench, typ, position 93, schematic)
+            hold = 2.8
+        elif entry[0] == "fine":
+            hold = max(1.5, SETTLED_HOLD_S / period_s)
+        else:
+            hold = 2.8
         now += (hold + 0.6 * ((index * 0.377) % 1.0)) * period_s
     return walk, times, now + period_s
+
+
+def main_walk():
+    """The controller's walk around every coarse boundary."""
+    return support.controller_walk()
+
+
+def steps_walk():
+    """Every fine step of cells 2 and 3 behind a lead state at the operating point's position."""
+    return support.lead_walk(support.step_walk(STEP_FIRST, STEP_LAST))
 
 
 def code_sources(walk, times, corner):
@@ -79,7 +131,7 @@ def code_sources(walk, times, corner):
     return sources
 
 
-def instances(netlist):
+def instances():
     """Top-level instances of the line, as lines of words."""
     rows = [
         "xref inp inn tap0p tap0n vcc 0 vbn cml_buf",
@@ -87,7 +139,10 @@ def instances(netlist):
         "xdiv2 tap0p tap0n sb2p sb2n vccl 0 vbn cml_buf",
     ]
     for cell in range(8):
-        rows.append(f"xd{cell} tap{cell}p tap{cell}n tap{cell + 1}p tap{cell + 1}n band vcc vdd 0 vbn dl_cell")
+        rows.append(f"xd{cell} tap{cell}p tap{cell}n tap{cell + 1}p tap{cell + 1}n band speed0 speed1 "
+                    "vcc vdd 0 vbn dl_cell")
+    # a ninth cell loads the last tap as the others are loaded
+    rows.append("xload8 tap8p tap8n tap9p tap9n band speed0 speed1 vcc vdd 0 vbn dl_cell")
     even = " ".join(f"tap{2 * k}p tap{2 * k}n" for k in range(5))
     odd = " ".join(f"tap{2 * k + 1}p tap{2 * k + 1}n" for k in range(4))
     rows.append(f"xeven {even} " + " ".join(f"even_sel{k}" for k in range(5))
@@ -95,22 +150,18 @@ def instances(netlist):
     rows.append(f"xodd {odd} vcc vcc " + " ".join(f"odd_sel{k}" for k in range(4))
                 + " 0 bp bn vcc vdd 0 vbn tapmux")
     weights = " ".join(f"w{k}" for k in range(31))
-    rows.append(f"xpi ap an bp bn {weights} outp outn vcc vdd 0 vbn pi")
+    rows.append(f"xpi ap an bp bn {weights} pip pin vcc vdd 0 vbn pi")
+    rows.append("xpibuf pip pin outp outn vcc 0 vbn pi_buf")
     # tx and tx_rep in the state of tracking, en high, as the interpolator
     # drives them in the loop; with en low the clock tail's node floats.
-    if ".subckt tx " in netlist.lower():
-        for name in LOAD_INSTANCES:
-            rows.append(f"{name} outp outn 0 vdd {name}_a vccl vdd 0 vbn tx")
-    else:
-        rows.append("xtx outp outn sl1p sl1n vccl 0 vbn cml_buf")
-        rows.append("xtxrep outp outn sl2p sl2n vccl 0 vbn cml_buf")
-    if ".subckt bias " in netlist.lower():
-        rows.append("xbias vbn vccl vdd 0 bias")
+    for name in LOAD_INSTANCES:
+        rows.append(f"{name} outp outn 0 vdd {name}_a vccl vdd 0 vbn tx")
+    rows.append("xbias vbn vccl vdd 0 bias")
     return rows
 
 
-def sources(corner, band_name, netlist, walk, times):
-    """Supplies, bias stand-in if no bias block, reference and code sources."""
+def sources(corner, band_name, netlist, walk, times, speed=None):
+    """Supplies, speed trim, reference and code sources."""
     band, frequency = BANDS[band_name]
     period = 1.0 / frequency
     lines = [
@@ -120,14 +171,9 @@ def sources(corner, band_name, netlist, walk, times):
         "vdd vdd 0 {vdd}",
         f"vband band 0 {band * corner.vdd:g}",
     ]
-    if ".subckt bias " not in netlist.lower():
-        lines += [
-            "* bench stand-in for the bias block: holds 0.2 V on a unit tail resistor",
-            "bvbn 0 vbn i=1*(0.2-v(bias_e))",
-            "cvbn vbn 0 2p",
-            "xbias_q vbn vbn bias_e 0 npn13G2 Nx=1",
-            "xbias_r bias_e 0 0 rsil w=0.5u l=28u",
-        ]
+    if speed not in range(4):
+        raise ValueError(f"speed trim {speed} is not a code of the delay cell's trim")
+    lines += [f"vspeed{bit} speed{bit} 0 {corner.vdd * ((speed >> bit) & 1):g}" for bit in range(2)]
     half = period / 2 - SOURCE_EDGE_S
     lines += [
         "* reference, 50 ohm source with 20 ps edges",
@@ -148,7 +194,7 @@ def driven_nets(lines):
             if len(words) > 2 and words[0][0].lower() == "v" and words[2] == "0"}
 
 
-def seeds(corner, band_name, netlist, header, folder):
+def seeds(corner, band_name, netlist, header, folder, speed=None):
     """Node sets for the loaded line, and the CPU seconds.
 
     With tx and tx_rep on the interpolator's output the deck's operating
@@ -157,17 +203,13 @@ def seeds(corner, band_name, netlist, header, folder):
     supplies; their voltages seed the whole deck.
     """
     walk, times, _ = schedule(1.0 / BANDS[band_name][1])
-    given = sources(corner, band_name, netlist, walk, times)
-    rows = instances(netlist)
-    emitters = " ".join(f"v(xpi.x{side}{unit})=0.6" for unit in range(31) for side in "ab")
+    given = sources(corner, band_name, netlist, walk, times, speed)
+    rows = instances()
+    # No node sets: with the interpolator's tail keepers and the trimmed cells
+    # the operating point is found from zero, and node sets at the tail
+    # emitters' old level stop it (design failure 78).
     line = [f"* line bench, {band_name} band, {corner.name}, line alone", header, netlist, ""]
     line += given + [r for r in rows if r.split()[0] not in LOAD_INSTANCES]
-    line += [
-        "",
-        "* Start the interpolator's tail emitters near their level: an off tail's",
-        "* emitter floats, and Newton diverges from zero there.",
-        f".nodeset {emitters} v(vbn)=1.05",
-    ]
     first = ngspice.operating_point("\n".join(line), folder, f"line_{band_name}_alone")
     values = dict(first.values)
 
@@ -181,15 +223,17 @@ def seeds(corner, band_name, netlist, header, folder):
     return start, first.cpu_s + second.cpu_s
 
 
-def build_deck(corner, band_name, netlist, header, start, walk=None, devices=()):
+def build_deck(corner, band_name, netlist, header, start, walk=None, devices=(), speed=None,
+               record=("line", "v(outp)-v(outn) i(vcc) i(vdd)"), stop=None):
     """The loaded line's walk deck, its operating point seeded by the node sets START, with
-    stress probes on DEVICES."""
+    stress probes on DEVICES; RECORD names the wave file and its vectors."""
     _, frequency = BANDS[band_name]
     period = 1.0 / frequency
-    walk, times, stop = schedule(period, walk)
-    rows = instances(netlist)
+    walk, times, end = schedule(period, walk)
+    stop = end if stop is None else stop
+    rows = instances()
     lines = [f"* line bench, {band_name} band, {corner.name}", header, netlist, ""]
-    lines += sources(corner, band_name, netlist, walk, times)
+    lines += sources(corner, band_name, netlist, walk, times, speed)
     lines += rows
     lines += [
         "",
@@ -199,17 +243,126 @@ def build_deck(corner, band_name, netlist, header, start, walk=None, devices=())
         f".tran {period / 50:.4e} {stop:.6e} 0 {MAX_STEP_S:.4e}",
         ".control",
         "run",
-        "wrdata line.dat v(outp)-v(outn) i(vcc) i(vdd)",
+        f"wrdata {record[0]}.dat {record[1]}",
     ]
     lines += stress.probe_lines(devices)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), walk, times, stop, devices
 
 
+# ---------------------------------------------------------------- decks ------
+
+# each deck writes its own wave file: the decks run side by side in one folder
+MAIN_VECTORS = "v(outp)-v(outn) i(vcc) i(vdd)"
+STEP_VECTORS = "v(outp)-v(outn) v(sp)-v(sn)"
+
+
+def deck_job(job, read):
+    """Run JOB's deck in a worker and READ its result into a dict with the CPU seconds.
+
+    A failed run comes back as text with its CPU seconds rather than as an
+    exception that loses them.
+    """
+    try:
+        result = ngspice.run(job["deck"], job["folder"], job["name"])
+        found = read(result, job)
+    except ngspice.SimulationError as error:
+        return {"name": job["name"], "error": str(error), "cpu_s": error.cpu_s}
+    except measure.MeasureError as error:
+        return {"name": job["name"], "error": f"{job['name']}: {error}", "cpu_s": result.cpu_s}
+    return {"name": job["name"], "cpu_s": result.cpu_s, **found}
+
+
+def read_main(result, job):
+    """A band's main walk: its figures and the stress."""
+    return {"found": analyse(result, job["name"], job["walk"], job["times"], job["stop"], job["period"]),
+            "worst": stress.fold(stress.measured(result.values, job["devices"])["run"])}
+
+
+def read_steps(result, job):
+    """A band's fine-step deck: the fine holds of cells 2 and 3."""
+    time_s, columns = result.wave(job["name"])
+    return {"fine": support.fine_holds(time_s, columns[:, 0], columns[:, 1], job["walk"], job["times"],
+                                       job["stop"], job["period"])}
+
+
+def main_job(job):
+    """Run one band's main walk in a worker."""
+    return deck_job(job, read_main)
+
+
+def step_job(job):
+    """Run one band's fine-step deck in a worker."""
+    return deck_job(job, read_steps)
+
+
+def band_jobs(corner, band_name, netlist, header, start, folder, speed, devices):
+    """The main walk's job and the fine-step deck's job of one band."""
+    period = 1.0 / BANDS[band_name][1]
+    deck, walk, times, stop, _ = build_deck(corner, band_name, netlist, header, start, devices=devices,
+                                            speed=speed, record=(f"line_{band_name}", MAIN_VECTORS))
+    main = {"name": f"line_{band_name}", "deck": deck, "folder": str(folder), "walk": walk,
+            "times": times, "stop": stop, "period": period, "devices": devices}
+    steps = steps_walk()
+    deck, walk, times, stop, _ = build_deck(corner, band_name, netlist, header, start, walk=steps,
+                                            speed=speed, record=(f"steps_{band_name}", STEP_VECTORS))
+    second = {"name": f"steps_{band_name}", "deck": deck, "folder": str(Path(folder) / f"steps_{band_name}"),
+              "walk": walk, "times": times, "stop": stop, "period": period}
+    return main, second
+
+
+def run_jobs(jobs):
+    """Results of (worker, job) pairs run side by side, one ngspice thread each, and the CPU seconds."""
+    with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+        running = [pool.submit(worker, job) for worker, job in jobs]
+        results = [job.result() for job in running]
+    cpu = sum(result["cpu_s"] for result in results)
+    failed = [result for result in results if "error" in result]
+    if failed:
+        raise ngspice.SimulationError("\n".join(result["error"] for result in failed), cpu)
+    return results, cpu
+
+
+def step_figures(results, period):
+    """Largest, smallest and mean fine step and the smallest swing of one band's runs."""
+    steps = []
+    for result in sorted(results, key=lambda result: result["positions"][0]):
+        if np.any(np.diff(result["positions"]) != 1):
+            raise measure.MeasureError(f"{result['name']} does not walk the positions one at a time")
+        steps += [support.delay_steps(result[edge], period) for edge in ("rise", "fall")]
+    covered = sorted({position for result in results for position in result["positions"]})
+    if covered != list(range(STEP_FIRST, STEP_LAST + 1)):
+        raise measure.MeasureError(f"the runs cover positions {covered[0]}..{covered[-1]} with gaps")
+    largest, smallest, mean = support.run_steps(steps)
+    swing = min(float(np.min(result["swing"])) for result in results)
+    return {"step_max": largest, "step_min": smallest, "step_mean": mean, "swing_min": swing}
+
+
+def taps_per_period(corner, band_name, netlist, header, start, folder, speed=SPEED_PROBE):
+    """Delay cells a period at trim SPEED, from a short deck held at P = 62, and the CPU seconds."""
+    period = 1.0 / BANDS[band_name][1]
+    walk = [("probe", *OPERATING_POINT_STATE[1:])]
+    stop = (START_PERIODS + TAPS_PERIODS) * period + TAPS_SETTLE_S
+    taps = " ".join(f"v(tap{tap}p)-v(tap{tap}n)" for tap in range(9))
+    deck, *_ = build_deck(corner, band_name, netlist, header, start, walk=walk, speed=speed,
+                          record=(f"taps_{band_name}", taps), stop=stop)
+    result = ngspice.run(deck, folder, f"taps_{band_name}")
+    time_s, columns = result.wave(f"taps_{band_name}")
+    found = support.taps_per_period(time_s, columns, period, stop - 2 * period)
+    return found, result.cpu_s
+
+
+def probe(corner, band_name, netlist, header, folder):
+    """Taps a period at the slowest trim, the node sets there, and the CPU seconds."""
+    start, seed_cpu = seeds(corner, band_name, netlist, header, folder, SPEED_PROBE)
+    taps, probe_cpu = taps_per_period(corner, band_name, netlist, header, start, folder)
+    return taps, start, seed_cpu + probe_cpu
+
+
 # ---------------------------------------------------------------- analysis ---
 
-def analyse(result, walk, times, stop, period):
-    time_s, columns = result.wave("line")
+def analyse(result, wave, walk, times, stop, period):
+    time_s, columns = result.wave(wave)
     out = columns[:, 0]
     source_edges = period + SOURCE_EDGE_S / 2 + period * np.arange(int(stop / period) + 2)
     ends = times[1:] + [stop]
@@ -252,27 +405,55 @@ def analyse(result, walk, times, stop, period):
 
 def main():
     corner = kit.corner_from_env()
-    cells = ["cml_buf", "dl_cell", "tapmux", "pi"]
-    for extra in ("bias", "tx"):
-        if os.environ.get("SIGNOFF_NETLIST") or (kit.ROOT / "spice" / f"{extra}.sp").is_file():
-            cells.append(extra)
-    netlist = kit.cell_netlist(cells)
+    netlist = kit.cell_netlist(list(CELLS))
     header = kit.header(corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "line")) / corner.name
-    line_devices = stress.flatten(netlist, [row for row in instances(netlist)
+    line_devices = stress.flatten(netlist, [row for row in instances()
                                             if row.split()[0] in LINE_INSTANCES])
     cpu = 0.0
 
+    # speed trims and start points, both bands side by side
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        probes = {band_name: pool.submit(probe, corner, band_name, netlist, header, folder)
+                  for band_name in ("hi", "lo")}
+        probes = {band_name: job.result() for band_name, job in probes.items()}
+    speeds, starts = {}, {}
     for band_name in ("hi", "lo"):
-        _, frequency = BANDS[band_name]
-        start, seed_cpu = seeds(corner, band_name, netlist, header, folder)
-        deck, walk, times, stop, devices = build_deck(corner, band_name, netlist, header, start,
-                                                      devices=line_devices)
-        result = ngspice.run(deck, folder, f"line_{band_name}")
-        cpu += seed_cpu + result.cpu_s
-        found = analyse(result, walk, times, stop, 1.0 / frequency)
-        worst = stress.fold(stress.measured(result.values, devices)["run"])
+        taps, start, probe_cpu = probes[band_name]
+        cpu += probe_cpu
+        speed = trim.pick_speed(taps)
+        note(f"  {band_name} band: {taps:.2f} taps a period at speed {SPEED_PROBE}")
+        figure(f"speed_{band_name}", speed)
+        # the probe's node sets serve where the pick is the probe's own trim
+        if speed != SPEED_PROBE:
+            start, seed_cpu = seeds(corner, band_name, netlist, header, folder, speed)
+            cpu += seed_cpu
+        starts[band_name] = start
+        speeds[band_name] = speed
 
+    # main walks and fine-step decks, side by side
+    jobs = []
+    for band_name in ("hi", "lo"):
+        main, second = band_jobs(corner, band_name, netlist, header, starts[band_name], folder,
+                                 speeds[band_name], line_devices)
+        jobs += [(main_job, main), (step_job, second)]
+    results, deck_cpu = run_jobs(jobs)
+    cpu += deck_cpu
+    by_name = {result["name"]: result for result in results}
+    note(f"  main and fine-step decks: {deck_cpu / 60:.1f} CPU-minutes")
+
+    for band_name in ("hi", "lo"):
+        period = 1.0 / BANDS[band_name][1]
+        main, second = by_name[f"line_{band_name}"], by_name[f"steps_{band_name}"]
+        found = step_figures([{"name": second["name"], **second["fine"]}], period)
+        figure(f"step_max_{band_name}_ps", found["step_max"] * 1e12)
+        figure(f"step_min_{band_name}_ps", found["step_min"] * 1e12)
+        if band_name == "lo":
+            figure("step_max_lo_ratio", found["step_max"] / found["step_mean"])
+        figure(f"swing_min_{band_name}_mv", found["swing_min"] * 1e3)
+        note(f"  {band_name} band: mean fine step {found['step_mean'] * 1e12:.3f} ps")
+
+        found, worst = main["found"], main["worst"]
         figure(f"span_{band_name}_ps", found["span"] * 1e12)
         figure(f"cover_{band_name}", found["cover"])
         figure(f"fine_end_step_min_{band_name}_ps", found["step_min"] * 1e12)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from weir import measure
+from weir import codes, measure, ngspice
 
 FINE = 31
 TOP = 8 * FINE
@@ -105,3 +105,114 @@ def narrowest_outside(time_s, value, start_s, excluded):
         raise measure.MeasureError("no pulse left to check")
     return float(min(keep))
 
+
+
+# ---------------------------------------------------------------- fine steps -
+
+def step_walk(first, last):
+    """Every line position from FIRST to LAST as walk entries, taps and weight from line_taps."""
+    if not 0 <= first < last <= codes.LAST:
+        raise ValueError(f"positions {first}..{last} are not a rising range of the line")
+    return [("fine", position, *codes.line_taps(position), False)
+            for position in range(first, last + 1)]
+
+
+def lead_walk(walk):
+    """WALK behind a lead state, a copy of its first, that settles the line after the
+    jump from the operating point and is not measured."""
+    if not walk:
+        raise ValueError("an empty walk has no first state to lead with")
+    return [("lead", *walk[0][1:])] + list(walk)
+
+
+def hold_edges(time_s, out, reference, starts_s, stop_s, period_s):
+    """Rise delay, fall delay and peak-to-peak swing of OUT at the end of every hold.
+
+    A delay is the last mid crossing of OUT in the hold against the latest
+    crossing of REFERENCE in the same direction, taken modulo a period. The
+    swing is read over the hold's last period.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    out = np.asarray(out, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.shape != out.shape:
+        raise measure.MeasureError("output and reference differ in length")
+    ends = list(starts_s[1:]) + [stop_s]
+    found = {"rise": [], "fall": [], "swing": []}
+
+    for start, end in zip(starts_s, ends):
+        if end - start < 1.5 * period_s:
+            raise measure.MeasureError(f"hold from {start:.3e} s is shorter than 1.5 periods")
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(time_s, out, 0.0, edge)
+            edges = edges[(edges >= start) & (edges < end)]
+            if edges.size == 0:
+                raise measure.MeasureError(f"no output {edge} between {start:.3e} and {end:.3e} s")
+            sources = measure.crossings(time_s, reference, 0.0, edge)
+            sources = sources[sources <= edges[-1]]
+            if sources.size == 0:
+                raise measure.MeasureError(f"no reference {edge} before {edges[-1]:.3e} s")
+            found[edge].append((edges[-1] - sources[-1]) % period_s)
+        last = (time_s >= end - period_s) & (time_s < end)
+        if np.count_nonzero(last) < 20:
+            raise measure.MeasureError(f"fewer than 20 samples in the last period before {end:.3e} s")
+        found["swing"].append(np.ptp(out[last]))
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def run_steps(steps_s):
+    """Largest, smallest and mean step over every run, each run's delay steps as one array."""
+    steps_s = [np.asarray(steps, dtype=float) for steps in steps_s]
+    if not steps_s or any(steps.size == 0 for steps in steps_s):
+        raise measure.MeasureError("a run holds no step")
+    every = np.concatenate(steps_s)
+    if not np.all(np.isfinite(every)):
+        raise measure.MeasureError("a step is not finite")
+    return float(every.max()), float(every.min()), float(every.mean())
+
+
+def delay_steps(delays_s, period_s):
+    """Steps between adjacent states of one run, from delays taken modulo a period."""
+    return np.diff(unwrap_delays(delays_s, period_s))
+
+
+def fine_holds(time_s, out, reference, walk, times_s, stop_s, period_s):
+    """Positions, rise and fall delays and swings of the walk's states labelled fine.
+
+    The fine states must close the walk: each hold ends where the next begins,
+    and the last at STOP_S.
+    """
+    first = next((index for index, entry in enumerate(walk) if entry[0] == "fine"), None)
+    if first is None:
+        raise measure.MeasureError("the walk holds no fine state")
+    if any(entry[0] != "fine" for entry in walk[first:]):
+        raise measure.MeasureError("the fine states do not close the walk")
+    found = hold_edges(time_s, out, reference, list(times_s[first:]), stop_s, period_s)
+    return {"positions": [entry[1] for entry in walk[first:]], **found}
+
+
+def taps_per_period(time_s, taps, period_s, start_s, least_cells=3):
+    """Period over the mean delay cell, from the rises of taps 0 to 8 (columns of TAPS) after START.
+
+    At the slowest trim at slow the clock dies out before the last taps, so the
+    cells are counted from tap 0 up to the last tap that still swings through
+    half of tap 0's swing either side of zero; fewer than LEAST_CELLS fails.
+    """
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 2 or taps.shape[1] != 9:
+        raise measure.MeasureError(f"taps 0 to 8 wanted, the waves hold {taps.shape}")
+    late = np.asarray(time_s) >= start_s
+    if not np.any(late):
+        raise measure.MeasureError("no samples after the start of the reading")
+    half = 0.5 * min(np.max(taps[late, 0]), -np.min(taps[late, 0]))
+    cells = []
+    for tap in range(8):
+        wave = taps[late, tap + 1]
+        if half <= 0 or np.max(wave) < half or np.min(wave) > -half:
+            break
+        early = measure.crossings(time_s, taps[:, tap], 0.0, "rise")
+        later = measure.after(measure.crossings(time_s, taps[:, tap + 1], 0.0, "rise"), start_s)
+        cells.append(np.mean(measure.edge_delays(early, later, period_s)))
+    if len(cells) < least_cells:
+        raise measure.MeasureError(f"the clock swings through {len(cells)} cells only, {least_cells} wanted")
+    return period_s / float(np.mean(cells))

@@ -15,9 +15,9 @@ if __package__ in (None, ""):
 
 import json  # noqa: E402
 
-from benches import calibrate, channel, corrector, link, pd  # noqa: E402
+from benches import calibrate, channel, corrector, line, link, pd  # noqa: E402
 from benches.cosim import cosim  # noqa: E402
-from weir import codes, deck, kit, measure, model, ngspice, stress  # noqa: E402
+from weir import codes, deck, kit, measure, model, ngspice, stress, trim  # noqa: E402
 from weir.loopbench import run_controller  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,8 +79,8 @@ WINDOW_COUNT_FROM_S = 4.5e-9
 BASE_DIE  = {"copy": "xtop_rep.xconv", "base": "xconv_b"}
 BOTH_DIES = {"top": "xdll.xtop.xconv", "copy": "xdll.xbase.xtop_rep.xconv", "base": "xdll.xbase.xconv_b"}
 
-BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "ch_rep", "bterm", "conv",
-          "echo_drv", "idle_det", "rx", "pg", "cal_smp", "pd", "div2", "div8"]
+BLOCKS = ["bias", "cml_buf", "dl_cell", "tapmux", "pi", "pi_buf", "tx", "ch_rep", "bterm",
+          "conv", "echo_drv", "idle_det", "rx", "pg", "cal_smp", "pd", "div2", "div8"]
 LEVELS = ["dll_top", "dll_base", "dll", "channel"]
 
 
@@ -262,14 +262,14 @@ def start_aid(dies, heat):
 def top_instances(text):
     """The instance lines of TEXT outside every subcircuit."""
     depth, found = 0, []
-    for line in stress.logical_lines(text):
-        head = line.split()[0].lower()
+    for row in stress.logical_lines(text):
+        head = row.split()[0].lower()
         if head == ".subckt":
             depth += 1
         elif head == ".ends":
             depth -= 1
         elif depth == 0 and head.startswith("x"):
-            found.append(line)
+            found.append(row)
     return found
 
 
@@ -393,8 +393,24 @@ class LineFit:
         table = [self.delay_s(p) for p in range(codes.LAST + 1)]
         return float(np.max(np.diff(table)))
 
+    def local_step_s(self, position):
+        """The larger of the two fine steps beside POSITION."""
+        sides = [abs(self.delay_s(q + 1) - self.delay_s(q))
+                 for q in (position - 1, position) if 0 <= q < codes.LAST]
+        if not sides:
+            raise measure.MeasureError(f"position {position} is off the line")
+        return float(max(sides))
 
-def line_sweep(corner, bias, mirror, levels, folder):
+
+def speed_pick(corner, folder):
+    """The speed trim, the taps a period at the slowest trim and the CPU seconds: the
+    line bench's probe deck in the high band at 2.0 GHz, picked by the search's rule."""
+    taps, _, cpu_s = line.probe(corner, "hi", kit.cell_netlist(list(line.CELLS)), kit.header(corner),
+                                folder)
+    return trim.pick_speed(taps), taps, cpu_s
+
+
+def line_sweep(corner, bias, mirror, levels, speed, folder):
     holds = [FIT_START_S + k * FIT_HOLD_S for k in range(len(FIT_WEIGHTS))]
     stop = holds[-1] + FIT_HOLD_S
     weights = []
@@ -410,10 +426,11 @@ def line_sweep(corner, bias, mirror, levels, folder):
     vectors = ["finep", "finen", "clk_ctl", "clk_base", "fb"] + [f"t{k}{side}" for k in range(9) for side in "pn"]
     fields = dict(
         HEADER=kit.header(corner), STDCELLS=stdcells(),
-        CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "tx", "conv", "div2", "div8",
-                     "ch_rep", "bterm", "echo_drv", "idle_det"], ["dll_top"]),
+        CELLS=cells(["bias", "cml_buf", "dl_cell", "tapmux", "pi", "pi_buf", "tx", "conv", "div2",
+                     "div8", "ch_rep", "bterm", "echo_drv", "idle_det"], ["dll_top"]),
         MIRROR_BITS=corrector.mirror_lines(mirror),
         VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}", RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner),
+        SPEED0=ramp(corner.vdd * (speed & 1)), SPEED1=ramp(corner.vdd * (speed >> 1)),
         REFERENCE=reference(corner, stop), WEIGHTS="\n".join(weights),
         START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"], tails),
         STEP="5p", STOP=f"{stop:.6e}", VECTORS=" ".join(f"v({name})" for name in vectors))
@@ -493,16 +510,16 @@ def line_sources(fit):
     return even, odd, weight
 
 
-def settling_run(corner, fit, start, mirror, levels, bias, folder):
+def settling_run(corner, fit, start, speed, mirror, levels, bias, folder):
     """The settling deck, stopped by count after UPDATES updates and one update more.
 
     update_cycles() reads each update one controller cycle after its end and
     the updates' phase against tracking's start is the controller's, so the
     deck runs a whole update past the UPDATES-th: enough at any phase.
     """
-    presets = {"PRESET_POSITION": start, "PRESET_BAND": 0, "PRESET_COARSE": mirror[0],
-               "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES, "TRACK_BLANK": TRACK_BLANK,
-               "PRESET_FIRST_BLANK": FIRST_BLANK}
+    presets = {"PRESET_POSITION": start, "PRESET_BAND": 0, "PRESET_SPEED": speed,
+               "PRESET_COARSE": mirror[0], "PRESET_TRIM": mirror[1], "TRACK_VOTES": TRACK_VOTES,
+               "TRACK_BLANK": TRACK_BLANK, "PRESET_FIRST_BLANK": FIRST_BLANK}
     vvp = cosim.build(folder, presets, deposit=True)
     nodes = {"pi_w": [f"w{k}" for k in range(codes.FINE_STEPS)]}
     even, odd, weight = line_sources(fit)
@@ -522,9 +539,9 @@ def settling_run(corner, fit, start, mirror, levels, bias, folder):
         DIV_DELAY=f"{max(fit.divider_s, 1e-12):.4e}",
         CONTROLLER=cosim.instance(vvp, corner.vdd, nodes),
         START=start_line(corner, bias, ["xbias"], levels, BASE_DIE, ["xtop_rep.xidle"]),
-        # 5 ps, as the line and window decks: at 10 ps the 300 ps deck stopped on a
-        # timestep collapse (design failure 65)
-        STEP="5p", STOP=f"{stop:.6e}",
+        # 7.5 ps: at 10 ps the 300 ps deck stopped on a timestep collapse (design
+        # failure 65), and at 5 ps the fast cells ran over their CPU budget
+        STEP="7.5p", STOP=f"{stop:.6e}",
         VECTORS=" ".join(f"v({name})" for name in SETTLE_VECTORS))
     result = ngspice.run(text, folder, "settle")
     time_s, columns = result.wave("settle")
@@ -618,12 +635,13 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
 
     OFFSET_S is the detector bench's offset at the corner; an update is judged
     for direction only where the error before it exceeds that offset by more
-    than a fine step, since nearer the lock the detector may rightly ask
-    either way, and only where its votes come after the bias has settled:
-    before SETTLED_S the error moves by tens of picoseconds within one vote.
+    than the fine step at the code it leaves, since nearer the lock the
+    detector may rightly ask either way, and only where its votes come after
+    the bias has settled: before SETTLED_S the error moves by tens of
+    picoseconds within one vote. The line's largest step can lie well above
+    the step near the lock, and too few updates were then judged.
     """
     half = corner.vdd / 2
-    step_s = fit.fine_step_s()
     base = measure.crossings(time_s, wave["clk_base"], half, "rise")
     feedback = measure.crossings(time_s, wave["fb"], half, "rise")
     tracking = measure.crossings(time_s, wave["tx_rep_en"], half, "rise")
@@ -646,12 +664,12 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
     # votes are taken two synchroniser cycles before the update they decide
     update_s = UPDATE_CYCLES * DIVIDE * PERIOD
     wrong, checked = 0, 0
-    for moment, direction, _ in updates:
+    for moment, direction, after in updates:
         votes_end = moment - 2 * DIVIDE * PERIOD
         if votes_end - update_s / 2 < SETTLED_S:
             continue
         error = error_before(votes_end, update_s / 2)
-        if abs(error) > abs(offset_s) + step_s:
+        if abs(error) > abs(offset_s) + fit.local_step_s(int(after) - direction):
             checked += 1
             wrong += int(direction != (1 if error < 0 else -1))
 
@@ -678,8 +696,9 @@ def judge_settling(corner, fit, time_s, wave, offset_s):
         "errors": (feedback, errors),
         "positions": (samples, position),
     }
+    held_step_s = max(fit.local_step_s(int(p)) for p in final)
     found["settled"] = (wrong == 0 and checked >= 2 and found["held_span"] <= 2
-                        and abs(found["held_error_s"]) <= step_s + PD_LIMIT_S)
+                        and abs(found["held_error_s"]) <= held_step_s + PD_LIMIT_S)
     return found
 
 
@@ -699,13 +718,16 @@ def static_shift_s(fit, settled):
     return settled["held_error_s"] - float(np.mean(fitted))
 
 
-def tracking_file(corner, fit, offset_s, shift_s=0.0):
+def tracking_file(corner, fit, speed, offset_s, shift_s=0.0):
     """The model's tracking file from this run's own sweeps: the fitted line in the
-    high band (also given as the low band, which the run never selects), the copy
+    high band at SPEED (also given as the low band, which the run never selects), the copy
     path measured whole at the calibrated mirror code and shifted by SHIFT_S, the
     detector offset and the divider. The loop bench measures no metastable band
     or detector latency; both are zero here, the latency being far below a
     controller cycle."""
+    suffix = "" if speed == trim.SLOWEST else f"_speed{speed}"
+    tables = [f"{label}{suffix}" for label in ("hi", "lo")]
+
     def band():
         line = lambda position: fit.delay_s(position) * 1e12
         return {"frequency_hz": FREQUENCY, "coarse_ps": [line(codes.FINE_STEPS * k) for k in range(codes.TAPS + 1)],
@@ -713,22 +735,23 @@ def tracking_file(corner, fit, offset_s, shift_s=0.0):
                 "even_fine_ps": [line(2 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)],
                 "odd_fine_ps": [line(3 * codes.FINE_STEPS + f) for f in range(codes.FINE_STEPS + 1)]}
     return {"generator": "benches/loop.py, from the settling run's own fit", "corner": corner.name,
-            "line": {"hi": band(), "lo": band()}, "copy_ps": (fit.copy_s + shift_s) * 1e12,
+            "line": {label: band() for label in tables}, "copy_ps": (fit.copy_s + shift_s) * 1e12,
             "detector": {"offset_ps": offset_s * 1e12, "band_ps": 0.0, "latency_ps": 0.0},
             "divider": {"ratio": DIVIDE, "delay_ps": fit.divider_s * 1e12},
             "base": {"2.0e9": fit.base_s * 1e12, "1.0e9": fit.base_s * 1e12}}
 
 
-def model_settling(corner, fit, start, mirror, offset_s, shift_s, folder):
+def model_settling(corner, fit, start, speed, mirror, offset_s, shift_s, folder):
     """Absorption time of the settling run's phase step on the model, in s, and the updates."""
     folder.mkdir(parents=True, exist_ok=True)
     parameters = folder / "parameters.json"
-    data = tracking_file(corner, fit, offset_s, shift_s)
+    data = tracking_file(corner, fit, speed, offset_s, shift_s)
     model.parse(data)
     parameters.write_text(json.dumps(data, indent=1) + "\n")
     report = folder / "report.json"
     report.unlink(missing_ok=True)
-    state = {"frequency_hz": FREQUENCY, "position": int(start), "coarse": mirror[0], "trim": mirror[1],
+    state = {"frequency_hz": FREQUENCY, "position": int(start), "speed": speed, "coarse": mirror[0],
+             "trim": mirror[1],
              "votes": TRACK_VOTES, "blank": TRACK_BLANK, "first_blank": FIRST_BLANK,
              "cycles": SETTLE_RUN_CYCLES + 1}
     run_controller(folder / "cocotb", "agree_case", ROOT / "benches",
@@ -762,13 +785,14 @@ def window_step(position):
     raise measure.MeasureError(f"no step of {STEP_FINE} fine steps from {position} keeps its taps")
 
 
-def held_codes(corner, position, mirror, step_at_s, stepped):
+def held_codes(corner, position, speed, mirror, step_at_s, stepped):
     """Controller outputs as sources that ramp up with vdd; the weight bits move to
     STEPPED at STEP_AT_S."""
     even, odd, weight = codes.line_bits(position)
     after = codes.line_bits(stepped)[2]
     sel, trim = codes.mirror_bits(*mirror)
-    levels = {"band": 0, "tx_en": 1, "tx_rep_en": 1, "fire": 0, "cal_en": 0}
+    levels = {"band": 0, "speed0": speed & 1, "speed1": speed >> 1, "tx_en": 1, "tx_rep_en": 1,
+              "fire": 0, "cal_en": 0}
     levels.update({f"even_sel{k}": bit for k, bit in enumerate(even)})
     levels.update({f"odd_sel{k}": bit for k, bit in enumerate(odd)})
     levels.update({f"mir_sel{k}": bit for k, bit in enumerate(sel)})
@@ -797,7 +821,7 @@ def line_bias(ends):
     return nets
 
 
-def window_run(corner, capacitance, position, mirror, levels, bias, ends, top_nets, folder):
+def window_run(corner, capacitance, position, speed, mirror, levels, bias, ends, top_nets, folder):
     step_at = WINDOW_START_S + STEP_CYCLE * PERIOD + PERIOD / 4
     stepped = window_step(position)
     stop = WINDOW_START_S + (WINDOW_CYCLES + 1) * PERIOD
@@ -812,7 +836,7 @@ def window_run(corner, capacitance, position, mirror, levels, bias, ends, top_ne
         "loop_window.sp", HEADER=kit.header(corner), STDCELLS=stdcells(),
         CELLS=cells(BLOCKS, LEVELS), VCC=f"{corner.vcml:g}", VDD=f"{corner.vdd:g}",
         RAMP=f"{RAMP_S:.4e}", RESET=reset_pwl(corner), REFERENCE=reference(corner, stop),
-        CODES=held_codes(corner, position, mirror, step_at, stepped),
+        CODES=held_codes(corner, position, speed, mirror, step_at, stepped),
         PORTS=" ".join(dll_ports()), CHANNEL_C=f"{capacitance:.6g}",
         AID=start_aid(dies, heat),
         START=start_line(corner, bias, scopes, levels, BOTH_DIES, ["xdll.xtop.xidle", "xdll.xbase.xtop_rep.xidle"]),
@@ -986,8 +1010,13 @@ def main():
     record(pd_offset_ps=offset_s * 1e12)
     spent("detector", offset_cpu_s)
 
+    # speed trim as the band search picks it, from the taps a period at the slowest trim
+    speed, taps, speed_s = speed_pick(corner, folder / "speed")
+    record(taps_per_period=taps, speed=speed)
+    spent("speed", speed_s)
+
     # forward line and copy path sweep for the fit
-    fit, ends, line_s, line_stop = line_sweep(corner, bias, mirror, levels, folder / "line")
+    fit, ends, line_s, line_stop = line_sweep(corner, bias, mirror, levels, speed, folder / "line")
     record(fine_step_max_ps=fit.fine_step_s() * 1e12,
            span_hi_fit_ps=(fit.delay_s(codes.LAST) - fit.delay_s(0)) * 1e12,
            copy_delay_ps=fit.copy_s * 1e12, base_delay_ps=fit.base_s * 1e12)
@@ -1000,8 +1029,8 @@ def main():
     # run, from the fitted lock position, so that every row shows how far the
     # loop came; the loop is then not locked.
     try:
-        result, time_s, wave, settle_stop = settling_run(corner, fit, start, mirror, levels, bias,
-                                                         folder / "settle")
+        result, time_s, wave, settle_stop = settling_run(corner, fit, start, speed, mirror, levels,
+                                                         bias, folder / "settle")
         spent("settle", result.cpu_s, settle_stop)
         settled = judge_settling(corner, fit, time_s, wave, offset_s)
     except (ngspice.SimulationError, measure.MeasureError) as error:
@@ -1025,8 +1054,8 @@ def main():
         shift_s = static_shift_s(fit, settled)
         record(agree_shift_ps=shift_s * 1e12)
         try:
-            absorb_s, model_updates = model_settling(corner, fit, start, mirror, offset_s, shift_s,
-                                                     folder / "agree")
+            absorb_s, model_updates = model_settling(corner, fit, start, speed, mirror, offset_s,
+                                                     shift_s, folder / "agree")
         except (measure.MeasureError, model.ModelError) as error:
             print(f"loop: model not compared: {error}", file=sys.stderr)
         else:
@@ -1039,9 +1068,9 @@ def main():
     # the top die's corrector starts where its confirming deck's closed loop ended
     top_level = found["top"] + found["top_drift_mv"] * 1e-3
     top_nets, top_bias_s = top_bias_levels(corner, bias, folder / "window")
-    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, mirror,
-                                                              dict(levels, top=top_level), bias, ends,
-                                                              top_nets, folder / "window")
+    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, speed,
+                                                              mirror, dict(levels, top=top_level), bias,
+                                                              ends, top_nets, folder / "window")
     spent("top_bias", top_bias_s)
     spent("window", result.cpu_s, stop)
     record(power_mw=1e3 * (measure.average_power(time_s, wave["i_vcc"], corner.vcml, WINDOW_START_S)

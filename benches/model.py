@@ -45,8 +45,9 @@ def assemble(corner, found):
     data = {
         "generator": GENERATOR.format(corner=corner.name),
         "corner": corner.name,
-        "line": {band: {key: value for key, value in found["line"][band].items() if key != "cpu_s"}
-                 for band in ("hi", "lo")},
+        "line": {name: {key: value for key, value in found["line"][name].items()
+                        if key not in ("cpu_s", "speed", "extrapolated_taps")}
+                 for name in line_sweep.tables(found["line"])},
         "mirror": {key: mirror[key] for key in ("codes", "pulse_ps", "clock_ps", "clock_codes")
                    if key in mirror},
         "detector": small["detector"],
@@ -55,6 +56,15 @@ def assemble(corner, found):
         "base": small["base"],
     }
     model.parse(data)
+    return data
+
+
+def write_parameters(corner, found, path, copy=None):
+    """The model's parameter file from the sweeps, written to PATH and to COPY if given."""
+    data = assemble(corner, found)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    if copy:
+        copy.write_text(path.read_text())
     return data
 
 
@@ -67,6 +77,12 @@ def run_cases(parameters, folder):
     if not report.exists():
         raise measure.MeasureError("the model's cocotb cases wrote no report")
     return json.loads(report.read_text()), cases, failures
+
+
+def missing_tables(report):
+    """(band, speed) of every line table a case asked for and the file did not hold."""
+    return sorted({tuple(pair) for entry in report.values() if isinstance(entry, dict)
+                   for pair in entry.get("missing", [])})
 
 
 def cpu_seconds():
@@ -97,14 +113,24 @@ def main():
 
     found = sweeps(corner, folder)
     cpu = {name: table["cpu_s"] for name, table in found.items()}
-    data = assemble(corner, found)
     parameters = folder / "parameters.json"
-    parameters.write_text(json.dumps(data, indent=1) + "\n")
-    if options.write:
-        options.write.write_text(parameters.read_text())
+    data = write_parameters(corner, found, parameters, options.write)
 
     swept = cpu_seconds()
     report, cases, failures = run_cases(parameters, folder)
+    # A trim that the controller on the model picks and the sweep did not foresee
+    # (the pick reads the fine law, which the taps a period do not) is swept, and
+    # the cases run again on the fuller file.
+    missing = missing_tables(report)
+    if missing:
+        print(f"  tables asked for and not held: {missing}; sweeping them", file=sys.stderr)
+        more = line_sweep.sweep_missing(corner, folder / "line", missing)
+        cpu["line"] += more.pop("cpu_s")
+        found["line"].update(more)
+        data = write_parameters(corner, found, parameters, options.write)
+        report, cases, failures = run_cases(parameters, folder)
+        if missing_tables(report):
+            raise measure.MeasureError(f"tables still missing after the second sweep: {missing_tables(report)}")
     from benches import model_cases
     locks = [report.get(f"lock_{f / 1e9:g}_{c}") for f, c in model_cases.LOCK_CASES]
     relocks = [report.get(f"relock_{f / 1e9:g}_{'high' if level else 'low'}_{gap}")
@@ -137,6 +163,8 @@ def main():
         "bench_errors": sum(len(entry["errors"]) for entry in locks + relocks),
         "cocotb_failures": failures,
         "detector_offset_ps": data["detector"]["offset_ps"],
+        "line_tables": len(line_sweep.tables(found["line"])),
+        "line_tables_swept_late": len(missing),
         "cpu_cases_s": cpu_seconds() - swept,
         "cpu_s": cpu_seconds(),
     }

@@ -11,8 +11,11 @@ LOCK_CASES = [(frequency, channel) for frequency in (1.0e9, 1.5e9, 2.0e9) for ch
 RELOCK_CASES = [(frequency, level, gap_us) for frequency in (1.0e9, 2.0e9)
                 for level in (1, 0) for gap_us in (1, 100)]
 RELOCK_CHANNEL_PS = 300
-LOCK_LIMIT_PS = 25_000_000
-RELOCK_LIMIT_PS = 10_000_000
+# A case waits one and a half times the lock_time row's 10 us for lock and two
+# and a half times the relock_time row's 2 us for relock; a case that never
+# gets there counts as the wait, over its row either way.
+LOCK_LIMIT_PS = 15_000_000
+RELOCK_LIMIT_PS = 5_000_000
 HOLD_PS = 2_000_000
 REPORT = "DLL_MODEL_REPORT"
 
@@ -21,14 +24,28 @@ def retained(bench):
     return tuple(bench.value(name) for name in ("band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim"))
 
 
+def missing(bench):
+    """Line tables that the case asked for and the parameter file lacks, as [band, speed] pairs."""
+    return sorted([band, speed] for band, speed in bench.driver.missing)
+
+
+def close(bench):
+    """End a case; one stopped by a missing table is reported, not raised, so that every
+    case runs and the model bench can sweep every missing table at once."""
+    if bench.driver.missing:
+        bench.driver.errors.clear()
+    bench.finish()
+
+
 async def lock_from_reset(dut, frequency, channel):
     """Lock time from reset release in ps, or None, and the bench after HOLD_PS more."""
     loop = model.Loop(parameters(), frequency, channel)
     bench = Bench(dut, loop)
     await bench.start()
-    waited = await bench.wait_for(locked(bench), LOCK_LIMIT_PS)
+    is_locked = locked(bench)
+    waited = await bench.wait_for(lambda: is_locked() or bench.driver.missing, LOCK_LIMIT_PS)
     lock_ps = None
-    if waited is not None:
+    if waited is not None and not bench.driver.missing:
         lock_ps = bench.driver.lock_rises[0] - bench.reset_ps if bench.driver.lock_rises else waited
         await Timer(HOLD_PS, unit="ps")
     return lock_ps, bench
@@ -46,9 +63,9 @@ async def lock_cases(dut):
                                 "lock_us": None if lock_ps is None else lock_ps / 1e6,
                                 "held": held, "skew_ps": skew, "cal_err": bench.value("cal_err"),
                                 "band": bench.value("band"), "fires": bench.driver.fires,
-                                "errors": list(bench.driver.errors)}, REPORT)
+                                "errors": list(bench.driver.errors), "missing": missing(bench)}, REPORT)
         dut._log.info(f"{name}: lock {lock_ps} ps, held {held}, skew {skew}")
-        bench.finish()
+        close(bench)
 
 
 @cocotb.test()
@@ -76,6 +93,7 @@ async def relock_cases(dut):
             entry["lock_dropped"] = bench.driver.lock_drops > drops
             entry["fires_after"] = bench.driver.fires
         entry["errors"] = list(bench.driver.errors)
+        entry["missing"] = missing(bench)
         record(f"relock_{name}", entry, REPORT)
         dut._log.info(f"{name}: {entry}")
-        bench.finish()
+        close(bench)

@@ -348,8 +348,14 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - ``pi_buf`` (two limiting CML stages) between ``pi`` and the split into
        ``tx`` and ``tx_rep``; a speed trim in ``dl_cell`` (finding 35).
-     - Not yet covered: ``pi_buf`` and the every-code rows of the line bench
-       are not built; listed on ``signoff/pending``.
+     - Line bench rows ``swing_hi`` and ``swing_lo`` (``pi_buf``'s smallest
+       output over every fine code of two adjacent coarse cells, at least
+       400 mV), and the speed trim that the line bench picks at each corner
+       (``line.speed_hi``, ``line.speed_lo``): 592 and 595 mV at typ, 593
+       and 595 mV at fast and 583 and 587 mV at slow in the CI run of
+       02e758d. In that run the loop's 300 ps window at slow toggles and is
+       judged (duty 48.5 %); the loop's state at slow is on
+       ``signoff/pending``.
    * - 31
      - A pulse sees each coarse capacitor of ``ch_rep`` whole, the 2.0 GHz
        clock sees it through its switch (27 ps), so at the echo's code the
@@ -366,14 +372,21 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - The plan's tables use the kit's spread, with the dither term the
        largest step over every code at slow.
-     - Not yet covered: the every-code rows of the line bench are not built.
+     - Line bench rows ``step_max_hi``, ``step_min_hi``, ``step_max_lo``
+       and ``step_min_lo`` at every corner, with the trim the search picks
+       there.
    * - 33
      - The remaining benches would take CI past six CPU-hours.
      - medium
      - A CPU budget per bench, faults aimed at short benches, loop rows under
        50 CPU-minutes each, CI under 85 minutes of wall time.
      - The README gives CI's wall and CPU time and each loop cell's CPU from
-       the CI run; the model bench prints its CPU (``model.cpu_s``).
+       the CI run; the model bench prints its CPU (``model.cpu_s``). Not met
+       with the trimmed line: the CI run of 02e758d took 101 minutes and 589
+       CPU-minutes, the loop cells took 2745 to 3768 s of CPU, and the fast
+       100 ps loop cell ran over its time-out (``ci_wall`` on the pending
+       list). The detector fault's model runs take the unchanged line and
+       mirror sweeps from the deck cache (both faults in 361 s in that run).
    * - 34
      - A mirror correction measured at typ alone leaves the copy tens of
        picoseconds short at slow and long at fast on the 300 ps channel,
@@ -391,7 +404,11 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - high
      - A two-bit speed trim in ``dl_cell`` picked by the band search from
        the measured taps per period.
-     - Not yet covered: the speed trim is not built.
+     - Logic bench case ``search_picks_speed`` at the six measured corners
+       and bands, which fails on a pick one code off either way; the line
+       bench judges span, cover, runt and the fine steps at the trim that the
+       same rule picks from its own taps a period (``weir/trim.py``), and the
+       loop bench runs at it.
    * - 36
      - A correction added to the trim can pass the 31 trim steps (a coarse
        cell is about 26), leaving the copy about 13 ps short on channels of
@@ -406,16 +423,20 @@ exercises the case yet, and the case stands on ``signoff/pending``.
      - medium
      - The rows carry the budget's values (copy within 4 ps, largest
        high-band step 6 ps); the budget sums to 18.4 ps.
-     - Not yet covered: those own rows of the line and mirror benches are not
-       built.
+     - Line bench row ``step_max_hi`` (6 ps). The mirror's copy row (4 ps)
+       is not built yet.
    * - 38
      - CI's budget left out the every-code sweep and the model fault.
      - medium
      - The sweep covers every fine code of two adjacent cells in parallel
        decks; the model fault is budgeted on the model bench.
      - The model fault (``pd_edge_ok_inverted``) reruns the model bench at
-       three corners in the CI run; the README gives its CPU. The every-code
-       sweep is not built.
+       three corners in the CI run, its unchanged line and mirror sweeps
+       from the deck cache (355, 69 and 77 s of CPU in the CI run of
+       02e758d). The every-code sweep runs in the line bench, cells 2 and 3
+       in one deck a band behind a lead, beside the controller's walk; it
+       takes about 20 CPU-minutes at typ against 16 (``line_step_cpu`` on
+       the pending list).
    * - R2.1
      - With the trim at mid-scale during the coarse trials, a channel between
        coarse cells (133 ps at typ) leaves a remainder that the trim cannot

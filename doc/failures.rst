@@ -1065,3 +1065,178 @@ At fast on the 300 ps channel its figures moved by at most 0.3 ps and
 0.01 % and its CPU fell from 875 to 298 s. At typ the divider count, taken
 from 10 ns, then saw one ``clk_ctl`` edge, so the window counts from 4.5 ns
 (direct runs of the loop bench, schematic).
+
+75. A dummy pair per multiplexer input still left the tap load select-dependent
+=================================================================================
+
+Failure 3 is fixed in the tap multiplexer by a dummy pair beside each input
+pair, a copy of it with its collectors on ``vcc``: the select turns on one
+tail or the other, so a tap always sees one pair on and one off. The first
+version still moved the tap's cell by -0.30, +0.64 and -0.91 ps between
+selected and deselected at typ, fast and slow, against -1.80, +0.76 and
+-4.09 ps before (scratch deck of a cell driving one multiplexer input and the
+next cell, schematic). Each output device's base-collector capacitance
+carries the multiplexer output onto its tap, as Miller gain when selected and
+as crosstalk from the selected tap when not. Cross-wired junctions of the same
+size beside each output device cancel it, which leaves 0.01 ps or less at
+every corner.
+
+76. Interpolator tails with self-heating on found no operating point
+====================================================================
+
+With ``selft=0`` removed from the 62 unit tails (failure 2), an off tail's
+emitter floated on leakage and the line-alone operating point failed at typ
+(gmin and source stepping both failed). A long, always-on NMOS keeper beside
+each emitter switch (w=0.15u l=12u) now holds the off emitter about 0.2 V above
+the unit resistor with under 1 % of a unit's current. Keepers of 24 um
+converged without node sets, but with the benches' node sets of the tail
+emitters at 0.6 V the line bench's operating point failed at typ, because the
+off emitter then sits near 0.41 V, so the keepers are 12 um. The weight range
+is about 1.4 % smaller at slow (interpolator deck, and line bench at slow,
+schematic).
+
+77. The delay cell's trim capacitors loaded the cell when switched off
+======================================================================
+
+The two-bit speed trim first put switched capacitors on all four stages, and
+its off capacitors still loaded the cell: code 0 at slow rose from 104 ps with
+bare stages to about 133 ps, outside the 125 ps limit. Three causes were found
+in scratch runs of a three-cell chain at slow, high band, code 0. A floating
+off plate settled near gnd and its switch clamped it on every falling edge
+(131.3 against 125.1 ps with a hold). A hold PMOS of l=10u loaded the plate
+with its channel charge (148.1 ps), and l=0.13u cut the inner swing to 0.303 V.
+A low-band trim plate behind a band switch in series loaded both plates through
+the wide off switch (121.4 against 108.2 ps). The trim now sits on stages 1 and
+3 only, each plate with one small switch driven by a local (band AND speed)
+gate, and an off plate is held near ``vdd`` by a w=0.15u l=0.5u PMOS: code 0
+at slow is 114.2 ps with a multiplexer input as the load.
+
+78. The speed pick assumed 1.2 a code
+=====================================
+
+The search picked the slowest code whose delay, taken as the slowest trim's
+over 1.2 a code, fits a quarter period. The cell's codes add capacitors rather
+than multiply them, and its ratios vary with the corner (code 2 over code 3 is
+0.81 at fast and 0.92 at slow), so at slow in the low band, 2.95 taps a period
+at code 3, the pick was code 1, whose 266.7 ps is over a quarter period. The
+pick now uses the cell's largest measured ratio of each code to code 3 (0.668,
+0.787 and 0.920), thresholds of 124, 115 and 98 fine steps, in
+``weir/trim.py`` and the sequencer alike (logic bench, ``search_picks_speed``).
+
+With the trimmed cells and the keepers of failure 76, the line bench's
+line-alone operating point failed at typ from its node sets of the tail
+emitters at 0.6 V, and converged with either the old cell or the old
+multiplexer. It now runs without node sets.
+
+79. The line bench read the line before its temperatures settled
+================================================================
+
+From the operating point, where one device of every pair carries the whole
+tail and the other none, the line's delay settles with the devices'
+temperatures: the kit's thermal time constant of a one-emitter npn13G2 is
+about 4.7 ns (rth times cth), and a cell at code 3 went from about 148 to
+126 ps over 20 ns at typ (a 20 ns run of the line bench's taps deck,
+schematic). With the trimmed cells the 5 ns taps probe found tap 8 still below
+zero and stopped the bench, and each fine-step run read its first positions
+while they still moved: up to 11 ps between two runs at the same position and
+a step of -1.1 ps in the high band at typ. The probe, the controller's walk
+and each fine-step run's lead state now wait 20 ns.
+
+80. Slower CMOS edges in the detector widened its offset at slow
+================================================================
+
+The detector's CMOS nodes overshoot ``vdd`` at fast by up to 78 mV (1.336 to
+1.340 V against 1.32 V). Gate resistors on the input and split inverters, a
+wider b-side PMOS, a weaker second-sample inverter and an RC clock delay
+brought the worst node to 1.318 V at fast (detector bench, nominal and two
+mismatch samples). Over 30 mismatch samples the offset at typ, where the row
+is judged, stayed within its limit (-5.03 to +5.61 ps, mean and 3 sigma,
+against -4.75 to +4.62 ps before), but at slow it reached -6.95 to +7.54 ps
+with 25 of the 30 samples giving an offset, one fast sample still saw
+1.321 V, and the supply rose by about 0.25 mA at every corner. Along the way,
+a wider input PMOS moved the offset by +2.2 ps at fast, and a single gate
+resistor on the input inverter left ``early`` still switching at the read
+time at slow. The change was not taken; the overshoot stays open.
+
+81. The loop's line deck left a multiplexer select undriven
+===========================================================
+
+The loop bench's line deck ties each multiplexer's select to two nets, ``low``
+and ``high``, and only ``low`` had a source. With the dummy pairs of failure
+75 an undriven select leaves both tails of the input half on, and the
+interpolator's output and the copy path stayed still: the bench stopped with
+no feedback edge at typ on both channels (direct runs of the loop bench,
+schematic). ``high`` now ramps with ``vdd``.
+
+82. The loop's model comparison asked for the reset trim's table
+================================================================
+
+The loop bench's model comparison deposits the settling run's tracking state
+into the controller and then sets its code outputs, as the co-simulation
+wrapper holds them. It set every code output but ``speed``, which the output
+register only takes from the sequencer at the next ``clk_ctl`` edge. At that
+first edge the driver read the reset trim, code 3, while the tracking file
+holds only the held trim's fitted table, and the model stopped with no line
+table for band 0 at speed 3: the case wrote no report and ``loop.agree_pct``
+was not printed (direct runs of the loop bench at typ on both channels,
+schematic). The case now sets ``speed`` with the other outputs; a settling
+case run alone on a made-up fit then completes (scratch run, model only).
+
+83. The model bench lacked the trim that the controller picked at slow
+======================================================================
+
+The model bench swept the line only at the trims that the line bench's taps
+probe picks. At slow the controller on the model picked speed code 1 in the
+high band where the probe gives 2.65 taps a period and code 0: the controller
+reads a period as the distance between two refined crossings, and the
+refinement reads the fine law, which at the slowest trim at slow is far from
+even (the taps are about 155 degrees apart at 2.0 GHz). Its cases stopped on
+the missing table and the bench printed no lock or relock time there (direct
+run of the model bench, slow, schematic). The bench now sweeps the slowest
+trim's tables first and picks from their coarse steps, adds the next slower
+trim in the high band at 2.0 GHz, and a table that a case still asks for and
+the file lacks is swept and every case run again. The
+first try of the slowest trim's high-band table at short holds gave no output
+rise at a mid code at slow, so that table is the band's own walk, at long
+holds; past the first state with no edge at the end of the line the clock is
+taken as dead, since a lone weak tap 8 still showed an edge after the state
+between taps 7 and 8 showed none.
+
+84. With the trimmed line, CI ran over its time-outs
+====================================================
+
+The speed trim adds forty switches and holds to each delay cell, whose
+plates move with the signal; with the multiplexer's dummy pairs and the
+interpolator's self-heating, a line deck costs about twice its time before
+(a 25 ns taps deck took 141 s at typ, 105 s with the holds taken out; scratch
+decks, schematic). The CI run that the last session handed over did not
+finish in its 7200 s. This session cut the line bench from 66 to 41
+CPU-minutes at typ (cell 2's fine steps on the main walk, cell 3's in one
+deck a band, a low-band fine step held 1.5 periods) and the model bench from
+38 to 22 at typ (the slowest trim's tables in place of the taps probes, the
+high band's fine steps every other), and let the line, mirror, detector and
+channel benches yield the cores to the loop and model cells. In a CI run of
+that session's last commit (lost when the session was cut off) the loop cells at typ and slow then ran on whole cores in 48 to 52
+CPU-minutes, but the loop cell at fast on the 100 ps channel ran over its 70
+minutes in the window (its settling run 1993 s, 1427 s at typ), and the line
+cell at fast over its 60, starved by the loop cells. Neither priority order
+fits about 12 CPU-hours into eight cells at a time; the loop's settling run
+at fast, the line bench at fast and the model bench's second pass for the
+planted fault are where the next cut must come from (``ci_wall`` on the
+pending list).
+
+85. Fine steps at a multiplexer's tap change read late at short holds
+=====================================================================
+
+To cut the line bench's CPU, cells 2 and 3's fine steps went into one deck a
+band, behind a 20 ns lead at the operating point's position, in place of cell
+2's steps closing the controller's walk behind a lead of their own. The walk
+from 62 to 124 then crosses position 93, where a multiplexer changes its tap,
+inside the deck, and at the low band's 1.5-period hold the fall edge there
+read 5.7 ps late: the step from 92 to 93 read 9.71 ps and the next -1.66 ps,
+so ``step_min_lo`` failed (line bench, typ, schematic, a direct run on commit
+67a873a). Before, position 93 was the second deck's lead, held 20 ns. A fine
+state where a multiplexer changes its tap is now held 2.8 periods, as the
+controller's walk holds its states; the two steps then read 4.96 and 3.04 ps
+rising and 4.87 and 3.27 ps falling, and the smallest step 1.45 ps (steps
+deck alone, low band, typ, schematic).

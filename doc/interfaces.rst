@@ -54,9 +54,10 @@ Block         Ports
 ============  =====================================================================
 bias          vbn vcc vdd gnd
 cml_buf       inp inn outp outn vcc gnd vbn
-dl_cell       inp inn outp outn band vcc vdd gnd vbn
+dl_cell       inp inn outp outn band speed0 speed1 vcc vdd gnd vbn
 tapmux        in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n sel0 sel1 sel2 sel3 sel4 outp outn vcc vdd gnd vbn
 pi            ap an bp bn w0 .. w30 outp outn vcc vdd gnd vbn
+pi_buf        inp inn outp outn vcc gnd vbn
 tx            inp inn pulse en a vcc vdd gnd vbn
 ch_rep        a b sel0 .. sel7 trim0 .. trim4 vcc vdd gnd
 bterm         b mean arm hold vcc vdd gnd
@@ -74,10 +75,17 @@ div8          in rst_n clk_ctl vdd gnd
 Notes on the ports:
 
 - ``dl_cell``: ``band`` high selects the low band (long cells, 1.0 GHz end).
+  The speed code 2 ``speed1`` + ``speed0`` trims the cell's delay, code 3 the
+  slowest; code 0 is about 0.55 to 0.67 of code 3, depending on the corner.
+  A ninth cell loads the last tap as the next cell loads every other.
 - ``tapmux``: ``sel`` is one-hot; the odd multiplexer uses inputs 0 to 3 and
-  holds ``sel4`` low. A deselected input's tail is off.
+  holds ``sel4`` low. Every input pair has a dummy pair on the same tap; the
+  select turns on the tail of one or the other, so a tap's load does not
+  depend on the select.
 - ``pi``: ``w0`` to ``w30`` is a thermometer code; with every ``w`` low the
   output follows ``a``, with every ``w`` high it follows ``b``.
+- ``pi_buf``: two limiting stages between ``pi`` and the split into ``tx``
+  and ``tx_rep``, at the same output levels as ``pi``.
 - ``tx``: sinks its current from ``a`` while (``en`` and ``in``) or ``pulse``
   is high. ``pulse`` and ``en`` are CMOS.
 - ``ch_rep``: ``sel`` is a thermometer, ``sel_k`` high for k up to the coarse

@@ -11,6 +11,7 @@ module dll_ctrl (
     input  logic        edge_ok,
     input  logic        cal_late,
     output logic        band,
+    output logic [1:0]  speed,
     output logic [4:0]  even_sel,
     output logic [3:0]  odd_sel,
     output logic [30:0] pi_w,
@@ -57,6 +58,7 @@ module dll_ctrl (
     // ------------------------------------------------------------------------
     logic [7:0]  preset_position;
     logic        preset_band;
+    logic [1:0]  preset_speed;
     logic [7:0]  preset_mirror;
     logic        hold;
     logic        cal_votes3;
@@ -67,6 +69,7 @@ module dll_ctrl (
 
     logic [7:0]  position;
     logic        seq_band;
+    logic [1:0]  seq_speed;
     logic [7:0]  mirror_code;
     logic        seq_tx_en;
     logic        seq_tx_rep_en;
@@ -84,6 +87,7 @@ module dll_ctrl (
         .preset_toggle   (preset_toggle_sync),
         .preset_position (preset_position),
         .preset_band     (preset_band),
+        .preset_speed    (preset_speed),
         .preset_mirror   (preset_mirror),
         .hold            (hold),
         .cal_votes3      (cal_votes3),
@@ -93,6 +97,7 @@ module dll_ctrl (
         .track_blank     (track_blank),
         .position        (position),
         .band            (seq_band),
+        .speed           (seq_speed),
         .mirror_code     (mirror_code),
         .tx_en           (seq_tx_en),
         .tx_rep_en       (seq_tx_rep_en),
@@ -139,6 +144,7 @@ module dll_ctrl (
             odd_sel  <= 4'b0001;
             pi_w     <= '0;
             band     <= 1'b0;
+            speed    <= 2'd3;
             mir_sel  <= 8'b00000001;
             mir_trim <= 5'd0;
         end else begin
@@ -158,7 +164,8 @@ module dll_ctrl (
                 pi_w     <= weight_target;
             end
 
-            band <= seq_band;
+            band  <= seq_band;
+            speed <= seq_speed;
             for (int i = 0; i < 8; i++)
                 mir_sel[i] <= (3'(i) <= mirror_code[7:5]);
             mir_trim <= mirror_code[4:0];
@@ -198,6 +205,7 @@ module dll_ctrl (
     logic        status_lol;
     logic        status_cal_err;
     logic        status_band;
+    logic [1:0]  status_speed;
     logic [3:0]  status_state;
     logic [7:0]  status_position;
     logic [3:0]  status_coarse;
@@ -205,11 +213,11 @@ module dll_ctrl (
     logic [7:0]  status_mirror;
 
     // multi-bit status is quasi-static and read for monitoring only
-    dll_sync #(.WIDTH(33)) u_sync_aon (
+    dll_sync #(.WIDTH(35)) u_sync_aon (
         .clk   (clk_aon),
         .rst_n (rst_aon_n),
-        .d     ({lock, lol, cal_err, band, state_code, position, coarse, fine, mirror_code}),
-        .q     ({status_lock, status_lol, status_cal_err, status_band, status_state,
+        .d     ({lock, lol, cal_err, band, speed, state_code, position, coarse, fine, mirror_code}),
+        .q     ({status_lock, status_lol, status_cal_err, status_band, status_speed, status_state,
                  status_position, status_coarse, status_fine, status_mirror})
     );
 
@@ -225,6 +233,7 @@ module dll_ctrl (
         .lor             (lor),
         .cal_err         (status_cal_err),
         .band            (status_band),
+        .speed           (status_speed),
         .state_code      (status_state),
         .position        (status_position),
         .coarse          (status_coarse),
@@ -233,6 +242,7 @@ module dll_ctrl (
         .preset_toggle   (preset_toggle),
         .preset_position (preset_position),
         .preset_band     (preset_band),
+        .preset_speed    (preset_speed),
         .preset_mirror   (preset_mirror),
         .hold            (hold),
         .cal_votes3      (cal_votes3),

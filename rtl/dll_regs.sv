@@ -19,6 +19,7 @@ module dll_regs #(
     input  logic        lor,
     input  logic        cal_err,
     input  logic        band,
+    input  logic [1:0]  speed,
     input  logic [3:0]  state_code,
     input  logic [7:0]  position,
     input  logic [3:0]  coarse,
@@ -29,6 +30,7 @@ module dll_regs #(
     output logic        preset_toggle,
     output logic [7:0]  preset_position,
     output logic        preset_band,
+    output logic [1:0]  preset_speed,
     output logic [7:0]  preset_mirror,
     output logic        hold,
     output logic        cal_votes3,
@@ -54,6 +56,7 @@ module dll_regs #(
             preset_toggle   <= 1'b0;
             preset_position <= 8'd0;
             preset_band     <= 1'b0;
+            preset_speed    <= 2'd3;
             preset_mirror   <= 8'd0;
             hold            <= 1'b0;
             cal_votes3      <= 1'b0;
@@ -72,6 +75,7 @@ module dll_regs #(
                 ADDR_PRESET: begin
                     preset_position <= reg_wdata[7:0];
                     preset_band     <= reg_wdata[8];
+                    preset_speed    <= reg_wdata[10:9];
                 end
                 ADDR_PRESET_MIRROR: preset_mirror  <= {reg_wdata[2:0], reg_wdata[12:8]};
                 ADDR_WAIT:          corrector_wait <= reg_wdata;
@@ -91,12 +95,12 @@ module dll_regs #(
         end else begin
             case (reg_addr)
                 ADDR_VERSION:       reg_rdata <= VERSION;
-                ADDR_STATUS:        reg_rdata <= {4'd0, state_code, 3'd0, band, cal_err, lor, lol, lock};
+                ADDR_STATUS:        reg_rdata <= {4'd0, state_code, 1'd0, speed, band, cal_err, lor, lol, lock};
                 ADDR_POSITION:      reg_rdata <= {8'd0, position};
                 ADDR_FINE:          reg_rdata <= {3'd0, fine, 4'd0, coarse};
                 ADDR_MIRROR:        reg_rdata <= {3'd0, mirror_code[4:0], 5'd0, mirror_code[7:5]};
                 ADDR_CONTROL:       reg_rdata <= {8'd0, track_votes, 1'b0, cal_votes3, hold, 1'b0};
-                ADDR_PRESET:        reg_rdata <= {7'd0, preset_band, preset_position};
+                ADDR_PRESET:        reg_rdata <= {5'd0, preset_speed, preset_band, preset_position};
                 ADDR_PRESET_MIRROR: reg_rdata <= {3'd0, preset_mirror[4:0], 5'd0, preset_mirror[7:5]};
                 ADDR_WAIT:          reg_rdata <= corrector_wait;
                 ADDR_TIMING:        reg_rdata <= {4'd0, track_blank, search_settle};

@@ -22,6 +22,7 @@ module dll_seq #(
     // quasi-static settings from the register block
     input  logic [7:0]  preset_position,
     input  logic        preset_band,
+    input  logic [1:0]  preset_speed,
     input  logic [7:0]  preset_mirror,
     input  logic        hold,
     input  logic        cal_votes3,
@@ -32,6 +33,7 @@ module dll_seq #(
 
     output logic [7:0]  position,
     output logic        band,
+    output logic [1:0]  speed,
     output logic [7:0]  mirror_code,
     output logic        tx_en,
     output logic        tx_rep_en,
@@ -60,6 +62,14 @@ module dll_seq #(
     localparam logic [7:0] POSITION_MAX  = 8'd248;
     localparam logic [4:0] WINDOW_LOCK   = 5'd16;
     localparam logic [4:0] WINDOW_RELOCK = 5'd4;
+    localparam logic [1:0] SPEED_SLOWEST = 2'd3;
+    localparam logic [7:0] LINE_MIDDLE   = 8'd124;
+
+    typedef enum logic [1:0] {
+        SCAN   = 2'd0,
+        REFINE = 2'd1,
+        RESCAN = 2'd2
+    } phase_t;
 
     state_t      state;
     logic [15:0] count;
@@ -77,6 +87,18 @@ module dll_seq #(
     logic        best_valid;
     logic [3:0]  best_k;
     logic [2:0]  best_score;
+    phase_t      phase;
+    logic [1:0]  crossings;
+    logic [3:0]  first_k;
+    logic [3:0]  second_k;
+    logic        speed_fixed;
+
+    // speed trim
+    logic [7:0]  refine_low;
+    logic [7:0]  refine_high;
+    logic        refine_second;
+    logic [7:0]  first_fine;
+    logic [3:0]  rescan_last;
 
     // detector votes
     logic [3:0]  samples;
@@ -146,6 +168,84 @@ module dll_seq #(
     assign final_k     = take ? scan_k : best_k;
     assign high_band_fits = final_valid && final_k >= 4'd2 && final_k <= 4'd7;
 
+    logic [1:0] crossings_total;
+    logic [3:0] second_total;
+    logic       band_found;
+
+    assign crossings_total = (crossing && crossings != 2'd2) ? crossings + 2'd1 : crossings;
+    assign second_total    = (crossing && crossings == 2'd1) ? scan_k : second_k;
+    assign band_found      = (band == 1'b0 && high_band_fits) || (band == 1'b1 && final_valid)
+                             || (speed_fixed && final_valid);
+
+    // ------------------------------------------------------------------------
+    // Speed trim
+    // ------------------------------------------------------------------------
+    // The pick is the slowest code at which a period spans at least four cells,
+    // from the fine steps between two crossings one period apart at code 3.
+    // The thresholds take the cell's largest measured delay ratio of code c to
+    // code 3 (0.787 and 0.919 for c = 1, 2), so period >= 4 * 31 * ratio gives
+    // 124, 115, 98 for c = 3, 2, 1.
+    logic [7:0]  refine_low_next;
+    logic [7:0]  refine_high_next;
+    logic        refine_done;
+    logic [7:0]  period_fine;
+    logic [1:0]  speed_pick;
+    logic [7:0]  scale;
+    logic [8:0]  predicted_first;
+    logic [8:0]  predicted_period;
+    logic [9:0]  predicted_next;
+    logic [9:0]  predicted;
+    logic [9:0]  distance_first;
+    logic [9:0]  distance_next;
+    logic [3:0]  rescan_middle;
+
+    assign refine_low_next  = vote_early ? position : refine_low;
+    assign refine_high_next = vote_early ? refine_high : position;
+    assign refine_done      = (refine_high_next - refine_low_next) <= 8'd1;
+    assign period_fine      = refine_high_next - first_fine;
+
+    always_comb begin
+        if (period_fine >= 8'd124)
+            speed_pick = 2'd3;
+        else if (period_fine >= 8'd115)
+            speed_pick = 2'd2;
+        else if (period_fine >= 8'd98)
+            speed_pick = 2'd1;
+        else
+            speed_pick = 2'd0;
+
+        // The prediction takes a middle ratio (0.61, 0.75, 0.88 for c = 0, 1, 2)
+        // because it varies with corner; a miss falls back to a whole scan.
+        // Its inverse in 128ths:
+        case (speed_pick)
+            2'd0:    scale = 8'd210;
+            2'd1:    scale = 8'd171;
+            2'd2:    scale = 8'd146;
+            default: scale = 8'd128;
+        endcase
+    end
+
+    // The crossing at the new code is predicted from the first one found,
+    // moved on by a period when that brings it nearer the middle of the line.
+    always_comb begin
+        predicted_first  = 9'((16'(first_fine) * 16'(scale)) >> 7);
+        predicted_period = 9'((16'(period_fine) * 16'(scale)) >> 7);
+        predicted_next   = 10'(predicted_first) + 10'(predicted_period);
+        distance_first   = (predicted_first > 9'(LINE_MIDDLE)) ? 10'(predicted_first) - 10'(LINE_MIDDLE)
+                                                                  : 10'(LINE_MIDDLE) - 10'(predicted_first);
+        distance_next    = (predicted_next > 10'(LINE_MIDDLE)) ? predicted_next - 10'(LINE_MIDDLE)
+                                                               : 10'(LINE_MIDDLE) - predicted_next;
+        predicted        = 10'(predicted_first);
+        if (predicted_next <= 10'(POSITION_MAX) && distance_next < distance_first)
+            predicted = predicted_next;
+
+        // nearest coarse position, kept one cell inside either end
+        rescan_middle = 4'd1;
+        for (int i = 2; i <= 7; i++)
+            if (predicted + 10'd15 >= 10'(31 * i))
+                rescan_middle = 4'(i);
+    end
+
     // ------------------------------------------------------------------------
     // Tracking update
     // ------------------------------------------------------------------------
@@ -177,6 +277,7 @@ module dll_seq #(
             count           <= 16'(START_CYCLES - 1);
             position        <= 8'd0;
             band            <= 1'b0;
+            speed           <= SPEED_SLOWEST;
             mirror_code     <= 8'd0;
             tx_en           <= 1'b0;
             tx_rep_en       <= 1'b0;
@@ -195,6 +296,16 @@ module dll_seq #(
             best_valid      <= 1'b0;
             best_k          <= 4'd0;
             best_score      <= 3'd0;
+            phase           <= SCAN;
+            crossings       <= 2'd0;
+            first_k         <= 4'd0;
+            second_k        <= 4'd0;
+            speed_fixed     <= 1'b0;
+            refine_low      <= 8'd0;
+            refine_high     <= 8'd0;
+            refine_second   <= 1'b0;
+            first_fine      <= 8'd0;
+            rescan_last     <= 4'd0;
             samples         <= 4'd0;
             blank_left      <= 4'd0;
             early_count     <= 5'd0;
@@ -216,6 +327,7 @@ module dll_seq #(
                 preset_seen  <= preset_toggle;
                 position     <= (preset_position > POSITION_MAX) ? POSITION_MAX : preset_position;
                 band         <= preset_band;
+                speed        <= preset_speed;
                 mirror_code  <= preset_mirror;
                 cal_en       <= 1'b0;
                 cal_err      <= 1'b0;
@@ -288,6 +400,10 @@ module dll_seq #(
                                 cal_en      <= 1'b0;
                                 if ((seen_late || cal_decision) && (seen_early || !cal_decision)) begin
                                     band         <= 1'b0;
+                                    speed        <= SPEED_SLOWEST;
+                                    speed_fixed  <= 1'b0;
+                                    phase        <= SCAN;
+                                    crossings    <= 2'd0;
                                     position     <= 8'd0;
                                     scan_k       <= 4'd0;
                                     prev_early   <= 1'b0;
@@ -356,36 +472,109 @@ module dll_seq #(
                             early_count <= early_total;
                             edge_count  <= edge_total;
                         end else begin
-                            prev_early <= vote_early;
-                            if (take) begin
-                                best_valid <= 1'b1;
-                                best_k     <= scan_k;
-                                best_score <= score;
-                            end
                             count <= {8'd0, search_settle};
-                            if (scan_k != 4'd8) begin
-                                scan_k   <= scan_k + 4'd1;
-                                position <= 8'(31 * (scan_k + 4'd1));
-                                state    <= SEARCH_SETTLE;
-                            end else if ((band == 1'b0 && high_band_fits) || (band == 1'b1 && final_valid)) begin
-                                position     <= 8'(31 * (final_k - 4'd1) + 15);
-                                wait_left    <= corrector_wait;
-                                requalify    <= 1'b0;
-                                launch_track <= 1'b1;
-                                lol          <= 1'b0;
-                                state        <= LAUNCH;
-                            end else if (band == 1'b0) begin
-                                band       <= 1'b1;
-                                scan_k     <= 4'd0;
-                                position   <= 8'd0;
-                                prev_early <= 1'b0;
-                                best_valid <= 1'b0;
-                                state      <= SEARCH_SETTLE;
-                            end else begin
-                                lol   <= 1'b1;
-                                count <= 16'(RETRY_CYCLES - 1);
-                                state <= SEARCH_RETRY;
-                            end
+                            state <= SEARCH_SETTLE;
+
+                            case (phase)
+                                // coarse scan of one band
+                                SCAN: begin
+                                    prev_early <= vote_early;
+                                    if (take) begin
+                                        best_valid <= 1'b1;
+                                        best_k     <= scan_k;
+                                        best_score <= score;
+                                    end
+                                    if (crossing && crossings == 2'd0)
+                                        first_k <= scan_k;
+                                    crossings <= crossings_total;
+                                    second_k  <= second_total;
+
+                                    if (scan_k != 4'd8) begin
+                                        scan_k   <= scan_k + 4'd1;
+                                        position <= 8'(31 * (scan_k + 4'd1));
+                                    end else if (band_found && !speed_fixed && crossings_total == 2'd2) begin
+                                        phase         <= REFINE;
+                                        refine_second <= 1'b0;
+                                        refine_low    <= 8'(31 * (first_k - 4'd1));
+                                        refine_high   <= 8'(31 * first_k);
+                                        position      <= 8'(31 * first_k - 16);
+                                    end else if (band_found) begin
+                                        position     <= 8'(31 * (final_k - 4'd1) + 15);
+                                        wait_left    <= corrector_wait;
+                                        requalify    <= 1'b0;
+                                        launch_track <= 1'b1;
+                                        lol          <= 1'b0;
+                                        state        <= LAUNCH;
+                                    end else if (band == 1'b0 && !speed_fixed) begin
+                                        band       <= 1'b1;
+                                        scan_k     <= 4'd0;
+                                        position   <= 8'd0;
+                                        prev_early <= 1'b0;
+                                        best_valid <= 1'b0;
+                                        crossings  <= 2'd0;
+                                    end else begin
+                                        lol   <= 1'b1;
+                                        count <= 16'(RETRY_CYCLES - 1);
+                                        state <= SEARCH_RETRY;
+                                    end
+                                end
+
+                                // bisection of a crossing's coarse cell in fine steps
+                                REFINE: begin
+                                    refine_low  <= refine_low_next;
+                                    refine_high <= refine_high_next;
+                                    if (!refine_done) begin
+                                        position <= 8'((9'(refine_low_next) + 9'(refine_high_next)) >> 1);
+                                    end else if (!refine_second) begin
+                                        first_fine    <= refine_high_next;
+                                        refine_second <= 1'b1;
+                                        refine_low    <= 8'(31 * (second_k - 4'd1));
+                                        refine_high   <= 8'(31 * second_k);
+                                        position      <= 8'(31 * second_k - 16);
+                                    end else if (speed_pick == SPEED_SLOWEST) begin
+                                        phase        <= SCAN;
+                                        position     <= 8'(31 * (best_k - 4'd1) + 15);
+                                        wait_left    <= corrector_wait;
+                                        requalify    <= 1'b0;
+                                        launch_track <= 1'b1;
+                                        lol          <= 1'b0;
+                                        state        <= LAUNCH;
+                                    end else begin
+                                        speed       <= speed_pick;
+                                        speed_fixed <= 1'b1;
+                                        phase       <= RESCAN;
+                                        scan_k      <= rescan_middle - 4'd1;
+                                        rescan_last <= rescan_middle + 4'd1;
+                                        position    <= 8'(31 * (rescan_middle - 4'd1));
+                                        prev_early  <= 1'b0;
+                                    end
+                                end
+
+                                // three coarse positions around the predicted crossing
+                                default: begin
+                                    prev_early <= vote_early;
+                                    if (crossing) begin
+                                        phase        <= SCAN;
+                                        position     <= 8'(31 * (scan_k - 4'd1) + 15);
+                                        wait_left    <= corrector_wait;
+                                        requalify    <= 1'b0;
+                                        launch_track <= 1'b1;
+                                        lol          <= 1'b0;
+                                        state        <= LAUNCH;
+                                    end else if (scan_k != rescan_last) begin
+                                        scan_k   <= scan_k + 4'd1;
+                                        position <= 8'(31 * (scan_k + 4'd1));
+                                    end else begin
+                                        // missed: a whole scan of this band at the new code
+                                        phase      <= SCAN;
+                                        scan_k     <= 4'd0;
+                                        position   <= 8'd0;
+                                        prev_early <= 1'b0;
+                                        best_valid <= 1'b0;
+                                        crossings  <= 2'd0;
+                                    end
+                                end
+                            endcase
                         end
                     end
 
@@ -393,12 +582,16 @@ module dll_seq #(
                         if (count != 16'd0) begin
                             count <= count - 16'd1;
                         end else begin
-                            band       <= 1'b0;
-                            scan_k     <= 4'd0;
-                            position   <= 8'd0;
-                            prev_early <= 1'b0;
-                            best_valid <= 1'b0;
-                            count      <= {8'd0, search_settle};
+                            band        <= 1'b0;
+                            speed       <= SPEED_SLOWEST;
+                            speed_fixed <= 1'b0;
+                            phase       <= SCAN;
+                            crossings   <= 2'd0;
+                            scan_k      <= 4'd0;
+                            position    <= 8'd0;
+                            prev_early  <= 1'b0;
+                            best_valid  <= 1'b0;
+                            count       <= {8'd0, search_settle};
                             state      <= SEARCH_SETTLE;
                         end
                     end

@@ -14,7 +14,7 @@ def test_driven_nets_are_the_sources_to_ground():
 def test_walk_deck_holds_the_loads_enabled_and_the_given_start():
     corner = kit.corners()["typ"]
     netlist = ".subckt tx inp inn pulse en a vcc vdd gnd vbn\n.ends tx\n"
-    deck, *_ = line.build_deck(corner, "hi", netlist, "* typ\n", ".nodeset v(outp)=2.2")
+    deck, *_ = line.build_deck(corner, "hi", netlist, "* typ\n", ".nodeset v(outp)=2.2", speed=3)
     assert "xtx outp outn 0 vdd xtx_a vccl vdd 0 vbn tx" in deck
     assert "xtxrep outp outn 0 vdd xtxrep_a vccl vdd 0 vbn tx" in deck
     assert deck.index(".nodeset v(outp)=2.2") < deck.index(".tran")

@@ -194,3 +194,71 @@ def test_a_short_or_garbled_delay_list_fails():
     delays[10] = np.nan
     with pytest.raises(measure.MeasureError, match="not finite"):
         line_sweep.assemble(walk, delays, "hi")
+
+
+def test_a_dead_end_of_the_line_is_extrapolated():
+    walk = line_sweep.sweep_walk()
+    delays = np.array([known_delay(entry[1]) for entry in walk]) * 1e-12
+    dead = next(i for i, entry in enumerate(walk) if entry[0] == "passing" and entry[1] > 186)
+    delays[dead:] = np.nan
+    found = line_sweep.assemble(walk, delays, "hi")
+    assert found["extrapolated_taps"] == 2
+    measured = [known_delay(31 * k) for k in range(7)]
+    step = (measured[-1] - measured[0]) / 6
+    assert found["coarse_ps"][:7] == pytest.approx(measured, abs=0.05)
+    assert found["coarse_ps"][7:] == pytest.approx([measured[-1] + step, measured[-1] + 2 * step], abs=0.05)
+
+
+def test_a_dead_state_before_the_end_or_in_a_swept_cell_fails():
+    walk = line_sweep.sweep_walk()
+    delays = np.array([known_delay(entry[1]) for entry in walk]) * 1e-12
+    middle = delays.copy()
+    middle[next(i for i, entry in enumerate(walk) if entry[:2] == ("coarse", 186))] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        line_sweep.assemble(walk, middle, "hi")
+    fine = delays.copy()
+    fine[next(i for i, entry in enumerate(walk) if entry[0] == "fine"):] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        line_sweep.assemble(walk, fine, "hi")
+
+
+# ---------------------------------------------------------------- trims picked ---
+
+def test_carried_taps_reads_the_mean_step_of_the_carried_taps():
+    table = {"coarse_ps": [300.0 + 100.0 * k for k in range(9)], "extrapolated_taps": 0}
+    assert line_sweep.carried_taps(table, 2.0e9) == pytest.approx(5.0)
+    # taps past the carried ones do not count, however they were filled in
+    table = {"coarse_ps": [300.0 + 125.0 * k for k in range(6)] + [1500.0, 1700.0, 1900.0],
+             "extrapolated_taps": 3}
+    assert line_sweep.carried_taps(table, 2.0e9) == pytest.approx(4.0)
+    assert line_sweep.carried_taps(table, 1.0e9) == pytest.approx(8.0)
+
+
+def test_carried_taps_fails_on_too_few_taps_or_a_falling_line():
+    with pytest.raises(measure.MeasureError):
+        line_sweep.carried_taps({"coarse_ps": [300.0, 400.0] + [500.0] * 7, "extrapolated_taps": 7}, 2.0e9)
+    with pytest.raises(measure.MeasureError):
+        line_sweep.carried_taps({"coarse_ps": [900.0 - 100.0 * k for k in range(9)],
+                                 "extrapolated_taps": 0}, 2.0e9)
+
+
+def test_picked_tables_take_each_band_at_its_pick():
+    # 3.96 taps at 2.0 GHz picks code 2 (and the next, 3), twice that at 1.0 GHz code 3;
+    # the low band's 4.11 code 3
+    assert line_sweep.picked_tables(3.96, 4.11) == {("hi", 2), ("hi", 3), ("lo", 3)}
+    # 2.65 taps picks code 0 and the next, 1, in the high band, code 0 in the low band
+    assert line_sweep.picked_tables(2.65, 2.65) == {("hi", 0), ("hi", 1), ("hi", 3), ("lo", 0)}
+    assert line_sweep.picked_tables(5.0, 5.0) == {("hi", 3), ("lo", 3)}
+
+
+def test_a_late_edge_past_a_dead_state_is_not_read(tmp_path):
+    walk, times, stop = line.schedule(PERIOD, line_sweep.sweep_walk())
+    time_s, out = made_up_wave(walk, times, stop)
+    dead = next(i for i, entry in enumerate(walk) if entry[0] == "passing" and entry[1] > 186)
+    ends = list(times[1:]) + [stop]
+    # the passing state has no edge; the last coarse state has its edge back
+    out[(time_s >= times[dead]) & (time_s < ends[dead])] = -0.2
+    delays = line_sweep.hold_delays(time_s, out, walk, times, stop, PERIOD)
+    assert np.all(np.isfinite(delays[:dead])) and np.all(np.isnan(delays[dead:]))
+    found = line_sweep.assemble(walk, delays, "hi")
+    assert found["extrapolated_taps"] == 2

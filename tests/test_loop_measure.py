@@ -16,6 +16,30 @@ def straight_fit(cell_s=130e-12, mux_s=80e-12, copy_s=0.0, base_s=0.0):
                         mid_v=2.35, half_v=0.09, divider_s=300e-12, copy_s=copy_s, base_s=base_s)
 
 
+# local fine step
+def test_local_step_takes_the_larger_side_in_both_orders():
+    fit = straight_fit(cell_s=124e-12)
+    fit.curve = (0.5, 0.0)
+    steps = np.diff([fit.delay_s(p) for p in range(loop.codes.LAST + 1)])
+    for position in (5, 20):
+        left, right = abs(steps[position - 1]), abs(steps[position])
+        assert left != pytest.approx(right, rel=1e-6, abs=0)
+        assert fit.local_step_s(position) == pytest.approx(max(left, right), rel=1e-6, abs=0)
+    assert fit.local_step_s(5) != pytest.approx(fit.local_step_s(20), rel=1e-6, abs=0)
+
+
+def test_local_step_of_a_straight_line_is_a_31st_of_a_cell():
+    fit = straight_fit(cell_s=124e-12)
+    assert fit.local_step_s(40) == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert fit.local_step_s(0) == pytest.approx(4e-12, rel=1e-6, abs=0)
+
+
+def test_local_step_off_the_line_fails():
+    fit = straight_fit()
+    with pytest.raises(measure.MeasureError):
+        fit.local_step_s(-5)
+
+
 # reference edges
 def test_reference_edges_alternate_from_the_start():
     edges = loop.reference_edges(loop.REF_START_S + 20 * PERIOD)

@@ -30,25 +30,26 @@ def table():
     }
 
 
-def state(position=0, coarse=0, trim=0, band=0):
+def state(position=0, coarse=0, trim=0, band=0, speed=3):
     even, odd, weight = model.codes.line_taps(position)
-    return model.Codes(band=band, even_tap=even, odd_tap=odd, weight=weight, coarse=coarse, trim=trim)
+    return model.Codes(band=band, even_tap=even, odd_tap=odd, weight=weight, coarse=coarse, trim=trim,
+                       speed=speed)
 
 
 def test_line_known_answers():
     params = model.parse(table())
-    hi = params.bands[0]
+    hi = params.line(0, 3)
     assert hi.position_ps(0) == pytest.approx(100.0)
     assert hi.position_ps(31 * 5) == pytest.approx(100.0 + 124 * 5)
     # even cell: linear shape, half way at f = 15.5 -> 15/31 of the cell
     assert hi.position_ps(62 + 15) == pytest.approx(100 + 124 * 2 + 124 * 15 / 31)
     # odd cell: square shape, the later tap's share is (f / 31) squared
     assert hi.position_ps(93 + 10) == pytest.approx(100 + 124 * 3 + 124 * (10 / 31) ** 2)
-    assert params.bands[1].position_ps(31) == pytest.approx(100.0 + 248)
+    assert params.line(1, 3).position_ps(31) == pytest.approx(100.0 + 248)
 
 
 def test_weight_on_taps_not_adjacent_fails():
-    hi = model.parse(table()).bands[0]
+    hi = model.parse(table()).line(0, 3)
     with pytest.raises(model.ModelError, match="not adjacent"):
         hi.mix_ps(2, 5, 10)
     assert hi.mix_ps(2, 5, 0) == pytest.approx(hi.tap_ps(2))
@@ -105,12 +106,72 @@ def test_calibration_sampler():
 
 
 def test_codes_from_outputs():
-    found = model.Codes.from_outputs(1, 0b00100, 0b0100, (1 << 7) - 1, 0b00001111, 9)
-    assert (found.band, found.even_tap, found.odd_tap, found.weight, found.coarse, found.trim) == (1, 4, 5, 7, 3, 9)
+    found = model.Codes.from_outputs(1, 0b00100, 0b0100, (1 << 7) - 1, 0b00001111, 9, 2)
+    assert (found.band, found.even_tap, found.odd_tap, found.weight, found.coarse, found.trim,
+            found.speed) == (1, 4, 5, 7, 3, 9, 2)
     with pytest.raises(model.ModelError, match="one-hot"):
-        model.Codes.from_outputs(0, 0b00110, 0b0100, 0, 1, 0)
+        model.Codes.from_outputs(0, 0b00110, 0b0100, 0, 1, 0, 3)
     with pytest.raises(model.ModelError, match="thermometer"):
-        model.Codes.from_outputs(0, 0b00100, 0b0100, 0b101, 1, 0)
+        model.Codes.from_outputs(0, 0b00100, 0b0100, 0b101, 1, 0, 3)
+    with pytest.raises(model.ModelError, match="speed"):
+        model.Codes.from_outputs(0, 0b00100, 0b0100, 0, 1, 0, 4)
+
+
+# -----------------------------------------------------------------------------
+# Speed trim
+# -----------------------------------------------------------------------------
+def faster(data, band, speed, scale):
+    """A copy of BAND's speed 3 table with every delay past tap 0 shortened by SCALE."""
+    table_ = copy.deepcopy(data["line"][band])
+    start = table_["coarse_ps"][0]
+    for key in ("coarse_ps", "even_fine_ps", "odd_fine_ps"):
+        table_[key] = [start + (value - start) / scale for value in table_[key]]
+    data["line"][f"{band}_speed{speed}"] = table_
+
+
+def test_line_tables_by_band_and_speed():
+    data = table()
+    faster(data, "hi", 1, 1.44)
+    params = model.parse(data)
+    assert params.line(0, 1).position_ps(31 * 5) == pytest.approx(100.0 + 124 * 5 / 1.44)
+    assert params.line(0, 3).position_ps(31 * 5) == pytest.approx(100.0 + 124 * 5)
+    loop = model.Loop(params, 2.0e9, 200.0)
+    slow, fast = state(position=62, speed=3), state(position=62, speed=1)
+    assert loop.feedback_ps(slow) - loop.feedback_ps(fast) == pytest.approx(248 - 248 / 1.44)
+
+
+def test_missing_trim_fails():
+    data = table()
+    faster(data, "hi", 1, 1.44)
+    params = model.parse(data)
+    loop = model.Loop(params, 2.0e9, 200.0)
+    for band, speed in ((0, 2), (1, 1), (0, 0), (0, 4)):
+        with pytest.raises(model.MissingTable, match=f"no line table for band {band} at speed {speed}") as error:
+            loop.line_ps(state(band=band, speed=speed))
+        assert (error.value.band, error.value.speed) == (band, speed)
+    with pytest.raises(TypeError):
+        params.bands[0]
+
+
+@pytest.mark.parametrize("name, message", [("hi_speed3", "names no band"), ("mid", "names no band")])
+def test_unknown_line_table_fails(name, message):
+    data = table()
+    data["line"][name] = copy.deepcopy(data["line"]["hi"])
+    with pytest.raises(model.ModelError, match=message):
+        model.parse(data)
+
+
+def test_tables_are_those_of_the_file():
+    data = table()
+    data["line"]["lo_speed2"] = data["line"].pop("lo")
+    params = model.parse(data)
+    loop = model.Loop(params, 2.0e9, 200.0)
+    loop.line_ps(state(band=1, speed=2))
+    with pytest.raises(model.ModelError, match="no line table for band 1 at speed 3"):
+        loop.line_ps(state(band=1, speed=3))
+    data["line"] = {}
+    with pytest.raises(model.ModelError, match="holds no table"):
+        model.parse(data)
 
 
 @pytest.mark.parametrize("path, value, message", [
@@ -162,7 +223,7 @@ def test_tracking_file_has_no_calibration():
     params = model.parse(data)
     loop = model.Loop(params, 2.0e9, 0.0)
     here = state(position=40, coarse=5)
-    assert loop.feedback_ps(here) == pytest.approx(params.bands[0].position_ps(40) + 300.0)
+    assert loop.feedback_ps(here) == pytest.approx(params.line(0, 3).position_ps(40) + 300.0)
     with pytest.raises(model.ModelError, match="no calibration"):
         loop.cal_late(here)
 
@@ -173,10 +234,18 @@ def test_band_swept_at_some_steps_in_one_cell():
     low["fine_steps"] = [0, 1] + list(range(3, 32, 2))
     low["even_fine_ps"] = [248.0 * f / 31 for f in low["fine_steps"]]
     del low["odd_cell"], low["odd_fine_ps"]
-    lo = model.parse(data).bands[1]
+    lo = model.parse(data).line(1, 3)
     # steps between those measured come from a straight line, the odd cells use the even law
     assert lo.position_ps(62 + 2) == pytest.approx(100 + 248 * 2 + 248 * 2 / 31)
     assert lo.position_ps(93 + 10) == pytest.approx(100 + 248 * 3 + 248 * 10 / 31)
     low["fine_steps"] = [0, 5, 3, 31]
     with pytest.raises(model.ModelError, match="fine_steps"):
         model.parse(data)
+
+
+def test_missing_tables_of_a_report():
+    from benches import model as bench
+    report = {"lock_1_100": {"missing": [[0, 1]]}, "lock_2_300": {"missing": []},
+              "relock_2_high_1": {"missing": [[1, 0], [0, 1]]}, "generator": "text"}
+    assert bench.missing_tables(report) == [(0, 1), (1, 0)]
+    assert bench.missing_tables({"lock_1_100": {"errors": []}}) == []

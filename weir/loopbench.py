@@ -12,8 +12,8 @@ from cocotb.utils import get_sim_time
 
 from weir import model
 
-OUTPUTS = ("band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim", "tx_en", "tx_rep_en",
-           "fire", "cal_en", "lock", "lol", "lor", "cal_err", "reg_rdata")
+OUTPUTS = ("band", "speed", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim", "tx_en",
+           "tx_rep_en", "fire", "cal_en", "lock", "lol", "lor", "cal_err", "reg_rdata")
 AON_PS = 50_000
 
 
@@ -88,6 +88,8 @@ class Driver:
         self.cal_upsets = set()
         self.early_stuck = None
         self.task = None
+        # (band, speed) of every line table asked for and not held
+        self.missing = set()
         self.step_limit_ps = max(
             max(abs(b.position_ps(p + 1) - b.position_ps(p)) for p in range(model.codes.LAST))
             for b in self.params.bands)
@@ -119,7 +121,7 @@ class Driver:
     def state(self):
         now = {name: read(getattr(self.dut, name)) for name in OUTPUTS}
         codes = model.Codes.from_outputs(now["band"], now["even_sel"], now["odd_sel"], now["pi_w"],
-                                         now["mir_sel"], now["mir_trim"])
+                                         now["mir_sel"], now["mir_trim"], now["speed"])
         return now, codes
 
     def wake(self, edges):
@@ -129,8 +131,14 @@ class Driver:
             self.check(False, str(error))
             return
         if now["tx_rep_en"]:
-            for edge in edges:
-                self.loop.launch(edge, codes)
+            try:
+                for edge in edges:
+                    self.loop.launch(edge, codes)
+            except model.MissingTable as error:
+                # the case cannot go on without the table; the bench sweeps it and runs again
+                self.missing.add((error.band, error.speed))
+                self.check(False, str(error))
+                return
         early, edge_ok = self.loop.outputs(now_ps())
         if self.early_stuck is not None:
             early = self.early_stuck

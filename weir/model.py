@@ -8,15 +8,25 @@ import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from weir import codes
+from weir import codes, trim
 
 FINE = codes.FINE_STEPS
 TAPS = codes.TAPS
 FREQUENCIES = ("2.0e9", "1.0e9")
+BANDS = ("hi", "lo")
 
 
 class ModelError(ValueError):
     pass
+
+
+class MissingTable(ModelError):
+    """The controller asked for a line table that the parameter file does not hold."""
+
+    def __init__(self, band, speed):
+        super().__init__(f"no line table for band {band} at speed {speed}")
+        self.band = band
+        self.speed = speed
 
 
 # ---------------------------------------------------------------------------
@@ -94,7 +104,7 @@ class Parameters:
     measured whole at one mirror code (copy_ps), with no calibration or search."""
 
     corner: str
-    bands: tuple
+    lines: dict
     offset_ps: float
     band_ps: float
     latency_ps: float
@@ -108,6 +118,16 @@ class Parameters:
     edge_ok_sense: int = 1
     sampler_ps: float | None = None
     copy_ps: float | None = None
+
+    def line(self, band, speed):
+        if (band, speed) not in self.lines:
+            raise MissingTable(band, speed)
+        return self.lines[(band, speed)]
+
+    @property
+    def bands(self):
+        """Every line table, for a bound over all of them; line() picks one."""
+        return iter(self.lines.values())
 
     # mirror: linear in trim inside a coarse cell, between the measured codes
     def _mirror_interp(self, table, codes_, coarse, trim):
@@ -150,41 +170,60 @@ class Parameters:
         return low + (high - low) * (frequency_hz - 1.0e9) / 1.0e9
 
 
+def _band(data, name):
+    coarse = _numbers(data, ("line", name, "coarse_ps"), TAPS + 1)
+    if not isinstance(data["line"][name], dict):
+        raise ModelError(f"parameter line.{name} is garbled")
+    _rising(coarse, f"line.{name}.coarse_ps")
+    steps = data["line"][name].get("fine_steps", list(range(FINE + 1)))
+    if (not isinstance(steps, list) or not steps or steps[0] != 0 or steps[-1] != FINE
+            or any(not isinstance(f, int) or isinstance(f, bool) for f in steps)
+            or any(b <= a for a, b in zip(steps, steps[1:]))):
+        raise ModelError(f"line.{name}.fine_steps must rise from 0 to {FINE}")
+    shapes = {}
+    for kind, parity in (("even", 0), ("odd", 1)):
+        # a band swept in one cell alone uses that cell's law in both
+        if kind == "odd" and "odd_cell" not in data["line"][name]:
+            shapes[parity] = shapes[0]
+            continue
+        cell = _number(data, ("line", name, f"{kind}_cell"))
+        if cell != int(cell) or int(cell) % 2 != parity or not 0 <= cell < TAPS:
+            raise ModelError(f"line.{name}.{kind}_cell = {cell:g} is not an {kind} cell")
+        fine = _numbers(data, ("line", name, f"{kind}_fine_ps"), len(steps))
+        span = fine[-1] - fine[0]
+        if span <= 0:
+            raise ModelError(f"line.{name}.{kind}_fine_ps does not rise across its cell")
+        measured = [(value - fine[0]) / span for value in fine]
+        shapes[parity] = tuple(_interpolate(steps, measured, f) for f in range(FINE + 1))
+    return Band(_number(data, ("line", name, "frequency_hz")), tuple(coarse), shapes)
+
+
 def parse(data):
     """Parameters from the model bench's dictionary; a missing or garbled entry stops here."""
     if not isinstance(data, dict):
         raise ModelError("the parameter file does not hold a table")
-    bands = []
-    for name in ("hi", "lo"):
-        coarse = _numbers(data, ("line", name, "coarse_ps"), TAPS + 1)
-        if not isinstance(data["line"][name], dict):
-            raise ModelError(f"parameter line.{name} is garbled")
-        _rising(coarse, f"line.{name}.coarse_ps")
-        steps = data["line"][name].get("fine_steps", list(range(FINE + 1)))
-        if (not isinstance(steps, list) or not steps or steps[0] != 0 or steps[-1] != FINE
-                or any(not isinstance(f, int) or isinstance(f, bool) for f in steps)
-                or any(b <= a for a, b in zip(steps, steps[1:]))):
-            raise ModelError(f"line.{name}.fine_steps must rise from 0 to {FINE}")
-        shapes = {}
-        for kind, parity in (("even", 0), ("odd", 1)):
-            # a band swept in one cell alone uses that cell's law in both
-            if kind == "odd" and "odd_cell" not in data["line"][name]:
-                shapes[parity] = shapes[0]
-                continue
-            cell = _number(data, ("line", name, f"{kind}_cell"))
-            if cell != int(cell) or int(cell) % 2 != parity or not 0 <= cell < TAPS:
-                raise ModelError(f"line.{name}.{kind}_cell = {cell:g} is not an {kind} cell")
-            fine = _numbers(data, ("line", name, f"{kind}_fine_ps"), len(steps))
-            span = fine[-1] - fine[0]
-            if span <= 0:
-                raise ModelError(f"line.{name}.{kind}_fine_ps does not rise across its cell")
-            measured = [(value - fine[0]) / span for value in fine]
-            shapes[parity] = tuple(_interpolate(steps, measured, f) for f in range(FINE + 1))
-        bands.append(Band(_number(data, ("line", name, "frequency_hz")), tuple(coarse), shapes))
-
+    line = data.get("line")
+    if not isinstance(line, dict):
+        raise ModelError("parameter line is missing")
+    # A table named after its band alone holds speed 3, the reset code. A file
+    # holds the tables that its runs need, and a lookup outside them fails.
+    names = {}
+    for band, label in enumerate(BANDS):
+        names[label] = (band, trim.SLOWEST)
+        for speed in range(trim.SLOWEST):
+            names[f"{label}_speed{speed}"] = (band, speed)
+    for name in line:
+        if name not in names:
+            raise ModelError(f"line.{name} names no band and speed")
+    lines = {}
+    for name, key in names.items():
+        if name in line:
+            lines[key] = _band(data, name)
+    if not lines:
+        raise ModelError("parameter line holds no table")
     common = {
         "corner": str(data.get("corner", "")),
-        "bands": tuple(bands),
+        "lines": lines,
         "offset_ps": _number(data, ("detector", "offset_ps")),
         "band_ps": _number(data, ("detector", "band_ps")),
         "latency_ps": _number(data, ("detector", "latency_ps")),
@@ -278,15 +317,18 @@ class Codes:
     weight: int
     coarse: int
     trim: int
+    speed: int
 
     @classmethod
-    def from_outputs(cls, band, even_sel, odd_sel, pi_w, mir_sel, mir_trim):
+    def from_outputs(cls, band, even_sel, odd_sel, pi_w, mir_sel, mir_trim, speed):
         coarse = thermometer(mir_sel, TAPS, "mir_sel") - 1
         if coarse < 0:
             raise ModelError("mir_sel has no bit set")
+        if not 0 <= speed < trim.SPEEDS:
+            raise ModelError(f"speed = {speed} outside 0..{trim.SLOWEST}")
         return cls(band=band, even_tap=2 * one_hot(even_sel, 5, "even_sel"),
                    odd_tap=2 * one_hot(odd_sel, 4, "odd_sel") + 1,
-                   weight=thermometer(pi_w, FINE, "pi_w"), coarse=coarse, trim=mir_trim)
+                   weight=thermometer(pi_w, FINE, "pi_w"), coarse=coarse, trim=mir_trim, speed=speed)
 
 
 def wrap(value, period):
@@ -333,7 +375,8 @@ class Loop:
 
     # paths
     def line_ps(self, state):
-        return self.params.bands[state.band].mix_ps(state.even_tap, state.odd_tap, state.weight)
+        line = self.params.line(state.band, state.speed)
+        return line.mix_ps(state.even_tap, state.odd_tap, state.weight)
 
     def feedback_ps(self, state):
         if state not in self.paths:

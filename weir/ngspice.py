@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weir import kit
+from weir import deckcache, kit
 from weir.deck import klu_node_sets
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -47,6 +47,7 @@ class Result:
     values: dict = field(default_factory=dict)
     cpu_s: float = 0.0
     folder: Path = None
+    cached: bool = False
 
     def wave(self, name):
         try:
@@ -91,6 +92,12 @@ def run(deck, folder, name="deck", timeout_s=3600):
         deck = klu_node_sets(deck)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # the same deck run before, at this corner and on these cells, gives its log and waves
+    entry = deckcache.key(deck, kit.spiceinit(), folder)
+    kept = deckcache.fetch(entry, deck, folder)
+    if kept is not None:
+        (folder / f"{name}.log").write_text(kept)
+        return Result(log=kept, values=parse_values(kept), cpu_s=0.0, folder=folder, cached=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     def cpu_since():
@@ -115,8 +122,8 @@ def run(deck, folder, name="deck", timeout_s=3600):
     if done.returncode != 0 or found:
         tail = "\n".join(found[:10] or log.splitlines()[-20:])
         raise SimulationError(f"{name}: ngspice failed (exit {done.returncode})\n{tail}", cpu)
-    result = Result(log=log, values=parse_values(log), cpu_s=cpu, folder=folder)
-    return result
+    deckcache.keep(entry, deck, folder, log)
+    return Result(log=log, values=parse_values(log), cpu_s=cpu, folder=folder)
 
 
 def operating_point(deck, folder, name):

@@ -19,6 +19,7 @@ INPUTS = [
 ]
 OUTPUTS = [
     ("band", 1),
+    ("speed", 2),
     ("even_sel", 5),
     ("odd_sel", 4),
     ("pi_w", 31),
@@ -33,8 +34,8 @@ OUTPUTS = [
     ("lor", 1),
     ("cal_err", 1),
 ]
-PRESETS = ("PRESET_POSITION", "PRESET_BAND", "PRESET_COARSE", "PRESET_TRIM", "PRESET_WAIT",
-           "PRESET_FIRST_BLANK", "TRACK_VOTES", "TRACK_BLANK", "SEARCH_SETTLE")
+PRESETS = ("PRESET_POSITION", "PRESET_BAND", "PRESET_SPEED", "PRESET_COARSE", "PRESET_TRIM",
+           "PRESET_WAIT", "PRESET_FIRST_BLANK", "TRACK_VOTES", "TRACK_BLANK", "SEARCH_SETTLE")
 
 
 class CosimError(RuntimeError):

@@ -12,6 +12,9 @@
 `ifndef PRESET_BAND
 `define PRESET_BAND 0
 `endif
+`ifndef PRESET_SPEED
+`define PRESET_SPEED 3
+`endif
 `ifndef PRESET_COARSE
 `define PRESET_COARSE 0
 `endif
@@ -35,6 +38,7 @@ module dll_ctrl_cosim (
     input  logic        edge_ok,
     input  logic        cal_late,
     output logic        band,
+    output logic [1:0]  speed,
     output logic [4:0]  even_sel,
     output logic [3:0]  odd_sel,
     output logic [30:0] pi_w,
@@ -74,7 +78,7 @@ module dll_ctrl_cosim (
         if (`PRESET_ENABLE) begin
             @(posedge rst_n);
             repeat (3) @(posedge clk_aon);
-            write_register(4'h9, 16'(`PRESET_POSITION) | (16'(`PRESET_BAND) << 8));
+            write_register(4'h9, 16'(`PRESET_POSITION) | (16'(`PRESET_BAND) << 8) | (16'(`PRESET_SPEED) << 9));
             write_register(4'hA, 16'(`PRESET_COARSE) | (16'(`PRESET_TRIM) << 8));
 `ifdef PRESET_WAIT
             write_register(4'hB, 16'(`PRESET_WAIT));
@@ -103,6 +107,7 @@ module dll_ctrl_cosim (
         u_ctrl.u_reset_aon.rst_n_sync     = 1'b1;
         u_ctrl.u_regs.preset_position     = 8'(`PRESET_POSITION);
         u_ctrl.u_regs.preset_band         = 1'(`PRESET_BAND);
+        u_ctrl.u_regs.preset_speed        = 2'(`PRESET_SPEED);
         u_ctrl.u_regs.preset_mirror       = {3'(`PRESET_COARSE), 5'(`PRESET_TRIM)};
         u_ctrl.u_regs.track_votes         = 4'(`TRACK_VOTES);
 `ifdef TRACK_BLANK
@@ -110,6 +115,7 @@ module dll_ctrl_cosim (
 `endif
         u_ctrl.u_seq.position             = 8'(`PRESET_POSITION);
         u_ctrl.u_seq.band                 = 1'(`PRESET_BAND);
+        u_ctrl.u_seq.speed                = 2'(`PRESET_SPEED);
         u_ctrl.u_seq.mirror_code          = {3'(`PRESET_COARSE), 5'(`PRESET_TRIM)};
         u_ctrl.u_seq.launch_track         = 1'b1;
         u_ctrl.u_seq.wait_left            = u_ctrl.u_regs.corrector_wait;
@@ -125,6 +131,7 @@ module dll_ctrl_cosim (
         u_ctrl.odd_sel                    = u_ctrl.odd_target;
         u_ctrl.pi_w                       = u_ctrl.weight_target;
         u_ctrl.band                       = u_ctrl.seq_band;
+        u_ctrl.speed                      = u_ctrl.seq_speed;
         for (int i = 0; i < 8; i++)
             u_ctrl.mir_sel[i]             = (3'(i) <= u_ctrl.mirror_code[7:5]);
         u_ctrl.mir_trim                   = u_ctrl.mirror_code[4:0];

@@ -1,14 +1,20 @@
 # -----------------------------------------------------------------------------
 # test_dll_ctrl.py  dll_ctrl cases closed around the loop model
 # -----------------------------------------------------------------------------
+import copy
 import functools
+import json
+import os
 from collections import Counter
+from fractions import Fraction
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
 
-from weir import codes, model
-from weir.loopbench import OUTPUTS, Bench, locked, now_ps, parameters, record, unknown_bits
+from weir import codes, model, trim
+from weir.loopbench import Bench
+from weir.loopbench import OUTPUTS, locked, now_ps, record, unknown_bits
 
 ADDR_VERSION       = 0x0
 ADDR_STATUS        = 0x1
@@ -41,37 +47,79 @@ LOW_BAND       = 1
 US             = 1_000_000
 NS             = 1_000
 
-TRACED = ("fire", "tx_en", "tx_rep_en", "cal_en", "lock", "lol", "lor", "cal_err", "pi_w")
-KEPT = ("band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim")
+SLOWEST        = trim.SLOWEST
+# inverse of the middle delay ratio of code c to code 3, in 128ths, as the sequencer rounds it
+SCALE_128      = {0: 210, 1: 171, 2: 146, 3: 128}
+MIDDLE         = codes.LAST // 2
+# an insertion delay that moves the crossing at code 0 by about two cells
+START_PS       = 700.0
+
+TRACED = ("fire", "tx_en", "tx_rep_en", "cal_en", "lock", "lol", "lor", "cal_err", "pi_w", "speed")
+KEPT = ("band", "even_sel", "odd_sel", "pi_w", "mir_sel", "mir_trim", "speed")
+
+
+# -----------------------------------------------------------------------------
+# Behavioural speed trim
+# -----------------------------------------------------------------------------
+def with_speeds(data, whole=False):
+    """A parameter table with the codes below 3 that it lacks, each at the sequencer's middle ratio.
+
+    The trim is not built in the cells, so the delay past tap 0 is scaled and
+    the insertion delay and the interpolator's shape are kept; WHOLE scales the
+    insertion delay too.
+    """
+    data = copy.deepcopy(data)
+    line = data["line"]
+    for band in model.BANDS:
+        for speed in range(SLOWEST):
+            name = f"{band}_speed{speed}"
+            if name in line:
+                continue
+            table = copy.deepcopy(line[band])
+            start = 0.0 if whole else table["coarse_ps"][0]
+            scale = Fraction(SCALE_128[speed], 128)
+            for key in ("coarse_ps", "even_fine_ps", "odd_fine_ps"):
+                if key in table:
+                    table[key] = [start + (value - start) / float(scale) for value in table[key]]
+            line[name] = table
+    return data
 
 
 # -----------------------------------------------------------------------------
 # Expectations from the model
 # -----------------------------------------------------------------------------
 @functools.cache
+def typ_table():
+    path = os.environ.get("DLL_MODEL_PARAMETERS")
+    if not path:
+        raise AssertionError("DLL_MODEL_PARAMETERS names no parameter file")
+    return json.loads(Path(path).read_text())
+
+
+@functools.cache
 def params():
-    return parameters()
+    return model.parse(with_speeds(typ_table()))
 
 
-def new_loop(frequency_hz, channel_ps, seed=1):
-    return model.Loop(params(), frequency_hz, channel_ps, seed)
+def new_loop(frequency_hz, channel_ps, seed=1, parameters=None):
+    return model.Loop(parameters or params(), frequency_hz, channel_ps, seed)
 
 
 def split(code):
     return code >> 5, code & 31
 
 
-def codes_at(band, position, mirror):
+def codes_at(band, position, mirror, speed=SLOWEST):
     even, odd, weight = codes.line_taps(position)
-    return model.Codes(band, even, odd, weight, *mirror)
+    return model.Codes(band, even, odd, weight, *mirror, speed)
 
 
 def control_ps(loop):
     return loop.params.ratio * loop.period_ps
 
 
-def fine_step_ps(band):
-    line = params().bands[band]
+def fine_step_ps(loop, band, speed):
+    line = loop.params.line(band, speed)
     return max(abs(line.position_ps(p + 1) - line.position_ps(p)) for p in range(codes.LAST))
 
 
@@ -91,7 +139,7 @@ def expected_mirror(loop):
 
 
 def tap_ps(band, tap):
-    return params().bands[band].tap_ps(tap)
+    return params().line(band, SLOWEST).tap_ps(tap)
 
 
 def cell_point(band, cell, fraction):
@@ -99,7 +147,7 @@ def cell_point(band, cell, fraction):
 
 
 def between(band, position):
-    line = params().bands[band]
+    line = params().line(band, SLOWEST)
     return (line.position_ps(position) + line.position_ps(position + 1)) / 2
 
 
@@ -111,43 +159,100 @@ def place(loop, band, line_ps, mirror):
     loop.base_shift_ps = model.wrap(shift, loop.period_ps)
 
 
-def zeros(loop, band, mirror):
+def zeros(loop, band, mirror, speed=SLOWEST):
     """Positions p where the error less offset turns from early to late between p and p + 1."""
     found = []
     for position in range(codes.LAST):
-        before = loop.skew_ps(codes_at(band, position, mirror))
-        after = loop.skew_ps(codes_at(band, position + 1, mirror))
+        before = loop.skew_ps(codes_at(band, position, mirror, speed))
+        after = loop.skew_ps(codes_at(band, position + 1, mirror, speed))
         if before < 0 <= after and after - before < loop.period_ps / 4:
             found.append(position + 0.5)
     return found
 
 
-def search_choice(loop, mirror):
-    """Band and launch position that the search must pick, or None."""
+def coarse_crossings(loop, band, mirror, speed, cells):
+    """Cells k of CELLS where the vote turns from early at k - 1 to late at k with edge_ok."""
     per_cell = codes.FINE_STEPS
+    found = []
+    previous = False
+    for k in cells:
+        error = loop.error_ps(codes_at(band, per_cell * k, mirror, speed))
+        if abs(error - loop.params.offset_ps) <= loop.params.band_ps / 2 + 1.0:
+            raise AssertionError(f"tap {k} of band {band} lies in the detector's metastable band")
+        early, edge_ok = loop.decide(error)
+        if k and previous and not early and edge_ok:
+            found.append(k)
+        previous = early
+    return found
+
+
+def best_crossing(found):
+    """The crossing furthest from either end; the first of equals."""
+    best = None
+    for k in found:
+        score = min(k - 1, codes.TAPS - k)
+        if best is None or score > best[1]:
+            best = (k, score)
+    return best and best[0]
+
+
+def refine(loop, band, mirror, k):
+    """First late fine position in cell k, by the sequencer's bisection."""
+    low, high = codes.FINE_STEPS * (k - 1), codes.FINE_STEPS * k
+    while high - low > 1:
+        middle = (low + high) // 2
+        if loop.skew_ps(codes_at(band, middle, mirror)) < 0:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def launch_at(k):
+    return codes.FINE_STEPS * (k - 1) + codes.FINE_STEPS // 2
+
+
+def search_choice(loop, mirror):
+    """Band, launch position, speed code and the last scan that found it, or None."""
+    every = range(codes.TAPS + 1)
     for band in (HIGH_BAND, LOW_BAND):
-        best = None
-        previous = False
-        for k in range(codes.TAPS + 1):
-            error = loop.error_ps(codes_at(band, per_cell * k, mirror))
-            if abs(error - loop.params.offset_ps) <= loop.params.band_ps / 2 + 1.0:
-                raise AssertionError(f"tap {k} of band {band} lies in the detector's metastable band")
-            early, edge_ok = loop.decide(error)
-            if k and previous and not early and edge_ok:
-                score = min(k - 1, codes.TAPS - k)
-                if best is None or score > best[1]:
-                    best = (k, score)
-            previous = early
-        if best and (band == LOW_BAND or 2 <= best[0] <= codes.TAPS - 1):
-            return band, per_cell * (best[0] - 1) + per_cell // 2
-    return None
+        found = coarse_crossings(loop, band, mirror, SLOWEST, every)
+        best = best_crossing(found)
+        if best and (band == LOW_BAND or 2 <= best <= codes.TAPS - 1):
+            break
+    else:
+        return None
+    if len(found) < 2:
+        return band, launch_at(best), SLOWEST, "scan"
+
+    first = refine(loop, band, mirror, found[0])
+    period = refine(loop, band, mirror, found[1]) - first
+    speed = trim.pick_speed(Fraction(period, codes.FINE_STEPS))
+    if speed == SLOWEST:
+        return band, launch_at(best), SLOWEST, "scan"
+
+    # the crossing predicted at the new code, and three cells around it
+    scale = SCALE_128[speed]
+    predicted = first * scale >> 7
+    following = predicted + (period * scale >> 7)
+    if following <= codes.LAST and abs(following - MIDDLE) < abs(predicted - MIDDLE):
+        predicted = following
+    middle = min(max((predicted + 15) // codes.FINE_STEPS, 1), codes.TAPS - 1)
+    found = coarse_crossings(loop, band, mirror, speed, range(middle - 1, middle + 2))
+    if not found:
+        found = coarse_crossings(loop, band, mirror, speed, every)
+        if not found:
+            return None
+        return band, launch_at(best_crossing(found)), speed, "whole scan"
+    return band, launch_at(found[0]), speed, "rescan"
 
 
 # -----------------------------------------------------------------------------
 # Bench helpers
 # -----------------------------------------------------------------------------
-async def preset(bench, position, band, mirror, wait_cycles=WAIT, control=VOTES << 4 | 1):
-    await bench.write(ADDR_PRESET, position | band << 8)
+async def preset(bench, position, band, mirror, wait_cycles=WAIT, control=VOTES << 4 | 1,
+                 speed=SLOWEST):
+    await bench.write(ADDR_PRESET, position | band << 8 | speed << 9)
     await bench.write(ADDR_PRESET_MIRROR, mirror[0] | mirror[1] << 8)
     await bench.write(ADDR_WAIT, wait_cycles)
     await bench.write(ADDR_CONTROL, control)
@@ -195,8 +300,9 @@ def intervals(times):
 def check_lock(bench, band):
     """The held code lies within three fine steps of the model's zero."""
     state = current(bench)
+    assert state.band == band, f"band {state.band}, expected {band}"
     skew = bench.loop.skew_ps(state)
-    limit = 3 * fine_step_ps(band) + params().band_ps
+    limit = 3 * fine_step_ps(bench.loop, band, state.speed) + bench.loop.params.band_ps
     assert abs(skew) <= limit, f"locked {skew:.1f} ps from the zero (limit {limit:.1f} ps)"
     return skew
 
@@ -240,8 +346,8 @@ async def reset_without_unknowns(dut):
     found += unknown()
 
     expected = {"tx_en": 0, "tx_rep_en": 0, "cal_en": 0, "fire": 0, "lock": 0, "lol": 0,
-                "lor": 0, "cal_err": 0, "band": 0, "even_sel": 1, "odd_sel": 1, "pi_w": 0,
-                "mir_sel": 1, "mir_trim": 0}
+                "lor": 0, "cal_err": 0, "band": 0, "speed": SLOWEST, "even_sel": 1, "odd_sel": 1,
+                "pi_w": 0, "mir_sel": 1, "mir_trim": 0}
     settled = {name: bench.value(name) for name in expected} if not found else {}
 
     # on into calibration
@@ -329,9 +435,9 @@ async def calibration_fails(dut):
 # -----------------------------------------------------------------------------
 # Search
 # -----------------------------------------------------------------------------
-async def search_to_lock(dut, frequency_hz, channel_ps, zero_ps, expect_band):
+async def search_to_lock(dut, frequency_hz, channel_ps, zero_ps, expect_band, parameters=None):
     """Reset, calibration and search with the zero at ZERO_PS of the high band; lock."""
-    loop = new_loop(frequency_hz, channel_ps)
+    loop = new_loop(frequency_hz, channel_ps, parameters=parameters)
     mirror = expected_mirror(loop)
     place(loop, HIGH_BAND, zero_ps, mirror)
     choice = search_choice(loop, mirror)
@@ -346,8 +452,8 @@ async def search_to_lock(dut, frequency_hz, channel_ps, zero_ps, expect_band):
     trace = bench.trace
     assert bench.value("tx_rep_en") == 1
     assert (launched.band, launched.coarse, launched.trim) == (choice[0], *mirror), launched
-    assert launched == codes_at(choice[0], choice[1], mirror), \
-        f"launch at {launched}, model position {choice[1]}"
+    assert launched == codes_at(*choice[:2], mirror, choice[2]), \
+        f"launch at {launched}, model position {choice[1]} at speed {choice[2]}"
     assert bench.driver.cal_fires == 8 and bench.driver.fires == 10, \
         f"{bench.driver.cal_fires} calibration pulses, {bench.driver.fires} in all"
 
@@ -365,10 +471,13 @@ async def search_to_lock(dut, frequency_hz, channel_ps, zero_ps, expect_band):
     assert bench.driver.lock_drops == 0, f"lock dropped {bench.driver.lock_drops} times"
     skew = check_lock(bench, choice[0])
     position = await bench.read_register(ADDR_POSITION)
-    nearest = min(zeros(loop, choice[0], mirror), key=lambda zero: abs(zero - choice[1]))
+    nearest = min(zeros(loop, choice[0], mirror, choice[2]), key=lambda zero: abs(zero - choice[1]))
     assert abs(position - nearest) <= 3, f"position {position}, zero {nearest}"
-    dut._log.info(f"{frequency_hz / 1e9:g} GHz: band {choice[0]}, launch {choice[1]}, "
-                  f"lock at {position} ({skew:.1f} ps)")
+    status = await bench.read_register(ADDR_STATUS)
+    assert (status >> 5) & 0x3 == choice[2] == bench.value("speed"), hex(status)
+    dut._log.info(f"{frequency_hz / 1e9:g} GHz: band {choice[0]}, speed {choice[2]} by "
+                  f"{choice[3]}, launch {choice[1]}, lock at {position} ({skew:.1f} ps)")
+    bench.search = choice
     return bench
 
 
@@ -399,6 +508,96 @@ async def search_crossing_near_end(dut):
         bench = await search_to_lock(dut, LOW_HZ, 200.0, zero, LOW_BAND)
         assert bench.value("band") == LOW_BAND
         bench.finish()
+
+
+def even_line(frequency_hz, cell_ps, start_ps=75.0):
+    """A line table with equal cells and equal fine steps."""
+    return {"frequency_hz": frequency_hz,
+            "coarse_ps": [start_ps + cell_ps * k for k in range(codes.TAPS + 1)],
+            "even_cell": 4,
+            "even_fine_ps": [start_ps + cell_ps * (4 + f / codes.FINE_STEPS)
+                             for f in range(codes.FINE_STEPS + 1)]}
+
+
+# cell delay in ps at codes 0 to 3, three-cell chain with a tapmux load, schematic
+CELL_PS = {
+    ("hi", "typ"):  (68.5, 84.4, 103.8, 123.9),
+    ("hi", "fast"): (43.2, 52.2, 65.0, 80.2),
+    ("hi", "slow"): (114.2, 138.1, 161.7, 180.8),
+    ("lo", "typ"):  (142.6, 172.9, 215.5, 241.6),
+    ("lo", "fast"): (89.1, 108.7, 140.1, 158.9),
+    ("lo", "slow"): (226.6, 266.7, 311.7, 339.0),
+}
+EIGHTH_SPAN_PS = {"hi": 69.0, "lo": 138.0}
+# the high band's cell when the search must pass it by: its eight cells end
+# short of the zero, so it finds no crossing
+PASSED_CELL_PS = 30.0
+
+
+def measured_line(band, corner):
+    """Line tables at every code from one corner's own cell delays; the other band passed by or fits."""
+    delays = CELL_PS[(band, corner)]
+    frequency = HIGH_HZ if band == "hi" else LOW_HZ
+    other = "lo" if band == "hi" else "hi"
+    lines = {}
+    for speed, cell in enumerate(delays):
+        name = band if speed == SLOWEST else f"{band}_speed{speed}"
+        lines[name] = even_line(frequency, cell)
+        if band == "hi":
+            lines[other if speed == SLOWEST else f"{other}_speed{speed}"] = even_line(LOW_HZ, 2 * cell)
+        else:
+            lines[other if speed == SLOWEST else f"{other}_speed{speed}"] = even_line(frequency, PASSED_CELL_PS)
+    return lines
+
+
+@cocotb.test()
+async def search_picks_speed(dut):
+    """The speed code picked from the taps per period at code 3, at the cell's measured corners."""
+    # Taps a period at code 3 and the largest c with taps >= 4 * ratio(c):
+    # hi typ 4.04, hi fast 6.23, lo typ 4.14 and lo fast 6.29 keep code 3;
+    # hi slow 2.77 and lo slow 2.95 reach four cells only at code 0 (4.14 and 4.41).
+    cases = (("hi", "typ", 1.6, 3), ("hi", "fast", 1.6, 3), ("hi", "slow", 1.6, 0),
+             ("lo", "typ", 1.6, 3), ("lo", "fast", 1.6, 3), ("lo", "slow", 1.6, 0),
+             ("hi", "fast", 3.5, 3))
+    for band, corner, zero_cells, expected in cases:
+        delays = CELL_PS[(band, corner)]
+        frequency = HIGH_HZ if band == "hi" else LOW_HZ
+        period = 1e12 / frequency
+        taps = Fraction(round(period)) / Fraction(str(delays[SLOWEST]))
+        label = f"{band} {corner}, zero {zero_cells} cells in"
+        rule = trim.pick_speed(taps)
+        assert rule == expected, f"{label}: the rule gives {rule}"
+        assert EIGHTH_SPAN_PS[band] <= delays[expected] <= period / 4, f"{label}: code {expected}"
+
+        table = copy.deepcopy(typ_table())
+        table["line"] = measured_line(band, corner)
+        line = model.parse(table)
+        expect_band = HIGH_BAND if band == "hi" else LOW_BAND
+        zero = line.line(expect_band, SLOWEST).tap_ps(0) + zero_cells * delays[SLOWEST]
+        bench = await search_to_lock(dut, frequency, 200.0, zero, expect_band, parameters=line)
+        picked = bench.value("speed")
+        dut._log.info(f"{label}: {float(taps):.3f} cells a period at code 3, speed {picked}")
+        assert picked == expected, f"{label}: speed {picked}, expected {expected}"
+        assert EIGHTH_SPAN_PS[band] <= delays[picked] <= period / 4, f"{label}: {delays[picked]} ps"
+        speeds = [value for _, value in bench.trace.changes["speed"]]
+        assert not speeds or speeds[-1] == expected, f"{label}: speed went {speeds}"
+        bench.finish()
+
+
+@cocotb.test()
+async def search_rescan_misses(dut):
+    """A prediction cells off (the insertion delay scales too): a whole scan at the new code."""
+    period = 1e12 / HIGH_HZ
+    cell = period / 2.3
+    table = copy.deepcopy(typ_table())
+    table["line"] = {"hi": even_line(HIGH_HZ, cell, START_PS),
+                     "lo": even_line(LOW_HZ, 2 * cell, START_PS)}
+    line = model.parse(with_speeds(table, whole=True))
+    zero = line.line(HIGH_BAND, SLOWEST).tap_ps(0) + 1.6 * cell
+    bench = await search_to_lock(dut, HIGH_HZ, 200.0, zero, HIGH_BAND, parameters=line)
+    assert bench.search[2:] == (0, "whole scan"), f"the model's search gives {bench.search}"
+    assert bench.value("speed") == 0
+    bench.finish()
 
 
 @cocotb.test()
@@ -574,21 +773,21 @@ async def registers_read_back(dut):
     """Version, reset values, and every override written and read back through its mask."""
     bench = Bench(dut, new_loop(HIGH_HZ, 200.0))
     await bench.start()
-    defaults = {ADDR_VERSION: VERSION, ADDR_CONTROL: VOTES << 4, ADDR_PRESET: 0,
+    defaults = {ADDR_VERSION: VERSION, ADDR_CONTROL: VOTES << 4, ADDR_PRESET: SLOWEST << 9,
                 ADDR_PRESET_MIRROR: 0, ADDR_WAIT: WAIT, ADDR_TIMING: BLANK << 8 | SETTLE}
     for address, value in defaults.items():
         found = await bench.read_register(address)
         assert found == value, f"register {address:#x} = {found:#06x} after reset"
 
     # control bit 0 would start a preset
-    written = {ADDR_CONTROL: (0xFFFE, 0x00F6), ADDR_PRESET: (0xFFFF, 0x01FF),
+    written = {ADDR_CONTROL: (0xFFFE, 0x00F6), ADDR_PRESET: (0xFFFF, 0x07FF),
                ADDR_PRESET_MIRROR: (0xFFFF, 0x1F07), ADDR_WAIT: (0xA5C3, 0xA5C3),
                ADDR_TIMING: (0xFFFF, 0x0FFF), ADDR_VERSION: (0x1234, VERSION)}
     for address, (data, expected) in written.items():
         await bench.write(address, data)
         found = await bench.read_register(address)
         assert found == expected, f"register {address:#x}: wrote {data:#06x}, read {found:#06x}"
-    patterns = {ADDR_CONTROL: (0x0052, 0x0052), ADDR_PRESET: (0x0135, 0x0135),
+    patterns = {ADDR_CONTROL: (0x0052, 0x0052), ADDR_PRESET: (0x0535, 0x0535),
                 ADDR_PRESET_MIRROR: (0x0A05, 0x0A05), ADDR_TIMING: (0x0509, 0x0509)}
     for address, (data, expected) in patterns.items():
         await bench.write(address, data)

@@ -14,10 +14,10 @@ controller is SystemVerilog for sg13g2_stdcell.
 ## 1. Block diagram
 
 ```
- base die                                                                        | top die
- ref ─ refbuf ─┬─ dl_cell x8 (band) ─ even/odd tapmux ─ pi (5 b) ─┬─ tx ══ channel (pi RC) ══╪═ dll_top: conv+dcc ─ clk_top
-               │                                                  │                          │   echo_drv, idle_det
-               │                                                  └─ tx_rep ═ ch_rep ═ dll_top copy ─ fb
+ base die                                                                                        | top die
+ ref ─ refbuf ─┬─ dl_cell x8 (band, speed) ─ even/odd tapmux ─ pi (5 b) ─ pi_buf ─┬─ tx ══ channel (pi RC) ══╪═ dll_top: conv+dcc ─ clk_top
+               │                                                                  │                          │   echo_drv, idle_det
+               │                                                                  └─ tx_rep ═ ch_rep ═ dll_top copy ─ fb
                ├─ conv_b ─ clk_base ─────────────────────── pd (clk_base against fb) ─ early, edge_ok
                │   pg ─ one pulse into tx and tx_rep;  rx (channel A end) ─┐
                │                                       x_rep (replica A end) ┴─ cal_smp ─ cal_late
@@ -33,35 +33,42 @@ are in `doc/failures.rst`.
 All figures below come from the schematic, with estimated wire loads and the kit's junction
 areas, or from the edge-by-edge model fitted to schematic sweeps (the model rows); nothing is
 drawn or extracted yet. Each comes from the named bench at the named corner, as printed by
-`signoff run` in the CI run of commit c36cc44 unless the run column says otherwise. Table 1 lists the binding rows of the
+`signoff run` in the CI run of commit 02e758d (text below the tables); the mirror, channel and
+detector rows read the same in the CI run of commit c36cc44. Table 1 lists the binding rows of the
 specification and the project's own rows.
 
 Table 1. Binding rows and the project's own rows
 
 | Row | Limit | typ | fast | slow | Run | State |
 |---|---|---|---|---|---|---|
-| span_hi | ≥ 550 ps | 1100 | 694 | 1740 | line | met |
-| span_lo | ≥ 1100 ps | 1939 | 1202 | 3113 | line | met |
-| cover_hi | ≥ 1.0 | 0.984 | 1.001 | 0.976 | line | open: tap loading |
-| cover_lo | ≥ 1.0 | 1.001 | 1.006 | 0.994 | line | open |
-| runt_hi | ≥ 40 % | 49.2 | 49.4 | 45.1 | line | met |
-| runt_lo | ≥ 40 % | 49.6 | 49.8 | 48.9 | line | met |
+| span_hi | ≥ 550 ps | 847 | 654 | 940 | line | met |
+| span_lo | ≥ 1100 ps | 1949 | 1282 | 1836 | line | met |
+| cover_hi | ≥ 1.0 | 0.972 | 0.997 | 0.970 | line | open: fine range short of the coarse step |
+| cover_lo | ≥ 1.0 | 1.008 | 1.011 | 0.987 | line | open: slow |
+| runt_hi | ≥ 40 % | 49.7 | 49.2 | 48.1 | line | met |
+| runt_lo | ≥ 40 % | 49.5 | 49.7 | 49.6 | line | met |
 | mirror_short | ≤ 100 ps | 59.2 | 39.1 | 93.4 | mirror | met |
 | mirror_long | ≥ 300 ps | 570.0 | 358.0 | 910.5 | mirror | met |
 | mirror_cover | ≥ 1.0 | 1.157 | 1.157 | 1.154 | mirror | met |
 | pd_offset | within ±6 ps, 3σ | −4.75 to +4.62 | | | pd, 30 samples | met |
 | lock_typ | `loop.locked` = 1 | 1 / 1 | | | loop (1) | met |
-| skew | ≤ 20 ps | 10.6 / 29.5 | 10.4 / 21.9 | 32.8 / no value | loop (1) | open: copy path short at 300 ps; slow |
-| duty | 48 to 52 % | 49.7 / 50.5 | 49.5 / 50.7 | 46.9 / no value | loop (1) | open: slow |
-| power | ≤ 200 mW | 149.3 / 149.3 | | | loop (1) | met |
-| lock_all | `loop.locked` = 1 | 1 / 1 | 1 / 1 | 0 / 0 | loop (1) | open: slow |
-| lock_time | ≤ 10 µs | 7.34 | 8.92 | 7.34 | model (2) | met |
-| relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.99 | model (2) | met |
-| model_agree | ≤ 20 % | 0.003 / 0.003 | 17.2 / 0.12 | 0.05 / 0.05 | loop (1) | met |
+| skew | ≤ 20 ps | 7.16 / 30.2 | no value / 22.4 | 24.0 / 56.7 | loop (1) | open: copy path short at 300 ps; slow; fast 100 ps over its time-out |
+| duty | 48 to 52 % | 49.5 / 49.6 | no value / 50.4 | 49.1 / 48.5 | loop (1) | failed: fast 100 ps cell over its time-out |
+| power | ≤ 200 mW | 174.7 / 174.8 | | | loop (1) | met |
+| lock_all | `loop.locked` = 1 | 1 / 1 | no value / 1 | 0 / 0 | loop (1) | open: slow; fast 100 ps over its time-out |
+| lock_time | ≤ 10 µs | 7.34 | 8.92 | 9.1 | model (2) | met |
+| relock_time | ≤ 2 µs | 0.99 | 0.90 | 0.90 | model (2) | met |
+| model_agree | ≤ 20 % | 0.003 / 0.004 | no value / 0.08 | 0.13 / 0.04 | loop (1) | failed: fast 100 ps cell over its time-out |
 | ripple_dj | ≤ 4 ps | | | | ripple | bench not built |
 | b_swing (own) | ≥ 100 mV pp | 175.2 | 175.3 | 195.9 | channel | met |
 | b_slope (own) | ≤ 1.7 ps/mV | 1.16 | 1.15 | 1.05 | channel | met |
-| copy_drift (own) | ≤ 6 ps | 1.07 / 3.26 | (0.38 / 1.86) | (4.54 / 25.1) | loop (1) | met at typ; fast and slow printed, not judged |
+| copy_drift (own) | ≤ 6 ps | 1.12 / 2.40 | (0.83 / 2.12) | (2.22 / 7.00) | loop (1) | met at typ; fast and slow printed, not judged |
+| swing_hi (own) | ≥ 400 mV pp | 592 | 593 | 583 | line | met |
+| swing_lo (own) | ≥ 400 mV pp | 595 | 595 | 587 | line | met |
+| step_min_hi (own) | ≥ 0 ps | 2.14 | 0.54 | 1.86 | line | met |
+| step_min_lo (own) | ≥ 0 ps | 1.45 | 0.45 | 3.86 | line | met |
+| step_max_hi (own) | ≤ 6 ps | 7.61 | 6.64 | 12.35 | line | open: steps at the multiplexer changes |
+| step_max_lo (own) | ≤ 1.5 × mean | 5.75 | 10.04 | 1.67 | line | open: the multiplexer's edge is too fast for the low band |
 
 (1) Loop figures are given as 100 ps / 300 ps channel. The loop bench runs the plan's two-run
 substitute: a settling run of eleven controller updates from six fine steps off on the fitted
@@ -75,6 +82,10 @@ steps from where the transistors hold it, so the model's copy delay is shifted b
 error at the positions the transistors hold (`loop.agree_shift_ps`) and both absorb the same
 phase step (design failure 72); the model's positions are read from the codes that reach the
 line, as the transistor run reads them back from the line's delay.
+
+Figures in parentheses are printed, not judged. In the CI run of 02e758d the loop cell at fast
+on the 100 ps channel ran over its 70-minute time-out in its window deck, so its skew, duty,
+lock and agreement read no value there; its settling run had settled, with agreement 0.097 %.
 
 (2) Model figures are the worst over the model bench's cases (the model, fitted to schematic
 sweeps at that corner). Lock is from reset with calibration; the worst case is 1.0 GHz at every
@@ -142,9 +153,11 @@ fell from 875 to 298 s (direct runs, schematic).
 
 The model bench (`benches/model.py`) sweeps the blocks on transistors at its corner, writes
 the model's parameter file and runs the controller's RTL on the model in cocotb on Icarus. The
-sweeps are the forward line in both bands (every coarse position, and every fine step of cells
-3 and 4 in the high band at 2.0 GHz; every other fine step of cell 4 in the low band at
-1.0 GHz), the replica's pulse delay at both trim ends of every coarse code and its clock delay
+sweeps are the forward line in both bands (every coarse position, and every other fine step and
+step 30 of cells 3 and 4 in the high band at 2.0 GHz; every other fine step of cell 4 in the low
+band at 1.0 GHz), first at the slowest speed trim, where the search scans, then at the trims picked
+from those tables' coarse steps and, in the high band at 2.0 GHz, the next slower one; a trim that
+a case still asks for and the file lacks is swept and every case run again. The other sweeps are the replica's pulse delay at both trim ends of every coarse code and its clock delay
 to the copy's `clk_top` at four codes at 1.0 and 2.0 GHz, the detector's offset, metastable band,
 second sample and latency, the calibration sampler's offset, the divider and the base clock
 path (`benches/line_sweep.py`, `mirror_sweep.py`, `small_sweep.py`). The model
@@ -179,7 +192,58 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-The latest CI run on record is `.ci/run` on a clean clone of commit c36cc44 with an empty
+The forward line with the speed trim, `pi_buf`, the multiplexer's dummy pairs and the
+interpolator's self-heating has been through one complete CI run, `.ci/run` on a clean clone of
+commit 02e758d with an empty `HOME`. It ended SIGNOFF FAIL after 100 minutes 54 s of wall time
+and 589 CPU-minutes (35100 s user, 215 s system) on 8 cores: 22 of 34 specification items
+passed, both planted faults were caught, and the loop cell at fast on the 100 ps channel ran
+over its 70-minute time-out in its window deck, so `duty` and `model_agree`, which are met
+wherever they have a value, read no value there (`ci_wall` on `signoff/pending`). All figures
+in this paragraph and the next three come from that run (schematic; the model from schematic
+sweeps).
+
+The line bench picks speed code 2 in the high band and 3 in the low band at typ, 3 and 3 at
+fast and 0 and 0 at slow. It gives spans of 847 and 1949 ps at typ, 654 and 1282 ps at fast,
+940 and 1836 ps at slow; cover 0.972 and 1.008, 0.997 and 1.011, 0.970 and 0.987; narrowest
+pulses of 48.1 % or more; a smallest `pi_buf` swing of 583 mV or more; high-band fine steps of
+2.14 to 7.61 ps at typ, 0.54 to 6.64 ps at fast and 1.86 to 12.35 ps at slow, the largest where a
+multiplexer changes its tap; and a largest low-band step 5.75, 10.04 and 1.67 times the mean.
+Its fine steps run in one deck a band over cells 2 and 3 behind a 20 ns lead, and the
+controller's walk in another (design failure 85); the bench took 2585, 3247 and 2602 s of CPU
+at typ, fast and slow beside the other cells (2205 s at typ in a direct run of commit 67a873a's
+line bench on a lightly loaded machine, schematic, against 2837 s with cell 2's steps on the main
+walk in the cut-off session's CI run, whose commit was lost with that session).
+
+The model bench sweeps the slowest trim's tables first, picks from their coarse steps, and adds
+the high band's next slower trim; at slow the controller on the model picks that one, code 1,
+where the coarse steps give code 0 (design failure 83; `model_speed_slow` on
+`signoff/pending`). It locks in 7.34, 8.92 and 9.1 µs at typ, fast and slow and relocks in 0.99,
+0.90 and 0.90 µs, taking 1539, 1259 and 2318 s of CPU with three, two and five line tables. A
+finished ngspice run is kept under `build/deck_cache` by the content of its deck (the
+subcircuits that it does not instantiate and the project's root left out of the key;
+`weir/deckcache.py`), and the planted detector fault's copy of the project carries that folder,
+so its model runs took the line and mirror sweeps that the fault leaves unchanged from there:
+355, 69 and 77 s of CPU, and 361 s of wall time for both faults.
+
+The loop locks at typ on both channels at speed code 2: each settling run settles in eleven
+updates, the window's code step reaches the feedback in its designed period with 13 of 13
+decisions against it, skew is 7.16 and 30.2 ps, duty 49.5 and 49.6 %, both dies draw 174.7 mW,
+and the model absorbs the settling run's step in the same time within 0.003 and 0.004 % (100
+and 300 ps; each cell 2745 and 2952 s of CPU). At slow, at code 0, the code step takes two
+periods to reach the feedback against one designed on both channels, so neither cell is
+locked: skew 24.0 and 56.7 ps, duty 49.1 and 48.5 %, agreement 0.13 and 0.04 % (2954 and
+2942 s). At fast, at code 3, the 300 ps cell locks: skew 22.4 ps, duty 50.4 %, agreement
+0.08 %, 3768 s of CPU; the 100 ps cell settled (agreement 0.097 %) and ran over its time-out in
+the window, after 3175 s of CPU in its stages before it. The settling run now steps at most
+7.5 ps (1546 and 1559 s at fast against 1993 s at 5 ps in the cut-off session's CI run); every loop cell is
+still near or over the plan's 50 CPU-minutes, and the fast cells well over it. Every bench now
+runs at one priority: with the line, mirror, detector and channel benches yielding the cores,
+the line cells kept their slots for most of an hour and the sixth loop cell waited for one (a
+CI run of a7f98b4, stopped at 30 minutes); at one priority the first five loop cells share the
+cores with the line cells' decks for the first half hour, which is where the fast 100 ps cell
+lost its margin.
+
+The last CI run that ended SIGNOFF OPEN is `.ci/run` on a clean clone of commit c36cc44 with an empty
 `HOME`. It ended SIGNOFF OPEN: 19 of 28 specification items passed, every failing one stood on
 `signoff/pending`, and both planted faults were caught. It took 67 minutes 5 s of wall time
 and 366 CPU-minutes (21788 s user, 171 s system) on 8 cores; 270 unit tests passed and the
@@ -253,15 +317,15 @@ On a fresh machine two commands do all the set-up:
 `make lock` runs the loop bench at typ on the 100 ps and then the 300 ps channel: each run sizes
 the channel, runs the echo calibration and the corrector bisection on transistors, sweeps the
 forward line and copy path for the fit, runs the settling run, the model from the same start and
-the transistor window. It then writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 33 minutes of
-CPU at typ (1995 and 2003 s in the CI run of c36cc44).
+the transistor window. It then writes `doc/lock_transient.png` from the 100 ps settling run. Each run takes about 46 to 49 minutes
+of CPU at typ (2745 and 2952 s in the CI run of 02e758d).
 
 `python3 benches/mirror.py --cases` runs the mirror bench's die-to-die cases at the corner in
 `SIGNOFF_CORNER`, outside sign-off (about 45 minutes at typ), and `benches/top.py` the top-die
 bench, also outside sign-off.
 
-`python3 benches/model.py` runs the model bench at the corner in `SIGNOFF_CORNER` (12 to 14
-CPU-minutes; its three sweeps run side by side), and `--write PATH` also copies the parameter
+`python3 benches/model.py` runs the model bench at the corner in `SIGNOFF_CORNER` (21 to 39
+CPU-minutes in the CI run of 02e758d; its three sweeps run side by side), and `--write PATH` also copies the parameter
 file there; `tests/cases/model_typ.json` was written that way at typ.
 
 `make line`, `make mirror`, `make model` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
