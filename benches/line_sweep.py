@@ -226,12 +226,13 @@ def run_tables(corner, folder, wanted, workers):
         return {name: job.result() for name, job in jobs.items()}
 
 
-def sweep(corner, folder, workers=4):
+def sweep(corner, folder, workers=4, picked=True):
     """Delay tables at CORNER, run side by side in FOLDER: table name to table, and cpu_s.
 
     The slowest trim's tables come first: the search scans there, and their
-    coarse steps give the taps a period from which the trims are picked. Each
-    band then gets its own walk at each other trim picked.
+    coarse steps give the taps a period from which the trims are picked. With
+    PICKED, each band then gets its own walk at each other trim picked; without
+    it the caller sweeps the tables that its runs ask for (sweep_missing).
     """
     folder = Path(folder)
     found = run_tables(corner, folder, [(band_name, trim.SLOWEST, BAND_WALKS[band_name])
@@ -240,9 +241,9 @@ def sweep(corner, folder, workers=4):
             for band_name in ("hi", "lo")}
     wanted = [(band_name, speed, BAND_WALKS[band_name])
               for band_name, speed in sorted(picked_tables(taps["hi"], taps["lo"]))
-              if speed != trim.SLOWEST]
+              if speed != trim.SLOWEST and picked]
     cpu = sum(entry["cpu_s"] for entry in found.values())
-    again = run_tables(corner, folder, wanted, workers)
+    again = run_tables(corner, folder, wanted, workers) if wanted else {}
     cpu += sum(entry["cpu_s"] for entry in again.values())
     found.update(again)
     found["taps_hi"], found["taps_lo"] = taps["hi"], taps["lo"]

@@ -5,6 +5,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -952,6 +953,51 @@ def lock_position(fit, copy_s, base_s):
     return min(found, key=lambda p: abs(p - codes.LAST // 2))
 
 
+def predicted_position(corner, fit, start, speed, mirror, offset_s, target, folder):
+    """Where the loop model, from the settling run's start on this run's fit, holds the
+    code: the mean of its last HELD_UPDATES positions, as the window takes the settling
+    run's; TARGET, the fitted lock, where the model gives no answer."""
+    try:
+        _, updates = model_settling(corner, fit, start, speed, mirror, offset_s, 0.0, folder)
+    except Exception:  # noqa: BLE001 - a guess only picks which deck runs early; no figure reads it
+        return target
+    return int(round(np.mean([u[2] for u in updates[-HELD_UPDATES:]])))
+
+
+def window_guess(corner, guess, capacitance, speed, mirror, levels, bias, ends, top_nets, folder):
+    """The window's deck at the position that GUESS, a (fit, start, offset, target) tuple,
+    predicts, run for the deck cache: the position and its CPU seconds, also when the
+    run fails (the window proper then runs it again and reports the failure)."""
+    fit, start, offset_s, target = guess
+    position = predicted_position(corner, fit, start, speed, mirror, offset_s, target,
+                                  Path(folder) / "model")
+    try:
+        return position, window_run(corner, capacitance, position, speed, mirror, levels, bias, ends,
+                                    top_nets, folder)[0].cpu_s
+    except ngspice.SimulationError as error:
+        return position, error.cpu_s
+    except measure.MeasureError:
+        return position, 0.0
+
+
+def speed_stage(corner, folder):
+    return speed_pick(corner, folder / "speed")
+
+
+def detector_stage(corner, folder):
+    return detector_offset(corner, folder / "pd")
+
+
+def bias_stage(corner, folder):
+    """The bias block's levels alone and with a top die on it, with the CPU of each."""
+    bias, bias_s = bias_levels(corner, folder / "bias")
+    top_nets, top_bias_s = top_bias_levels(corner, bias, folder / "top_bias")
+    return bias, bias_s, top_nets, top_bias_s
+
+
+SIDE_STAGES = {"speed": speed_stage, "detector": detector_stage, "bias": bias_stage}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--chan-ps", type=float, default=None)
@@ -973,47 +1019,58 @@ def main():
         if circuit_s:
             record(**{f"cpu_{stage}_s_per_ns": seconds / (circuit_s * 1e9)})
 
-    # bench channel at this corner
-    capacitance, sizing_s = channel.channel_capacitance(corner, chan_ps, folder / "channel")
-    time_s, columns, result, _ = channel.full_run(corner, capacitance, folder / "channel", "full")
-    drive = columns["finp"] - columns["finn"]
-    record(chan_c_pf=capacitance * 1e12,
-           chan_step_ps=1e12 * link.step_delay(time_s, drive, columns["fb"], channel.STEP_AT,
-                                               channel.SIZE_END - 0.05e-9),
-           chan_clock2g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
-                                                   channel.FAST_STOP - 6e-9, channel.FAST_STOP, 0.5e-9),
-           chan_clock1g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
-                                                   channel.SLOW_STOP - 8e-9, channel.SLOW_STOP, 1.0e-9))
-    spent("channel", sizing_s + result.cpu_s)
+    with ProcessPoolExecutor(max_workers=len(SIDE_STAGES)) as pool:
+        # Stages whose results wait until the line sweep run beside the channel,
+        # calibration and correctors, each in a worker of its own (its CPU is its
+        # own ngspice runs'); a deck that another cell or bench has run, or is
+        # running, at this corner comes from the deck cache.
+        side = {name: pool.submit(stage, corner, folder) for name, stage in SIDE_STAGES.items()}
 
-    # echo calibration on transistors
-    bias, bias_s = bias_levels(corner, folder / "bias")
-    coarse, trim, trials = calibrate.search(corner, capacitance, folder / "calibration")
-    mirror = (coarse, trim)
-    error_s, check_s = calibrate.code_error(corner, capacitance, mirror, folder / "calibration")
-    record(mirror_code=coarse * 32 + trim, cal_error_ps=error_s * 1e12)
-    spent("calibration", bias_s + check_s + sum(trial.get("cpu_s", 0.0) for trial in trials))
+        # bench channel at this corner
+        capacitance, sizing_s = channel.channel_capacitance(corner, chan_ps, folder / "channel")
+        time_s, columns, result, _ = channel.full_run(corner, capacitance, folder / "channel", "full")
+        drive = columns["finp"] - columns["finn"]
+        record(chan_c_pf=capacitance * 1e12,
+               chan_step_ps=1e12 * link.step_delay(time_s, drive, columns["fb"], channel.STEP_AT,
+                                                   channel.SIZE_END - 0.05e-9),
+               chan_clock2g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
+                                                       channel.FAST_STOP - 6e-9, channel.FAST_STOP, 0.5e-9),
+               chan_clock1g_ps=1e12 * link.clock_delay(time_s, drive, columns["fb"],
+                                                       channel.SLOW_STOP - 8e-9, channel.SLOW_STOP, 1.0e-9))
+        spent("channel", sizing_s + result.cpu_s)
 
-    # settled corrector levels, by bisection of the open-loop duty
-    found = corrector.settled_levels(corner, capacitance, mirror, folder / "corrector")
-    levels = {name: found[name] for name in ("top", "copy", "base")}
-    for name in levels:
-        record(**{f"dcc_{name}_v": levels[name], f"dcc_{name}_in_range": found[f"{name}_in_range"],
-                  f"dcc_{name}_drift_mv": found[f"{name}_drift_mv"]})
-    spent("corrector", found["cpu_s"])
-    for name in ("top", "copy"):
-        if not found[f"{name}_in_range"]:
-            raise measure.MeasureError(f"the {name} corrector has no level that gives 50 % duty")
+        # echo calibration on transistors
+        coarse, trim_code, trials = calibrate.search(corner, capacitance, folder / "calibration")
+        mirror = (coarse, trim_code)
+        error_s, check_s = calibrate.code_error(corner, capacitance, mirror, folder / "calibration")
+        record(mirror_code=coarse * 32 + trim_code, cal_error_ps=error_s * 1e12)
+        spent("calibration", check_s + sum(trial.get("cpu_s", 0.0) for trial in trials))
 
-    # detector offset at this corner, from the detector bench's own search
-    offset_s, offset_cpu_s = detector_offset(corner, folder / "pd")
-    record(pd_offset_ps=offset_s * 1e12)
-    spent("detector", offset_cpu_s)
+        # settled corrector levels, by bisection of the open-loop duty
+        found = corrector.settled_levels(corner, capacitance, mirror, folder / "corrector")
+        levels = {name: found[name] for name in ("top", "copy", "base")}
+        for name in levels:
+            record(**{f"dcc_{name}_v": levels[name], f"dcc_{name}_in_range": found[f"{name}_in_range"],
+                      f"dcc_{name}_drift_mv": found[f"{name}_drift_mv"]})
+        spent("corrector", found["cpu_s"])
+        for name in ("top", "copy"):
+            if not found[f"{name}_in_range"]:
+                raise measure.MeasureError(f"the {name} corrector has no level that gives 50 % duty")
 
-    # speed trim as the band search picks it, from the taps a period at the slowest trim
-    speed, taps, speed_s = speed_pick(corner, folder / "speed")
-    record(taps_per_period=taps, speed=speed)
-    spent("speed", speed_s)
+        # detector offset at this corner, from the detector bench's own search
+        offset_s, offset_cpu_s = side["detector"].result()
+        record(pd_offset_ps=offset_s * 1e12)
+        spent("detector", offset_cpu_s)
+
+        # speed trim as the band search picks it, from the taps a period at the slowest trim
+        speed, taps, speed_s = side["speed"].result()
+        record(taps_per_period=taps, speed=speed)
+        spent("speed", speed_s)
+
+        # the base die's bias block alone, and with a top die on it
+        bias, bias_s, top_nets, top_bias_s = side["bias"].result()
+        spent("bias", bias_s)
+        spent("top_bias", top_bias_s)
 
     # forward line and copy path sweep for the fit
     fit, ends, line_s, line_stop = line_sweep(corner, bias, mirror, levels, speed, folder / "line")
@@ -1025,6 +1082,17 @@ def main():
     # settling run from OFFSET_STEPS fine steps off, for UPDATES updates
     target = lock_position(fit, fit.copy_s, fit.base_s)
     start = target + OFFSET_STEPS if target + OFFSET_STEPS <= codes.LAST else target - OFFSET_STEPS
+    # The window's deck at the position where the loop model holds the code
+    # from the same start runs beside the settling run. Where the settling run
+    # holds that position the window below takes the same deck's result from
+    # the deck cache; elsewhere it runs after the settling run, and both
+    # windows' CPU is counted.
+    # the top die's corrector starts where its confirming deck's closed loop ended
+    top_level = found["top"] + found["top_drift_mv"] * 1e-3
+    held = (capacitance, speed, mirror, dict(levels, top=top_level), bias, ends, top_nets)
+    guess_pool = ProcessPoolExecutor(max_workers=1)
+    guess = guess_pool.submit(window_guess, corner, (fit, start, offset_s, target), *held,
+                              folder / "window_guess")
     # A settling run that stops or cannot be judged still leaves the window to
     # run, from the fitted lock position, so that every row shows how far the
     # loop came; the loop is then not locked.
@@ -1065,14 +1133,12 @@ def main():
 
     # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))
-    # the top die's corrector starts where its confirming deck's closed loop ended
-    top_level = found["top"] + found["top_drift_mv"] * 1e-3
-    top_nets, top_bias_s = top_bias_levels(corner, bias, folder / "window")
-    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, speed,
-                                                              mirror, dict(levels, top=top_level), bias,
-                                                              ends, top_nets, folder / "window")
-    spent("top_bias", top_bias_s)
-    spent("window", result.cpu_s, stop)
+    guessed, guess_cpu_s = guess.result()
+    guess_pool.shutdown()
+    record(window_guess=guessed, window_guess_held=int(position == guessed))
+    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, *held[1:],
+                                                              folder / "window")
+    spent("window", result.cpu_s + guess_cpu_s, stop)
     record(power_mw=1e3 * (measure.average_power(time_s, wave["i_vcc"], corner.vcml, WINDOW_START_S)
                            + measure.average_power(time_s, wave["i_vdd"], corner.vdd, WINDOW_START_S)))
     step_s = fit.delay_s(stepped) - fit.delay_s(position)

@@ -7,6 +7,7 @@ import os
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from functools import partial
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -17,7 +18,16 @@ from weir import kit, measure, model, ngspice  # noqa: E402
 from weir.loopbench import run_controller  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SWEEPS = {"line": line_sweep.sweep, "mirror": mirror_sweep.sweep, "small": small_sweep.sweep}
+# The line is swept at the slowest trim, where the search scans, and then at each
+# trim that the controller on the model asks for, rather than at every trim that
+# the taps a period predict: the controller reads its period through the fine
+# law, so the prediction both missed its pick at slow (design failure 83) and
+# named tables that a case may never read.
+SWEEPS = {"line": partial(line_sweep.sweep, picked=False), "mirror": mirror_sweep.sweep,
+          "small": small_sweep.sweep}
+# rounds of sweeping what the cases asked for: a trim picked on a swept table can
+# lead a case to one more
+MISSING_ROUNDS = 3
 GENERATOR = ("written by benches/model.py (the model bench) from its transistor sweeps at the "
              "{corner} corner; rewrite with: SIGNOFF_CORNER={corner} python3 benches/model.py "
              "--write PATH")
@@ -118,19 +128,23 @@ def main():
 
     swept = cpu_seconds()
     report, cases, failures = run_cases(parameters, folder)
-    # A trim that the controller on the model picks and the sweep did not foresee
-    # (the pick reads the fine law, which the taps a period do not) is swept, and
-    # the cases run again on the fuller file.
-    missing = missing_tables(report)
-    if missing:
+    # Each trim that the controller on the model picks and no sweep holds yet is
+    # swept, and the cases run again on the fuller file.
+    swept_late = []
+    for _ in range(MISSING_ROUNDS):
+        missing = missing_tables(report)
+        if not missing:
+            break
         print(f"  tables asked for and not held: {missing}; sweeping them", file=sys.stderr)
+        swept_late += missing
         more = line_sweep.sweep_missing(corner, folder / "line", missing)
         cpu["line"] += more.pop("cpu_s")
         found["line"].update(more)
         data = write_parameters(corner, found, parameters, options.write)
         report, cases, failures = run_cases(parameters, folder)
-        if missing_tables(report):
-            raise measure.MeasureError(f"tables still missing after the second sweep: {missing_tables(report)}")
+    if missing_tables(report):
+        raise measure.MeasureError(f"tables still missing after {MISSING_ROUNDS} sweeps: "
+                                   f"{missing_tables(report)}")
     from benches import model_cases
     locks = [report.get(f"lock_{f / 1e9:g}_{c}") for f, c in model_cases.LOCK_CASES]
     relocks = [report.get(f"relock_{f / 1e9:g}_{'high' if level else 'low'}_{gap}")
@@ -164,7 +178,7 @@ def main():
         "cocotb_failures": failures,
         "detector_offset_ps": data["detector"]["offset_ps"],
         "line_tables": len(line_sweep.tables(found["line"])),
-        "line_tables_swept_late": len(missing),
+        "line_tables_swept_late": len(swept_late),
         "cpu_cases_s": cpu_seconds() - swept,
         "cpu_s": cpu_seconds(),
     }

@@ -1240,3 +1240,26 @@ state where a multiplexer changes its tap is now held 2.8 periods, as the
 controller's walk holds its states; the two steps then read 4.96 and 3.04 ps
 rising and 4.87 and 3.27 ps falling, and the smallest step 1.45 ps (steps
 deck alone, low band, typ, schematic).
+
+86. The fast loop cell on the 100 ps channel ran over its time-out in CI
+========================================================================
+
+In the CI run of commit 02e758d the loop cell at fast on the 100 ps channel
+spent 3175 s of CPU in its stages before the window and ran over its
+70-minute time-out in the window deck, so ``duty`` and ``model_agree`` read no
+value there; the sixth loop cell waited about 28 minutes for a slot, and the
+run took 101 minutes. A loop cell runs its stages one after another on one
+core, while the last part of a CI run leaves most cores idle. The loop
+bench now runs the detector offset search, the speed probe and the bias runs
+beside the channel, calibration and correctors, and runs the window's deck at
+the position where the loop model holds the code from the settling run's
+start beside the settling run; where the settling run holds the same
+position the window takes that deck's result. The deck cache leaves a
+parameter that no line reads, and comment lines, out of its key, so the
+loop's speed probe is the line bench's kept probe (the loop cell's header
+carries its channel as ``.param chan_ps``), and a run of a deck that another
+cell is running waits for that run's result instead of simulating it again.
+The model bench sweeps the line's slowest trim and then only the trims that
+its cases ask for: at slow four tables in place of five, 1934 s of CPU in
+place of 2318 s, with the same lock and relock times (direct run, slow,
+schematic sweeps).

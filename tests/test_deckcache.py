@@ -115,10 +115,106 @@ def test_off_keeps_nothing(tmp_path, monkeypatch):
 def test_the_project_root_does_not_change_the_key(tmp_path, monkeypatch):
     def key_under(root):
         monkeypatch.setattr(deckcache.kit, "ROOT", root)
-        text = deck().replace("v1 in 0 dc 3", f"* run from {root}\nv1 in 0 dc 3")
+        text = deck().replace("v1 in 0 dc 3", f"v1 in 0 dc 3 $ run from {root}")
         return deckcache.key(text, f"setcs sourcepath = ( {root} )", tmp_path)
 
     assert key_under(tmp_path / "project") == key_under(tmp_path / "copy" / "project")
     monkeypatch.setattr(deckcache.kit, "ROOT", tmp_path / "project")
-    other = deck().replace("v1 in 0 dc 3", f"* run from {tmp_path / 'elsewhere'}\nv1 in 0 dc 3")
-    assert deckcache.key(other, "", tmp_path) != key_under(tmp_path / "project")
+    other = deck().replace("v1 in 0 dc 3", f"v1 in 0 dc 3 $ run from {tmp_path / 'elsewhere'}")
+    spiceinit = f"setcs sourcepath = ( {tmp_path / 'project'} )"
+    assert deckcache.key(other, spiceinit, tmp_path) != key_under(tmp_path / "project")
+
+
+HEADER = """* fast chan_ps={chan}
+.option seed=1
+.temp -40
+.param vdd=1.26
+.param vcml=2.625
+.param chan_ps={chan}
+"""
+
+
+def test_an_unread_parameter_and_comments_do_not_change_the_key(tmp_path):
+    body = deck().replace("v1 in 0 dc 3", "v1 in 0 dc {vdd}")
+    keys = {deckcache.key(HEADER.format(chan=chan) + body, "", tmp_path) for chan in (100.0, 300.0)}
+    plain = HEADER.replace("* fast chan_ps={chan}", "* fast").replace(".param chan_ps={chan}\n", "")
+    keys.add(deckcache.key(plain + "\n\n" + body, "", tmp_path))
+    assert len(keys) == 1
+
+
+def test_a_read_parameter_changes_the_key(tmp_path):
+    body = deck().replace("v1 in 0 dc 3", "v1 in 0 dc {chan_ps / 100}")
+    assert (deckcache.key(HEADER.format(chan=100.0) + body, "", tmp_path)
+            != deckcache.key(HEADER.format(chan=300.0) + body, "", tmp_path))
+    # read through another parameter that a line reads
+    through = ".param level={chan_ps / 100}\n" + deck().replace("v1 in 0 dc 3", "v1 in 0 dc {level}")
+    assert (deckcache.key(HEADER.format(chan=100.0) + through, "", tmp_path)
+            != deckcache.key(HEADER.format(chan=300.0) + through, "", tmp_path))
+    # a value change of a read parameter changes it; vcml, read by nothing, does not
+    body = deck().replace("v1 in 0 dc 3", "v1 in 0 dc {vdd}")
+    assert (deckcache.key(HEADER.format(chan=1) + body, "", tmp_path)
+            == deckcache.key(HEADER.format(chan=1).replace("vcml=2.625", "vcml=2.5") + body, "", tmp_path))
+    assert (deckcache.key(HEADER.format(chan=1) + body, "", tmp_path)
+            != deckcache.key(HEADER.format(chan=1).replace("vdd=1.26", "vdd=1.2") + body, "", tmp_path))
+
+
+def test_a_live_claim_holds_and_a_dead_one_is_taken_over(cache):
+    entry = "f" * 64
+    assert deckcache.claim(entry)
+    # this process holds it: another claim waits
+    assert not deckcache.claim(entry)
+    deckcache.release(entry)
+    assert deckcache.claim(entry)
+    deckcache.release(entry)
+    # a claim left by a process that has ended
+    cache.mkdir(parents=True, exist_ok=True)
+    (cache / f".running-{entry}").write_text("999999999 12345")
+    assert deckcache.claim(entry)
+    deckcache.release(entry)
+    assert not (cache / f".running-{entry}").exists()
+
+
+def test_release_leaves_another_process_claim(cache):
+    entry = "e" * 64
+    cache.mkdir(parents=True, exist_ok=True)
+    (cache / f".running-{entry}").write_text("1 0")
+    deckcache.release(entry)
+    assert (cache / f".running-{entry}").exists()
+
+
+def test_a_waiting_run_takes_the_holder_result(cache, tmp_path):
+    import threading
+    text = deck()
+    entry = deckcache.key(text, "", tmp_path)
+    assert deckcache.claim(entry)
+    holder = tmp_path / "holder"
+    holder.mkdir()
+
+    def finish():
+        (holder / "wave.dat").write_text("0 1 2\n")
+        deckcache.keep(entry, text, holder, "mid = 1.5\n")
+        deckcache.release(entry)
+
+    timer = threading.Timer(0.3, finish)
+    timer.start()
+    waiter = tmp_path / "waiter"
+    waiter.mkdir()
+    kept = deckcache.wait_or_claim(entry, text, waiter, poll_s=0.05)
+    timer.join()
+    assert kept == "mid = 1.5\n"
+    assert (waiter / "wave.dat").read_text() == "0 1 2\n"
+
+
+def test_a_waiting_run_runs_itself_when_the_holder_keeps_nothing(cache, tmp_path):
+    import threading
+    text = deck()
+    entry = deckcache.key(text, "", tmp_path)
+    assert deckcache.claim(entry)
+    timer = threading.Timer(0.2, deckcache.release, args=(entry,))
+    timer.start()
+    assert deckcache.wait_or_claim(entry, text, tmp_path, poll_s=0.05) is None
+    timer.join()
+    # it now holds the claim itself
+    assert not deckcache.claim(entry)
+    deckcache.release(entry)
+

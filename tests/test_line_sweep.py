@@ -262,3 +262,24 @@ def test_a_late_edge_past_a_dead_state_is_not_read(tmp_path):
     assert np.all(np.isfinite(delays[:dead])) and np.all(np.isnan(delays[dead:]))
     found = line_sweep.assemble(walk, delays, "hi")
     assert found["extrapolated_taps"] == 2
+
+
+def test_sweep_takes_the_picked_trims_only_when_asked(monkeypatch, tmp_path):
+    asked = []
+
+    def fake_tables(corner, folder, wanted, workers):
+        asked.append(sorted((band, speed) for band, speed, _ in wanted))
+        # 2.65 taps a period in both bands: the pick is code 0
+        step = 1e12 / 2.0e9 / 2.65
+        return {line_sweep.table_name(band, speed): {"coarse_ps": [step * k for k in range(9)],
+                                                     "extrapolated_taps": 0, "cpu_s": 1.0}
+                for band, speed, _ in wanted}
+
+    monkeypatch.setattr(line_sweep, "run_tables", fake_tables)
+    found = line_sweep.sweep("slow", tmp_path, picked=False)
+    assert asked == [[("hi", 3), ("lo", 3)]]
+    assert line_sweep.tables(found) == ["hi", "lo"] and found["cpu_s"] == 2.0
+    asked.clear()
+    found = line_sweep.sweep("slow", tmp_path)
+    assert asked[0] == [("hi", 3), ("lo", 3)] and ("hi", 0) in asked[1] and ("hi", 1) in asked[1]
+    assert found["cpu_s"] == 2.0 + len(asked[1])

@@ -13,12 +13,20 @@
 # the kit; the kit's files are named by path. The project's root is written as
 # $ROOT, so that a planted fault's copy of the project finds what the project's
 # own run kept (its build folder is copied with it). A deck that loads a controller
-# image (d_cosim) is never kept: the image is built outside the deck.
+# image (d_cosim) is never kept: the image is built outside the deck. A .param
+# that no other line of the deck names is left out of the key too: sign-off's
+# header for a loop cell carries its channel (chan_ps), which the line bench's
+# probe deck, run again by the loop bench, never reads; so are comment lines.
+#
+# Benches run side by side. A run claims its key while ngspice runs, and a
+# second run of the same deck waits for the first one's result instead of
+# simulating it again; a claim whose process has ended is taken over.
 import hashlib
 import os
 import re
 import shutil
 import threading
+import time
 from pathlib import Path
 
 from weir import kit
@@ -65,6 +73,51 @@ def _instanced(line):
     return {words[-1].lower()}
 
 
+def uncommented(text):
+    """TEXT without its comment lines, which ngspice never reads (the title line among them:
+    sign-off's header for a corner names the corner and channel on one)."""
+    return "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
+
+
+def keyed_text(deck):
+    """The text that a deck's key hashes: its used subcircuits, no comments, no parameter
+    that nothing reads, and no blank lines."""
+    text = unread_params_dropped(uncommented(used_text(deck)))
+    return "\n".join(line for line in text.split("\n") if line.strip())
+
+
+PARAM = re.compile(r"^\s*\.param\s", re.I)
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def unread_params_dropped(text):
+    """TEXT with every .param assignment whose name no other line reads left out."""
+    lines = text.split("\n")
+    others = "\n".join(line.split("$")[0] for line in lines if not PARAM.match(line)).lower()
+    params = [(index, ASSIGNMENT.findall(line[line.lower().index(".param") + 6:].split("$")[0]))
+              for index, line in enumerate(lines) if PARAM.match(line)]
+    # a parameter read by another parameter's expression is read
+    read = set()
+    pending = {name.lower() for _, pairs in params for name, _ in pairs}
+    for name in pending:
+        if re.search(rf"(?<![\w.]){re.escape(name)}(?!\w)", others):
+            read.add(name)
+    grew = True
+    while grew:
+        grew = False
+        for _, pairs in params:
+            for name, value in pairs:
+                if name.lower() in read:
+                    for other in pending - read:
+                        if re.search(rf"(?<![\w.]){re.escape(other)}(?!\w)", value.lower()):
+                            read.add(other)
+                            grew = True
+    for index, pairs in params:
+        kept = [f"{name}={value}" for name, value in pairs if name.lower() in read]
+        lines[index] = (".param " + " ".join(kept)) if kept else ""
+    return "\n".join(lines)
+
+
 def used_text(deck):
     """DECK with the subcircuits that no instance reaches left out, continuations joined."""
     joined = []
@@ -99,7 +152,7 @@ def key(deck, spiceinit, where):
     digest = hashlib.sha256()
     digest.update(spiceinit.replace(root, "$ROOT").encode())
     digest.update(b"\0")
-    digest.update(used_text(deck).replace(root, "$ROOT").encode())
+    digest.update(keyed_text(deck).replace(root, "$ROOT").encode())
     try:
         kit_root = kit.pdk_root().resolve()
     except RuntimeError:
@@ -159,3 +212,87 @@ def keep(entry_key, deck, where, log):
     except OSError:
         # another run kept the same deck first
         shutil.rmtree(partial, ignore_errors=True)
+
+
+# ---------------------------------------------------------------- claims -----
+
+POLL_S = 2.0
+
+
+def _started(pid):
+    """The start time of process PID in clock ticks since boot, or None if it is gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return fields[19]
+
+
+def _claim_path(entry_key):
+    return folder() / f".running-{entry_key}"
+
+
+def claim(entry_key):
+    """Claim ENTRY_KEY for this process: True if taken, False if a live run holds it."""
+    base = folder()
+    if base is None or entry_key is None:
+        return True
+    base.mkdir(parents=True, exist_ok=True)
+    path = _claim_path(entry_key)
+    mine = f"{os.getpid()} {_started(os.getpid())}"
+    while True:
+        try:
+            descriptor = os.open(path, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            try:
+                pid, started = path.read_text().split()
+            except (OSError, ValueError):
+                # written but not yet filled, or just released
+                time.sleep(0.05)
+                if not path.exists():
+                    continue
+                try:
+                    pid, started = path.read_text().split()
+                except (OSError, ValueError):
+                    return False
+            if _started(int(pid)) == started:
+                return False
+            # its process has ended without releasing it (killed at a time-out)
+            try:
+                path.unlink()
+            except FileNotFoundError:
+                pass
+            continue
+        with os.fdopen(descriptor, "w") as handle:
+            handle.write(mine)
+        return True
+
+
+def release(entry_key):
+    """Release this process's claim on ENTRY_KEY."""
+    base = folder()
+    if base is None or entry_key is None:
+        return
+    path = _claim_path(entry_key)
+    try:
+        pid = path.read_text().split()[0]
+    except (OSError, IndexError):
+        return
+    if pid == str(os.getpid()):
+        path.unlink(missing_ok=True)
+
+
+def wait_or_claim(entry_key, deck, where, poll_s=POLL_S):
+    """The kept log of ENTRY_KEY once another run has kept it, or None once this process
+    holds the claim and is to run the deck itself."""
+    while True:
+        kept = fetch(entry_key, deck, where)
+        if kept is not None:
+            return kept
+        if claim(entry_key):
+            # the holder may have kept it just before releasing
+            kept = fetch(entry_key, deck, where)
+            if kept is not None:
+                release(entry_key)
+            return kept
+        time.sleep(poll_s)

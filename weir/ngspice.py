@@ -92,12 +92,20 @@ def run(deck, folder, name="deck", timeout_s=3600):
         deck = klu_node_sets(deck)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    # the same deck run before, at this corner and on these cells, gives its log and waves
+    # the same deck run before, or running now in another bench, gives its log and waves
     entry = deckcache.key(deck, kit.spiceinit(), folder)
-    kept = deckcache.fetch(entry, deck, folder)
+    kept = deckcache.wait_or_claim(entry, deck, folder)
     if kept is not None:
         (folder / f"{name}.log").write_text(kept)
         return Result(log=kept, values=parse_values(kept), cpu_s=0.0, folder=folder, cached=True)
+    try:
+        return _simulate(deck, folder, name, path, entry, timeout_s)
+    finally:
+        deckcache.release(entry)
+
+
+def _simulate(deck, folder, name, path, entry, timeout_s):
+    """Run the written deck PATH with ngspice -b and keep a clean run under ENTRY."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     def cpu_since():
