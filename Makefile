@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/deskew.toml
 CORNER  ?= typ
 
-.PHONY: all install lock test unit logic signoff line mirror model loop clean
+.PHONY: all install lock test unit logic signoff line steps mirror model loop clean
 
 all: test
 
@@ -32,7 +32,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # single benches while designing
-line mirror model loop:
+line steps mirror model loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

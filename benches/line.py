@@ -1,6 +1,10 @@
 # -----------------------------------------------------------------------------
 # line.py  forward line and interpolator bench: span, cover, runts
 # -----------------------------------------------------------------------------
+# The controller's walk in each band runs here; the fine steps over two adjacent
+# cells run in the steps bench (benches/steps.py), a sign-off bench of its own, so
+# that the line cells, which sign-off starts first, hold their slots only for the
+# walks while the loop cells wait for a slot (design failure 86).
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -30,7 +34,7 @@ OPERATING_POINT_STATE = ("start", 62, 2, 3, 0, False)
 LINE_INSTANCES = {"xref", "xeven", "xodd", "xpi", "xpibuf", "xload8"} | {f"xd{cell}" for cell in range(8)}
 LOAD_INSTANCES = ("xtx", "xtxrep")
 # Fine steps over coarse cells 2 and 3, an even and an odd cell, in one deck a
-# band behind a lead state, side by side with the controller's walks. Four
+# band behind a lead state, in the steps bench. Four
 # decks a band each paid a lead and an operating point (42.6 CPU-minutes at
 # typ); with cell 2's steps closing the main walk, that walk paid a second lead
 # for the jump into them and ran longest of the four decks.
@@ -296,19 +300,22 @@ def step_job(job):
     return deck_job(job, read_steps)
 
 
-def band_jobs(corner, band_name, netlist, header, start, folder, speed, devices):
-    """The main walk's job and the fine-step deck's job of one band."""
+def main_band_job(corner, band_name, netlist, header, start, folder, speed, devices):
+    """The job of one band's main walk, with stress probes on DEVICES."""
     period = 1.0 / BANDS[band_name][1]
     deck, walk, times, stop, _ = build_deck(corner, band_name, netlist, header, start, devices=devices,
                                             speed=speed, record=(f"line_{band_name}", MAIN_VECTORS))
-    main = {"name": f"line_{band_name}", "deck": deck, "folder": str(folder), "walk": walk,
+    return {"name": f"line_{band_name}", "deck": deck, "folder": str(folder), "walk": walk,
             "times": times, "stop": stop, "period": period, "devices": devices}
-    steps = steps_walk()
-    deck, walk, times, stop, _ = build_deck(corner, band_name, netlist, header, start, walk=steps,
+
+
+def steps_band_job(corner, band_name, netlist, header, start, folder, speed):
+    """The job of one band's fine-step deck."""
+    period = 1.0 / BANDS[band_name][1]
+    deck, walk, times, stop, _ = build_deck(corner, band_name, netlist, header, start, walk=steps_walk(),
                                             speed=speed, record=(f"steps_{band_name}", STEP_VECTORS))
-    second = {"name": f"steps_{band_name}", "deck": deck, "folder": str(Path(folder) / f"steps_{band_name}"),
-              "walk": walk, "times": times, "stop": stop, "period": period}
-    return main, second
+    return {"name": f"steps_{band_name}", "deck": deck, "folder": str(Path(folder) / f"steps_{band_name}"),
+            "walk": walk, "times": times, "stop": stop, "period": period}
 
 
 def run_jobs(jobs):
@@ -403,16 +410,11 @@ def analyse(result, wave, walk, times, stop, period):
     }
 
 
-def main():
-    corner = kit.corner_from_env()
-    netlist = kit.cell_netlist(list(CELLS))
-    header = kit.header(corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "line")) / corner.name
-    line_devices = stress.flatten(netlist, [row for row in instances()
-                                            if row.split()[0] in LINE_INSTANCES])
+def picked_starts(corner, netlist, header, folder):
+    """Each band's speed trim as the search picks it from the probe, the node sets at that
+    trim, and the CPU seconds. The probe decks are the same in the line and steps benches,
+    so the second bench at a corner takes them from the deck cache."""
     cpu = 0.0
-
-    # speed trims and start points, both bands side by side
     with ProcessPoolExecutor(max_workers=2) as pool:
         probes = {band_name: pool.submit(probe, corner, band_name, netlist, header, folder)
                   for band_name in ("hi", "lo")}
@@ -430,29 +432,37 @@ def main():
             cpu += seed_cpu
         starts[band_name] = start
         speeds[band_name] = speed
+    return speeds, starts, cpu
 
-    # main walks and fine-step decks, side by side
-    jobs = []
-    for band_name in ("hi", "lo"):
-        main, second = band_jobs(corner, band_name, netlist, header, starts[band_name], folder,
-                                 speeds[band_name], line_devices)
-        jobs += [(main_job, main), (step_job, second)]
+
+def setting():
+    """The corner, the line's netlist, the header and the bench's folder."""
+    corner = kit.corner_from_env()
+    netlist = kit.cell_netlist(list(CELLS))
+    header = kit.header(corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "line")) / corner.name
+    return corner, netlist, header, folder
+
+
+def main():
+    """The controller's walk in each band: span, cover, runts, current and stress. The fine
+    steps over two adjacent cells run in the steps bench (benches/steps.py)."""
+    corner, netlist, header, folder = setting()
+    line_devices = stress.flatten(netlist, [row for row in instances()
+                                            if row.split()[0] in LINE_INSTANCES])
+    speeds, starts, cpu = picked_starts(corner, netlist, header, folder)
+
+    # both bands' main walks, side by side
+    jobs = [(main_job, main_band_job(corner, band_name, netlist, header, starts[band_name], folder,
+                                     speeds[band_name], line_devices))
+            for band_name in ("hi", "lo")]
     results, deck_cpu = run_jobs(jobs)
     cpu += deck_cpu
     by_name = {result["name"]: result for result in results}
-    note(f"  main and fine-step decks: {deck_cpu / 60:.1f} CPU-minutes")
+    note(f"  main walks: {deck_cpu / 60:.1f} CPU-minutes")
 
     for band_name in ("hi", "lo"):
-        period = 1.0 / BANDS[band_name][1]
-        main, second = by_name[f"line_{band_name}"], by_name[f"steps_{band_name}"]
-        found = step_figures([{"name": second["name"], **second["fine"]}], period)
-        figure(f"step_max_{band_name}_ps", found["step_max"] * 1e12)
-        figure(f"step_min_{band_name}_ps", found["step_min"] * 1e12)
-        if band_name == "lo":
-            figure("step_max_lo_ratio", found["step_max"] / found["step_mean"])
-        figure(f"swing_min_{band_name}_mv", found["swing_min"] * 1e3)
-        note(f"  {band_name} band: mean fine step {found['step_mean'] * 1e12:.3f} ps")
-
+        main = by_name[f"line_{band_name}"]
         found, worst = main["found"], main["worst"]
         figure(f"span_{band_name}_ps", found["span"] * 1e12)
         figure(f"cover_{band_name}", found["cover"])
@@ -466,6 +476,33 @@ def main():
         figure(f"stress_mos_vgb_max_v_{band_name}", worst["vgb"][0])
         for kind, (value, path) in worst.items():
             note(f"  worst {kind} {value:.3f} V at {path}")
+
+    figure("cpu_s", cpu)
+
+
+def steps_main():
+    """Every fine step over coarse cells 2 and 3 in each band, behind a lead: the largest,
+    smallest and mean step and the smallest pi_buf swing."""
+    corner, netlist, header, folder = setting()
+    speeds, starts, cpu = picked_starts(corner, netlist, header, folder)
+    jobs = [(step_job, steps_band_job(corner, band_name, netlist, header, starts[band_name], folder,
+                                      speeds[band_name]))
+            for band_name in ("hi", "lo")]
+    results, deck_cpu = run_jobs(jobs)
+    cpu += deck_cpu
+    by_name = {result["name"]: result for result in results}
+    note(f"  fine-step decks: {deck_cpu / 60:.1f} CPU-minutes")
+
+    for band_name in ("hi", "lo"):
+        period = 1.0 / BANDS[band_name][1]
+        second = by_name[f"steps_{band_name}"]
+        found = step_figures([{"name": second["name"], **second["fine"]}], period)
+        figure(f"step_max_{band_name}_ps", found["step_max"] * 1e12)
+        figure(f"step_min_{band_name}_ps", found["step_min"] * 1e12)
+        if band_name == "lo":
+            figure("step_max_lo_ratio", found["step_max"] / found["step_mean"])
+        figure(f"swing_min_{band_name}_mv", found["swing_min"] * 1e3)
+        note(f"  {band_name} band: mean fine step {found['step_mean'] * 1e12:.3f} ps")
 
     figure("cpu_s", cpu)
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # tests/test_line_steps.py  line bench fine steps, swing and taps a period
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -261,3 +263,46 @@ def test_last_tap_is_loaded_by_a_ninth_cell():
     assert "xload8 tap8p tap8n tap9p tap9n band speed0 speed1 vcc vdd 0 vbn dl_cell" in rows
     cells = [row for row in rows if row.endswith(" dl_cell")]
     assert len(cells) == 9
+
+
+# ---------------------------------------------------------------- benches ----
+
+def fake_benches(monkeypatch, asked):
+    """line and steps mains on made-up probes and runs; ASKED collects the job names run."""
+    monkeypatch.setattr(line, "setting", lambda: ("typ", "", "", Path("/nonexistent")))
+    monkeypatch.setattr(line, "picked_starts", lambda *args: ({"hi": 2, "lo": 3}, {"hi": "", "lo": ""}, 5.0))
+    monkeypatch.setattr(line.stress, "flatten", lambda *args: [])
+    monkeypatch.setattr(line, "build_deck", lambda *args, **kwargs: ("* deck", [], [], 1e-9, ()))
+
+    def run_jobs(jobs):
+        asked.extend(job["name"] for _, job in jobs)
+        results = []
+        for _, job in jobs:
+            if job["name"].startswith("steps_"):
+                fine = {key: value for key, value in band_results(2e-12, 4e-12, runs=1)[0].items()
+                        if key != "name"}
+                results.append({"name": job["name"], "cpu_s": 10.0, "fine": fine})
+            else:
+                found = {"span": 800e-12, "cover": 1.01, "step_min": 1e-12, "step_max": 3e-12,
+                         "pulse_pct": 49.0, "current": 0.02}
+                worst = {kind: (1.0, "x") for kind in ("vce", "vbc", "mos", "vgb")}
+                results.append({"name": job["name"], "cpu_s": 10.0, "found": found, "worst": worst})
+        return results, 10.0 * len(jobs)
+
+    monkeypatch.setattr(line, "run_jobs", run_jobs)
+
+
+def test_the_line_bench_runs_the_walks_and_the_steps_bench_the_fine_steps(monkeypatch, capsys):
+    asked = []
+    fake_benches(monkeypatch, asked)
+    line.main()
+    printed = capsys.readouterr().out
+    assert asked == ["line_hi", "line_lo"]
+    assert "cover_hi = 1.01" in printed and "\nstep_max_hi_ps" not in printed
+    assert "cpu_s = 25" in printed
+    asked.clear()
+    line.steps_main()
+    printed = capsys.readouterr().out
+    assert asked == ["steps_hi", "steps_lo"]
+    assert "step_max_hi_ps = 4" in printed and "swing_min_lo_mv = 200" in printed
+    assert "cover_hi" not in printed
