@@ -953,33 +953,6 @@ def lock_position(fit, copy_s, base_s):
     return min(found, key=lambda p: abs(p - codes.LAST // 2))
 
 
-def predicted_position(corner, fit, start, speed, mirror, offset_s, target, folder):
-    """Where the loop model, from the settling run's start on this run's fit, holds the
-    code: the mean of its last HELD_UPDATES positions, as the window takes the settling
-    run's; TARGET, the fitted lock, where the model gives no answer."""
-    try:
-        _, updates = model_settling(corner, fit, start, speed, mirror, offset_s, 0.0, folder)
-    except Exception:  # noqa: BLE001 - a guess only picks which deck runs early; no figure reads it
-        return target
-    return int(round(np.mean([u[2] for u in updates[-HELD_UPDATES:]])))
-
-
-def window_guess(corner, guess, capacitance, speed, mirror, levels, bias, ends, top_nets, folder):
-    """The window's deck at the position that GUESS, a (fit, start, offset, target) tuple,
-    predicts, run for the deck cache: the position and its CPU seconds, also when the
-    run fails (the window proper then runs it again and reports the failure)."""
-    fit, start, offset_s, target = guess
-    position = predicted_position(corner, fit, start, speed, mirror, offset_s, target,
-                                  Path(folder) / "model")
-    try:
-        return position, window_run(corner, capacitance, position, speed, mirror, levels, bias, ends,
-                                    top_nets, folder)[0].cpu_s
-    except ngspice.SimulationError as error:
-        return position, error.cpu_s
-    except measure.MeasureError:
-        return position, 0.0
-
-
 def speed_stage(corner, folder):
     return speed_pick(corner, folder / "speed")
 
@@ -1082,17 +1055,6 @@ def main():
     # settling run from OFFSET_STEPS fine steps off, for UPDATES updates
     target = lock_position(fit, fit.copy_s, fit.base_s)
     start = target + OFFSET_STEPS if target + OFFSET_STEPS <= codes.LAST else target - OFFSET_STEPS
-    # The window's deck at the position where the loop model holds the code
-    # from the same start runs beside the settling run. Where the settling run
-    # holds that position the window below takes the same deck's result from
-    # the deck cache; elsewhere it runs after the settling run, and both
-    # windows' CPU is counted.
-    # the top die's corrector starts where its confirming deck's closed loop ended
-    top_level = found["top"] + found["top_drift_mv"] * 1e-3
-    held = (capacitance, speed, mirror, dict(levels, top=top_level), bias, ends, top_nets)
-    guess_pool = ProcessPoolExecutor(max_workers=1)
-    guess = guess_pool.submit(window_guess, corner, (fit, start, offset_s, target), *held,
-                              folder / "window_guess")
     # A settling run that stops or cannot be judged still leaves the window to
     # run, from the fitted lock position, so that every row shows how far the
     # loop came; the loop is then not locked.
@@ -1133,12 +1095,12 @@ def main():
 
     # transistor window from the settled code, then the code stepped
     position = int(round(np.mean(settled["final_positions"])))
-    guessed, guess_cpu_s = guess.result()
-    guess_pool.shutdown()
-    record(window_guess=guessed, window_guess_held=int(position == guessed))
-    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, *held[1:],
-                                                              folder / "window")
-    spent("window", result.cpu_s + guess_cpu_s, stop)
+    # the top die's corrector starts where its confirming deck's closed loop ended
+    top_level = found["top"] + found["top_drift_mv"] * 1e-3
+    result, time_s, wave, step_at, stepped, stop = window_run(corner, capacitance, position, speed,
+                                                              mirror, dict(levels, top=top_level), bias,
+                                                              ends, top_nets, folder / "window")
+    spent("window", result.cpu_s, stop)
     record(power_mw=1e3 * (measure.average_power(time_s, wave["i_vcc"], corner.vcml, WINDOW_START_S)
                            + measure.average_power(time_s, wave["i_vdd"], corner.vdd, WINDOW_START_S)))
     step_s = fit.delay_s(stepped) - fit.delay_s(position)

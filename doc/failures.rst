@@ -1259,7 +1259,13 @@ parameter that no line reads, and comment lines, out of its key, so the
 loop's speed probe is the line bench's kept probe (the loop cell's header
 carries its channel as ``.param chan_ps``), and a run of a deck that another
 cell is running waits for that run's result instead of simulating it again.
-The model bench sweeps the line's slowest trim and then only the trims that
+The line cells, which sign-off starts first, held their slots for 33
+minutes in the next CI run (commit 47d3a0e) while the sixth loop cell waited:
+each ran its probes, both bands' walks and both bands' fine-step decks. The
+fine steps are now a bench of their own (``steps``, whose rows sign-off
+starts after the loop and model cells), so a line cell holds its slot for
+the probes and the walks alone, and the steps cells take the probes from the
+deck cache. The model bench sweeps the line's slowest trim and then only the trims that
 its cases ask for: at slow four tables in place of five, 1934 s of CPU in
 place of 2318 s, with the same lock and relock times (direct run, slow,
 schematic sweeps).
