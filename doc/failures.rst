@@ -1251,10 +1251,7 @@ value there; the sixth loop cell waited about 28 minutes for a slot, and the
 run took 101 minutes. A loop cell runs its stages one after another on one
 core, while the last part of a CI run leaves most cores idle. The loop
 bench now runs the detector offset search, the speed probe and the bias runs
-beside the channel, calibration and correctors, and runs the window's deck at
-the position where the loop model holds the code from the settling run's
-start beside the settling run; where the settling run holds the same
-position the window takes that deck's result. The deck cache leaves a
+beside the channel, calibration and correctors. The deck cache leaves a
 parameter that no line reads, and comment lines, out of its key, so the
 loop's speed probe is the line bench's kept probe (the loop cell's header
 carries its channel as ``.param chan_ps``), and a run of a deck that another
@@ -1268,4 +1265,21 @@ the probes and the walks alone, and the steps cells take the probes from the
 deck cache. The model bench sweeps the line's slowest trim and then only the trims that
 its cases ask for: at slow four tables in place of five, 1934 s of CPU in
 place of 2318 s, with the same lock and relock times (direct run, slow,
-schematic sweeps).
+schematic sweeps), and at typ two in place of three (CI run of 47d3a0e).
+
+A first try also ran the window's deck beside the settling run, at the
+position where the loop model held the code from the same start, for the
+window to take from the deck cache where the settling run held the same
+position. In the CI run of 47d3a0e the guess held in one of four cells that
+reached it (typ, 100 ps); the other three ran a second window, and the
+guessed decks added their load to the middle of the run. That run ended
+SIGNOFF FAIL after 100 minutes: four loop cells ran over their 70 minutes,
+the typ 300 ps cell after about 2600 s of CPU in its stages before the
+window, because a CPU-second takes longer on the loaded machine (the line
+bench took 3180, 3139 and 3921 s of CPU at typ, slow and fast in that run
+against 2585, 2602 and 3247 s in the run of 02e758d). The guessed window is
+gone, and a loop cell is given 85 minutes. The loop's speed probe there was
+not the line bench's kept probe: the loop cell's netlist holds the kit's
+flip-flop among its subcircuits where the line cell's does not, so the two
+keys differ; the two channels' cells at a corner did share it.
+

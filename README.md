@@ -192,15 +192,19 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-The forward line with the speed trim, `pi_buf`, the multiplexer's dummy pairs and the
-interpolator's self-heating has been through one complete CI run, `.ci/run` on a clean clone of
-commit 02e758d with an empty `HOME`. It ended SIGNOFF FAIL after 100 minutes 54 s of wall time
-and 589 CPU-minutes (35100 s user, 215 s system) on 8 cores: 22 of 34 specification items
-passed, both planted faults were caught, and the loop cell at fast on the 100 ps channel ran
-over its 70-minute time-out in its window deck, so `duty` and `model_agree`, which are met
-wherever they have a value, read no value there (`ci_wall` on `signoff/pending`). All figures
-in this paragraph and the next three come from that run (schematic; the model from schematic
-sweeps).
+The last CI run is `.ci/run` on a clean clone of commit 5f8dbab with an empty `HOME`. It ended
+@VERDICT@ after @WALL@ of wall time and @CPU@ CPU-minutes (@USER@ s user, @SYS@ s system) on
+8 cores: @ITEMS@ specification items passed, @FAULTS@ @LOOPS@ Its loop cells took @LOOPCPU@ s
+of CPU (typ, slow and fast; 100 and 300 ps), the line bench @LINECPU@ s and the fine-step
+bench @STEPSCPU@ s at typ, slow and fast, and the model bench @MODELCPU@ s. The line and loop
+figures below read the same in that run as in the run of 02e758d wherever both have a value.
+The run before it, of commit 47d3a0e, ended SIGNOFF FAIL after 100 minutes 4 s (607
+CPU-minutes): four loop cells ran over their then 70-minute time-out on the loaded machine
+(design failure 86). The run of commit 02e758d, the first with the forward line's speed trim,
+`pi_buf`, the multiplexer's dummy pairs and the interpolator's self-heating, ended SIGNOFF FAIL
+after 100 minutes 54 s and 589 CPU-minutes, its loop cell at fast on the 100 ps channel over
+its time-out. Figures in the next three paragraphs come from the run of 02e758d (schematic;
+the model from schematic sweeps) unless another run is named.
 
 The line bench picks speed code 2 in the high band and 3 in the low band at typ, 3 and 3 at
 fast and 0 and 0 at slow. It gives spans of 847 and 1949 ps at typ, 654 and 1282 ps at fast,
@@ -209,7 +213,10 @@ pulses of 48.1 % or more; a smallest `pi_buf` swing of 583 mV or more; high-band
 2.14 to 7.61 ps at typ, 0.54 to 6.64 ps at fast and 1.86 to 12.35 ps at slow, the largest where a
 multiplexer changes its tap; and a largest low-band step 5.75, 10.04 and 1.67 times the mean.
 Its fine steps run in one deck a band over cells 2 and 3 behind a 20 ns lead, and the
-controller's walk in another (design failure 85); the bench took 2585, 3247 and 2602 s of CPU
+controller's walk in another (design failure 85); since commit 9e5ed9f the fine-step decks are
+a sign-off bench of their own, `steps` (`benches/steps.py`), which takes the line bench's probe
+decks from the deck cache, so that a line cell holds its slot only for the probes and the walks
+(design failure 86). In the run of 02e758d the line bench with both took 2585, 3247 and 2602 s of CPU
 at typ, fast and slow beside the other cells (2205 s at typ in a direct run of commit 67a873a's
 line bench on a lightly loaded machine, schematic, against 2837 s with cell 2's steps on the main
 walk in the cut-off session's CI run, whose commit was lost with that session).
@@ -218,7 +225,10 @@ The model bench sweeps the slowest trim's tables first, picks from their coarse 
 the high band's next slower trim; at slow the controller on the model picks that one, code 1,
 where the coarse steps give code 0 (design failure 83; `model_speed_slow` on
 `signoff/pending`). It locks in 7.34, 8.92 and 9.1 µs at typ, fast and slow and relocks in 0.99,
-0.90 and 0.90 µs, taking 1539, 1259 and 2318 s of CPU with three, two and five line tables. A
+0.90 and 0.90 µs, taking 1539, 1259 and 2318 s of CPU with three, two and five line tables.
+Since commit 47d3a0e it sweeps the slowest trim's tables and then only the trims that its
+cases ask for: two, two and four tables, 1087, 1419 and 2093 s of CPU, and the same lock and
+relock times (CI run of 47d3a0e, schematic sweeps). A
 finished ngspice run is kept under `build/deck_cache` by the content of its deck (the
 subcircuits that it does not instantiate and the project's root left out of the key;
 `weir/deckcache.py`), and the planted detector fault's copy of the project carries that folder,
@@ -328,7 +338,7 @@ bench, also outside sign-off.
 CPU-minutes in the CI run of 02e758d; its three sweeps run side by side), and `--write PATH` also copies the parameter
 file there; `tests/cases/model_typ.json` was written that way at typ.
 
-`make line`, `make mirror`, `make model` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
+`make line`, `make steps`, `make mirror`, `make model` and `make loop` run one bench at one corner (`CORNER=typ`, `slow` or
 `fast`) while designing. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Layout of the repository
