@@ -192,17 +192,17 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
 cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
 
-The last CI run is `.ci/run` on a clean clone of commit 5f8dbab with an empty `HOME`, started
-at 18:53 UTC; at 20:23, 90 minutes in, the session that wrote this ended with that run in its
-last loop cell (fast, 300 ps, in its window deck; 85 minutes allowed from 19:15) and its planted
-faults still to run, so its verdict, wall and CPU time are not recorded here (`ci_wall` on
-`signoff/pending`). Every other cell had finished: the loop cells took 2930 and 2858 s of CPU at
+The last CI run is `.ci/run` on a clean clone of commit 5f8dbab with an empty `HOME`. It ended
+SIGNOFF OPEN after 99 minutes 41 s of wall time and 610 CPU-minutes (36393 s user, 213 s
+system) on 8 cores, over the 85 minutes that CI is given (`ci_wall` on `signoff/pending`): 24 of
+34 specification items passed, every failing one stands on `signoff/pending`, and both planted
+faults were caught (467 s). The fast 300 ps loop cell took 3754 s of CPU (skew 22.4 ps, duty
+50.39 %, locked 1). In the same run the other loop cells took 2930 and 2858 s of CPU at
 typ, 3149 and 2777 s at slow and 4130 s at fast on the 100 ps channel (100 and 300 ps); the
 line bench 1522, 1524 and 1817 s and the fine-step bench 1342, 1234 and 1703 s at typ, slow and
 fast; the model bench 1027, 2000 and 1224 s. Its loop figures read: typ skew 7.16 and 30.2 ps,
 duty 49.5 and 49.6 %, locked 1 and 1; slow 24.0 and 56.7 ps, 49.1 and 48.5 %, locked 0 and 0;
-fast 100 ps 14.8 ps, 50.07 %, locked 1, agreement 0.097 %; fast 300 ps agreement 0.082 % (its
-window had not ended). The line figures below read the same there as in the run of 02e758d.
+fast 100 ps 14.8 ps, 50.07 %, locked 1, agreement 0.097 %; fast 300 ps agreement 0.082 %. The line figures below read the same there as in the run of 02e758d.
 The run before it, of commit 47d3a0e, ended SIGNOFF FAIL after 100 minutes 4 s (607
 CPU-minutes): four loop cells ran over their then 70-minute time-out on the loaded machine
 (design failure 86). The run of commit 02e758d, the first with the forward line's speed trim,
