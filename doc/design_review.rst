@@ -438,6 +438,13 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        in one deck a band behind a lead, beside the controller's walk; it
        takes about 20 CPU-minutes at typ against 16 (``line_step_cpu`` on
        the pending list).
+   * - 39
+     - No document gave ``clk_aon``'s frequency, which the detector's
+       16-cycle window assumes.
+     - medium
+     - Block interfaces and README: 20 MHz +/- 100 ppm, the only frequency
+       designed and tested.
+     - Logic bench cases ``lor_no_false_alarm``, ``loss_of_reference``.
    * - R2.1
      - With the trim at mid-scale during the coarse trials, a channel between
        coarse cells (133 ps at typ) leaves a remainder that the trim cannot

@@ -47,7 +47,8 @@ has no terminations of its own: it sits between ``tx_rep`` and the copy of
 4. Ports
 ========
 
-Table 1 lists every leaf block's ports in the order of its ``.subckt`` line.
+Table 1 lists every leaf block's ports in the order of its ``.subckt`` line,
+and the controller's in the order of its module header.
 
 ============  =====================================================================
 Block         Ports
@@ -70,6 +71,9 @@ pg            fire ref pulse vcc vdd gnd vbn
 pd            ref fb early edge_ok vcc vdd gnd vbn
 div2          inp inn out vcc vdd gnd vbn
 div8          in rst_n clk_ctl vdd gnd
+dll_ctrl      clk_ctl clk_aon rst_n early edge_ok cal_late band speed even_sel
+              odd_sel pi_w mir_sel mir_trim tx_en tx_rep_en fire cal_en lock lol
+              lor cal_err reg_we reg_addr reg_wdata reg_rdata
 ============  =====================================================================
 
 Notes on the ports:
@@ -119,6 +123,32 @@ Notes on the ports:
   ``fire`` stays high for six periods and then low for six.
 - ``div2``: CML in, CMOS out at half the frequency; ``div8`` divides that by 8
   with kit flip-flops.
+- ``dll_ctrl``: ``clk_ctl`` is the reference divided by 16 (``div2`` and
+  ``div8``), 62.5 MHz at 1.0 GHz and 125 MHz at 2.0 GHz; the loop runs on it.
+  ``clk_aon`` is a CMOS clock at ``vdd`` levels of 20 MHz +/- 100 ppm that
+  runs whether the reference does or not. It clocks the loss-of-reference
+  detector and the register port (``reg_we``, ``reg_addr``, ``reg_wdata`` and
+  ``reg_rdata`` are synchronous to it), and the controller is designed and
+  tested at that frequency alone. The detector samples a toggle of
+  ``clk_ctl``/16, whose levels last 64 to 128 ns, and raises ``lor`` after 16
+  ``clk_aon`` cycles without a change (800 ns at 20 MHz). By that count, not
+  by a run: the window grows as ``clk_aon`` slows (16 us at 1 MHz, so longer
+  stops pass unseen), below about 15.6 MHz a sample no longer falls in every
+  level, and above about 125 MHz the window is shorter than a level at
+  1.0 GHz, so ``lor`` rises on a running reference. ``rst_n`` is asynchronous
+  and synchronised in each clock's domain.
+
+  The controller's own bench (``logic``, the RTL in Icarus closed around the
+  model fitted at typ, ``clk_aon`` at 20 MHz) had no failing case in the CI
+  run of 5f8dbab. Among its cases: with ``clk_aon`` 100 ppm fast and 100 ppm
+  slow against ``clk_ctl`` at 62.5 and 125 MHz, no ``lor`` and no drop of
+  ``lock`` over 20 us; a reference stopped high or low for 5 us at 1.0 and
+  2.0 GHz raises ``lor``, keeps the codes and relocks within 2 us of its
+  return; a stop of 300 ns raises no ``lor``. The model bench, with
+  ``clk_aon`` at 20 MHz, relocks in 0.99, 0.90 and 0.90 us at worst at typ,
+  fast and slow after stops of 1 and 100 us, and locks from reset in 7.34,
+  8.92 and 9.1 us (CI run of 5f8dbab, model fitted to schematic sweeps).
+  No other ``clk_aon`` frequency is run here.
 
 5. Line position and detector sense
 ===================================

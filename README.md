@@ -24,6 +24,11 @@ controller is SystemVerilog for sg13g2_stdcell.
                └─ div2 (CML) ─ div8 (kit flops) ─ clk_ctl ─ dll_ctrl (SystemVerilog) ◄─ clk_aon
 ```
 
+`clk_ctl` is the reference divided by 16 and runs the loop. `clk_aon` is a CMOS clock at `vdd`
+levels of 20 MHz ± 100 ppm that runs whether the reference does or not; it clocks the
+controller's loss-of-reference detector and register port, and the controller is designed and
+tested at that frequency alone (`doc/interfaces.rst`, the notes on `dll_ctrl`).
+
 Block interfaces, supply levels and the line position code are in `doc/interfaces.rst`; the
 design review record is `doc/design_review.rst`, and design failures with their causes and fixes
 are in `doc/failures.rst`.
