@@ -139,15 +139,16 @@ Notes on the ports:
   and synchronised in each clock's domain.
 
   The controller's own bench (``logic``, the RTL in Icarus closed around the
-  model fitted at typ, ``clk_aon`` at 20 MHz) had no failing case in the CI
-  run of 5f8dbab. Among its cases: with ``clk_aon`` 100 ppm fast and 100 ppm
+  model fitted at typ, ``clk_aon`` at 20 MHz) had 14 cases and 0 failures when
+  run on b69d3b1. Among them: with ``clk_aon`` 100 ppm fast and 100 ppm
   slow against ``clk_ctl`` at 62.5 and 125 MHz, no ``lor`` and no drop of
-  ``lock`` over 20 us; a reference stopped high or low for 5 us at 1.0 and
-  2.0 GHz raises ``lor``, keeps the codes and relocks within 2 us of its
-  return; a stop of 300 ns raises no ``lor``. The model bench, with
-  ``clk_aon`` at 20 MHz, relocks in 0.99, 0.90 and 0.90 us at worst at typ,
-  fast and slow after stops of 1 and 100 us, and locks from reset in 7.34,
-  8.92 and 9.1 us (CI run of 5f8dbab, model fitted to schematic sweeps).
+  ``lock`` over 20 us; a reference stopped high or low for 5 us raises
+  ``lor``, keeps the codes and relocks 992 ns (1.0 GHz) and 536 to 537 ns
+  (2.0 GHz) after its return; a stop of 300 ns raises no ``lor``. The model
+  bench, with ``clk_aon`` at 20 MHz, relocks in 0.99, 0.90 and 0.90 us at
+  worst at typ, fast and slow after stops of 1 and 100 us, and locks from
+  reset in 7.34, 8.92 and 9.1 us (CI run of 5f8dbab, model fitted to
+  schematic sweeps).
   No other ``clk_aon`` frequency is run here.
 
 5. Line position and detector sense

@@ -195,7 +195,8 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 1.317 V (design failure 68), and an echo current of 5.52 mA against `tx`'s 5.96 mA
 (`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
-cocotb bench (`logic`, Icarus, no corners) runs 12 cases on the model with 0 failures.
+cocotb bench (`logic`, Icarus, no corners) runs 14 cases on the model with 0 failures (run on
+b69d3b1).
 
 The last CI run is `.ci/run` on a clean clone of commit 5f8dbab with an empty `HOME`. It ended
 SIGNOFF OPEN after 99 minutes 41 s of wall time and 610 CPU-minutes (36393 s user, 213 s
