@@ -382,8 +382,8 @@ exercises the case yet, and the case stands on ``signoff/pending``.
        50 CPU-minutes each, CI under 85 minutes of wall time.
      - The README gives CI's wall and CPU time and each loop cell's CPU from
        the CI run; the model bench prints its CPU (``model.cpu_s``). Not met
-       with the trimmed line: the CI run of 5f8dbab took 99.7 minutes and
-       610 CPU-minutes, and its loop cells 2777 to 4130 s of CPU (``ci_wall`` on the
+       with the trimmed line: the CI run of 807e537 took 91.1 minutes and
+       579 CPU-minutes, and its loop cells 2621 to 3894 s of CPU (``ci_wall`` on the
        pending list); the fine steps are a bench of their own and the loop
        runs its side stages beside its chain (design failure 86). The
        detector fault's model runs take the unchanged line and mirror sweeps

@@ -198,18 +198,19 @@ quarter period after the pulse, the echo fires 16 ns late (design failure 61). T
 cocotb bench (`logic`, Icarus, no corners) runs 14 cases on the model with 0 failures (run on
 b69d3b1).
 
-The last CI run is `.ci/run` on a clean clone of commit 5f8dbab with an empty `HOME`. It ended
-SIGNOFF OPEN after 99 minutes 41 s of wall time and 610 CPU-minutes (36393 s user, 213 s
+The last CI run is `.ci/run` on a clean clone of commit 807e537 with an empty `HOME`. It ended
+SIGNOFF OPEN after 91 minutes 8 s of wall time and 579 CPU-minutes (34526 s user, 202 s
 system) on 8 cores, over the 85 minutes that CI is given (`ci_wall` on `signoff/pending`): 24 of
 34 specification items passed, every failing one stands on `signoff/pending`, and both planted
-faults were caught (467 s). The fast 300 ps loop cell took 3754 s of CPU (skew 22.4 ps, duty
-50.39 %, locked 1). In the same run the other loop cells took 2930 and 2858 s of CPU at
-typ, 3149 and 2777 s at slow and 4130 s at fast on the 100 ps channel (100 and 300 ps); the
-line bench 1522, 1524 and 1817 s and the fine-step bench 1342, 1234 and 1703 s at typ, slow and
-fast; the model bench 1027, 2000 and 1224 s. Its loop figures read: typ skew 7.16 and 30.2 ps,
-duty 49.5 and 49.6 %, locked 1 and 1; slow 24.0 and 56.7 ps, 49.1 and 48.5 %, locked 0 and 0;
-fast 100 ps 14.8 ps, 50.07 %, locked 1, agreement 0.097 %; fast 300 ps agreement 0.082 %. The line figures below read the same there as in the run of 02e758d.
-The run before it, of commit 47d3a0e, ended SIGNOFF FAIL after 100 minutes 4 s (607
+faults were caught (403 s). Its loop cells took 2690 and 2648 s of CPU at typ, 3029 and 2621 s
+at slow and 3894 and 3475 s at fast (100 and 300 ps channels); the line bench 1447, 1480 and
+1798 s and the fine-step bench 1134, 1111 and 1665 s at typ, slow and fast; the model bench
+1067, 1974 and 1209 s. Its loop figures read: typ skew 7.16 and 30.2 ps, duty 49.5 and 49.6 %,
+locked 1 and 1; slow 24.0 and 56.7 ps, 49.1 and 48.5 %, locked 0 and 0; fast 14.8 and 22.4 ps,
+50.07 and 50.39 %, locked 1 and 1, agreement with the model 0.097 and 0.082 %. The line
+figures below read the same there as in the run of 02e758d. The run before it, of commit
+5f8dbab, gave the same loop figures and ended SIGNOFF OPEN after 99 minutes 41 s (610 CPU-minutes).
+The run of commit 47d3a0e ended SIGNOFF FAIL after 100 minutes 4 s (607
 CPU-minutes): four loop cells ran over their then 70-minute time-out on the loaded machine
 (design failure 86). The run of commit 02e758d, the first with the forward line's speed trim,
 `pi_buf`, the multiplexer's dummy pairs and the interpolator's self-heating, ended SIGNOFF FAIL
