@@ -139,8 +139,8 @@ Notes on the ports:
   and synchronised in each clock's domain.
 
   The controller's own bench (``logic``, the RTL in Icarus closed around the
-  model fitted at typ, ``clk_aon`` at 20 MHz) had 14 cases and 0 failures when
-  run on b69d3b1. Among them: with ``clk_aon`` 100 ppm fast and 100 ppm
+  model fitted at typ, ``clk_aon`` at 20 MHz) had 14 cases and 0 failures in
+  the CI run of 807e537. Among them: with ``clk_aon`` 100 ppm fast and 100 ppm
   slow against ``clk_ctl`` at 62.5 and 125 MHz, no ``lor`` and no drop of
   ``lock`` over 20 us; a reference stopped high or low for 5 us raises
   ``lor``, keeps the codes and relocks 992 ns (1.0 GHz) and 536 to 537 ns

@@ -195,8 +195,8 @@ converter as committed in c98e891, schematic), gives 49.59 % duty and a worst VD
 1.317 V (design failure 68), and an echo current of 5.52 mA against `tx`'s 5.96 mA
 (`echo_current_fast` on `signoff/pending`). In its long cases, where the clock restarts a
 quarter period after the pulse, the echo fires 16 ns late (design failure 61). The controller's
-cocotb bench (`logic`, Icarus, no corners) runs 14 cases on the model with 0 failures (run on
-b69d3b1).
+cocotb bench (`logic`, Icarus, no corners) runs 14 cases on the model with 0 failures (CI run
+of 807e537).
 
 The last CI run is `.ci/run` on a clean clone of commit 807e537 with an empty `HOME`. It ended
 SIGNOFF OPEN after 91 minutes 8 s of wall time and 579 CPU-minutes (34526 s user, 202 s
@@ -205,9 +205,9 @@ system) on 8 cores, over the 85 minutes that CI is given (`ci_wall` on `signoff/
 faults were caught (403 s). Its loop cells took 2690 and 2648 s of CPU at typ, 3029 and 2621 s
 at slow and 3894 and 3475 s at fast (100 and 300 ps channels); the line bench 1447, 1480 and
 1798 s and the fine-step bench 1134, 1111 and 1665 s at typ, slow and fast; the model bench
-1067, 1974 and 1209 s. Its loop figures read: typ skew 7.16 and 30.2 ps, duty 49.5 and 49.6 %,
-locked 1 and 1; slow 24.0 and 56.7 ps, 49.1 and 48.5 %, locked 0 and 0; fast 14.8 and 22.4 ps,
-50.07 and 50.39 %, locked 1 and 1, agreement with the model 0.097 and 0.082 %. The line
+1067, 1974 and 1209 s. Its loop figures (schematic) read: typ skew 7.16 and 30.2 ps, duty 49.5
+and 49.6 %, locked 1 and 1; slow 24.0 and 56.7 ps, 49.1 and 48.5 %, locked 0 and 0; fast 14.8
+and 22.4 ps, 50.07 and 50.39 %, locked 1 and 1, agreement with the model 0.097 and 0.082 %. The line
 figures below read the same there as in the run of 02e758d. The run before it, of commit
 5f8dbab, gave the same loop figures and ended SIGNOFF OPEN after 99 minutes 41 s (610 CPU-minutes).
 The run of commit 47d3a0e ended SIGNOFF FAIL after 100 minutes 4 s (607
